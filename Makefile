@@ -1,0 +1,38 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/gourd.toml
+CORNER ?= tt
+CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+SEQUENCES := checkerboard readboth monpower
+SLICES := xs xwith xwithout
+
+.PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean
+
+all: stimulus-check test
+
+# MAIN JOB
+checkerboard:
+	$(SIGNOFF) sim $(CONFIG) checkerboard --corner $(CORNER)
+
+# One bench at one corner: make bench BENCH=detect CORNER=ss_cold
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	tclsh tests/run.tcl
+
+# GENERATED BENCH INCLUDES
+stimulus:
+	for sequence in $(SEQUENCES); do tclsh tcl/stimulus.tcl pwl $$sequence benches/stimulus/$$sequence.spice || exit 1; done
+	for slice in $(SLICES); do tclsh tcl/stimulus.tcl ic $$slice benches/stimulus/contents_$$slice.spice || exit 1; done
+
+stimulus-check:
+	rm -rf build/stimulus && mkdir -p build/stimulus
+	for sequence in $(SEQUENCES); do tclsh tcl/stimulus.tcl pwl $$sequence build/stimulus/$$sequence.spice || exit 1; done
+	for slice in $(SLICES); do tclsh tcl/stimulus.tcl ic $$slice build/stimulus/contents_$$slice.spice || exit 1; done
+	diff -r build/stimulus benches/stimulus
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build/signoff build/stimulus

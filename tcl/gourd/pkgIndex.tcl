@@ -1,0 +1,6 @@
+package ifneeded gourd::measure 1.0 [list source [file join $dir measure.tcl]]
+package ifneeded gourd::cycles 1.0 [list source [file join $dir cycles.tcl]]
+package ifneeded gourd::score 1.0 [list source [file join $dir score.tcl]]
+package ifneeded gourd::search 1.0 [list source [file join $dir search.tcl]]
+package ifneeded gourd::sequences 1.0 [list source [file join $dir sequences.tcl]]
+package ifneeded gourd::slicerun 1.0 [list source [file join $dir slicerun.tcl]]

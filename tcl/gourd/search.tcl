@@ -1,0 +1,133 @@
+package provide gourd::search 1.0
+
+namespace eval ::gourd::search {
+    namespace export first_flag solve monotonic
+}
+
+# Points are {x y} pairs. Sorted by x, y must never fall. Returns nothing
+# and raises an error naming the first pair that breaks the order.
+proc ::gourd::search::monotonic {points} {
+    set sorted [lsort -real -index 0 $points]
+    set previous {}
+    foreach point $sorted {
+        if {$previous ne {} && [lindex $point 1] < [lindex $previous 1]} {
+            error "search: response is not monotonic: $previous then $point"
+        }
+        set previous $point
+    }
+}
+
+# FIRST FLAG
+#
+# Smallest x in [low, high] at which the command prefix evaluate returns 1.
+# evaluate returns 0 or 1. A coarse grid of gridCount points comes first so
+# that a response which rises, falls and rises again is caught, then
+# bisection narrows the step to tolerance, within steps evaluations at most.
+# Returns a dict: low (last x that gave 0), high (first x that gave 1), points.
+proc ::gourd::search::first_flag {evaluate low high {gridCount 4} {tolerance 0.02} {steps 12}} {
+    if {!($high > $low)} {
+        error "search: empty interval $low to $high"
+    }
+    set points {}
+    set used 0
+    for {set i 0} {$i < $gridCount} {incr i} {
+        set x [expr {$low + ($high - $low) * $i / double($gridCount - 1)}]
+        set y [{*}$evaluate $x]
+        incr used
+        if {$y ni {0 1}} {
+            error "search: trial at $x returned '$y', not 0 or 1"
+        }
+        lappend points [list $x $y]
+    }
+    monotonic $points
+
+    if {[lindex $points 0 1] == 1} {
+        error "search: flagged already at the low end $low"
+    }
+    if {[lindex $points end 1] == 0} {
+        error "search: no flag up to the high end $high"
+    }
+
+    set below $low
+    set above $high
+    foreach point $points {
+        lassign $point x y
+        if {$y == 0 && $x > $below} { set below $x }
+        if {$y == 1 && $x < $above} { set above $x }
+    }
+
+    while {$above - $below > $tolerance} {
+        if {$used >= $steps} {
+            error "search: no bracket narrower than $tolerance after $steps trials ($below to $above)"
+        }
+        set x [expr {0.5 * ($below + $above)}]
+        set y [{*}$evaluate $x]
+        incr used
+        if {$y ni {0 1}} {
+            error "search: trial at $x returned '$y', not 0 or 1"
+        }
+        lappend points [list $x $y]
+        monotonic $points
+        if {$y} { set above $x } else { set below $x }
+    }
+    return [dict create low $below high $above points [lsort -real -index 0 $points]]
+}
+
+# SOLVE
+#
+# x in [low, high] at which the command prefix evaluate returns target,
+# for a response that rises with x, by regula falsi within steps
+# evaluations and a relative tolerance on the response. Returns a dict:
+# x, y and points.
+proc ::gourd::search::solve {evaluate target low high {tolerance 0.02} {steps 8}} {
+    if {!($high > $low)} {
+        error "search: empty interval $low to $high"
+    }
+    set yLow [{*}$evaluate $low]
+    set yHigh [{*}$evaluate $high]
+    set points [list [list $low $yLow] [list $high $yHigh]]
+    set used 2
+    foreach y [list $yLow $yHigh] {
+        if {![string is double -strict $y]} {
+            error "search: trial returned '$y', not a number"
+        }
+    }
+    monotonic $points
+    if {$yLow > $target || $yHigh < $target} {
+        error "search: target $target lies outside $yLow to $yHigh"
+    }
+
+    set best [list $low $yLow]
+    foreach point $points {
+        if {abs([lindex $point 1] - $target) < abs([lindex $best 1] - $target)} { set best $point }
+    }
+    while {abs([lindex $best 1] - $target) > $tolerance * abs($target)} {
+        if {$used >= $steps} {
+            error "search: response $target not reached within $tolerance after $steps trials (best $best)"
+        }
+        if {$yHigh == $yLow} {
+            error "search: flat response between $low and $high"
+        }
+        set x [expr {$low + ($target - $yLow) * ($high - $low) / double($yHigh - $yLow)}]
+        # keep a step off the ends so regula falsi cannot stall on one side
+        set margin [expr {0.05 * ($high - $low)}]
+        if {$x < $low + $margin} { set x [expr {$low + $margin}] }
+        if {$x > $high - $margin} { set x [expr {$high - $margin}] }
+        set y [{*}$evaluate $x]
+        incr used
+        if {![string is double -strict $y]} {
+            error "search: trial at $x returned '$y', not a number"
+        }
+        lappend points [list $x $y]
+        monotonic $points
+        if {$y < $target} {
+            set low $x
+            set yLow $y
+        } else {
+            set high $x
+            set yHigh $y
+        }
+        if {abs($y - $target) < abs([lindex $best 1] - $target)} { set best [list $x $y] }
+    }
+    return [dict create x [lindex $best 0] y [lindex $best 1] points [lsort -real -index 0 $points]]
+}

@@ -1,0 +1,34 @@
+package provide gourd::sequences 1.0
+
+namespace eval ::gourd::sequences {}
+
+# CHECKERBOARD
+# The critical cell (row 15) and the row next to it hold opposite data, each
+# is written and read both ways, and every later read toggles Q. Cell (row,
+# column) of a checkerboard holds (row + column) mod 2, so row 15 of the
+# critical column 15 holds 0.
+set ::gourd::sequences::checkerboard {
+    {W 15 0} {W 14 1} {R 15} {R 14} {I}
+    {W 15 1} {W 14 0} {R 14} {R 15} {I}
+}
+
+# DETECT
+# Reads of the degraded critical cell (row 15) of both values, each followed
+# by a healthy read of row 14, with a write and an idle cycle between.
+set ::gourd::sequences::detect {
+    {W 15 0} {W 14 1} {R 15} {R 14}
+    {W 15 1} {R 15} {R 14} {I} {R 15} {R 14}
+}
+
+# READ BOTH VALUES
+# The critical cell written and read both ways, for the mismatch and the
+# loading benches.
+set ::gourd::sequences::readboth {
+    {W 15 0} {R 15} {W 15 1} {R 15}
+}
+
+# MONITOR POWER
+# Four reads of a 0, so BL and its monitor swing in every one of them.
+set ::gourd::sequences::monpower {
+    {W 15 0} {R 15} {R 15} {R 15} {R 15} {I}
+}

@@ -1,0 +1,174 @@
+package provide gourd::slicerun 1.0
+package require gourd::measure
+package require gourd::cycles
+package require gourd::score
+
+namespace eval ::gourd::slicerun {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# ENVIRONMENT
+
+# The signoff variables that a command bench needs, as a dict.
+proc ::gourd::slicerun::environment {} {
+    set result [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR
+                        vdd SIGNOFF_VDD corner SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq {}} {
+            error "slicerun: $name is not set"
+        }
+        dict set result $key $::env($name)
+    }
+    foreach key {header netlist} {
+        if {![file exists [dict get $result $key]]} {
+            error "slicerun: [dict get $result $key] does not exist"
+        }
+    }
+    return $result
+}
+
+# ngspice loads the kit's compiled models from a .spiceinit in its working
+# folder; the kit's own copy names them through PDK, which may point at
+# another kit, so the paths are written out here.
+proc ::gourd::slicerun::spiceinit {dir} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "slicerun: PDK_ROOT is not set"
+    }
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [list "set num_threads=1" "set ng_nomodcheck"]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join $osdi $model.osdi]
+        if {![file exists $path]} {
+            error "slicerun: no compiled model $path"
+        }
+        lappend lines "osdi $path"
+    }
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# DECK
+
+# Cell contents of a checkerboard: cell (row, column) holds (row + column)
+# mod 2. The critical column is column 15 and the critical row is row 15.
+proc ::gourd::slicerun::checkerboard_ic {prefix critical} {
+    set lines {}
+    for {set row 0} {$row < 15} {incr row} {
+        lappend lines [state_ic $prefix.xcolumn.xcell$row [expr {($row + 15) % 2}]]
+    }
+    for {set column 0} {$column < 15} {incr column} {
+        lappend lines [state_ic $prefix.xrow$column [expr {(15 + $column) % 2}]]
+    }
+    lappend lines [state_ic $critical 0]
+    return ".ic\n[join $lines \n]"
+}
+
+proc ::gourd::slicerun::state_ic {cell bit} {
+    set high "{vdd}"
+    if {$bit} {
+        return "+ v($cell.q)=$high v($cell.qb)=0"
+    }
+    return "+ v($cell.q)=0 v($cell.qb)=$high"
+}
+
+# A slice with the degraded copy of the bitcell as its critical cell, run
+# through ops at period tclk. vectors is a dict of data-file name -> ngspice
+# expression. Returns the deck's text.
+proc ::gourd::slicerun::deck {ops scale tclk vectors data} {
+    variable root
+    set env [environment]
+    set lines {}
+    lappend lines "degraded-cell slice run, scale $scale"
+    lappend lines ".include [dict get $env header]"
+    lappend lines ".include [dict get $env netlist]"
+    foreach file {netlists/column.spice netlists/slice.spice benches/degraded_cell.spice} {
+        lappend lines ".include [file join $root $file]"
+    }
+    lappend lines ".param tclk=$tclk"
+    lappend lines ".options method=gear reltol=1e-4"
+    lappend lines ""
+    lappend lines "* SLICE"
+    lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM 0 slice_core"
+    lappend lines "xcritical bl blb wlc VDD 0 bitcell_degraded scale=$scale"
+    lappend lines "vdd VDD 0 {vdd}"
+    lappend lines "vddm VDDM 0 {vdd}"
+    lappend lines ""
+    lappend lines "* OUTPUT LOADS"
+    lappend lines "cq Q 0 20f"
+    lappend lines "xqbuf q_buffered Q VDD 0 sg13g2_buf_1"
+    lappend lines "cerr ERR 0 20f"
+    lappend lines "xerrbuf err_buffered ERR VDD 0 sg13g2_buf_1"
+    lappend lines ""
+    lappend lines [::gourd::cycles::stimulus $ops]
+    lappend lines ""
+    lappend lines [checkerboard_ic xs xcritical]
+    lappend lines ""
+    set stop [expr {([llength $ops] + 1.2) * $tclk}]
+    set saves {}
+    dict for {name expression} $vectors { lappend saves $expression }
+    lappend lines ".control"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=7"
+    lappend lines "save [join $saves { }]"
+    lappend lines "tran 10p $stop"
+    dict for {name expression} $vectors {
+        lappend lines "let $name = $expression"
+    }
+    lappend lines "wrdata $data [join [dict keys $vectors] { }]"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# RUN
+
+# Writes deck as NAME.sp in the signoff run folder, runs ngspice on one
+# thread and returns the table it wrote. An ngspice error, a missing data
+# file or a run that stopped early is an error.
+proc ::gourd::slicerun::run {name text data} {
+    set env [environment]
+    set dir [dict get $env dir]
+    spiceinit $dir
+    set deckPath [file join $dir $name.sp]
+    set logPath [file join $dir $name.log]
+    set dataPath [file join $dir $data]
+    file delete -force $dataPath
+    set handle [open $deckPath w]
+    puts $handle $text
+    close $handle
+
+    set status [catch {exec ngspice -b $deckPath >& $logPath} message]
+    set handle [open $logPath r]
+    set log [read $handle]
+    close $handle
+    if {$status} {
+        error "slicerun: ngspice failed on $name.sp ([string trim $message]); see $logPath"
+    }
+    foreach pattern {{timestep too small} {doAnalyses: } {Error: } {simulation(s) aborted}} {
+        if {[string first $pattern $log] >= 0} {
+            error "slicerun: ngspice reported '$pattern' on $name.sp; see $logPath"
+        }
+    }
+    return [::gourd::measure::read_table $dataPath]
+}
+
+# TRIAL
+
+# One search trial: write data to the degraded critical cell, read it back,
+# idle. Returns a dict: correct (the read returned data), err (ERR after
+# the read's falling edge), fall (80% to 30% fall of the bitline that
+# discharged, in seconds).
+proc ::gourd::slicerun::trial {scale data {tclk 10e-9}} {
+    set ops [list [list W 15 $data] {R 15} {I}]
+    set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb)]
+    set name [format "trial_%s_%.4f" $data $scale]
+    set table [run $name [deck $ops $scale $tclk $vectors $name.data] $name.data]
+    set vdd [dict get [environment] vdd]
+    set windows [::gourd::score::windows $table $ops $vdd]
+    set q [::gourd::score::levels $table q $windows $vdd]
+    set err [::gourd::score::levels $table err $windows $vdd]
+    set fall [lindex [::gourd::score::falls $table $ops $windows $vdd] 0 1]
+    return [dict create correct [expr {[lindex $q 1] == $data}] err [lindex $err 1] fall $fall]
+}

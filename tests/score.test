@@ -1,0 +1,134 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# A run of up to five cycles on a 10 ns clock with rising edges every 10 ns
+# from 5 ns: write 0 to row 15, read it, write 1, read it, idle. Q starts at 1 and falls 1.2 ns
+# after the read's rising edge; BL falls in the read with an 80% to 30% fall
+# of 0.4 ns, and BLB likewise in the second read. Options change one waveform at a time.
+proc synthetic_run {args} {
+    set options [dict merge {qAt 16.2e-9 qStart 1.2 qEnd 0 qLate {} glitch 0 err {} blRamp 0.8e-9 bump 0.05} $args]
+    set step 10e-12
+    set stop 62e-9
+    set clock {{0 0}}
+    foreach rise {5e-9 15e-9 25e-9 35e-9 45e-9 55e-9} {
+        set fall [expr {$rise + 5e-9}]
+        lappend clock [list $rise 0] [list [expr {$rise + 0.1e-9}] 1.2] [list $fall 1.2] [list [expr {$fall + 0.1e-9}] 0]
+    }
+    lassign [pwl_samples $clock $step $stop] times clk
+    set qAt [dict get $options qAt]
+    set qCorners [list [list 0 [dict get $options qStart]] [list $qAt [dict get $options qStart]] [list [expr {$qAt + 0.1e-9}] [dict get $options qEnd]]]
+    if {[dict get $options qLate] ne {}} {
+        lassign [dict get $options qLate] lateAt lateLevel
+        lappend qCorners [list $lateAt [dict get $options qEnd]] [list [expr {$lateAt + 0.1e-9}] $lateLevel]
+    }
+    if {[dict get $options glitch]} {
+        lappend qCorners {28e-9 0} {28.1e-9 1.2} {29e-9 1.2} {29.1e-9 0}
+    }
+    lassign [pwl_samples $qCorners $step $stop] - q
+    set errCorners {{0 0}}
+    foreach level [dict get $options err] at {10.5e-9 20.5e-9 30.5e-9} {
+        if {$level eq {}} { continue }
+        lappend errCorners [list $at [lindex $errCorners end 1]] [list [expr {$at + 0.1e-9}] [expr {$level ? 1.2 : 0}]]
+    }
+    lassign [pwl_samples $errCorners $step $stop] - err
+    set ramp [dict get $options blRamp]
+    lassign [pwl_samples [list {0 1.2} {15.6e-9 1.2} [list [expr {15.6e-9 + $ramp}] 0] {20.5e-9 0} {21e-9 1.2}] $step $stop] - bl
+    lassign [pwl_samples [list {0 1.2} {35.6e-9 1.2} [list [expr {35.6e-9 + $ramp}] 0] {40.5e-9 0} {41e-9 1.2}] $step $stop] - blb
+    set table [dict create time $times clk $clk q $q err $err bl $bl blb $blb]
+    set bump [dict get $options bump]
+    for {set row 0} {$row < 16} {incr row} {
+        if {$row == 15} {
+            lassign [pwl_samples {{0 0} {5.5e-9 0} {5.6e-9 1.2} {10.2e-9 1.2} {10.3e-9 0} {15.5e-9 0} {15.6e-9 1.2} {20.2e-9 1.2} {20.3e-9 0}} $step $stop] - wave
+        } elseif {$row == 3} {
+            lassign [pwl_samples [list {0 0} {26e-9 0} [list 26.5e-9 $bump] {27e-9 0}] $step $stop] - wave
+        } else {
+            lassign [pwl_samples {{0 0}} $step $stop] - wave
+        }
+        dict set table wl$row $wave
+    }
+    return $table
+}
+
+set ops {{W 15 0} {R 15} {I}}
+
+# CHECKERBOARD
+
+test checkerboard-clean "a clean run scores 100% with its access and fall" -body {
+    set result [::gourd::score::checkerboard [synthetic_run] $ops 1.2]
+    list [format %.1f [dict get $result correct_pct]] [dict get $result err_flags] \
+        [format %.3f [dict get $result t_access_ns]] [format %.3f [dict get $result fall_ns]]
+} -result {100.0 0 1.200 0.400}
+
+test checkerboard-slow-fall "a bitline twice as slow gives twice the fall" -body {
+    set result [::gourd::score::checkerboard [synthetic_run blRamp 1.6e-9] $ops 1.2]
+    format %.3f [dict get $result fall_ns]
+} -result 0.800
+
+test checkerboard-wrong-data "a read that misses its toggle is a wrong bit and gives no access" -body {
+    # the second read should raise Q to 1 but Q stays low
+    set result [::gourd::score::checkerboard [synthetic_run] {{W 15 0} {R 15} {W 15 1} {R 15} {I}} 1.2]
+    list [format %.1f [dict get $result correct_pct]] [format %.3f [dict get $result t_access_ns]]
+} -result {80.0 1.200}
+
+test checkerboard-worst-access "the slower of two toggling reads is taken, in either order" -body {
+    set ops2 {{W 15 0} {R 15} {W 15 1} {R 15} {I}}
+    set early [::gourd::score::checkerboard [synthetic_run qAt 17.2e-9 qLate {36.0e-9 1.2}] $ops2 1.2]
+    set late [::gourd::score::checkerboard [synthetic_run qAt 15.9e-9 qLate {37.5e-9 1.2}] $ops2 1.2]
+    list [format %.3f [dict get $early t_access_ns]] [format %.3f [dict get $late t_access_ns]]
+} -result {2.200 2.500}
+
+test checkerboard-no-toggle "a run in which no read toggles Q has no access time" -body {
+    ::gourd::score::checkerboard [synthetic_run qStart 0 qEnd 0] $ops 1.2
+} -returnCodes error -match glob -result {*no read toggled Q*}
+
+test checkerboard-hold "a Q glitch in the idle cycle counts as a wrong bit" -body {
+    set result [::gourd::score::checkerboard [synthetic_run glitch 1] $ops 1.2]
+    format %.2f [dict get $result correct_pct]
+} -result 66.67
+
+test checkerboard-err "ERR high after a falling edge is counted" -body {
+    set result [::gourd::score::checkerboard [synthetic_run err {0 1 0}] $ops 1.2]
+    dict get $result err_flags
+} -result 1
+
+test checkerboard-swapped-edge "Q that rises where it should fall is a wrong bit, never an access" -body {
+    ::gourd::score::checkerboard [synthetic_run qStart 0 qEnd 1.2] $ops 1.2
+} -returnCodes error -match glob -result {*no read toggled Q*}
+
+test checkerboard-short-run "a run that stops before the last cycle is an error" -body {
+    ::gourd::score::checkerboard [synthetic_run] {{W 15 0} {R 15} {I} {I} {I} {I} {I}} 1.2
+} -returnCodes error -match glob -result {*clock cycles*needed*}
+
+test checkerboard-missing-vector "a run without ERR saved is an error" -body {
+    set table [synthetic_run]
+    dict unset table err
+    ::gourd::score::checkerboard $table $ops 1.2
+} -returnCodes error -match glob -result {*no vector 'err'*}
+
+test wordline-peaks "unselected peaks skip the addressed row's own cycles" -body {
+    set table [synthetic_run bump 0.12]
+    set windows [::gourd::score::windows $table $ops 1.2]
+    set peaks [::gourd::score::wordline_peaks $table $ops $windows]
+    list [format %.2f [dict get $peaks 3]] [format %.2f [dict get $peaks 15]] [format %.2f [dict get $peaks 0]]
+} -result {0.12 0.00 0.00}
+
+# DETECTION
+
+test flagged-all "every degraded read high and every healthy read after it low" -body {
+    ::gourd::score::flagged {1 0 1 0} {0 2} {1 3}
+} -result 100.0
+
+test flagged-sticky "a flag that never clears counts for nothing" -body {
+    ::gourd::score::flagged {1 1 1 1} {0 2} {1 3}
+} -result 0.0
+
+test flagged-half "one of two degraded reads missed gives 50%" -body {
+    list [::gourd::score::flagged {1 0 0 0} {0 2} {1 3}] [::gourd::score::flagged {0 0 1 0} {0 2} {1 3}]
+} -result {50.0 50.0}
+
+test flagged-no-healthy-after "a degraded read with no healthy read after it is an error" -body {
+    ::gourd::score::flagged {1 0 1} {0 2} {1}
+} -returnCodes error -match glob -result {*no healthy read after it*}
+
+test flagged-none "no degraded read is an error, never 100%" -body {
+    ::gourd::score::flagged {0 0} {} {1}
+} -returnCodes error -match glob -result {*no degraded read*}
