@@ -5,15 +5,15 @@
 .subckt bitcell_degraded BL BLB WL VDD VSS scale=1
 
 * ACCESS
-xa1 BL WL Q VSS sg13_lv_nmos w={0.45u/scale} l=1.05u
-xa2 BLB WL QB VSS sg13_lv_nmos w={0.45u/scale} l=1.05u
+xa1 BL WL Q VSS sg13_lv_nmos w={0.6u/scale} l=1.5u
+xa2 BLB WL QB VSS sg13_lv_nmos w={0.6u/scale} l=1.5u
 
 * PULL-DOWN
-xn1 Q QB VSS VSS sg13_lv_nmos w={0.5u/scale} l=0.13u
-xn2 QB Q VSS VSS sg13_lv_nmos w={0.5u/scale} l=0.13u
+xn1 Q QB VSS VSS sg13_lv_nmos w={0.65u/scale} l=0.13u
+xn2 QB Q VSS VSS sg13_lv_nmos w={0.65u/scale} l=0.13u
 
 * PULL-UP
-xp1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.3u
-xp2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.3u
+xp1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xp2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 
 .ends bitcell_degraded

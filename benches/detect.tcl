@@ -6,7 +6,8 @@ package require gourd::search
 package require gourd::score
 package require gourd::sequences
 
-set highestScale 3.0
+# The model covers widths down to 0.15 um, a quarter of the access device.
+set highestScale 4.0
 set target 3.0
 set falls [dict create]
 

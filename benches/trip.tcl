@@ -4,8 +4,8 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require gourd::slicerun
 package require gourd::search
 
-# The model covers widths down to 0.15 um, a third of the access device.
-set highestScale 3.0
+# The model covers widths down to 0.15 um, a quarter of the access device.
+set highestScale 4.0
 set trials [dict create]
 
 proc flagged {scale} {
@@ -25,7 +25,7 @@ proc flagged {scale} {
 if {[catch {
     flagged 1.0
     set healthy [dict get $trials 1.0000 fall]
-    set found [::gourd::search::first_flag flagged 1.0 $highestScale 4 0.04 10]
+    set found [::gourd::search::first_flag flagged 1.0 $highestScale 3 0.08 8]
     set below [dict get $trials [format %.4f [dict get $found low]] fall]
     set above [dict get $trials [format %.4f [dict get $found high]] fall]
     set ratio [expr {0.5 * ($below + $above) / $healthy}]

@@ -2,8 +2,8 @@
 .subckt control CLK EN WE A0 A1 A2 A3 AL0 AL1 AL2 AL3 LCLK WLEN PCHB SAE WEN RD ARM CLR ECLK VDD VSS
 
 * CLOCK BUFFERS
-xclknp clkn CLK VDD VDD sg13_lv_pmos w=2.2u l=0.13u     ; ECLK and ARM drivers
-xclknn clkn CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xclknp clkn CLK VDD VDD sg13_lv_pmos w=3u l=0.13u     ; ECLK and ARM drivers
+xclknn clkn CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
 xeclkp ECLK clkn VDD VDD sg13_lv_pmos w=3u l=0.13u       ; 16 err_register clocks and wire
 xeclkn ECLK clkn VSS VSS sg13_lv_nmos w=2u l=0.13u
 xarmp ARM clkn VDD VDD sg13_lv_pmos w=3u l=0.13u         ; 32 pulse_detector inputs and wire
@@ -26,16 +26,16 @@ xclrn CLR lclki VSS VSS sg13_lv_nmos w=2u l=0.13u
 * REPLICA ENABLE
 * A copy of the WLEN gate without EN, so the replica fires in every cycle and
 * LCLK, CLR and PCHB keep the same timing in idle cycles.
-xrenp1 renn CLK VDD VDD sg13_lv_pmos w=2u l=0.13u       ; sizes and load as WLEN
+xrenp1 renn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u       ; sizes and load as WLEN
 xrenp2 renn lclki VDD VDD sg13_lv_pmos w=2u l=0.13u
 xrenp3 renn VDD VDD VDD sg13_lv_pmos w=2u l=0.13u
-xrenn1 renn lclki rens1 VSS sg13_lv_nmos w=2u l=0.13u
-xrenn2 rens1 CLK rens2 VSS sg13_lv_nmos w=2u l=0.13u
-xrenn3 rens2 VDD VSS VSS sg13_lv_nmos w=2u l=0.13u
-xrenip ren renn VDD VDD sg13_lv_pmos w=6u l=0.13u
-xrenin ren renn VSS VSS sg13_lv_nmos w=3u l=0.13u
+xrenn1 renn lclki rens1 VSS sg13_lv_nmos w=3u l=0.13u
+xrenn2 rens1 CLK rens2 VSS sg13_lv_nmos w=3u l=0.13u
+xrenn3 rens2 VDD VSS VSS sg13_lv_nmos w=3u l=0.13u
+xrenip ren renn VDD VDD sg13_lv_pmos w=10u l=0.13u
+xrenin ren renn VSS VSS sg13_lv_nmos w=6u l=0.13u
 xrenlp VDD ren VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16  ; the 16 row gates on WLEN
-xrenln VSS ren VSS VSS sg13_lv_nmos w=24u l=0.13u ng=16
+xrenln VSS ren VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16
 
 * REPLICA WORDLINE
 * Row gate and driver as in row_decoder, with a pull-down three quarters as wide, so
@@ -43,29 +43,28 @@ xrenln VSS ren VSS VSS sg13_lv_nmos w=24u l=0.13u ng=16
 xrrp1 rseln ren VDD VDD sg13_lv_pmos w=2u l=0.13u       ; as a row gate
 xrrp2 rseln VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
 xrrp3 rseln VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
-xrrn1 rseln ren rrs1 VSS sg13_lv_nmos w=1.5u l=0.13u
-xrrn2 rrs1 VDD rrs2 VSS sg13_lv_nmos w=1.5u l=0.13u
-xrrn3 rrs2 VDD VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xrwlp rwl rseln VDD VDD sg13_lv_pmos w=6u l=0.13u
-xrwln rwl rseln VSS VSS sg13_lv_nmos w=3u l=0.13u       ; 3/4 of the row driver
-xrload VSS rwl VSS VSS sg13_lv_nmos w=15.3u l=1.05u ng=34 ; 32 access gates and 40 um of wire
+xrrn1 rseln ren rrs1 VSS sg13_lv_nmos w=2u l=0.13u
+xrrn2 rrs1 VDD rrs2 VSS sg13_lv_nmos w=2u l=0.13u
+xrrn3 rrs2 VDD VSS VSS sg13_lv_nmos w=2u l=0.13u
+xrwlp rwl rseln VDD VDD sg13_lv_pmos w=8u l=0.13u
+xrwln rwl rseln VSS VSS sg13_lv_nmos w=6u l=0.13u       ; 3/4 of the row driver
+xrload VSS rwl VSS VSS sg13_lv_nmos w=20.4u l=1.5u ng=34 ; 32 access gates and 40 um of wire
 
 * REPLICA DETECTOR
 * A strong NMOS against a small PMOS puts the switching point low, so quietn
 * falls only once the replica is near the bottom of its swing.
-xdetp quiet rwl VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xdetn quiet rwl VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xq1p quietn quiet VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xq1n quietn quiet VSS VSS sg13_lv_nmos w=1u l=0.13u
+xdetp quiet rwl VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xdetn quiet rwl VSS VSS sg13_lv_nmos w=6u l=0.13u
+xq1p quietn quiet VDD VDD sg13_lv_pmos w=2u l=0.13u
+xq1n quietn quiet VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * PRECHARGE STROBE
-* wide PMOS stack so PCHB falls within a gate of LCLK
-xpbp1 pbs CLK VDD VDD sg13_lv_pmos w=4u l=0.13u
-xpbp2 pchbn quietn pbs VDD sg13_lv_pmos w=4u l=0.13u
-xpbn1 pchbn CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
-xpbn2 pchbn quietn VSS VSS sg13_lv_nmos w=1u l=0.13u
-xpchbp PCHB pchbn VDD VDD sg13_lv_pmos w=3u l=0.13u      ; 16 precharge pairs and equalizers
-xpchbn PCHB pchbn VSS VSS sg13_lv_nmos w=2u l=0.13u
+* NAND of the inverted clock and the replica status, with no stage between the
+* detector and the strobe, so the precharge starts early in the low phase.
+xpbp1 PCHB clkn VDD VDD sg13_lv_pmos w=3u l=0.13u         ; 16 precharge pairs and equalizers
+xpbp2 PCHB quiet VDD VDD sg13_lv_pmos w=3u l=0.13u
+xpbn1 PCHB quiet pbs VSS sg13_lv_nmos w=6u l=0.13u
+xpbn2 pbs clkn VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * INPUT LATCHES
 * Transparent while LCLK is low. The clocked input inverter only drives the
@@ -137,14 +136,14 @@ xa3op AL3 a3x VDD VDD sg13_lv_pmos w=1u l=0.13u
 xa3on AL3 a3x VSS VSS sg13_lv_nmos w=0.7u l=0.13u
 
 * WORDLINE ENABLE
-xwlenp1 wlenn CLK VDD VDD sg13_lv_pmos w=2u l=0.13u      ; 9 um driver gate both ways
+xwlenp1 wlenn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u      ; 9 um driver gate both ways
 xwlenp2 wlenn lclki VDD VDD sg13_lv_pmos w=2u l=0.13u
 xwlenp3 wlenn enl VDD VDD sg13_lv_pmos w=2u l=0.13u
-xwlenn1 wlenn lclki wlens1 VSS sg13_lv_nmos w=2u l=0.13u
-xwlenn2 wlens1 CLK wlens2 VSS sg13_lv_nmos w=2u l=0.13u
-xwlenn3 wlens2 enl VSS VSS sg13_lv_nmos w=2u l=0.13u
-xwlenp WLEN wlenn VDD VDD sg13_lv_pmos w=6u l=0.13u       ; 16 row gates, about 45 fF
-xwlenn WLEN wlenn VSS VSS sg13_lv_nmos w=3u l=0.13u
+xwlenn1 wlenn lclki wlens1 VSS sg13_lv_nmos w=3u l=0.13u
+xwlenn2 wlens1 CLK wlens2 VSS sg13_lv_nmos w=3u l=0.13u
+xwlenn3 wlens2 enl VSS VSS sg13_lv_nmos w=3u l=0.13u
+xwlenp WLEN wlenn VDD VDD sg13_lv_pmos w=10u l=0.13u       ; 16 row gates, about 45 fF
+xwlenn WLEN wlenn VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * READ AND WRITE ENABLES
 xrdnp1 rdn enl VDD VDD sg13_lv_pmos w=0.75u l=0.13u
@@ -177,9 +176,9 @@ xstn start startn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * follows the cell current. The inverter restores the edge. The falling edge
 * is fast because the stage pull-up is a short PMOS.
 xs1p s1n start VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xs1a s1n start s1m VSS sg13_lv_nmos w=0.45u l=1.05u
-xs1d s1m start VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xs1c VSS s1n VSS VSS sg13_lv_nmos w=0.45u l=1.05u        ; sets the differential at SAE
+xs1a s1n start s1m VSS sg13_lv_nmos w=0.6u l=1.5u
+xs1d s1m start VSS VSS sg13_lv_nmos w=0.65u l=0.13u
+xs1c VSS s1n VSS VSS sg13_lv_nmos w=0.6u l=0.5u        ; sets the differential at SAE
 xs1ip s1 s1n VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 xs1in s1 s1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 

@@ -1,60 +1,110 @@
 * Pulse detector with replica-bitline delay element
 .subckt pulse_detector PULSE ARM CLR FLAG VDDM VSS
 
-* CLEAR BUFFERS
+* CLEAR BUFFER
 xc1p clrb CLR VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xc1n clrb CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xc2p clrd clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xc2n clrd clrb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* ARMED PULSE
-xg1pa gob PULSE VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
-xg1pb gob ARM VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
-xg1na gob PULSE g1s VSS sg13_lv_nmos w=0.6u l=0.13u
-xg1nb g1s ARM VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xg2p go gob VDDM VDDM sg13_lv_pmos w=2u l=0.13u  ; drives 16 fF of replica stack gates
-xg2n go gob VSS VSS sg13_lv_nmos w=1u l=0.13u
+* START ON THE RISING EDGE OF PULSE
+* run is latched high by the armed pulse and cleared by CLR or once the
+* second replica has passed V_H, because by then the comparison is decided
+xs1pa pa PULSE VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xs1pb pa ARM VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xs1na pa PULSE s1s VSS sg13_lv_nmos w=0.3u l=0.13u
+xs1nb s1s ARM VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xs2pa run pa VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xs2pb run runk VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xs2na run pa s2s VSS sg13_lv_nmos w=0.3u l=0.13u
+xs2nb s2s runk VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xs3pa runk run VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xs3pb runk clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xs3pc runk doneb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xs3na runk run s3s1 VSS sg13_lv_nmos w=0.45u l=0.13u
+xs3nb s3s1 clrb s3s2 VSS sg13_lv_nmos w=0.45u l=0.13u
+xs3nc s3s2 doneb VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 
-* REPLICA BITLINE
-* Exact copy of the cell's access and pull-down in series, so the discharge
-* of the replica node follows the cell current at every corner
-xra1 rep go rmid1 VSS sg13_lv_nmos w=0.45u l=1.05u
-xrd1 rmid1 go VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xra2 rep go rmid2 VSS sg13_lv_nmos w=0.45u l=1.05u
-xrd2 rmid2 go VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xrc rep VSS cap_cmim w=3u l=3u
+* START ON THE FALLING EDGE OF PULSE
+xt1p pb PULSE VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt1n pb PULSE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt2pa qa pb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt2pb qa run VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt2na qa pb t2s VSS sg13_lv_nmos w=0.3u l=0.13u
+xt2nb t2s run VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xt3p fall qa VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt3n fall qa VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* REPLICA PRECHARGE TO V_H
-* While CLR is high a gated copy of the detector's high-point first stage is
-* closed on itself, so the replica node rests at V_H and its discharge to
-* V_L takes k times its fall time, exactly like the bitline's pulse
-xbp bh rep bvp VDDM sg13_lv_pmos w=0.5u l=0.13u
-xbn1 bh rep bs1 VSS sg13_lv_nmos w=0.15u l=0.13u
-xbn2 bs1 rep bs2 VSS sg13_lv_nmos w=0.15u l=0.13u
-xbn3 bs2 rep bvn VSS sg13_lv_nmos w=0.15u l=0.13u
-xbhp bvp clrb VDDM VDDM sg13_lv_pmos w=2u l=0.13u  ; wide switches keep V_H unshifted
-xbhn bvn clrd VSS VSS sg13_lv_nmos w=1u l=0.13u
-xbtn rep clrd bh VSS sg13_lv_nmos w=0.15u l=0.13u
-xbtp rep clrb bh VDDM sg13_lv_pmos w=0.15u l=0.13u
+* REPLICA BITLINES
+* Each is the cell's read stack at half width on about 25 fF with both of
+* the detector's first stages as load, so it falls from VDD like a bitline
+* twice as slow as a healthy one. Both rest at VDD while CLR is high.
+xrpr repr clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xrar repr run rmidr VSS sg13_lv_nmos w=0.225u l=1.05u
+xrdr rmidr run VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+xrcr repr VSS cap_cmim w=2.9u l=2.9u
 
-* REPLICA LOW-POINT PATH
-* Copy of the detector's low-point path, so its delay cancels in the skew
-xd1n d1 rep VSS VSS sg13_lv_nmos w=0.3u l=0.3u
-xd1p1 d1 rep d1s1 VDDM sg13_lv_pmos w=0.15u l=0.13u
-xd1p2 d1s1 rep d1s2 VDDM sg13_lv_pmos w=0.15u l=0.13u
-xd1p3 d1s2 rep VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
+xrpf repf clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xraf repf fall rmidf VSS sg13_lv_nmos w=0.225u l=1.05u
+xrdf rmidf fall VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+xrcf repf VSS cap_cmim w=2.9u l=2.9u
+
+* FIRST REPLICA LOW-POINT PATH
+* Copy of the detector's path from the bitline to the falling edge of PULSE
+xd1n d1 repr VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+xd1p1 d1 repr d1s1 VDDM sg13_lv_pmos w=0.15u l=0.13u
+xd1p2 d1s1 repr d1s2 VDDM sg13_lv_pmos w=0.15u l=0.13u
+xd1p3 d1s2 repr VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd2p d2 d1 VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd2n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xd3p dly d2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xd3n dly d2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd3p d3 d2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xd3n d3 d2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd4p d4 d3 VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
+xd4n d4 d3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdt1n dx VSS d4 VSS sg13_lv_nmos w=0.15u l=0.13u  ; off half, load only
+xdt1p dx VDDM d4 VDDM sg13_lv_pmos w=0.3u l=0.13u
+xdt2n dx VDDM d3 VSS sg13_lv_nmos w=0.15u l=0.13u
+xdt2p dx VSS d3 VDDM sg13_lv_pmos w=0.3u l=0.13u
+xdop dlyb dx VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
+xdon dlyb dx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* FIRST REPLICA HIGH-POINT LOAD
+xdhp dh repr VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u
+xdhn1 dh repr dhs1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xdhn2 dhs1 repr dhs2 VSS sg13_lv_nmos w=0.15u l=0.13u
+xdhn3 dhs2 repr VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* SECOND REPLICA HIGH-POINT PATH
+* Copy of the detector's path from the bitline to the rising edge of PULSE
+xe1p e1 repf VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u
+xe1n1 e1 repf e1s1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xe1n2 e1s1 repf e1s2 VSS sg13_lv_nmos w=0.15u l=0.13u
+xe1n3 e1s2 repf VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe2p e2 e1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xe2n e2 e1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe3p e3 e2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xe3n e3 e2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe4p e4 e3 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xe4n e4 e3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xet1n ex e4 VDDM VSS sg13_lv_nmos w=0.15u l=0.13u
+xet1p ex e3 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xet2n ex e3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xet2p ex e4 VSS VDDM sg13_lv_pmos w=0.3u l=0.13u
+xeop passed ex VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
+xeon passed ex VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xedp doneb passed VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xedn doneb passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* SECOND REPLICA LOW-POINT LOAD
+xelp1 el repf els1 VDDM sg13_lv_pmos w=0.15u l=0.13u
+xelp2 els1 repf els2 VDDM sg13_lv_pmos w=0.15u l=0.13u
+xelp3 els2 repf VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
+xeln el repf VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 
 * OVERLAP
-xa1pa setb PULSE VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xa1pb setb dly VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xa1na setb PULSE a1s VSS sg13_lv_nmos w=0.3u l=0.13u
-xa1nb a1s dly VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xa2p set setb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xa2n set setb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* set while the first replica is past V_L and the second not yet past V_H
+xo1pa o1s passed VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u
+xo1pb set dlyb o1s VDDM sg13_lv_pmos w=1.2u l=0.13u
+xo1na set passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xo1nb set dlyb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SET-CLEAR LATCH
 * FLAG = NOR(CLR, flagb), flagb = NOR(set, FLAG), so CLR dominates
@@ -64,7 +114,7 @@ xf1na FLAG CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xf1nb FLAG flagb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xf2pa f2s set VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
 xf2pb flagb FLAG f2s VDDM sg13_lv_pmos w=0.6u l=0.13u
-xf2na flagb set VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xf2na flagb set VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xf2nb flagb FLAG VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 .ends pulse_detector

@@ -87,23 +87,23 @@ cbl14 bl14 VSS 20f
 cblb14 blb14 VSS 20f
 
 * OTHER ROWS
-* 15 cells of gate (5.3 fF a cell, from the charge of 16 cells at tt) and
+* 15 cells of gate (9.5 fF a cell, from the charge of 16 cells at tt) and
 * 6 fF of wire on each wordline besides its cell in the critical column
-cwl0 wl0 VSS 86f
-cwl1 wl1 VSS 86f
-cwl2 wl2 VSS 86f
-cwl3 wl3 VSS 86f
-cwl4 wl4 VSS 86f
-cwl5 wl5 VSS 86f
-cwl6 wl6 VSS 86f
-cwl7 wl7 VSS 86f
-cwl8 wl8 VSS 86f
-cwl9 wl9 VSS 86f
-cwl10 wl10 VSS 86f
-cwl11 wl11 VSS 86f
-cwl12 wl12 VSS 86f
-cwl13 wl13 VSS 86f
-cwl14 wl14 VSS 86f
+cwl0 wl0 VSS 150f
+cwl1 wl1 VSS 150f
+cwl2 wl2 VSS 150f
+cwl3 wl3 VSS 150f
+cwl4 wl4 VSS 150f
+cwl5 wl5 VSS 150f
+cwl6 wl6 VSS 150f
+cwl7 wl7 VSS 150f
+cwl8 wl8 VSS 150f
+cwl9 wl9 VSS 150f
+cwl10 wl10 VSS 150f
+cwl11 wl11 VSS 150f
+cwl12 wl12 VSS 150f
+cwl13 wl13 VSS 150f
+cwl14 wl14 VSS 150f
 
 * STROBE LOADS
 * The 15 other columns' strobe inputs and about 40 um of wire across the

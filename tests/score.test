@@ -94,6 +94,22 @@ test checkerboard-swapped-edge "Q that rises where it should fall is a wrong bit
     ::gourd::score::checkerboard [synthetic_run qStart 0 qEnd 1.2] $ops 1.2
 } -returnCodes error -match glob -result {*no read toggled Q*}
 
+test checkerboard-last-edge "a run that ends 0.3 ns after the rising edge after its last cycle is enough" -body {
+    set table [synthetic_run]
+    foreach name [dict keys $table] {
+        dict set table $name [lrange [dict get $table $name] 0 4530]
+    }
+    dict get [::gourd::score::checkerboard $table $ops 1.2] correct_pct
+} -result 100.0
+
+test checkerboard-no-last-edge "a run that ends before the rising edge after its last cycle is an error" -body {
+    set table [synthetic_run]
+    foreach name [dict keys $table] {
+        dict set table $name [lrange [dict get $table $name] 0 3300]
+    }
+    ::gourd::score::checkerboard $table $ops 1.2
+} -returnCodes error -match glob -result {*before the rising edge after its last cycle*}
+
 test checkerboard-short-run "a run that stops before the last cycle is an error" -body {
     ::gourd::score::checkerboard [synthetic_run] {{W 15 0} {R 15} {I} {I} {I} {I} {I}} 1.2
 } -returnCodes error -match glob -result {*clock cycles*needed*}
@@ -132,3 +148,75 @@ test flagged-no-healthy-after "a degraded read with no healthy read after it is 
 test flagged-none "no degraded read is an error, never 100%" -body {
     ::gourd::score::flagged {0 0} {} {1}
 } -returnCodes error -match glob -result {*no degraded read*}
+
+# SENSING
+
+# SAE whose 50% point is at the given time
+proc with_sae {table at} {
+    lassign [pwl_samples [list {0 0} [list [expr {$at - 0.025e-9}] 0] [list [expr {$at + 0.025e-9}] 1.2] {20e-9 1.2} {20.1e-9 0}] 10e-12 62e-9] - sae
+    dict set table sae $sae
+    return $table
+}
+
+test sense-differential "the differential is read where SAE crosses 50%" -body {
+    set table [with_sae [synthetic_run] 15.8e-9]
+    set windows [::gourd::score::windows $table $ops 1.2]
+    lassign [lindex [::gourd::score::sense_differential $table $ops $windows 1.2] 0] cycle volts
+    list $cycle [format %.3f $volts]
+} -result {1 0.300}
+
+test sense-differential-later "SAE twice as late sees twice the differential" -body {
+    set table [with_sae [synthetic_run] 16.0e-9]
+    set windows [::gourd::score::windows $table $ops 1.2]
+    format %.3f [lindex [::gourd::score::sense_differential $table $ops $windows 1.2] 0 1]
+} -result 0.600
+
+test sense-differential-no-sae "a read in which SAE never fires is an error" -body {
+    set table [with_sae [synthetic_run] 50e-9]
+    set windows [::gourd::score::windows $table $ops 1.2]
+    ::gourd::score::sense_differential $table $ops $windows 1.2
+} -returnCodes error -match glob -result {*SAE never fired*}
+
+# LOADING
+
+# Run a falls 1.5 V/ns from 15.6 ns, run b 1.2 V/ns. Both fire SAE at 15.8 ns
+# and cross Q at 16.25 ns, so b reaches a's 0.3 V 50 ps later: access at
+# equal margin goes from 1.2 ns to 1.25 ns, and 60 mV is lost at SAE.
+proc loading_run {args} {
+    set options [dict merge {rampB 1.0e-9 qB 16.2e-9} $args]
+    set base [with_sae [synthetic_run] 15.8e-9]
+    set step 10e-12
+    set stop 62e-9
+    set table [dict create time [dict get $base time] clk [dict get $base clk]]
+    foreach run {a b} {
+        dict set table sae_$run [dict get $base sae]
+        dict set table blb_$run [lindex [pwl_samples {{0 1.2}} $step $stop] 1]
+    }
+    dict set table bl_a [dict get $base bl]
+    set ramp [dict get $options rampB]
+    dict set table bl_b [lindex [pwl_samples [list {0 1.2} {15.6e-9 1.2} [list [expr {15.6e-9 + $ramp}] 0] {20.5e-9 0} {21e-9 1.2}] $step $stop] 1]
+    dict set table q_a [dict get $base q]
+    set qB [dict get $options qB]
+    dict set table q_b [lindex [pwl_samples [list {0 1.2} [list $qB 1.2] [list [expr {$qB + 0.1e-9}] 0]] $step $stop] 1]
+    return $table
+}
+
+test loading-equal-margin "access at equal margin grows by the time to regain the differential" -body {
+    set table [loading_run]
+    set windows [::gourd::score::windows $table $ops 1.2]
+    set result [::gourd::score::loading $table $ops $windows 1.2]
+    list [format %.2f [dict get $result increase_pct]] [format %.2f [dict get $result plain_pct]] [format %.1f [dict get $result lost_mv]]
+} -result {4.17 0.00 60.0}
+
+test loading-plain "a later Q shows in the plain change as well" -body {
+    set table [loading_run qB 16.32e-9]
+    set windows [::gourd::score::windows $table $ops 1.2]
+    set result [::gourd::score::loading $table $ops $windows 1.2]
+    list [format %.2f [dict get $result increase_pct]] [format %.2f [dict get $result plain_pct]]
+} -result {14.17 10.00}
+
+test loading-one-sided "Q that toggles in one run only is an error" -body {
+    set table [loading_run qB 70e-9]
+    set windows [::gourd::score::windows $table $ops 1.2]
+    ::gourd::score::loading $table $ops $windows 1.2
+} -returnCodes error -match glob -result {*one run only*}

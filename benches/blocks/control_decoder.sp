@@ -42,21 +42,21 @@ cal3 al3 0 5f
 
 * ROWS 0 TO 14
 * 32 access gates and 40 um of wire each
-cwl0 wl0 0 140f
-cwl1 wl1 0 140f
-cwl2 wl2 0 140f
-cwl3 wl3 0 140f
-cwl4 wl4 0 140f
-cwl5 wl5 0 140f
-cwl6 wl6 0 140f
-cwl7 wl7 0 140f
-cwl8 wl8 0 140f
-cwl9 wl9 0 140f
-cwl10 wl10 0 140f
-cwl11 wl11 0 140f
-cwl12 wl12 0 140f
-cwl13 wl13 0 140f
-cwl14 wl14 0 140f
+cwl0 wl0 0 160f
+cwl1 wl1 0 160f
+cwl2 wl2 0 160f
+cwl3 wl3 0 160f
+cwl4 wl4 0 160f
+cwl5 wl5 0 160f
+cwl6 wl6 0 160f
+cwl7 wl7 0 160f
+cwl8 wl8 0 160f
+cwl9 wl9 0 160f
+cwl10 wl10 0 160f
+cwl11 wl11 0 160f
+cwl12 wl12 0 160f
+cwl13 wl13 0 160f
+cwl14 wl14 0 160f
 
 * ROW 15
 * 40 um of wordline in four pieces of 10 um (9 ohm, 2 fF), four cells at each joint

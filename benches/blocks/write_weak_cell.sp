@@ -16,7 +16,6 @@ xp2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.3u
 .param edge=0.1n
 .param rsrc=200
 
-
 * SUPPLIES
 * The precharge has its own source so that its charge gives the bitline
 * capacitance
@@ -84,6 +83,7 @@ vwen wen_s 0 pwl(0 0
 + {t1+0.3n} 0 {t1+0.3n+edge} {vdd} {t1+5.1n} {vdd} {t1+5.1n+edge} 0)
 rwen wen_s wen {rsrc}
 
+* no read in this bench
 vsae sae 0 0
 
 vd d_s 0 pwl(0 {vdd} {t0+0.3n} {vdd} {t0+0.3n+edge} 0)

@@ -9,19 +9,28 @@ namespace eval ::gourd::score {
 # CYCLE WINDOWS
 
 # One {rise fall end} triple a cycle: CLK's rising and falling 50% points and
-# the next rising edge. A run must hold every cycle of ops and the edge after.
+# the next rising edge. A run must hold every cycle of ops and the rising
+# edge after the last one.
 proc ::gourd::score::windows {table ops vdd} {
     set times [::gourd::measure::column $table time]
     set clock [::gourd::measure::column $table clk]
     set pairs [::gourd::cycles::edges $times $clock $vdd]
     set count [llength $ops]
-    if {[llength $pairs] < $count + 1} {
+    if {[llength $pairs] < $count} {
         error "score: the run holds [llength $pairs] clock cycles, [expr {$count + 1}] needed"
+    }
+    if {[llength $pairs] > $count} {
+        set last [lindex $pairs $count 0]
+    } else {
+        set last [::gourd::measure::crossing $times $clock [expr {0.5 * $vdd}] rise [lindex $pairs end 1]]
+    }
+    if {$last eq {}} {
+        error "score: the run stops before the rising edge after its last cycle"
     }
     set result {}
     for {set n 0} {$n < $count} {incr n} {
         lassign [lindex $pairs $n] rise fall
-        set end [lindex $pairs [expr {$n + 1}] 0]
+        set end [expr {$n + 1 < $count ? [lindex $pairs [expr {$n + 1}] 0] : $last}]
         lappend result [list $rise $fall $end]
     }
     return $result

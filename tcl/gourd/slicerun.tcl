@@ -104,7 +104,7 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data} {
     lappend lines ""
     lappend lines [checkerboard_ic xs xcritical]
     lappend lines ""
-    set stop [expr {([llength $ops] + 1.2) * $tclk}]
+    set stop [expr {([llength $ops] + 0.5) * $tclk + 0.3e-9}]
     set saves {}
     dict for {name expression} $vectors { lappend saves $expression }
     lappend lines ".control"
@@ -139,7 +139,11 @@ proc ::gourd::slicerun::run {name text data} {
     puts $handle $text
     close $handle
 
+    # ngspice reads .spiceinit and writes wrdata in its working folder
+    set here [pwd]
+    cd $dir
     set status [catch {exec ngspice -b $deckPath >& $logPath} message]
+    cd $here
     set handle [open $logPath r]
     set log [read $handle]
     close $handle
@@ -156,12 +160,12 @@ proc ::gourd::slicerun::run {name text data} {
 
 # TRIAL
 
-# One search trial: write data to the degraded critical cell, read it back,
-# idle. Returns a dict: correct (the read returned data), err (ERR after
+# One search trial: write data to the degraded critical cell and read it
+# back. Returns a dict: correct (the read returned data), err (ERR after
 # the read's falling edge), fall (80% to 30% fall of the bitline that
 # discharged, in seconds).
 proc ::gourd::slicerun::trial {scale data {tclk 10e-9}} {
-    set ops [list [list W 15 $data] {R 15} {I}]
+    set ops [list [list W 15 $data] {R 15}]
     set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb)]
     set name [format "trial_%s_%.4f" $data $scale]
     set table [run $name [deck $ops $scale $tclk $vectors $name.data] $name.data]

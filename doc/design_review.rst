@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added five cases (R1 to R5 below). This table keeps each finding, what was done about it and where it is checked now. Status words: *fixed* (in the circuit and shown by the named run), *built* (the part or bench exists and runs, its figures are in ``signoff/pending`` or the datasheet), *open* (listed in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 1
+     - The 3x deadline was counted from the 80% point, so at the slowest corner the latch set after the capture.
+     - serious
+     - Deadline counted from V_H with path delay, D and register setup. T_h at most 0.6 ns, high phase at least 4.75 ns.
+     - ``detect`` prints ``lead_ns``, the latch set before the capture, at every corner.
+     - built
+   * - 2
+     - ERR went silent for very slow and dead cells, because the overlap came after the capture or never.
+     - serious
+     - The err_register also flags a read in which neither bitline passed its low switching point (the LOW outputs).
+     - Monitor block bench (dead cell). Trip search fails on ERR that is not monotonic (``tests/search.test``). The 1x to 20x sweep is not built.
+     - open
+   * - 3
+     - No bench showed that a flag clears, so a sticky latch passed.
+     - serious
+     - ``detect`` interleaves degraded reads of both values with healthy reads, a write and an idle cycle, and counts a degraded read only if the healthy read after it is low.
+     - Planted fault ``tests/faults/clear_disconnected.patch`` must fail ``detect_3x``.
+     - built
+   * - 4
+     - The detector's switching points could not sit at 0.65 and 0.30 VDD, and k moves with the corner.
+     - serious
+     - W = k T + s with k and s from a block bench at every corner. First stages skewed by stacking the weak device.
+     - ``benches/blocks/detector.sp`` at the five corners (``doc/block_benches.md``).
+     - built
+   * - 5
+     - The threshold was budgeted as D over W_h, and a long-channel delay tracked the wrong threshold.
+     - serious
+     - D is sized on the trip search. The delay element discharges a replica node through copies of the cell's read stack.
+     - ``benches/blocks/delay.sp`` at five corners, ``trip`` at five corners. The sweep over processes, supplies and temperatures is not built.
+     - open
+   * - 6
+     - 150 mV at ss_cold cannot give 120 mV at mean minus 3 sigma.
+     - serious
+     - Wider and longer access device (0.45/1.05 um) and an SAE delay through a copy of the read stack, giving several hundred mV nominal.
+     - ``readmc`` with 30 samples at tt and ss_cold. The 300-sample run is not built.
+     - built
+   * - 7
+     - The degraded cell left the model's width range and became unwritable.
+     - serious
+     - Access 0.45 um wide and pull-up 0.3 um long, so a copy narrowed 3x still writes at sf_hot. Every trial writes, reads back, checks the data and measures the bitline that fell.
+     - ``trip`` and ``detect``; ``benches/blocks/write_weak_cell.sp``.
+     - fixed
+   * - 8
+     - The CI budget did not add up.
+     - minor
+     - Recounted budget, short decks.
+     - The README records the CPU and wall time of a whole CI run.
+     - built
+   * - 9
+     - The loading row could not see load, because SAE comes from a fixed chain.
+     - minor
+     - ``increase_pct`` is the access time at equal sensing margin, with the plain CLK-to-Q change and the differential lost beside it.
+     - ``loading``. The run with 5 fF more on each monitor input is not made.
+     - built
+   * - 10
+     - SAE fired in writes, so Q changed in writes.
+     - minor
+     - SAE gated by RD.
+     - ``checkerboard`` checks that Q holds through writes and idle cycles and takes ``t_access_ns`` only from reads that toggle Q.
+     - fixed
+   * - 11
+     - The input latches reopened while the wordline fell, so a new address could pulse the next row.
+     - minor
+     - LCLK opens the latches only after a replica wordline has fallen.
+     - ``checkerboard`` writes the inverse to the next row and prints the peak of every unselected wordline. ``benches/blocks/control_decoder.sp`` prints the highest row when LCLK falls.
+     - fixed
+   * - 12
+     - Slow was paired with cold and fast with hot, so the worst races may lie at crossings.
+     - minor
+     - Each block's shortest bench runs once at ss 1.08 V 105 C, ff 1.32 V -40 C, fs 1.08 V and sf 1.32 V before the corners count as closed.
+     - Not run yet.
+     - open
+   * - 13
+     - ERR could rise at power-up.
+     - minor
+     - ERR is valid after one whole low phase. Every bench starts in the low phase with its latches defined.
+     - Every bench.
+     - fixed
+   * - 14
+     - The hold-leakage stretch row is out of reach, and its remedy was wrong.
+     - minor
+     - The remedy was dropped and the row is expected unmet.
+     - ``leakage`` at ff_hot.
+     - built
+   * - 15
+     - A duty cycle under 50% shortens the high phase.
+     - minor
+     - The datasheet states a high phase of at least 4.75 ns.
+     - ``doc/datasheet.md``.
+     - fixed
+   * - R1
+     - A cell just below the trip point at sf_hot gives a small differential at a fixed SAE, which the amplifier's offset can overturn with ERR low.
+     - serious
+     - SAE comes from a copy of the read stack, so the differential at SAE is several hundred mV at every corner (``readmc``, ``benches/blocks/control_decoder.sp``). A read of a cell just below trip with offset applied is not built.
+     - Not built.
+     - open
+   * - R2
+     - A cell about 5x slow passes V_L just before the capture while its flag sets just after it, so ERR stays low.
+     - serious
+     - The err_register delays the falling edge of each LOW by copies of the XOR, the output inverter, the overlap gate and the latch gates, so 'passed V_L' is seen only when a flag could already have set.
+     - The sweep with fine steps around the capture is not built.
+     - open
+   * - R3
+     - The macro has no input setup or hold limits, and every bench gives 0.3 ns of hold.
+     - serious
+     - Not built yet.
+     - None.
+     - open
+   * - R4
+     - The column is never checked or extracted as one layout.
+     - serious
+     - The drawn column is not built yet. Every row is met on the schematic only.
+     - None.
+     - open
+   * - R5
+     - A slow clock can let a healthy read's floating bitline drift through V_H at ff_hot and raise a false flag.
+     - serious
+     - Not decided yet.
+     - None.
+     - open

@@ -1,0 +1,103 @@
+# Column periphery
+
+The column periphery is three leaf blocks on BL and BLB: the precharge, the sense amplifier and the write driver. All three are sg13_lv transistors. Every figure below comes from the schematic.
+
+## Precharge
+
+| Port | Function |
+|---|---|
+| BL, BLB | bitlines |
+| PCHB | precharge and equalize while low |
+| VDD | supply |
+
+Two PMOS precharge devices of 0.45/0.13 um and one PMOS equalizer of 0.3/0.13 um. We kept the devices narrow to hold their drain capacitance on the bitline down, and they still restore a bitline from 0 V to 0.98 VDD in at most 0.67 ns after PCHB falls. The equalizer pulls the high bitline down briefly at the start of the low phase. This is harmless because ARM is low then.
+
+When PCHB rises, the channel charge and overlap of the precharge devices lift both bitlines 25 to 30 mV above VDD before the wordline rises. The differential figures below include this step.
+
+## Sense amplifier
+
+| Port | Function |
+|---|---|
+| BL, BLB | bitlines, gates only |
+| SAE | fires on the rising edge, resets while low |
+| Q | read data, 1 when BLB falls and BL stays high |
+| VDD, VSS | supply |
+
+The input pair (0.6/0.5 um) has its sources on VSS and drives the latch through two enable switches (1/0.13 um) gated by SAE. While SAE is low the latch outputs are reset to VDD and equalized, the tails sit one threshold below VDD and the pair's drains are low. The input gates therefore stay in inversion, and SAE moves little of their charge, which keeps kickback low. A copy of SAE delayed by two inverters grounds the tails after the pair has set the imbalance. The cross-coupled latch is 1.2/0.2 um for both NMOS and PMOS.
+
+Each latch output drives one inverter of the same size (setq, clrq), into a NOR set-reset latch. Q is NOR(holdb, clrq), with 2.4 um PMOS and 1 um NMOS, so a read of 0 pulls Q low one stage earlier than through the latch. While SAE is low both inverters are low and the latch holds, so Q changes only when SAE fires and holds through writes and idle cycles.
+
+The Pelgrom estimate of the offset (3.9 mV um NMOS, 2.2 mV um PMOS) is 10.1 mV for the input pair and about 11 mV in total. The mismatch run disagrees, see below.
+
+## Write driver
+
+| Port | Function |
+|---|---|
+| D | write data |
+| CLK | latch clock (LCLK), transparent while low, holds while high |
+| WEN | pull-downs on while high |
+| BL, BLB | bitlines, BL pulled low for D = 0, BLB for D = 1 |
+| VDD, VSS | supply |
+
+A transmission-gate latch with a clocked feedback inverter holds D. Two NOR gates form WEN and not D (for BL) and WEN and D (for BLB), and each drives one 0.8/0.13 um NMOS pull-down, so each bitline carries a single drain instead of a two-device stack.
+
+## Testbenches
+
+`benches/blocks/column_periphery.sp` holds one column of 16 bitcells with the addressed cell at the far end, the three blocks, Q loaded with 20 fF and one sg13g2_buf_1, and 4 fF on each bitline for the monitor inputs. The Metal2 wire is 6.8 fF a bitline: 40 um at 0.169 fF/um, the PDK's Metal2 RC fit for parasitic estimation (its tech LEF value without neighbours is 0.093 fF/um). The wordline also carries 120 fF for the gates of the other 15 cells of the row. Every input comes through 200 ohm with 100 ps edges on a 10 ns cycle. The sequence is write 1, read, write 0, read, idle, read, starting in the low phase with every latch set by .ic. The precharge runs from its own supply, and the charge it delivers in the low phase after the first read, divided by the bitline swing, gives the bitline capacitance.
+
+SAE fires at a fixed time after the wordline's 50% point, chosen for each corner from supply and temperature so that the nominal differential is about 270 mV: 0.18 ns at tt, 0.22 ns at ss_cold, 0.17 ns at ff_hot, 0.28 ns at sf_hot and 0.12 ns at fs_cold.
+
+Three more decks cover what the column run cannot:
+
+- `benches/blocks/sense_amp_150mv.sp` reads 1, 0, 1, 0 with the falling bitline held 150 mV below the one at VDD.
+- `benches/blocks/write_weak_cell.sp` writes 1 and 0 into a bench copy of the bitcell with access and pull-down widths divided by 3.
+- `benches/blocks/sense_amp_offset.sp` steps BL - BLB through -40 to +40 mV and counts the reads that return 1.
+
+The runs use a scratch configuration of kind models that lists bitcell, precharge, sense_amp and write_driver as cells and these four decks as benches (`column`, `sa150`, `weak`, `offset`). For example, `signoff sim build/scratch/column_periphery.toml column --corner tt`. One run of the column bench takes 22 s of CPU on one thread.
+
+## Results
+
+Column bench, `signoff sim build/scratch/column_periphery.toml column --corner CORNER`, schematic:
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Bitline capacitance, fF | 25.9 | 25.3 | 26.7 | 26.0 | 26.0 |
+| Healthy fall T_h, 80% to 30%, ps | 326 | 362 | 348 | 523 | 219 |
+| Differential 0.25 ns after wordline, mV | 419 | 313 | 455 | 225 | 698 |
+| Differential 0.4 ns after wordline, mV | 713 | 551 | 757 | 401 | 1062 |
+| Differential 0.6 ns after wordline, mV | 988 | 827 | 1034 | 621 | 1283 |
+| SAE after wordline 50%, ps | 182 | 222 | 172 | 282 | 122 |
+| Differential at SAE, mV | 279 | 269 | 280 | 263 | 274 |
+| SAE to Q 50%, rise / fall, ps | 303 / 274 | 445 / 390 | 233 / 218 | 371 / 356 | 253 / 222 |
+| Kickback on the high bitline, mV | 24 | 15 | 33 | 22 | 28 |
+| Write fall 80% to 30%, worst bitline, ps | 59 | 90 | 45 | 85 | 43 |
+| Write fall over T_h | 0.18 | 0.25 | 0.13 | 0.16 | 0.19 |
+| Write flip after wordline 50%, ps | 156 | 261 | 153 | 272 | 100 |
+| Precharge to 0.98 VDD after the falling edge, worst, ps | 928 | 1154 | 797 | 978 | 864 |
+| Precharge to 0.98 VDD after PCHB 50%, ps | 469 | 670 | 339 | 514 | 409 |
+| Q holds through writes and idle | yes | yes | yes | yes | yes |
+| Reads correct (of 3) | 3 | 3 | 3 | 3 | 3 |
+| Writes correct (of 2) | 2 | 2 | 2 | 2 | 2 |
+
+Sense amplifier at 150 mV, `signoff sim build/scratch/column_periphery.toml sa150 --corner CORNER`, schematic:
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Reads correct (of 4) | 4 | 4 | 4 | 4 | 4 |
+| SAE to Q 50%, rise / fall, ps | 334 / 310 | 528 / 479 | 253 / 230 | 402 / 393 | 279 / 251 |
+| Kickback, bitline held through 2 kohm, mV | 11 | 8 | 14 | 10 | 11 |
+
+Weakened cell, `signoff sim build/scratch/column_periphery.toml weak --corner CORNER`, schematic. Both writes flip the cell at every corner, well inside the high phase:
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Flip after wordline 50%, write 1 / write 0, ps | 222 / 224 | 326 / 332 | 277 / 277 | 412 / 416 | 148 / 149 |
+
+The healthy fall in this column is about 10% shorter than the bitcell's figures on an ideal 25 fF (0.33 against 0.37 ns at tt). The capacitance from the precharge charge is an average over the whole swing, while the sense amplifier's input gates and the junctions hold less charge at low bitline voltage.
+
+## Not met
+
+- Offset. Nominal at tt, `signoff sim build/scratch/column_periphery.toml offset --corner tt` returns 1 only at +30 and +40 mV, a systematic offset of 20 to 30 mV. In 30 mismatch samples at tt (the same deck in a configuration with a `samples = 30` row, run with `-j 2`), 11 samples read 0 at +40 mV and 7 read 1 at -40 mV, so the sigma is several times the 15 mV allowed. Quadrupling the area of the input pair and the latch did not change the outcomes, so the cause lies in the evaluation, not in the sizes that Pelgrom covers. The 150 mV reads pass only because they carry no mismatch.
+- SAE to Q at tt is 303 ps, under 0.5 ns but not well under, and 445 ps at ss_cold. Both latch outputs fall to about mid-rail together before the latch regenerates, and the two NOR stages behind it add about 100 ps. This is the same weakness as the offset.
+- Bitline capacitance is 25.3 to 26.7 fF, inside 20 to 30 fF but above the nominal 25 fF. The sense amplifier's input gates are about 2.5 fF of it.
+- The crossings outside the five corners were not run.
