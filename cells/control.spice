@@ -2,8 +2,8 @@
 .subckt control CLK EN WE A0 A1 A2 A3 AL0 AL1 AL2 AL3 LCLK WLEN PCHB SAE WEN RD ARM CLR ECLK VDD VSS
 
 * CLOCK BUFFERS
-xclknp clkn CLK VDD VDD sg13_lv_pmos w=3u l=0.13u     ; ECLK and ARM drivers
-xclknn clkn CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
+xclknp clkn CLK VDD VDD sg13_lv_pmos w=2.2u l=0.13u     ; ECLK and ARM drivers
+xclknn clkn CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xeclkp ECLK clkn VDD VDD sg13_lv_pmos w=3u l=0.13u       ; 16 err_register clocks and wire
 xeclkn ECLK clkn VSS VSS sg13_lv_nmos w=2u l=0.13u
 xarmp ARM clkn VDD VDD sg13_lv_pmos w=3u l=0.13u         ; 32 pulse_detector inputs and wire
@@ -47,24 +47,28 @@ xrrn1 rseln ren rrs1 VSS sg13_lv_nmos w=2u l=0.13u
 xrrn2 rrs1 VDD rrs2 VSS sg13_lv_nmos w=2u l=0.13u
 xrrn3 rrs2 VDD VSS VSS sg13_lv_nmos w=2u l=0.13u
 xrwlp rwl rseln VDD VDD sg13_lv_pmos w=8u l=0.13u
-xrwln rwl rseln VSS VSS sg13_lv_nmos w=6u l=0.13u       ; 3/4 of the row driver
+xrwln rwl rseln VSS VSS sg13_lv_nmos w=8u l=0.13u       ; 3/4 of the row driver
 xrload VSS rwl VSS VSS sg13_lv_nmos w=20.4u l=1.5u ng=34 ; 32 access gates and 40 um of wire
 
 * REPLICA DETECTOR
 * A strong NMOS against a small PMOS puts the switching point low, so quietn
 * falls only once the replica is near the bottom of its swing.
-xdetp quiet rwl VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xdetn quiet rwl VSS VSS sg13_lv_nmos w=6u l=0.13u
-xq1p quietn quiet VDD VDD sg13_lv_pmos w=2u l=0.13u
+xdetp quiet rwl VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+xdetn quiet rwl VSS VSS sg13_lv_nmos w=3u l=0.13u
+xq1p quietn quiet VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 xq1n quietn quiet VSS VSS sg13_lv_nmos w=3u l=0.13u
+xq2p quietb quietn VDD VDD sg13_lv_pmos w=6u l=0.13u
+xq2n quietb quietn VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * PRECHARGE STROBE
 * NAND of the inverted clock and the replica status, with no stage between the
 * detector and the strobe, so the precharge starts early in the low phase.
-xpbp1 PCHB clkn VDD VDD sg13_lv_pmos w=3u l=0.13u         ; 16 precharge pairs and equalizers
-xpbp2 PCHB quiet VDD VDD sg13_lv_pmos w=3u l=0.13u
-xpbn1 PCHB quiet pbs VSS sg13_lv_nmos w=6u l=0.13u
-xpbn2 pbs clkn VSS VSS sg13_lv_nmos w=6u l=0.13u
+xpclkp pclk CLK VDD VDD sg13_lv_pmos w=3u l=0.13u
+xpclkn pclk CLK VSS VSS sg13_lv_nmos w=3u l=0.13u
+xpbp1 PCHB pclk VDD VDD sg13_lv_pmos w=6u l=0.13u         ; 16 precharge pairs and equalizers
+xpbp2 PCHB quietb VDD VDD sg13_lv_pmos w=3u l=0.13u
+xpbn1 PCHB quietb pbs VSS sg13_lv_nmos w=8u l=0.13u
+xpbn2 pbs pclk VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * INPUT LATCHES
 * Transparent while LCLK is low. The clocked input inverter only drives the
@@ -178,7 +182,7 @@ xstn start startn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xs1p s1n start VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xs1a s1n start s1m VSS sg13_lv_nmos w=0.6u l=1.5u
 xs1d s1m start VSS VSS sg13_lv_nmos w=0.65u l=0.13u
-xs1c VSS s1n VSS VSS sg13_lv_nmos w=0.6u l=0.5u        ; sets the differential at SAE
+xs1c VSS s1n VSS VSS sg13_lv_nmos w=0.6u l=0.4u        ; sets the differential at SAE
 xs1ip s1 s1n VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 xs1in s1 s1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 

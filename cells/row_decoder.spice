@@ -88,7 +88,7 @@ xr0n1 sel0n WLEN r0s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr0n2 r0s1 lo0 r0s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr0n3 r0s2 hi0 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd0p WL0 sel0n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd0n WL0 sel0n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd0n WL0 sel0n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 1
 xr1p1 sel1n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -98,7 +98,7 @@ xr1n1 sel1n WLEN r1s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr1n2 r1s1 lo1 r1s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr1n3 r1s2 hi0 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd1p WL1 sel1n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd1n WL1 sel1n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd1n WL1 sel1n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 2
 xr2p1 sel2n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -108,7 +108,7 @@ xr2n1 sel2n WLEN r2s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr2n2 r2s1 lo2 r2s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr2n3 r2s2 hi0 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd2p WL2 sel2n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd2n WL2 sel2n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd2n WL2 sel2n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 3
 xr3p1 sel3n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -118,7 +118,7 @@ xr3n1 sel3n WLEN r3s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr3n2 r3s1 lo3 r3s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr3n3 r3s2 hi0 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd3p WL3 sel3n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd3n WL3 sel3n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd3n WL3 sel3n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 4
 xr4p1 sel4n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -128,7 +128,7 @@ xr4n1 sel4n WLEN r4s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr4n2 r4s1 lo0 r4s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr4n3 r4s2 hi1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd4p WL4 sel4n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd4n WL4 sel4n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd4n WL4 sel4n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 5
 xr5p1 sel5n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -138,7 +138,7 @@ xr5n1 sel5n WLEN r5s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr5n2 r5s1 lo1 r5s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr5n3 r5s2 hi1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd5p WL5 sel5n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd5n WL5 sel5n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd5n WL5 sel5n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 6
 xr6p1 sel6n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -148,7 +148,7 @@ xr6n1 sel6n WLEN r6s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr6n2 r6s1 lo2 r6s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr6n3 r6s2 hi1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd6p WL6 sel6n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd6n WL6 sel6n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd6n WL6 sel6n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 7
 xr7p1 sel7n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -158,7 +158,7 @@ xr7n1 sel7n WLEN r7s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr7n2 r7s1 lo3 r7s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr7n3 r7s2 hi1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd7p WL7 sel7n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd7n WL7 sel7n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd7n WL7 sel7n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 8
 xr8p1 sel8n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -168,7 +168,7 @@ xr8n1 sel8n WLEN r8s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr8n2 r8s1 lo0 r8s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr8n3 r8s2 hi2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd8p WL8 sel8n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd8n WL8 sel8n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd8n WL8 sel8n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 9
 xr9p1 sel9n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -178,7 +178,7 @@ xr9n1 sel9n WLEN r9s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr9n2 r9s1 lo1 r9s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr9n3 r9s2 hi2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd9p WL9 sel9n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd9n WL9 sel9n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd9n WL9 sel9n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 10
 xr10p1 sel10n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -188,7 +188,7 @@ xr10n1 sel10n WLEN r10s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr10n2 r10s1 lo2 r10s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr10n3 r10s2 hi2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd10p WL10 sel10n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd10n WL10 sel10n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd10n WL10 sel10n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 11
 xr11p1 sel11n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -198,7 +198,7 @@ xr11n1 sel11n WLEN r11s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr11n2 r11s1 lo3 r11s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr11n3 r11s2 hi2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd11p WL11 sel11n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd11n WL11 sel11n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd11n WL11 sel11n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 12
 xr12p1 sel12n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -208,7 +208,7 @@ xr12n1 sel12n WLEN r12s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr12n2 r12s1 lo0 r12s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr12n3 r12s2 hi3 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd12p WL12 sel12n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd12n WL12 sel12n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd12n WL12 sel12n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 13
 xr13p1 sel13n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -218,7 +218,7 @@ xr13n1 sel13n WLEN r13s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr13n2 r13s1 lo1 r13s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr13n3 r13s2 hi3 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd13p WL13 sel13n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd13n WL13 sel13n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd13n WL13 sel13n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 14
 xr14p1 sel14n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -228,7 +228,7 @@ xr14n1 sel14n WLEN r14s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr14n2 r14s1 lo2 r14s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr14n3 r14s2 hi3 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd14p WL14 sel14n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd14n WL14 sel14n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd14n WL14 sel14n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * row 15
 xr15p1 sel15n WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -238,6 +238,6 @@ xr15n1 sel15n WLEN r15s1 VSS sg13_lv_nmos w=2u l=0.13u
 xr15n2 r15s1 lo3 r15s2 VSS sg13_lv_nmos w=2u l=0.13u
 xr15n3 r15s2 hi3 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xd15p WL15 sel15n VDD VDD sg13_lv_pmos w=8u l=0.13u
-xd15n WL15 sel15n VSS VSS sg13_lv_nmos w=6u l=0.13u
+xd15n WL15 sel15n VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 .ends row_decoder

@@ -1,62 +1,69 @@
 * Latch-type sense amplifier with set-reset output latch
 .subckt sense_amp BL BLB SAE Q VDD VSS
 
-* TAIL DRIVE
-* The tail takes SAE through two inverters, so the reset devices below are
-* off before the tail conducts and cannot bias the decision
-xn1 saeb SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp1 saeb SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
-xn2 fire saeb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp2 fire saeb VDD VDD sg13_lv_pmos w=2.5u l=0.13u
-
-* TAIL
-xn3 tail fire VSS VSS sg13_lv_nmos w=0.4u l=0.5u
-
-* KICKBACK CANCELLATION
-xn23 cancel saeb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xp23 cancel saeb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xn20 cancel BL cancel VSS sg13_lv_nmos w=1u l=0.3u
-xn21 cancel BLB cancel VSS sg13_lv_nmos w=1u l=0.3u
-
 * INPUT PAIR
-* Saturated during evaluation, so its area sets the offset.
-xn4 da BL tail VSS sg13_lv_nmos w=1u l=0.3u
-xn5 db BLB tail VSS sg13_lv_nmos w=1u l=0.3u
+* Sources on VSS and drains low while SAE is low, so the gates stay in
+* inversion and SAE moves little of their charge (low kickback). The pair
+* works in triode as a conductance ratio, so it is long enough to set the
+* current against the switches and the latch. Pelgrom at 3.9 mV um gives
+* 3.9/sqrt(0.6*0.5) = 7.1 mV a device, 10.1 mV for the pair.
+xn1 ina BL VSS VSS sg13_lv_nmos w=0.6u l=0.5u
+xn2 inb BLB VSS VSS sg13_lv_nmos w=0.6u l=0.5u
+
+* ENABLE SWITCHES
+xn3 taila SAE ina VSS sg13_lv_nmos w=1u l=0.13u
+xn4 tailb SAE inb VSS sg13_lv_nmos w=1u l=0.13u
+
+* REGENERATION SWITCHES
+* A copy of SAE delayed by two inverters grounds the tails once the input
+* pair has set the imbalance, so the latch regenerates at full strength
+xn18 saeb SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xp18 saeb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xn19 saed saeb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xp19 saed saeb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xn20 taila saed VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn21 tailb saed VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * LATCH
-xn6 outa outb da VSS sg13_lv_nmos w=1.5u l=0.2u
-xn7 outb outa db VSS sg13_lv_nmos w=1.5u l=0.2u
-xp6 outa outb VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xp7 outb outa VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+* 1.2/0.2 gives 8.0 mV (NMOS) and 4.5 mV (PMOS) a device by Pelgrom. The
+* estimate for the whole amplifier is about 11 mV, but the 30-sample
+* mismatch run spreads several times wider, so the offset is not met yet.
+xn5 outa outb taila VSS sg13_lv_nmos w=1.2u l=0.2u
+xn6 outb outa tailb VSS sg13_lv_nmos w=1.2u l=0.2u
+xp5 outa outb VDD VDD sg13_lv_pmos w=1.2u l=0.2u
+xp6 outb outa VDD VDD sg13_lv_pmos w=1.2u l=0.2u
 
 * RESET
-xp8 outa SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xp9 outb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xp10 da SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xp11 db SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xp7 outa SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xp8 outb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xp9 outa SAE outb VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * SET AND CLEAR INVERTERS
-xn12 setq outa VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp12 setq outa VDD VDD sg13_lv_pmos w=1u l=0.13u
-xn13 clrq outb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp13 clrq outb VDD VDD sg13_lv_pmos w=1u l=0.13u
+* Both sit in the same state while SAE is low, so the two latch outputs
+* see equal loads whatever Q holds
+xn10 setq outa VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xp10 setq outa VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xn11 clrq outb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xp11 clrq outb VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 
-* SET AND CLEAR BUFFERS
-xn24 seta setq VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp24 seta setq VDD VDD sg13_lv_pmos w=1u l=0.13u
-xn25 clra clrq VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp25 clra clrq VDD VDD sg13_lv_pmos w=1u l=0.13u
+* OUTPUT LATCH
+* hold = NOR(clrq, holdb), holdb = NOR(setq, hold). The set and clear
+* NMOS are wide because they flip the latch; the feedback side only holds.
+xp12 hold_mid clrq VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xp13 hold holdb hold_mid VDD sg13_lv_pmos w=1.2u l=0.13u
+xn12 hold clrq VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn13 hold holdb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xp14 holdb_mid setq VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xp15 holdb hold holdb_mid VDD sg13_lv_pmos w=1.2u l=0.13u
+xn14 holdb setq VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn15 holdb hold VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
-* OUTPUT DRIVERS
-xp14 Q seta VDD VDD sg13_lv_pmos w=3u l=0.13u
-xn14 Q clrq VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xp15 qb clra VDD VDD sg13_lv_pmos w=3u l=0.13u
-xn15 qb setq VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-
-* KEEPER
-xp16 Q qb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn16 Q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xp17 qb Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn17 qb Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* Q DRIVER
+* Q = NOR(holdb, clrq). clrq pulls Q low directly, so a read of 0 skips
+* the two latch stages. 20 fF plus one buffer input.
+xp16 q_mid clrq VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+xp17 Q holdb q_mid VDD sg13_lv_pmos w=2.4u l=0.13u
+xn16 Q holdb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn17 Q clrq VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 .ends sense_amp
