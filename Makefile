@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gourd.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
-SEQUENCES := checkerboard readboth monpower
+SEQUENCES := checkerboard readboth monpower slowclock
 SLICES := xs xwith xwithout
 
 .PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean
@@ -24,11 +24,13 @@ test:
 stimulus:
 	for sequence in $(SEQUENCES); do tclsh tcl/stimulus.tcl pwl $$sequence benches/stimulus/$$sequence.spice || exit 1; done
 	for slice in $(SLICES); do tclsh tcl/stimulus.tcl ic $$slice benches/stimulus/contents_$$slice.spice || exit 1; done
+	tclsh tcl/stimulus.tcl opposite xs benches/stimulus/opposite_xs.spice
 
 stimulus-check:
 	rm -rf build/stimulus && mkdir -p build/stimulus
 	for sequence in $(SEQUENCES); do tclsh tcl/stimulus.tcl pwl $$sequence build/stimulus/$$sequence.spice || exit 1; done
 	for slice in $(SLICES); do tclsh tcl/stimulus.tcl ic $$slice build/stimulus/contents_$$slice.spice || exit 1; done
+	tclsh tcl/stimulus.tcl opposite xs build/stimulus/opposite_xs.spice
 	diff -r build/stimulus benches/stimulus
 
 signoff:
@@ -36,3 +38,14 @@ signoff:
 
 clean:
 	rm -rf build/signoff build/stimulus
+
+# BLOCK BENCHES, outside CI
+BLOCKS := benches/blocks/blocks.toml
+ALL_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold
+
+blocks:
+	$(SIGNOFF) sim $(BLOCKS) column sa150 weak --corner $(ALL_CORNERS) -j 2
+	$(SIGNOFF) sim $(BLOCKS) control_decoder --corner $(ALL_CORNERS) -j 2
+	$(SIGNOFF) sim $(BLOCKS) detector delay --corner $(ALL_CORNERS) -j 2
+	$(SIGNOFF) sim $(BLOCKS) trip_blocks --corner $(ALL_CORNERS) -j 2
+	$(SIGNOFF) sim $(BLOCKS) monitor --corner $(ALL_CORNERS) -j 2

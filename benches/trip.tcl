@@ -25,7 +25,7 @@ proc flagged {scale} {
 if {[catch {
     flagged 1.0
     set healthy [dict get $trials 1.0000 fall]
-    set found [::gourd::search::first_flag flagged 1.0 $highestScale 3 0.08 8]
+    set found [::gourd::search::first_flag flagged 1.0 $highestScale 3 0.1 9]
     set below [dict get $trials [format %.4f [dict get $found low]] fall]
     set above [dict get $trials [format %.4f [dict get $found high]] fall]
     set ratio [expr {0.5 * ($below + $above) / $healthy}]

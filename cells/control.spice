@@ -38,8 +38,8 @@ xrenlp VDD ren VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16  ; the 16 row gates on W
 xrenln VSS ren VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16
 
 * REPLICA WORDLINE
-* Row gate and driver as in row_decoder, with a pull-down three quarters as wide, so
-* the replica falls behind every real row.
+* Row gate and driver as in row_decoder, so the replica falls with the rows. Its
+* lumped gate load lags a real row slightly, and the detector adds the margin.
 xrrp1 rseln ren VDD VDD sg13_lv_pmos w=2u l=0.13u       ; as a row gate
 xrrp2 rseln VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
 xrrp3 rseln VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -47,22 +47,22 @@ xrrn1 rseln ren rrs1 VSS sg13_lv_nmos w=2u l=0.13u
 xrrn2 rrs1 VDD rrs2 VSS sg13_lv_nmos w=2u l=0.13u
 xrrn3 rrs2 VDD VSS VSS sg13_lv_nmos w=2u l=0.13u
 xrwlp rwl rseln VDD VDD sg13_lv_pmos w=8u l=0.13u
-xrwln rwl rseln VSS VSS sg13_lv_nmos w=8u l=0.13u       ; 3/4 of the row driver
-xrload VSS rwl VSS VSS sg13_lv_nmos w=20.4u l=1.5u ng=34 ; 32 access gates and 40 um of wire
+xrwln rwl rseln VSS VSS sg13_lv_nmos w=8u l=0.13u
+xrload VSS rwl VSS VSS sg13_lv_nmos w=20.4u l=1.5u ng=34 ; 32 bitcell access gates and 40 um of wire
 
 * REPLICA DETECTOR
-* A strong NMOS against a small PMOS puts the switching point low, so quietn
-* falls only once the replica is near the bottom of its swing.
+* A strong NMOS against a small PMOS puts the switching point low, so quiet
+* rises only once the replica is near the bottom of its swing.
 xdetp quiet rwl VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 xdetn quiet rwl VSS VSS sg13_lv_nmos w=3u l=0.13u
 xq1p quietn quiet VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xq1n quietn quiet VSS VSS sg13_lv_nmos w=3u l=0.13u
+xq1n quietn quiet VSS VSS sg13_lv_nmos w=3u l=0.13u     ; LCLK gate and quietb
 xq2p quietb quietn VDD VDD sg13_lv_pmos w=6u l=0.13u
 xq2n quietb quietn VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * PRECHARGE STROBE
-* NAND of the inverted clock and the replica status, with no stage between the
-* detector and the strobe, so the precharge starts early in the low phase.
+* A NAND of its own inverted clock and the replica status, two gates after the
+* detector, so the precharge starts early enough in the low phase at ss_cold.
 xpclkp pclk CLK VDD VDD sg13_lv_pmos w=3u l=0.13u
 xpclkn pclk CLK VSS VSS sg13_lv_nmos w=3u l=0.13u
 xpbp1 PCHB pclk VDD VDD sg13_lv_pmos w=6u l=0.13u         ; 16 precharge pairs and equalizers
@@ -140,13 +140,13 @@ xa3op AL3 a3x VDD VDD sg13_lv_pmos w=1u l=0.13u
 xa3on AL3 a3x VSS VSS sg13_lv_nmos w=0.7u l=0.13u
 
 * WORDLINE ENABLE
-xwlenp1 wlenn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u      ; 9 um driver gate both ways
+xwlenp1 wlenn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u      ; CLK releases every row
 xwlenp2 wlenn lclki VDD VDD sg13_lv_pmos w=2u l=0.13u
 xwlenp3 wlenn enl VDD VDD sg13_lv_pmos w=2u l=0.13u
 xwlenn1 wlenn lclki wlens1 VSS sg13_lv_nmos w=3u l=0.13u
 xwlenn2 wlens1 CLK wlens2 VSS sg13_lv_nmos w=3u l=0.13u
 xwlenn3 wlens2 enl VSS VSS sg13_lv_nmos w=3u l=0.13u
-xwlenp WLEN wlenn VDD VDD sg13_lv_pmos w=10u l=0.13u       ; 16 row gates, about 45 fF
+xwlenp WLEN wlenn VDD VDD sg13_lv_pmos w=10u l=0.13u      ; 16 row gates, 64 um of gate
 xwlenn WLEN wlenn VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * READ AND WRITE ENABLES
@@ -176,9 +176,10 @@ xstn start startn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * SENSE DELAY CHAIN
 * The stage discharges its node through a copy of the cell's read stack (access
-* 0.45u/1.05u over pull-down 0.5u/0.13u) into one access-gate load, so its delay
-* follows the cell current. The inverter restores the edge. The falling edge
-* is fast because the stage pull-up is a short PMOS.
+* 0.6u/1.5u over pull-down 0.65u/0.13u) so its delay follows the cell current.
+* The load is a 0.6/0.4 um gate rather than a full access gate, which would
+* push SAE later. The falling edge is fast because the stage pull-up is a short
+* PMOS.
 xs1p s1n start VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xs1a s1n start s1m VSS sg13_lv_nmos w=0.6u l=1.5u
 xs1d s1m start VSS VSS sg13_lv_nmos w=0.65u l=0.13u

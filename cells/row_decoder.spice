@@ -21,7 +21,7 @@ xa3tp a3t a3n VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 xa3tn a3t a3n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * PREDECODER A1A0
-* inverter drives four row gates, about 14 fF
+* inverter drives four row gates
 xlo0p1 lo0n a0n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xlo0p2 lo0n a1n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xlo0n1 lo0n a0n lo0s VSS sg13_lv_nmos w=0.8u l=0.13u
@@ -48,7 +48,7 @@ xlo3ip lo3 lo3n VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 xlo3in lo3 lo3n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * PREDECODER A3A2
-* inverter drives four row gates, about 14 fF
+* inverter drives four row gates
 xhi0p1 hi0n a2n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xhi0p2 hi0n a3n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xhi0n1 hi0n a2n hi0s VSS sg13_lv_nmos w=0.8u l=0.13u
@@ -76,8 +76,8 @@ xhi3in hi3 hi3n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * ROW GATES AND DRIVERS
 * WLEN always arrives last, so its NMOS sits next to the output and its PMOS is
-* doubled to release the row quickly. The 6 um driver PMOS charges about 140 fF
-* of access gates and wire. The 4 um NMOS sets how soon the row is below 0.1 VDD,
+* doubled to release the row quickly. The 8 um driver PMOS charges about 160 fF
+* of access gates and wire. The 8 um NMOS sets how soon the row is below 0.1 VDD,
 * which the precharge and the input latches wait for.
 
 * row 0

@@ -1,14 +1,14 @@
 #!/usr/bin/env tclsh
 # Writes bench includes: tclsh tcl/stimulus.tcl pwl SEQUENCE FILE, or
-# tclsh tcl/stimulus.tcl ic SLICE FILE for the checkerboard contents of slice instance SLICE.
+# tclsh tcl/stimulus.tcl ic|opposite SLICE FILE for the cell contents of slice instance SLICE.
 lappend auto_path [file dirname [file normalize [info script]]]
 package require gourd::cycles
 package require gourd::sequences
 package require gourd::slicerun
 
 lassign $argv mode name path
-if {$mode ni {pwl ic} || $name eq {} || $path eq {}} {
-    puts stderr "usage: tclsh tcl/stimulus.tcl pwl SEQUENCE FILE | ic SLICE FILE"
+if {$mode ni {pwl ic opposite} || $name eq {} || $path eq {}} {
+    puts stderr "usage: tclsh tcl/stimulus.tcl pwl SEQUENCE FILE | ic SLICE FILE | opposite SLICE FILE"
     exit 2
 }
 if {$mode eq "pwl"} {
@@ -19,9 +19,12 @@ if {$mode eq "pwl"} {
     set ops [set ::gourd::sequences::$name]
     set text [::gourd::cycles::stimulus $ops]
     set title "$name stimulus, [llength $ops] cycles"
-} else {
+} elseif {$mode eq "ic"} {
     set text [::gourd::slicerun::checkerboard_ic $name.xcore $name.xcritical]
     set title "checkerboard contents of slice $name"
+} else {
+    set text [::gourd::slicerun::opposite_ic $name.xcore $name.xcritical]
+    set title "critical cell 0, rest of its column 1, in slice $name"
 }
 set handle [open $path w]
 puts $handle "* $title"

@@ -41,7 +41,7 @@ cal2 al2 0 5f
 cal3 al3 0 5f
 
 * ROWS 0 TO 14
-* 32 access gates and 40 um of wire each
+* 16 bitcells of access gates (152 fF) and 40 um of wire each
 cwl0 wl0 0 160f
 cwl1 wl1 0 160f
 cwl2 wl2 0 160f

@@ -32,3 +32,9 @@ set ::gourd::sequences::readboth {
 set ::gourd::sequences::monpower {
     {W 15 0} {R 15} {R 15} {R 15} {R 15} {I}
 }
+
+# SLOW CLOCK
+# A write and a read of 0 in the critical cell, run with a long high phase.
+set ::gourd::sequences::slowclock {
+    {W 15 0} {R 15}
+}

@@ -64,6 +64,22 @@ proc ::gourd::slicerun::checkerboard_ic {prefix critical} {
     return ".ic\n[join $lines \n]"
 }
 
+# Cell contents for the slow-clock check: the critical cell holds 0 and the
+# other 15 cells of the critical column hold 1, so all of them leak from the
+# bitline that a read of the critical cell leaves high. The critical row's
+# other cells keep the checkerboard.
+proc ::gourd::slicerun::opposite_ic {prefix critical} {
+    set lines {}
+    for {set row 0} {$row < 15} {incr row} {
+        lappend lines [state_ic $prefix.xcolumn.xcell$row 1]
+    }
+    for {set column 0} {$column < 15} {incr column} {
+        lappend lines [state_ic $prefix.xrow$column [expr {(15 + $column) % 2}]]
+    }
+    lappend lines [state_ic $critical 0]
+    return ".ic\n[join $lines \n]"
+}
+
 proc ::gourd::slicerun::state_ic {cell bit} {
     set high "{vdd}"
     if {$bit} {
