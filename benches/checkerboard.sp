@@ -5,7 +5,7 @@ checkerboard through the critical row and column
 .include netlists/slice.spice
 .include benches/stimulus/checkerboard.spice
 .include benches/stimulus/contents_xs.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * MACRO SLICE
 xs CLK EN WE A0 A1 A2 A3 D Q ERR VDD VDDM 0 slice

@@ -2,26 +2,16 @@
 # Scores the checkerboard run that benches/checkerboard.sp left in SIGNOFF_DIR.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require gourd::measure
+package require gourd::post
 package require gourd::score
 package require gourd::sequences
 
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        puts stderr "checkerboard: $name is not set"
-        exit 1
-    }
-}
-set vdd $::env(SIGNOFF_VDD)
 set ops $::gourd::sequences::checkerboard
 
-if {[catch {
-    set table [::gourd::measure::read_table [file join $::env(SIGNOFF_DIR) checkerboard.data]]
+::gourd::post::run checkerboard {
     set result [::gourd::score::checkerboard $table $ops $vdd]
     set windows [::gourd::score::windows $table $ops $vdd]
     set peaks [::gourd::score::wordline_peaks $table $ops $windows]
-} message]} {
-    puts stderr "checkerboard: $message"
-    exit 1
 }
 
 puts [format "correct_pct = %.2f" [dict get $result correct_pct]]

@@ -2,20 +2,13 @@
 # Scores the mismatch read that benches/readmc.sp left in SIGNOFF_DIR.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require gourd::measure
+package require gourd::post
 package require gourd::score
 package require gourd::sequences
 
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        puts stderr "readmc: $name is not set"
-        exit 1
-    }
-}
-set vdd $::env(SIGNOFF_VDD)
 set ops $::gourd::sequences::readboth
 
-if {[catch {
-    set table [::gourd::measure::read_table [file join $::env(SIGNOFF_DIR) readmc.data]]
+::gourd::post::run readmc {
     set windows [::gourd::score::windows $table $ops $vdd]
     set want [::gourd::cycles::expected $ops {}]
     set q [::gourd::score::levels $table q $windows $vdd]
@@ -34,9 +27,6 @@ if {[catch {
     }
     set flags 0
     foreach level $err { incr flags $level }
-} message]} {
-    puts stderr "readmc: $message"
-    exit 1
 }
 
 puts [format "dv_sae_mv = %.2f" [expr {1e3 * [::gourd::measure::worst $margins min]}]]

@@ -2,20 +2,13 @@
 # Scores the slow-clock read that benches/slowclock.sp left in SIGNOFF_DIR.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require gourd::measure
+package require gourd::post
 package require gourd::score
 package require gourd::sequences
 
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        puts stderr "slowclock: $name is not set"
-        exit 1
-    }
-}
-set vdd $::env(SIGNOFF_VDD)
 set ops $::gourd::sequences::slowclock
 
-if {[catch {
-    set table [::gourd::measure::read_table [file join $::env(SIGNOFF_DIR) slowclock.data]]
+::gourd::post::run slowclock {
     set windows [::gourd::score::windows $table $ops $vdd]
     set q [::gourd::score::levels $table q $windows $vdd]
     set err [::gourd::score::levels $table err $windows $vdd]
@@ -23,9 +16,6 @@ if {[catch {
     set times [::gourd::measure::column $table time]
     set high [::gourd::measure::peak $times [::gourd::measure::column $table blb] $rise $fall min]
     set settled [::gourd::measure::value_at $times [::gourd::measure::column $table blb] [expr {$fall - 0.1e-9}]]
-} message]} {
-    puts stderr "slowclock: $message"
-    exit 1
 }
 
 puts [format "err_flags = %d" [lindex $err 1]]

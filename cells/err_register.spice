@@ -1,71 +1,89 @@
 * Per-column read error register
 .subckt err_register FLAGT FLAGC LOWT LOWC RD CLK ERR VDD VSS
 
-* LOW FALL DELAY, TRUE BITLINE
-* LOW may fall just before the capture while a flag is still being set, so
-* its falling edge is held back by copies of the detector's XNOR and output
-* stage and the pulse detector's overlap gate and latch, plus two inverters
-* of margin. Its rising edge passes at once.
-xtbi lowtb LOWT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xtbn lowtb LOWT VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xtgn lowtx VDD LOWT VSS sg13_lv_nmos w=0.15u l=0.13u
-xtgp lowtx VSS LOWT VDD sg13_lv_pmos w=0.3u l=0.13u
-xt1p t1 lowtx VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xt1n t1 lowtx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xt2pa t2 t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xt2pb t2 VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xt2na t2 t1 t2s VSS sg13_lv_nmos w=0.3u l=0.13u
-xt2nb t2s VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xt3p t3 t2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xt3n t3 t2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt4pa t4s VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xt4pb t4 t3 t4s VDD sg13_lv_pmos w=0.6u l=0.13u
-xt4na t4 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xt4nb t4 t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xt5pa t5s VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xt5pb t5 t4 t5s VDD sg13_lv_pmos w=0.6u l=0.13u
-xt5na t5 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xt5nb t5 t4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xt6p t6 t5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xt6n t6 t5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt7p t7 t6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xt7n t7 t6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xtd lowtd lowtb t7 VDD VSS sg13g2_nand2_1
+* CLOCK
+xck clkb CLK VDD VSS sg13g2_inv_1
 
-* LOW FALL DELAY, COMPLEMENT BITLINE
-xcbi lowcb LOWC VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xcbn lowcb LOWC VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xcgn lowcx VDD LOWC VSS sg13_lv_nmos w=0.15u l=0.13u
-xcgp lowcx VSS LOWC VDD sg13_lv_pmos w=0.3u l=0.13u
-xc1p c1 lowcx VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xc1n c1 lowcx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xc2pa c2 c1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xc2pb c2 VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xc2na c2 c1 c2s VSS sg13_lv_nmos w=0.3u l=0.13u
-xc2nb c2s VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xc3p c3 c2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xc3n c3 c2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xc4pa c4s VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xc4pb c4 c3 c4s VDD sg13_lv_pmos w=0.6u l=0.13u
-xc4na c4 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xc4nb c4 c3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xc5pa c5s VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xc5pb c5 c4 c5s VDD sg13_lv_pmos w=0.6u l=0.13u
-xc5na c5 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xc5nb c5 c4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xc6p c6 c5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xc6n c6 c5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xc7p c7 c6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xc7n c7 c6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xcd lowcd lowcb c7 VDD VSS sg13g2_nand2_1
+* LOW PATH START
+* go rises when either LOW falls in the high phase, and stays low while CLK
+* is low, so the replica never fights its own precharge after the capture
+xgo go LOWT LOWC clkb VDD VSS sg13g2_a21oi_1
+
+* LOW PATH SKEW
+* Ten inverters stand in for the detector's output stage, the pulse
+* detector's falling-edge start and skew, its overlap gate and latch, and
+* four gates of margin, so the LOW path never beats the latest flag
+xg1p g1 go VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg1n g1 go VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg2p g2 g1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg2n g2 g1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg3p g3 g2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg3n g3 g2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg4p g4 g3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg4n g4 g3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg5p g5 g4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg5n g5 g4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg6p g6 g5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg6n g6 g5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg7p g7 g6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg7n g7 g6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg8p g8 g7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg8n g8 g7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg9p g9 g8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg9n g9 g8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg10p gor g9 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg10n gor g9 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* LOW PATH REPLICA
+* Same replica bitline, rest level and high-point path as the pulse
+* detector's second replica, so the LOW path tracks the latest flag set at
+* every corner. Precharged while CLK is low, charge sharing when CLK rises.
+xrp rep CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xra rep gor rmid VSS sg13_lv_nmos w=0.3u l=1.5u
+xrd rmid gor VSS VSS sg13_lv_nmos w=0.325u l=0.13u
+xrg VSS rep VSS VSS sg13_lv_nmos w=0.9u l=0.9u
+xrsn rep CLK side VSS sg13_lv_nmos w=0.6u l=0.13u
+xrsp rep clkb side VDD sg13_lv_pmos w=0.6u l=0.13u
+xrz side clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrc side VSS cap_cmim w=2.1u l=2.1u
+
+* REPLICA HIGH-POINT PATH
+xe1p e1 rep VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xe1n1 e1 rep e1s1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xe1n2 e1s1 rep e1s2 VSS sg13_lv_nmos w=0.15u l=0.13u
+xe1n3 e1s2 rep VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe2p e2 e1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xe2n e2 e1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe3p e3 e2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xe3n e3 e2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe4p e4 e3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xe4n e4 e3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xet1n ex e4 VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+xet1p ex e3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xet2n ex e3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xet2p ex e4 VSS VDD sg13_lv_pmos w=0.3u l=0.13u
+xeop passed ex VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xeon passed ex VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* REPLICA LOW-POINT LOAD
+xelp1 el rep els1 VDD sg13_lv_pmos w=0.15u l=0.13u
+xelp2 els1 rep els2 VDD sg13_lv_pmos w=0.15u l=0.13u
+xelp3 els2 rep VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xeln el rep VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+
+* NEITHER BITLINE PASSED V_L
+xn1p n1 passed VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xn1n n1 passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xn2p n2 n1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xn2n n2 n1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xn3p none n2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xn3n none n2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * ERROR CONDITION
-xnone none lowtd lowcd VDD VSS sg13g2_and2_1
 xany any FLAGT FLAGC none VDD VSS sg13g2_or3_1
 xerr derr RD any VDD VSS sg13g2_and2_1
 
 * FALLING-EDGE CAPTURE
-xck clkb CLK VDD VSS sg13g2_inv_1
 xff ERR errb clkb derr VDD VDD VSS sg13g2_dfrbp_1
 
 .ends err_register

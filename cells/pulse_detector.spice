@@ -33,19 +33,46 @@ xt2nb t2s run VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xt3p fall qa VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt3n fall qa VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
+* SET-TIME SKEW
+* Four inverters hold back the second replica's start. The latch needs an
+* overlap of a few gate delays to set, and this skew takes the same gate
+* delays out of D, so the trip ratio no longer rises where gates are slow
+* against the fall (ss_cold).
+xt4p fall1 fall VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt4n fall1 fall VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt5p fall2 fall1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt5n fall2 fall1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt6p fall3 fall2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt6n fall3 fall2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt7p fallr fall3 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt7n fallr fall3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
 * REPLICA BITLINES
-* Each is the cell's read stack at half width on about 25 fF with both of
-* the detector's first stages as load, so it falls from VDD like a bitline
-* twice as slow as a healthy one. Both rest at VDD while CLR is high.
+* Each is the cell's read stack at half width. Its load is the first stages
+* it drives, an NMOS gate capacitor and a MIM capacitor behind a
+* transmission gate. While CLR is high the replica is precharged to VDDM and
+* the MIM capacitor is emptied. When CLR falls the two share charge, so the
+* replica rests near 0.7 VDDM, just above V_H, and no static current flows.
+* The gate capacitor loses charge below Vtn as a bitline does not, which
+* shortens D where Vtn is high (ss_cold) and lengthens it where Vtn is low
+* (ff_hot).
 xrpr repr clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xrar repr run rmidr VSS sg13_lv_nmos w=0.225u l=1.05u
-xrdr rmidr run VSS VSS sg13_lv_nmos w=0.25u l=0.13u
-xrcr repr VSS cap_cmim w=2.9u l=2.9u
+xrar repr run rmidr VSS sg13_lv_nmos w=0.3u l=1.5u
+xrdr rmidr run VSS VSS sg13_lv_nmos w=0.325u l=0.13u
+xrgr VSS repr VSS VSS sg13_lv_nmos w=0.9u l=0.9u
+xrsnr repr clrb sider VSS sg13_lv_nmos w=0.6u l=0.13u
+xrspr repr CLR sider VDDM sg13_lv_pmos w=0.6u l=0.13u
+xrzr sider CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrcr sider VSS cap_cmim w=2.1u l=2.1u
 
 xrpf repf clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xraf repf fall rmidf VSS sg13_lv_nmos w=0.225u l=1.05u
-xrdf rmidf fall VSS VSS sg13_lv_nmos w=0.25u l=0.13u
-xrcf repf VSS cap_cmim w=2.9u l=2.9u
+xraf repf fallr rmidf VSS sg13_lv_nmos w=0.3u l=1.5u
+xrdf rmidf fallr VSS VSS sg13_lv_nmos w=0.325u l=0.13u
+xrgf VSS repf VSS VSS sg13_lv_nmos w=0.9u l=0.9u
+xrsnf repf clrb sidef VSS sg13_lv_nmos w=0.6u l=0.13u
+xrspf repf CLR sidef VDDM sg13_lv_pmos w=0.6u l=0.13u
+xrzf sidef CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrcf sidef VSS cap_cmim w=2.1u l=2.1u
 
 * FIRST REPLICA LOW-POINT PATH
 * Copy of the detector's path from the bitline to the falling edge of PULSE

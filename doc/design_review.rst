@@ -130,6 +130,6 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R5
      - A slow clock can let a healthy read's floating bitline drift through V_H at ff_hot and raise a false flag.
      - serious
-     - Not decided yet.
-     - None.
-     - open
+     - Wrong for this design. The selected cell holds the high bitline at about 0.8 VDD (1.055 V at ff_hot, settled within 80 ns), well above V_H, so the pulse never starts. The datasheet states a high phase of at most 100 ns, the longest that was simulated.
+     - Own row ``slow_clock_false_flags``: ``benches/slowclock.sp`` at ff_hot, a 100 ns high phase with the other 15 cells of the column holding the opposite value.
+     - fixed

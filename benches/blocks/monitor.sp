@@ -1,6 +1,7 @@
 monitor block bench
 
 * SUPPLIES
+.param sc=3.3
 * The healthy column's monitors have their own VDDM source for the energy figure
 vdd VDD 0 {vdd}
 vddm VDDM 0 {vdd}
@@ -35,8 +36,8 @@ cerrh errh 0 20f
 xbh errh_buf errh VDD 0 sg13g2_buf_1
 
 * SLOW COLUMN
-* Access and pull-down narrowed together for about three times the healthy fall
-xcs bls blbs wl VDD 0 bitcell_degraded scale=3.35
+* Access and pull-down narrowed together, scale set for three times the healthy fall
+xcs bls blbs wl VDD 0 bitcell_degraded scale={sc}
 cbls bls 0 25f
 cblbs blbs 0 25f
 xpcs1 bls pchb VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -74,6 +75,24 @@ xbd errd_buf errd VDD 0 sg13g2_buf_1
 .control
 set num_threads=1
 save vdd eclk blh bls fts fcs errh errs errd i(vddm)
+
+* SCALE FOR A 3X FALL
+* One proportional step from the first guess lands within a few percent of 3x
+tran 5p 12n uic
+meas tran vsupply find v(vdd) at=1n
+let v80 = 0.8*vsupply
+let v30 = 0.3*vsupply
+meas tran th80 when v(blh)=v80 fall=1
+meas tran th30 when v(blh)=v30 fall=1
+meas tran ts80 when v(bls)=v80 fall=1
+meas tran ts30 when v(bls)=v30 fall=1
+let guess_ratio = (ts30 - ts80)/(th30 - th80)
+let scale_3x = 3.3*3/guess_ratio
+set scale_s = $&scale_3x
+echo "scale_3x = $scale_s"
+alterparam sc = $scale_s
+reset
+
 tran 5p 21n uic
 meas tran vsupply find v(vdd) at=1n
 let half = 0.5*vsupply

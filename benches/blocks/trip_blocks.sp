@@ -12,6 +12,10 @@ varm arm0 0 pwl(0 0 5.4n 0 5.5n {vdd})
 rarm arm0 arm 1k
 vwl wl0 0 pwl(0 0 6n 0 6.1n {vdd})
 rwl wl0 wl 100
+vclk clk0 0 pwl(0 0 4.95n 0 5.05n {vdd})
+rclk clk0 eclk 1k
+vrd rd0 0 pwl(0 0 5.25n 0 5.35n {vdd})
+rrd rd0 rd 1k
 
 * DEGRADED CELL
 * 21.5 fF and the detector's input make the 25 fF bitline
@@ -22,12 +26,14 @@ cbb blb 0 25f
 * MONITOR
 xd bl p lo VDD 0 transition_detector
 xp p arm clr f VDD 0 pulse_detector
-xe f f lo lo 0 0 e VDD 0 err_register
+xe f f lo lo rd eclk e VDD 0 err_register
+cerr e 0 20f
+xbe e_buf e VDD 0 sg13g2_buf_1
 
 .ic v(bl)={vdd} v(blb)={vdd} v(xc.q)=0 v(xc.qb)={vdd} v(f)=0 v(xp.flagb)={vdd}
 .control
 set num_threads=1
-save vdd bl f p
+save vdd bl f p xe.none
 alterparam sc = 1
 reset
 tran 5p 11n uic
@@ -79,5 +85,18 @@ let th_ps = $th_s*1e12
 echo "th_ps = $&th_ps"
 echo "trip_ratio = $&ratio"
 echo "trip_scale = $hi"
+
+* LOW PATH MARGIN
+* Just above the trip point FLAG sets at the end of the overlap, which is the
+* latest set for a read, so the register's LOW path must fall after it
+alterparam sc = $hi
+reset
+tran 5p 11n uic
+meas tran vs find v(vdd) at=1n
+let half = 0.5*vs
+meas tran t_flag when v(f)=half rise=1 td=6n
+meas tran t_none when v(xe.none)=half fall=1 td=6n
+let low_margin_ps = (t_none - t_flag)*1e12
+echo "low_margin_ps = $&low_margin_ps"
 .endc
 .end

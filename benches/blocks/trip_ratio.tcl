@@ -1,4 +1,4 @@
-# Combines the detector, delay and monitor block benches into one table per corner.
+# Combines the detector, delay, trip_blocks and monitor block benches into one table per corner.
 # Usage: tclsh benches/blocks/trip_ratio.tcl SPEC_DIR [SPEC_DIR ...]
 
 proc read_figures {path} {
@@ -39,13 +39,14 @@ if {$argc < 1} {
 }
 
 set corners {tt ss_cold ff_hot sf_hot fs_cold}
-puts "| corner | V_H (V) | V_L (V) | k | s (ps) | W healthy (ps) | W 3x (ps) | D (ps) | T_h (ps) | D/T_h | trip ratio | 3x lead (ps) | C_in (fF) | energy (fJ) |"
-puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+puts "| corner | V_H (V) | V_L (V) | rest (V) | k | s (ps) | D (ps) | T_h (ps) | trip ratio, formula | trip ratio, blocks | 3x ratio | 3x lead (ps) | LOW margin (ps) | C_in (fF) | energy (fJ) |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 set missing 0
 foreach corner $corners {
     set detector [read_figures [find_log $argv detector $corner]]
     set delay [read_figures [find_log $argv delay $corner]]
     set monitor [read_figures [find_log $argv monitor $corner]]
+    set search [read_figures [find_log $argv trip_blocks $corner]]
 
     # TRIP RATIO
     set ratio "-"
@@ -57,7 +58,7 @@ foreach corner $corners {
         incr missing
     }
 
-    puts "| $corner | [figure $detector v_high %.3f] | [figure $detector v_low %.3f] | [figure $detector k %.3f] | [figure $detector s_healthy_ps %.0f] | [figure $detector w_healthy_ps %.0f] | [figure $detector w_slow_ps %.0f] | [figure $delay d_ps %.0f] | [figure $delay th_ps %.0f] | [figure $delay d_over_th %.2f] | $ratio | [figure $monitor lead_ps %.0f] | [figure $detector cin_ff %.2f] | [figure $monitor energy_per_bitline_fj %.0f] |"
+    puts "| $corner | [figure $detector v_high %.3f] | [figure $detector v_low %.3f] | [figure $delay v_rest %.3f] | [figure $detector k %.3f] | [figure $detector s_healthy_ps %.0f] | [figure $delay d_ps %.0f] | [figure $delay th_ps %.0f] | $ratio | [figure $search trip_ratio %.2f] | [figure $monitor slow_ratio %.2f] | [figure $monitor lead_ps %.0f] | [figure $search low_margin_ps %.0f] | [figure $detector cin_ff %.2f] | [figure $monitor energy_per_bitline_fj %.0f] |"
 }
 if {$missing > 0} {
     puts stderr "$missing corner(s) without detector and delay figures"

@@ -17,6 +17,20 @@ proc ::gourd::search::monotonic {points} {
     }
 }
 
+# One trial of a search: the response at x, which must be one of allowed
+# (a list of words) or, with allowed empty, a number.
+proc ::gourd::search::probe {evaluate x allowed} {
+    set y [{*}$evaluate $x]
+    if {$allowed ne {}} {
+        if {$y ni $allowed} {
+            error "search: trial at $x returned '$y', not [join $allowed { or }]"
+        }
+    } elseif {![string is double -strict $y]} {
+        error "search: trial at $x returned '$y', not a number"
+    }
+    return $y
+}
+
 # FIRST FLAG
 #
 # Smallest x in [low, high] at which the command prefix evaluate returns 1.
@@ -32,12 +46,8 @@ proc ::gourd::search::first_flag {evaluate low high {gridCount 4} {tolerance 0.0
     set used 0
     for {set i 0} {$i < $gridCount} {incr i} {
         set x [expr {$low + ($high - $low) * $i / double($gridCount - 1)}]
-        set y [{*}$evaluate $x]
+        lappend points [list $x [probe $evaluate $x {0 1}]]
         incr used
-        if {$y ni {0 1}} {
-            error "search: trial at $x returned '$y', not 0 or 1"
-        }
-        lappend points [list $x $y]
     }
     monotonic $points
 
@@ -61,11 +71,8 @@ proc ::gourd::search::first_flag {evaluate low high {gridCount 4} {tolerance 0.0
             error "search: no bracket narrower than $tolerance after $steps trials ($below to $above)"
         }
         set x [expr {0.5 * ($below + $above)}]
-        set y [{*}$evaluate $x]
+        set y [probe $evaluate $x {0 1}]
         incr used
-        if {$y ni {0 1}} {
-            error "search: trial at $x returned '$y', not 0 or 1"
-        }
         lappend points [list $x $y]
         monotonic $points
         if {$y} { set above $x } else { set below $x }
@@ -83,15 +90,10 @@ proc ::gourd::search::solve {evaluate target low high {tolerance 0.02} {steps 8}
     if {!($high > $low)} {
         error "search: empty interval $low to $high"
     }
-    set yLow [{*}$evaluate $low]
-    set yHigh [{*}$evaluate $high]
+    set yLow [probe $evaluate $low {}]
+    set yHigh [probe $evaluate $high {}]
     set points [list [list $low $yLow] [list $high $yHigh]]
     set used 2
-    foreach y [list $yLow $yHigh] {
-        if {![string is double -strict $y]} {
-            error "search: trial returned '$y', not a number"
-        }
-    }
     monotonic $points
     if {$yLow > $target || $yHigh < $target} {
         error "search: target $target lies outside $yLow to $yHigh"
@@ -113,11 +115,8 @@ proc ::gourd::search::solve {evaluate target low high {tolerance 0.02} {steps 8}
         set margin [expr {0.05 * ($high - $low)}]
         if {$x < $low + $margin} { set x [expr {$low + $margin}] }
         if {$x > $high - $margin} { set x [expr {$high - $margin}] }
-        set y [{*}$evaluate $x]
+        set y [probe $evaluate $x {}]
         incr used
-        if {![string is double -strict $y]} {
-            error "search: trial at $x returned '$y', not a number"
-        }
         lappend points [list $x $y]
         monotonic $points
         if {$y < $target} {

@@ -13,8 +13,9 @@ Every figure below comes from the schematic with estimated wire loads, not from 
 | Clock frequency | | 100 | | MHz |
 | CLK high phase | 4.75 | | | ns |
 | CLK low phase | 4.75 | | | ns |
+| CLK high phase, longest simulated | | | 100 | ns |
 
-The high phase must be at least 4.75 ns at any duty cycle, because the monitor's capture of a 3x slow read is budgeted inside it. No maximum high phase is stated yet (see Limitations).
+The high phase must be at least 4.75 ns at any duty cycle, because the monitor's capture of a 3x slow read is budgeted inside it. During a long high phase the bitline that a read leaves high is held by the selected cell at about 0.8 VDD while the other cells of the column leak from it, which stays above the monitor's high switching point. This was simulated with a 100 ns high phase at ff_hot (`benches/slowclock.sp`), which is therefore the longest high phase stated.
 
 ## Ports
 
@@ -52,4 +53,4 @@ The column is not drawn, so no area is reported. The bitline's own switching pow
 
 - Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is not drawn yet.
 - The crossings of process, supply and temperature outside the five corners have not been run.
-- A maximum CLK high phase and input setup and hold limits are not stated yet.
+- Input setup and hold limits are not stated yet.
