@@ -3,6 +3,7 @@
 
 * CLOCK
 xck clkb CLK VDD VSS sg13g2_inv_1
+xcd clkd clkb VDD VSS sg13g2_inv_1
 
 * LOW PATH START
 * go rises when either LOW falls in the high phase, and stays low while CLK
@@ -10,9 +11,9 @@ xck clkb CLK VDD VSS sg13g2_inv_1
 xgo go LOWT LOWC clkb VDD VSS sg13g2_a21oi_1
 
 * LOW PATH SKEW
-* Ten inverters stand in for the detector's output stage, the pulse
-* detector's falling-edge start and skew, its overlap gate and latch, and
-* four gates of margin, so the LOW path never beats the latest flag
+* Sixteen inverters stand in for the pulse detector's falling-edge start
+* and skew, its overlap gate and latch, and several gates of margin, so
+* the LOW path never beats the latest flag
 xg1p g1 go VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xg1n g1 go VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xg2p g2 g1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -31,18 +32,32 @@ xg8p g8 g7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xg8n g8 g7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xg9p g9 g8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xg9n g9 g8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xg10p gor g9 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xg10n gor g9 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg10p g10 g9 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg10n g10 g9 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg11p g11 g10 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg11n g11 g10 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg12p g12 g11 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg12n g12 g11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg13p g13 g12 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg13n g13 g12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg14p g14 g13 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg14n g14 g13 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg15p g15 g14 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg15n g15 g14 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg16p gor g15 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg16n gor g15 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * LOW PATH REPLICA
 * Same replica bitline, rest level and high-point path as the pulse
 * detector's second replica, so the LOW path tracks the latest flag set at
-* every corner. Precharged while CLK is low, charge sharing when CLK rises.
+* every corner. The share gate opens on clkd, one gate after the MIM
+* capacitor's discharge device turns off on clkb, because an overlap dumps
+* part of the charge and leaves the rest level 90 mV low (ff_hot).
 xrp rep CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xra rep gor rmid VSS sg13_lv_nmos w=0.3u l=1.5u
 xrd rmid gor VSS VSS sg13_lv_nmos w=0.325u l=0.13u
 xrg VSS rep VSS VSS sg13_lv_nmos w=0.9u l=0.9u
-xrsn rep CLK side VSS sg13_lv_nmos w=0.6u l=0.13u
+xrsn rep clkd side VSS sg13_lv_nmos w=0.6u l=0.13u
 xrsp rep clkb side VDD sg13_lv_pmos w=0.6u l=0.13u
 xrz side clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xrc side VSS cap_cmim w=2.1u l=2.1u

@@ -1,58 +1,69 @@
-* Double-tail sense amplifier with set-reset output latch
+* Latch-type sense amplifier with set-reset output latch
 .subckt sense_amp BL BLB SAE Q VDD VSS
 
-* FIRST STAGE
-xn1 fall_a BL tail VSS sg13_lv_nmos w=1.6u l=0.3u
-xn2 fall_b BLB tail VSS sg13_lv_nmos w=1.6u l=0.3u
-xn3 tail SAE VSS VSS sg13_lv_nmos w=0.4u l=0.3u
-xp1 fall_a SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-xp2 fall_b SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+* INPUT PAIR
+* Sources on VSS and drains low while SAE is low, so the gates stay in
+* inversion and SAE moves little of their charge (low kickback). The pair
+* works in triode as a conductance ratio, so it is long enough to set the
+* current against the switches and the latch. Pelgrom at 3.9 mV um gives
+* 3.9/sqrt(0.6*0.5) = 7.1 mV a device, 10.1 mV for the pair.
+xn1 ina BL VSS VSS sg13_lv_nmos w=0.6u l=0.5u
+xn2 inb BLB VSS VSS sg13_lv_nmos w=0.6u l=0.5u
 
-* KICKBACK CANCELLATION
-xn20 lift tail VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xp20 lift tail VDD VDD sg13_lv_pmos w=1u l=0.13u
-xn21 lift BL lift VSS sg13_lv_nmos w=1u l=0.3u
-xn22 lift BLB lift VSS sg13_lv_nmos w=1u l=0.3u
+* ENABLE SWITCHES
+xn3 taila SAE ina VSS sg13_lv_nmos w=1u l=0.13u
+xn4 tailb SAE inb VSS sg13_lv_nmos w=1u l=0.13u
 
-* SECOND STAGE CLOCK
-xn4 saeb SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp4 saeb SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
+* REGENERATION SWITCHES
+* A copy of SAE delayed by two inverters grounds the tails once the input
+* pair has set the imbalance, so the latch regenerates at full strength
+xn18 saeb SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xp18 saeb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xn19 saed saeb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xp19 saed saeb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xn20 taila saed VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn21 tailb saed VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* SECOND STAGE
-xp5 top saeb VDD VDD sg13_lv_pmos w=4u l=0.13u
-xp6 set clr top VDD sg13_lv_pmos w=2u l=0.13u
-xp7 clr set top VDD sg13_lv_pmos w=2u l=0.13u
-xn6 set clr VSS VSS sg13_lv_nmos w=1u l=0.2u
-xn7 clr set VSS VSS sg13_lv_nmos w=1u l=0.2u
-xn8 set fall_a VSS VSS sg13_lv_nmos w=1u l=0.3u
-xn9 clr fall_b VSS VSS sg13_lv_nmos w=1u l=0.3u
+* LATCH
+* 1.2/0.2 gives 8.0 mV (NMOS) and 4.5 mV (PMOS) a device by Pelgrom. The
+* estimate for the whole amplifier is about 11 mV, but the 30-sample
+* mismatch run spreads several times wider, so the offset is not met yet.
+xn5 outa outb taila VSS sg13_lv_nmos w=1.2u l=0.2u
+xn6 outb outa tailb VSS sg13_lv_nmos w=1.2u l=0.2u
+xp5 outa outb VDD VDD sg13_lv_pmos w=1.2u l=0.2u
+xp6 outb outa VDD VDD sg13_lv_pmos w=1.2u l=0.2u
+
+* RESET
+xp7 outa SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xp8 outb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xp9 outa SAE outb VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * SET AND CLEAR INVERTERS
-xn10 setb set VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-xp10 setb set VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xn11 clrb clr VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-xp11 clrb clr VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* Both sit in the same state while SAE is low, so the two latch outputs
+* see equal loads whatever Q holds
+xn10 setq outa VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xp10 setq outa VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xn11 clrq outb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xp11 clrq outb VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 
 * OUTPUT LATCH
-xp12 hold setb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xp13 hold holdb VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-xn12 hold setb hold_mid VSS sg13_lv_nmos w=0.8u l=0.13u
-xn13 hold_mid holdb VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xp14 holdb clrb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xp15 holdb hold VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-xn14 holdb clrb holdb_mid VSS sg13_lv_nmos w=0.8u l=0.13u
-xn15 holdb_mid hold VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+* hold = NOR(clrq, holdb), holdb = NOR(setq, hold). The set and clear
+* NMOS are wide because they flip the latch; the feedback side only holds.
+xp12 hold_mid clrq VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xp13 hold holdb hold_mid VDD sg13_lv_pmos w=1.2u l=0.13u
+xn12 hold clrq VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn13 hold holdb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xp14 holdb_mid setq VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xp15 holdb hold holdb_mid VDD sg13_lv_pmos w=1.2u l=0.13u
+xn14 holdb setq VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn15 holdb hold VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * Q DRIVER
-xp16 Q setb VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-xp17 q_up holdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xp18 Q clr q_up VDD sg13_lv_pmos w=0.5u l=0.13u
-xn16 Q setb q_down VSS sg13_lv_nmos w=2u l=0.13u
-xn17 q_down clr VSS VSS sg13_lv_nmos w=2u l=0.13u
-xn18 q_down holdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* SET LOAD BALANCE
-xn19 VSS set VSS VSS sg13_lv_nmos w=2u l=0.13u
-xp19 VDD set VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* Q = NOR(holdb, clrq). clrq pulls Q low directly, so a read of 0 skips
+* the two latch stages. 20 fF plus one buffer input.
+xp16 q_mid clrq VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+xp17 Q holdb q_mid VDD sg13_lv_pmos w=2.4u l=0.13u
+xn16 Q holdb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn17 Q clrq VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 .ends sense_amp

@@ -29,7 +29,8 @@ vsae sae_s 0 pwl(0 0 1.45n 0 {1.45n+edge} {vdd} 3.45n {vdd} {3.45n+edge} 0
 + 16.45n 0 {16.45n+edge} {vdd} 18.45n {vdd} {18.45n+edge} 0)
 rsae sae_s sae {rsrc}
 
-.ic v(bl)={vdd} v(blb)={vdd} v(q)=0 v(xsa.hold)=0 v(xsa.holdb)={vdd}
+.ic v(bl)={vdd} v(blb)={vdd} v(q)=0 v(xsa.outa)={vdd} v(xsa.outb)={vdd}
++ v(xsa.holdb)={vdd}
 
 .options method=gear reltol=1e-4
 

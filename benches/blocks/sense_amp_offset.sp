@@ -32,7 +32,7 @@ vsae sae_s 0 pwl(0 0 0.95n 0 {0.95n+edge} {vdd} 1.95n {vdd} {1.95n+edge} 0
 + 3.15n 0 {3.15n+edge} {vdd})
 rsae sae_s sae {rsrc}
 
-.ic v(q)=0 v(xsa.hold)=0 v(xsa.holdb)={vdd}
+.ic v(q)=0 v(xsa.holdb)={vdd}
 
 .options method=gear reltol=1e-4
 

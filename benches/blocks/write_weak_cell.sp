@@ -100,7 +100,7 @@ rd d_s d {rsrc}
 + v(xc11.q)=0 v(xc11.qb)={vdd} v(xc12.q)={vdd} v(xc12.qb)=0
 + v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)={vdd} v(xc14.qb)=0
 + v(xc15.q)=0 v(xc15.qb)={vdd}
-+ v(xsa.hold)=0 v(xsa.holdb)={vdd}
++ v(xsa.outa)={vdd} v(xsa.outb)={vdd} v(xsa.hold)=0 v(xsa.holdb)={vdd}
 + v(xwd.data)={vdd} v(xwd.datab)=0
 
 .options method=gear reltol=1e-4

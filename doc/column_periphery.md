@@ -97,7 +97,7 @@ The healthy fall in this column is about 10% shorter than the bitcell's figures 
 
 ## Not met
 
-- Offset. The bisection gives a nominal offset of 22.7 mV at tt with 1.3 mV of hysteresis (`signoff sim build/scratch/sa2.toml offset --corner tt --samples 0`, schematic). Earlier, nominal at tt, `signoff sim build/scratch/column_periphery.toml offset --corner tt` returns 1 only at +30 and +40 mV, a systematic offset of 20 to 30 mV. In 30 mismatch samples at tt (the same deck in a configuration with a `samples = 30` row, run with `-j 2`), 11 samples read 0 at +40 mV and 7 read 1 at -40 mV, so the sigma is several times the 15 mV allowed. Quadrupling the area of the input pair and the latch did not change the outcomes, so the cause lies in the evaluation, not in the sizes that Pelgrom covers. The 150 mV reads pass only because they carry no mismatch.
+- Offset. The bisection gives a nominal offset of 22.7 mV at tt with 1.3 mV of hysteresis (`signoff sim build/scratch/sa2.toml offset --corner tt --samples 0`, schematic). Earlier, nominal at tt, `signoff sim build/scratch/column_periphery.toml offset --corner tt` returns 1 only at +30 and +40 mV, a systematic offset of 20 to 30 mV. In 30 mismatch samples at tt (the same deck in a configuration with a `samples = 30` row, run with `-j 2`), 11 samples read 0 at +40 mV and 7 read 1 at -40 mV, so the sigma is several times the 15 mV allowed. Quadrupling the area of the input pair and the latch did not change the outcomes, so the cause lies in the evaluation, not in the sizes that Pelgrom covers. The 150 mV reads pass only because they carry no mismatch. A double-tail amplifier met the offset (12.5 mV sigma at tt) but loaded the bitlines to 30.3 fF and kicked the floating bitline by up to 106 mV, so it was not adopted (see Double-tail sense amplifier loaded and kicked the floating bitline).
 - SAE to Q at tt is 303 ps, under 0.5 ns but not well under, and 445 ps at ss_cold. Both latch outputs fall to about mid-rail together before the latch regenerates, and the two NOR stages behind it add about 100 ps. This is the same weakness as the offset.
 - Bitline capacitance is 25.3 to 26.7 fF, inside 20 to 30 fF but above the nominal 25 fF. The sense amplifier's input gates are about 2.5 fF of it.
 - The crossings outside the five corners were not run.
