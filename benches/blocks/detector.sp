@@ -36,7 +36,7 @@ xeq flagq flagq lowq lowq rd clk errq VDD 0 err_register
 varm arm 0 0
 vclr clr 0 {vdd}
 vrd rd 0 0
-vclk clk 0 {vdd}
+vclk clk 0 0
 
 .control
 set num_threads=1
@@ -53,7 +53,7 @@ set vs_s = $&vsupply
 alterparam tfall = $th_s
 reset
 
-tran 5p 22n
+tran 5p 22n uic
 let th = $th_s
 let vsupply = $vs_s
 let half = 0.5*vsupply

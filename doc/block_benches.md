@@ -6,9 +6,16 @@ Each bitline has a transition detector and a pulse detector, and each column has
 
 The transition detector has two four-inverter paths on the bitline. The high-point path starts with a 0.5 um PMOS against three stacked minimum NMOS, and the low-point path with a 0.3/0.3 um NMOS against three stacked minimum PMOS. A transmission-gate XNOR and an output inverter make PULSE, which is high while the bitline is between V_H and V_L, so its width is W = k T + s. LOW is the output of the low-point path.
 
-The pulse detector's delay element is a pair of replica bitlines. Each is the cell's read stack at half width (access 0.225/1.05 um, pull-down 0.25/0.13 um) on a 12.6 fF MIM capacitor, loaded by copies of both of the detector's first stages, and precharged to VDD while CLR is high. The first replica starts on the armed rising edge of PULSE (held by a latch) and drives a copy of the detector's low-point path up to its output inverter. The second starts on the falling edge of PULSE and drives a copy of the high-point path, the XNOR and the output inverter. The latch is set while the first replica has passed V_L and the second has not yet passed V_H, so the flag sets when W exceeds the first replica's pulse width. At the trip point both replicas fall at the bitline's slope, so the lags of the first stages cancel. Once the second replica passes V_H, both replicas stop. CLR dominates the latch.
+The pulse detector's delay element is a pair of replica bitlines. Each is the cell's read stack at half width (access 0.3/1.5 um, pull-down 0.325/0.13 um). Its load is the copies of the detector's first stages that it drives, a 0.9/0.9 um NMOS gate capacitor and a 2.1 x 2.1 um MIM capacitor behind a transmission gate.
 
-The error register delays the falling edge of each LOW by copies of the XNOR, the output inverter, the overlap gate and both latch gates, plus two inverters. It captures RD and (FLAGT or FLAGC or both delayed LOW high) in a kit flip-flop clocked on the falling edge of ECLK.
+- While CLR is high the replica is precharged to VDDM and the MIM capacitor is emptied. When CLR falls the two share charge, so the replica rests at about 0.7 VDDM, a little above V_H at every corner, and no static current flows.
+- The first replica starts on the armed rising edge of PULSE (held by a latch) and drives a copy of the detector's low-point path up to its output inverter.
+- The second starts on the falling edge of PULSE, four inverters later, and drives a copy of the high-point path, the XNOR and the output inverter.
+- The latch is set while the first replica has passed V_L and the second has not yet passed V_H, so the flag sets when W exceeds the first replica's pulse width. Once the second replica passes V_H, both replicas stop. CLR dominates the latch.
+
+Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The four inverters take a few gate delays out of D, which cancels the overlap that the latch needs to set. That overlap is a gate-delay term, worth about 0.45 of trip ratio per gate at ss_cold and under 0.1 at ff_hot. The NMOS gate capacitor loses charge below Vtn, which a bitline does not, so D shortens where Vtn is high (ss_cold) and lengthens where it is low (ff_hot).
+
+The error register flags a read in which neither bitline has passed V_L. Its LOW path must never beat the latest flag set, so it is built from the same replica. An a21oi starts it when either LOW falls while CLK is high, sixteen inverters stand in for the pulse detector's start, skew, overlap gate and latch plus some margin, and the replica, its rest level and its high-point path copy the second replica. The replica is precharged while CLK is low and shares its charge when CLK rises. Three inverters then give `none`, and the register captures RD and (FLAGT or FLAGC or none) in a kit flip-flop on the falling edge of ECLK. Because the start is gated by CLK, the replica never fights its own precharge after the capture.
 
 | Block | Ports |
 |---|---|
@@ -20,18 +27,18 @@ The error register delays the falling edge of each LOW by copies of the XNOR, th
 
 - `benches/blocks/detector.sp` measures the healthy fall of one cell on 25 fF, then drives three detectors through 1 kOhm with linear ramps at that fall, at three times that fall and at a 20 ns full-swing fall. V_H and V_L are the input voltages at which the first stages cross mid-rail on the slow ramp. The input capacitance is the charge drawn over the slow ramp divided by VDD. Every output is loaded by a pulse detector and an error register.
 - `benches/blocks/delay.sp` runs two pulse detectors with ARM high after a 5 ns precharge phase, beside one cell discharging 25 fF through a wordline with a 100 ps edge. One gets a long pulse and gives the first replica's delay (rising PULSE to the low-point copy's output). The other gets a 300 ps pulse and gives the second replica's delay (falling PULSE to the high-point copy's output). D is the first minus the second.
-- `benches/blocks/trip_blocks.sp` bisects the scale of a degraded cell on the bitline of one detector and pulse detector until FLAG first sets, and prints the fall time there over the healthy fall.
-- `benches/blocks/monitor.sp` has three columns (healthy cell, degraded cell with `scale` = 3.35, dead cell with its wordline held low), each with a cell on 25 fF bitlines, a PMOS precharge, two detectors, two pulse detectors and an error register whose ERR drives 20 fF and one sg13g2_buf_1. It runs a read with a 4.75 ns high phase and then an idle cycle. The energy is the VDDM charge of the healthy column's two monitors over the read cycle, including the precharge, halved.
-- `benches/blocks/trip_ratio.tcl` combines the three into the table below.
+- `benches/blocks/trip_blocks.sp` bisects the scale of a degraded cell on the bitline of one detector, pulse detector and error register until FLAG first sets, and prints the fall time there over the healthy fall. It then reruns the cell just above the trip point, where FLAG sets at the end of the overlap, which is the latest set for a read. The LOW margin is the fall of the register's `none` minus the rise of FLAG in that run, and it must be positive.
+- `benches/blocks/monitor.sp` has three columns (healthy cell, degraded cell, dead cell with its wordline held low), each with a cell on 25 fF bitlines, a PMOS precharge, two detectors, two pulse detectors and an error register whose ERR drives 20 fF and one sg13g2_buf_1. A first run sets the degraded cell's scale for a 3x fall by one proportional step. It then runs a read with a 4.75 ns high phase and an idle cycle. The 3x lead is the capture at the falling edge of ECLK minus the set of FLAG on the degraded column, with the wordline 0.5 ns after the clock. The energy is the VDDM charge of the healthy column's two monitors over the read cycle, including the precharge, halved.
+- `benches/blocks/trip_ratio.tcl` combines the four into the table below.
 
 The benches need a configuration of kind models whose library lists bitcell, transition_detector, pulse_detector and err_register, and whose `[spice]` include lists `benches/degraded_cell.spice`. The table was made from the schematic with:
 
     signoff sim CONFIG detector delay --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2
     signoff sim CONFIG trip_blocks --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2
-    signoff sim CONFIG monitor --corner tt,ss_cold -j 2
-    tclsh benches/blocks/trip_ratio.tcl build/signoff/NAME.sim.detector+delay/spec build/signoff/NAME.sim.monitor/spec
+    signoff sim CONFIG monitor --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2
+    tclsh benches/blocks/trip_ratio.tcl build/signoff/NAME.sim.detector+delay/spec build/signoff/NAME.sim.trip_blocks/spec build/signoff/NAME.sim.monitor/spec
 
-On one thread a detector run takes about 32 s, a delay run about 8 s, a trip_blocks run about 50 s and a monitor run about 45 s at each corner.
+On one thread a detector run takes about 32 s, a delay run about 8 s, a trip_blocks run about 80 s and a monitor run about 150 s at each corner.
 
 ## Results
 

@@ -1,0 +1,44 @@
+# Corner crossings
+
+The five corners pair slow with cold and fast with hot, so each block's shortest bench also runs once at the crossings of process, supply and temperature that the specification's ranges allow. Every figure below is from the schematic, made by commands of the form
+
+    signoff sim benches/blocks/blocks.toml BENCH --corner ss_cold --at temp=105
+
+with the corner and override of each column: ss 1.08 V 105 C (`--corner ss_cold --at temp=105`), ff 1.32 V -40 C (`--corner ff_hot --at temp=-40`), fs 1.08 V -40 C (`--corner fs_cold --at vdd=1.08`) and sf 1.32 V 105 C (`--corner sf_hot --at vdd=1.32`).
+
+## Column periphery (`column`)
+
+SAE fires at a fixed time after the wordline in this bench, chosen from supply and temperature, so the differential is the bench's own and not the control block's.
+
+| Figure | ss 1.08 V 105 C | ff 1.32 V -40 C | fs 1.08 V -40 C | sf 1.32 V 105 C |
+|---|---|---|---|---|
+| Reads correct (of 3) | 3 | 3 | 3 | 3 |
+| Writes correct (of 2) | 2 | 2 | 2 | 2 |
+| Q holds through writes and idle | yes | yes | yes | yes |
+| Healthy fall T_h, ps | 600 | 222 | 301 | 447 |
+| Differential at SAE, mV | 187 | 220 | 317 | 153 |
+| SAE to Q, rise / fall, ps | 494 / 447 | 218 / 203 | 362 / 308 | 288 / 277 |
+| Kickback, mV | 19 | 28 | 17 | 28 |
+| Write fall over T_h | 0.18 | 0.18 | 0.26 | 0.15 |
+| Precharge to 0.98 VDD after the falling edge, ps | 1280 | 775 | 1098 | 882 |
+| Bitline capacitance, fF | 29.8 | 30.0 | 29.9 | 30.0 |
+
+## Control and row decoder (`control_decoder`)
+
+| Figure | ss 1.08 V 105 C | ff 1.32 V -40 C | fs 1.08 V -40 C | sf 1.32 V 105 C |
+|---|---|---|---|---|
+| CLK to any selected row at 50%, ns | 0.804 | 0.368 | 0.664 | 0.456 |
+| Peak of unselected rows, mV | 0.51 | 0.70 | 0.55 | 0.61 |
+| Highest row when LCLK falls, mV | 0.24 | 0.50 | 0.22 | 0.47 |
+| Row below 0.1 VDD to PCHB falling, ps | 276 | 124 | 235 | 156 |
+| CLK fall to PCHB at 50%, ns | 0.826 | 0.395 | 0.692 | 0.489 |
+| PCHB ahead of the row rising, ps | 362 | 167 | 304 | 203 |
+| CLR ahead of the row rising, ps | 194 | 88 | 180 | 91 |
+| CLK to SAE, ns | 1.367 | 0.607 | 1.055 | 0.805 |
+| Differential at SAE, mV | 393 | 485 | 528 | 379 |
+| CLR after ECLK falls, ns | 0.869 | 0.379 | 0.726 | 0.478 |
+| Strobes in a wrong cycle | 0 | 0 | 0 | 0 |
+
+Both blocks work at every crossing. The thinnest margins are CLR's lead over the rising row at ff 1.32 V -40 C (88 ps) and the precharge at ss 1.08 V 105 C, which reaches 0.98 VDD 1.28 ns after the falling edge against the 1.5 ns budget. The column bench's bitlines come to about 30 fF with the enlarged cell, the top of the 20 to 30 fF budget.
+
+The monitor blocks and the macro's own rows have not been run at the crossings yet.
