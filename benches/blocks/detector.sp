@@ -57,13 +57,13 @@ tran 5p 22n uic
 let th = $th_s
 let vsupply = $vs_s
 let half = 0.5*vsupply
-meas tran tqh when v(xdq.h1)=half rise=1
-meas tran tql when v(xdq.l1)=half rise=1
+meas tran tqh when v(xdq.h1)=half rise=1 td=0.9n
+meas tran tql when v(xdq.l1)=half rise=1 td=0.9n
 meas tran v_high find v(inq) at=tqh
 meas tran v_low find v(inq) at=tql
 let k = (v_high - v_low)/(0.5*vsupply)
-meas tran w_healthy trig v(pulseh) val=half rise=1 targ v(pulseh) val=half fall=1
-meas tran w_slow trig v(pulses) val=half rise=1 targ v(pulses) val=half fall=1
+meas tran w_healthy trig v(pulseh) val=half rise=1 td=0.9n targ v(pulseh) val=half fall=1 td=0.9n
+meas tran w_slow trig v(pulses) val=half rise=1 td=0.9n targ v(pulses) val=half fall=1 td=0.9n
 let s_healthy = w_healthy - k*th
 let s_slow = w_slow - 3*k*th
 meas tran qin integ i(vq) from=0.5n to=21.5n

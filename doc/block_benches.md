@@ -42,20 +42,22 @@ On one thread a detector run takes about 32 s, a delay run about 8 s, a trip_blo
 
 ## Results
 
-Schematic, every figure from the runs above. The trip ratio (formula) is (D - s)/(k T_h) with k and s from the detector bench and D and T_h from the delay bench at the same corner. The block trip ratio comes from `trip_blocks.sp`. The 3x lead is the capture at the falling edge of ECLK minus the set of FLAG on the degraded column. The monitor bench was run at tt and ss_cold only.
+Schematic, every figure from the runs above at the corner of its row. The trip ratio (formula) is (D - s)/(k T_h) with k and s from the detector bench and D and T_h from the delay bench. The block trip ratio and the LOW margin come from `trip_blocks.sp`. The rest level is the first replica's voltage before the pulse, from the delay bench. The 3x ratio, 3x lead and energy come from `monitor.sp`.
 
-| corner | V_H (V) | V_L (V) | k | s (ps) | D (ps) | T_h (ps) | trip ratio, formula | trip ratio, blocks | 3x lead (ps) | C_in (fF) | energy (fJ) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.645 | 0.419 | 0.376 | 80 | 343 | 371 | 1.89 | 1.98 | 1366 | 3.59 | 83 |
-| ss_cold | 0.505 | 0.364 | 0.262 | 156 | 470 | 385 | 3.11 | 2.84 | -13 | 3.30 | 68 |
-| ff_hot | 0.759 | 0.433 | 0.494 | 47 | 363 | 420 | 1.52 | 1.45 | not run | 3.88 | not run |
-| sf_hot | 0.633 | 0.402 | 0.427 | 88 | 516 | 601 | 1.66 | 1.76 | not run | 3.54 | not run |
-| fs_cold | 0.667 | 0.438 | 0.348 | 63 | 243 | 245 | 2.10 | 2.21 | not run | 3.67 | not run |
+| corner | V_H (V) | V_L (V) | rest (V) | k | s (ps) | D (ps) | T_h (ps) | trip ratio, formula | trip ratio, blocks | 3x ratio | 3x lead (ps) | LOW margin (ps) | C_in (fF) | energy (fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.645 | 0.419 | 0.814 | 0.376 | 79 | 344 | 371 | 1.90 | 1.99 | 3.02 | 1527 | 122 | 3.58 | 100 |
+| ss_cold | 0.505 | 0.364 | 0.702 | 0.262 | 154 | 405 | 385 | 2.49 | 2.30 | 3.01 | 549 | 144 | 3.29 | 75 |
+| ff_hot | 0.759 | 0.433 | 0.938 | 0.494 | 47 | 443 | 420 | 1.91 | 1.79 | 3.00 | 1728 | 79 | 3.87 | 169 |
+| sf_hot | 0.633 | 0.402 | 0.727 | 0.427 | 88 | 533 | 601 | 1.73 | 1.82 | 3.01 | 544 | 156 | 3.53 | 88 |
+| fs_cold | 0.667 | 0.438 | 0.905 | 0.348 | 63 | 235 | 245 | 2.03 | 2.12 | 3.02 | 2211 | 63 | 3.66 | 120 |
 
-In the monitor bench at tt the healthy read left ERR low, the degraded read (3.19 times the healthy fall) and the dead cell set ERR, FLAG was clear at the end of the next low phase and the idle cycle loaded ERR low. At ss_cold FLAG set 13 ps after the capture for a read 3.52 times slow, so ERR stayed low for it.
+At every corner the monitor bench left ERR low for the healthy read and set it for the 3x read and the dead cell, FLAG was clear at the end of the next low phase, and the idle cycle loaded ERR low. The energy limit of 120 fJ applies at tt. The block trip ratio is inside the budget of 1.7 to 2.4 at all five corners.
 
 ## Open items
 
-- The trip ratio still does not track within the specification's row of 1.5 to 2.7. The block trip ratio spans 1.45 (ff_hot) to 2.84 (ss_cold). Part of the spread is the MIM capacitor's corner (plus 10% at ss_cold, minus 10% at ff_hot), which the bitline does not share.
-- The replicas start from VDD, which costs about 0.9 ns at ss_cold before the first replica reaches V_H, so the 3x deadline is missed there.
-- The second replica's delay from the falling edge of PULSE (about 0.64 ns at fs_cold to 1.30 ns at ss_cold, from the delay bench) now sets the latest flag, and the error register's delay on LOW is much shorter, so the rule that LOW is seen only after a flag could have set is not met.
+- The 3x lead is 549 ps at ss_cold and 544 ps at sf_hot with the wordline 0.5 ns after the clock. A slice whose wordline comes later eats into this directly, so the lead must be confirmed with the macro's detect search at those corners.
+- The slice searches (detect at ss_cold and trip at ff_hot) have not been run on this design.
+- The LOW margin is smallest at fs_cold (63 ps) and ff_hot (79 ps), where gates are fast. It is a margin of gate delays on matched replicas, not a timing budget of its own.
+- The monitor energy is 169 fJ at ff_hot and 120 fJ at fs_cold, where crowbar current in the replica's first stages is largest. The limit applies at tt only.
+- The error register's replica is on VDD, so its energy is not in the VDDM figure.
