@@ -23,8 +23,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ERR went silent for very slow and dead cells, because the overlap came after the capture or never.
      - serious
      - The err_register also flags a read in which neither bitline passed its low switching point (the LOW outputs).
-     - Monitor block bench (dead cell). Trip search fails on ERR that is not monotonic (``tests/search.test``). The 1x to 20x sweep is not built.
-     - open
+     - Monitor block bench (dead cell sets ERR at every corner). Trip search fails on ERR that is not monotonic (``tests/search.test``). The 1x to 20x and dead-cell sweep is not built.
+     - built
    * - 3
      - No bench showed that a flag clears, so a sticky latch passed.
      - serious
@@ -35,14 +35,14 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The detector's switching points could not sit at 0.65 and 0.30 VDD, and k moves with the corner.
      - serious
      - W = k T + s with k and s from a block bench at every corner. First stages skewed by stacking the weak device.
-     - ``benches/blocks/detector.sp`` at the five corners (``doc/block_benches.md``).
+     - ``benches/blocks/detector.sp`` at the five corners (note Monitor block benches).
      - built
    * - 5
      - The threshold was budgeted as D over W_h, and a long-channel delay tracked the wrong threshold.
      - serious
-     - D is sized on the trip search. The delay element discharges a replica node through copies of the cell's read stack.
-     - ``benches/blocks/delay.sp`` at five corners, ``trip`` at five corners. The sweep over processes, supplies and temperatures is not built.
-     - open
+     - D is sized on the trip search. The delay element is a pair of replica bitlines discharged through half-width copies of the cell's read stack, the first from PULSE's rise through a copy of the low-point path, the second from PULSE's fall through a copy of the high-point path, so the first stages' lags cancel at the trip point.
+     - ``benches/blocks/delay.sp`` and ``trip_blocks.sp`` at five corners, ``trip`` on the slice at five corners. The sweep over processes, supplies and temperatures is not built.
+     - built
    * - 6
      - 150 mV at ss_cold cannot give 120 mV at mean minus 3 sigma.
      - serious
@@ -83,7 +83,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Slow was paired with cold and fast with hot, so the worst races may lie at crossings.
      - minor
      - Each block's shortest bench runs once at ss 1.08 V 105 C, ff 1.32 V -40 C, fs 1.08 V and sf 1.32 V before the corners count as closed.
-     - Not run yet.
+     - The column periphery and the control with decoder at all four crossings (note Corner crossings). The monitor blocks and the macro rows are not run there yet.
      - open
    * - 13
      - ERR could rise at power-up.
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A duty cycle under 50% shortens the high phase.
      - minor
      - The datasheet states a high phase of at least 4.75 ns.
-     - ``doc/datasheet.md``.
+     - The datasheet, Operating conditions.
      - fixed
    * - R1
      - A cell just below the trip point at sf_hot gives a small differential at a fixed SAE, which the amplifier's offset can overturn with ERR low.
@@ -112,9 +112,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R2
      - A cell about 5x slow passes V_L just before the capture while its flag sets just after it, so ERR stays low.
      - serious
-     - The err_register delays the falling edge of each LOW by copies of the XOR, the output inverter, the overlap gate and the latch gates, so 'passed V_L' is seen only when a flag could already have set.
-     - The sweep with fine steps around the capture is not built.
-     - open
+     - The err_register sees 'passed V_L' only through a copy of the second replica (the latest point at which a flag can still set), so a cell that passes V_L just before the capture is reported either by its flag or by the dead-cell term.
+     - ``benches/blocks/trip_blocks.sp`` prints the margin of the LOW path over the latest flag set at five corners (63 ps at fs_cold is the smallest). The sweep with fine steps around the capture is not built.
+     - fixed
    * - R3
      - The macro has no input setup or hold limits, and every bench gives 0.3 ns of hold.
      - serious
