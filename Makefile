@@ -49,3 +49,4 @@ blocks:
 	$(SIGNOFF) sim $(BLOCKS) detector delay --corner $(ALL_CORNERS) -j 2
 	$(SIGNOFF) sim $(BLOCKS) trip_blocks --corner $(ALL_CORNERS) -j 2
 	$(SIGNOFF) sim $(BLOCKS) monitor --corner $(ALL_CORNERS) -j 2
+	$(SIGNOFF) sim $(BLOCKS) offset --corner tt -j 2
