@@ -31,7 +31,7 @@ The error register flags a read in which neither bitline has passed V_L. Its LOW
 - `benches/blocks/monitor.sp` has three columns (healthy cell, degraded cell, dead cell with its wordline held low), each with a cell on 25 fF bitlines, a PMOS precharge, two detectors, two pulse detectors and an error register whose ERR drives 20 fF and one sg13g2_buf_1. A first run sets the degraded cell's scale for a 3x fall by one proportional step. It then runs a read with a 4.75 ns high phase and an idle cycle. The 3x lead is the capture at the falling edge of ECLK minus the set of FLAG on the degraded column, with the wordline 0.5 ns after the clock. The energy is the VDDM charge of the healthy column's two monitors over the read cycle, including the precharge, halved.
 - `benches/blocks/trip_ratio.tcl` combines the four into the table below.
 
-The benches need a configuration of kind models whose library lists bitcell, transition_detector, pulse_detector and err_register, and whose `[spice]` include lists `benches/degraded_cell.spice`. The table was made from the schematic with:
+The benches need a configuration of kind models whose library lists bitcell, transition_detector, pulse_detector and err_register, and whose `[spice]` include lists `benches/degraded_cell.spice`, as `benches/blocks/blocks.toml` does. The table was made from the schematic with a scratch configuration of that kind (CONFIG, run folder NAME) holding the same decks:
 
     signoff sim CONFIG detector delay --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2
     signoff sim CONFIG trip_blocks --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2
@@ -56,8 +56,8 @@ At every corner the monitor bench left ERR low for the healthy read and set it f
 
 ## Open items
 
-- The 3x lead is 549 ps at ss_cold and 544 ps at sf_hot with the wordline 0.5 ns after the clock. A slice whose wordline comes later eats into this directly, so the lead must be confirmed with the macro's detect search at those corners.
-- The slice searches (detect at ss_cold and trip at ff_hot) have not been run on this design.
+- The 3x lead is 549 ps at ss_cold and 544 ps at sf_hot with the wordline 0.5 ns after the clock. On the slice (CI's `signoff run`, schematic) the latch sets 0.95 ns before the capture at ss_cold and 1.07 ns at sf_hot in the reads that flag.
+- On the slice the trip ratio is 2.07 at tt, 1.84 at ff_hot, 1.88 at sf_hot and 2.28 at fs_cold, close to the block search, but 3.50 at ss_cold against 2.30 here, so one of the detect bench's three 3x reads goes unflagged there. The note Trip ratio on the slice at ss_cold holds what is known.
 - The LOW margin is smallest at fs_cold (63 ps) and ff_hot (79 ps), where gates are fast. It is a margin of gate delays on matched replicas, not a timing budget of its own.
 - The monitor energy is 169 fJ at ff_hot and 120 fJ at fs_cold, where crowbar current in the replica's first stages is largest. The limit applies at tt only.
 - The error register's replica is on VDD, so its energy is not in the VDDM figure.

@@ -53,11 +53,13 @@ Three more decks cover what the column run cannot:
 - `benches/blocks/write_weak_cell.sp` writes 1 and 0 into a bench copy of the bitcell with access and pull-down widths divided by 3.
 - `benches/blocks/sense_amp_offset.sp` finds the trip point by bisection between -80 and +80 mV of BL - BLB (0.3 mV resolution), once after a read of 0 and once after a read of 1. It prints the mean of the two trip points as offset_mv and their gap as hysteresis_mv. The falling bitline sits at VDD minus the differential.
 
-The runs use a scratch configuration of kind models that lists bitcell, precharge, sense_amp and write_driver as cells and these four decks as benches (`column`, `sa150`, `weak`, `offset`). For example, `signoff sim build/scratch/column_periphery.toml column --corner tt`. One run of the column bench takes 22 s of CPU on one thread.
+The runs used a scratch configuration of kind models that listed bitcell, precharge, sense_amp and write_driver as cells and these decks as benches (`column`, `sa150`, `weak`, `offset`), the same names and decks as in `benches/blocks/blocks.toml`, which now serves `make blocks`. One run of the column bench takes 22 s of CPU on one thread.
 
 ## Results
 
-Column bench, `signoff sim build/scratch/column_periphery.toml column --corner CORNER`, schematic:
+The tables below were made with the first bitcell (access 0.45/1.05 um, pull-down 0.5/0.13 um, pull-up 0.15/0.3 um), before it was enlarged (see the note A 3x fall was out of reach of the degraded cell). They are kept as the record of those runs and have not been rerun with the present cell. The present cell's column figures at the four corner crossings are in the note Corner crossings, where the bitlines come to about 30 fF.
+
+Column bench, `signoff sim CONFIG column --corner CORNER` with that scratch configuration, schematic:
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -79,7 +81,7 @@ Column bench, `signoff sim build/scratch/column_periphery.toml column --corner C
 | Reads correct (of 3) | 3 | 3 | 3 | 3 | 3 |
 | Writes correct (of 2) | 2 | 2 | 2 | 2 | 2 |
 
-Sense amplifier at 150 mV, `signoff sim build/scratch/column_periphery.toml sa150 --corner CORNER`, schematic:
+Sense amplifier at 150 mV, `signoff sim CONFIG sa150 --corner CORNER`, schematic:
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -87,7 +89,7 @@ Sense amplifier at 150 mV, `signoff sim build/scratch/column_periphery.toml sa15
 | SAE to Q 50%, rise / fall, ps | 334 / 310 | 528 / 479 | 253 / 230 | 402 / 393 | 279 / 251 |
 | Kickback, bitline held through 2 kohm, mV | 11 | 8 | 14 | 10 | 11 |
 
-Weakened cell, `signoff sim build/scratch/column_periphery.toml weak --corner CORNER`, schematic. Both writes flip the cell at every corner, well inside the high phase:
+Weakened cell, `signoff sim CONFIG weak --corner CORNER`, schematic. Both writes flip the cell at every corner, well inside the high phase:
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -97,7 +99,7 @@ The healthy fall in this column is about 10% shorter than the bitcell's figures 
 
 ## Not met
 
-- Offset. The bisection gives a nominal offset of 22.7 mV at tt with 1.3 mV of hysteresis (`signoff sim build/scratch/sa2.toml offset --corner tt --samples 0`, schematic). Earlier, nominal at tt, `signoff sim build/scratch/column_periphery.toml offset --corner tt` returns 1 only at +30 and +40 mV, a systematic offset of 20 to 30 mV. In 30 mismatch samples at tt (the same deck in a configuration with a `samples = 30` row, run with `-j 2`), 11 samples read 0 at +40 mV and 7 read 1 at -40 mV, so the sigma is several times the 15 mV allowed. Quadrupling the area of the input pair and the latch did not change the outcomes, so the cause lies in the evaluation, not in the sizes that Pelgrom covers. The 150 mV reads pass only because they carry no mismatch. A double-tail amplifier met the offset (12.5 mV sigma at tt) but loaded the bitlines to 30.3 fF and kicked the floating bitline by up to 106 mV, so it was not adopted (see Double-tail sense amplifier loaded and kicked the floating bitline).
+- Offset. The bisection gives a nominal offset of 22.7 mV at tt with 1.3 mV of hysteresis (`signoff sim CONFIG offset --corner tt --samples 0`, schematic). Earlier, nominal at tt, `signoff sim CONFIG offset --corner tt` returns 1 only at +30 and +40 mV, a systematic offset of 20 to 30 mV. In 30 mismatch samples at tt (the same deck in a configuration with a `samples = 30` row, run with `-j 2`), 11 samples read 0 at +40 mV and 7 read 1 at -40 mV, so the sigma is several times the 15 mV allowed. Quadrupling the area of the input pair and the latch did not change the outcomes, so the cause lies in the evaluation, not in the sizes that Pelgrom covers. The 150 mV reads pass only because they carry no mismatch. A double-tail amplifier met the offset (12.5 mV sigma at tt) but loaded the bitlines to 30.3 fF and kicked the floating bitline by up to 106 mV, so it was not adopted (see Double-tail sense amplifier loaded and kicked the floating bitline).
 - SAE to Q at tt is 303 ps, under 0.5 ns but not well under, and 445 ps at ss_cold. Both latch outputs fall to about mid-rail together before the latch regenerates, and the two NOR stages behind it add about 100 ps. This is the same weakness as the offset.
 - Bitline capacitance is 25.3 to 26.7 fF, inside 20 to 30 fF but above the nominal 25 fF. The sense amplifier's input gates are about 2.5 fF of it.
 - The crossings outside the five corners were not run.

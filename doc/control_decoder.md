@@ -73,7 +73,7 @@ PCHB counts as falling when it leaves 0.9 VDD, where the precharge PMOS is still
 
 ## Results
 
-Schematic figures from `signoff sim build/scratch/ctrl3.toml control_decoder --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2`, where the configuration lists bitcell, row_decoder and control. Each value is the worst over the cycles in which it applies.
+Schematic figures from `signoff sim CONFIG control_decoder --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2`, where CONFIG was a scratch configuration with the same deck as `benches/blocks/blocks.toml` that listed bitcell, row_decoder and control. Each value is the worst over the cycles in which it applies.
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
