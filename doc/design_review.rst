@@ -17,8 +17,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The 3x deadline was counted from the 80% point, so at the slowest corner the latch set after the capture.
      - serious
      - Deadline counted from V_H with path delay, D and register setup. T_h at most 0.6 ns, high phase at least 4.75 ns.
-     - ``detect`` prints ``lead_ns``, the latch set before the capture, at every corner.
-     - built
+     - ``detect`` prints ``lead_ns``, the latch set before the capture, at every corner: 0.95 ns at ss_cold is the smallest in CI's run.
+     - fixed
    * - 2
      - ERR went silent for very slow and dead cells, because the overlap came after the capture or never.
      - serious
@@ -29,8 +29,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - No bench showed that a flag clears, so a sticky latch passed.
      - serious
      - ``detect`` interleaves degraded reads of both values with healthy reads, a write and an idle cycle, and counts a degraded read only if the healthy read after it is low.
-     - Planted fault ``tests/faults/clear_disconnected.patch`` must fail ``detect_3x``.
-     - built
+     - Planted fault ``tests/faults/clear_disconnected.patch`` must fail ``detect_3x``. Sign-off cannot count the catch while the row still fails at ss_cold without it.
+     - open
    * - 4
      - The detector's switching points could not sit at 0.65 and 0.30 VDD, and k moves with the corner.
      - serious
