@@ -61,7 +61,7 @@ The plot shows the checkerboard at tt on the schematic (`benches/checkerboard.sp
 
 ## CI time
 
-One whole CI run (`.ci/run` in a clean clone of commit 4d44dc9 on 8 cores, with an empty HOME) took 2,455 s of wall time and 16,060 core-seconds (267 minutes of user time), against the plan's budget of 12,000 core-seconds. The sign-off's spec check took 2,011 s and the planted fault 437 s. Under that 8-way load one run took:
+One whole CI run (`.ci/run` in a clean clone of commit 199e0e0 on 8 cores, with an empty HOME) ended green with `SIGNOFF OPEN` in 2,350 s of wall time and 15,110 core-seconds (251 minutes of user time), against the plan's budget of 12,000 core-seconds. The sign-off's spec check took 1,925 s and the planted fault 420 s. An earlier whole run on commit 4d44dc9 gave the same figures in 2,455 s. Under that 8-way load one run took (timed in the run on 4d44dc9):
 
 | Bench | Per run | Plan's budget |
 |---|---|---|
