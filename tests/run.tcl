@@ -8,7 +8,10 @@ lappend auto_path [file join [file dirname $here] tcl]
 # reported but does not fail the run; one that passes must leave the list.
 set misses {}
 
-::tcltest::configure -testdir $here -file *.test -verbose {} -singleproc 1
+# scratch files of the cases go under build/, never into the tree
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+::tcltest::configure -testdir $here -file *.test -verbose {} -singleproc 1 -tmpdir $scratch
 set failedNames {}
 proc ::tcltest::cleanupTestsHook {} {}
 
