@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 SEQUENCES := checkerboard readboth monpower slowclock
 SLICES := xs xwith xwithout
 
-.PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean
+.PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean setup-hold
 
 all: stimulus-check test
 
@@ -50,3 +50,7 @@ blocks:
 	$(SIGNOFF) sim $(BLOCKS) trip_blocks --corner $(ALL_CORNERS) -j 2
 	$(SIGNOFF) sim $(BLOCKS) monitor --corner $(ALL_CORNERS) -j 2
 	$(SIGNOFF) sim $(BLOCKS) offset --corner tt -j 2
+
+# INPUT SETUP AND HOLD, outside CI
+setup-hold:
+	$(SIGNOFF) sim $(BLOCKS) setup_hold --corner $(ALL_CORNERS)

@@ -46,13 +46,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 6
      - 150 mV at ss_cold cannot give 120 mV at mean minus 3 sigma.
      - serious
-     - Wider and longer access device (0.45/1.05 um) and an SAE delay through a copy of the read stack, giving several hundred mV nominal.
+     - Wider and longer access device (0.6/1.5 um) and an SAE delay through a copy of the read stack, giving several hundred mV nominal.
      - ``readmc`` with 30 samples at tt and ss_cold. The 300-sample run is not built.
      - built
    * - 7
      - The degraded cell left the model's width range and became unwritable.
      - serious
-     - Access 0.45 um wide and pull-up 0.3 um long, so a copy narrowed 3x still writes at sf_hot. Every trial writes, reads back, checks the data and measures the bitline that fell.
+     - Access 0.6 um wide and pull-up 0.5 um long, so a copy narrowed 4x stays at the model's 0.15 um minimum and still writes at ff_hot and sf_hot. Every trial writes, reads back, checks the data and measures the bitline that fell.
      - ``trip`` and ``detect``; ``benches/blocks/write_weak_cell.sp``.
      - fixed
    * - 8
