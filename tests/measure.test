@@ -100,3 +100,62 @@ test peak-window "the peak is taken inside the window only" -body {
     lassign [pwl_samples {{0 0} {1e-9 0.9} {2e-9 0} {3e-9 0.2} {4e-9 0}} 10e-12 4e-9] times values
     format %.3g [::gourd::measure::peak $times $values 2e-9 4e-9]
 } -result 0.2
+
+# NUMBERS
+
+test finite-words "finite numbers pass, nan, inf and words do not" -body {
+    lmap word {1.5 -2e-9 0 nan NaN -nan inf -Inf 1e400 abc {}} {::gourd::measure::finite $word}
+} -result {1 1 1 0 0 0 0 0 0 0 0}
+
+test read-nan "a nan in a waveform is an error" -body {
+    ::gourd::measure::read_table [file join $casesDir nan.data]
+} -returnCodes error -match glob -result {*line 3 holds 'nan', not a number*}
+
+test read-inf "an inf in a waveform is an error" -body {
+    ::gourd::measure::read_table [file join $casesDir inf.data]
+} -returnCodes error -match glob -result {*line 3 holds 'inf', not a number*}
+
+test worst-nan-either-place "a nan among numbers is an error wherever it stands" -body {
+    lmap values {{nan 1.0 2.0} {1.0 nan 2.0} {1.0 2.0 nan}} {
+        list [catch {::gourd::measure::worst $values max}] [catch {::gourd::measure::worst $values min}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test worst-inf "an infinite value is an error, never the worst" -body {
+    list [catch {::gourd::measure::worst {1.0 inf} max} message] $message \
+        [catch {::gourd::measure::worst {-Inf 1.0} min}]
+} -result {1 {measure: 'inf' is not a number} 1}
+
+test peak-nan "a nan inside the window is an error" -body {
+    ::gourd::measure::peak {0 1e-9 2e-9} {0.1 nan 0.2} 0 2e-9
+} -returnCodes error -match glob -result {*'nan'*not a number*}
+
+test peak-min-both-orders "the lowest value is found in either order" -body {
+    list [::gourd::measure::peak {0 1 2} {0.3 0.2 0.1} 0 2 min] [::gourd::measure::peak {0 1 2} {0.1 0.2 0.3} 0 2 min]
+} -result {0.1 0.1}
+
+# TRIP RATIO
+
+test trip-ratio-known "falls of 0.70 and 0.74 ns over 0.36 ns give a ratio of 2" -body {
+    format %.4f [::gourd::measure::trip_ratio 0.70e-9 0.74e-9 0.36e-9]
+} -result 2.0000
+
+test trip-ratio-factor "a healthy fall twice as long halves the ratio" -body {
+    format %.4f [::gourd::measure::trip_ratio 0.70e-9 0.74e-9 0.72e-9]
+} -result 1.0000
+
+test trip-ratio-bracket-mean "the ratio is the mean of the bracket, not either end" -body {
+    format %.4f [::gourd::measure::trip_ratio 0.60e-9 1.00e-9 0.40e-9]
+} -result 2.0000
+
+test trip-ratio-swapped "a bracket whose unflagged cell is the slower is an error" -body {
+    ::gourd::measure::trip_ratio 0.74e-9 0.70e-9 0.36e-9
+} -returnCodes error -match glob -result {*more slowly than the flagged one*}
+
+test trip-ratio-garbled "a nan, a word or a zero healthy fall is an error" -body {
+    list [catch {::gourd::measure::trip_ratio 0.7e-9 0.74e-9 nan}] \
+        [catch {::gourd::measure::trip_ratio abc 0.74e-9 0.36e-9}] \
+        [catch {::gourd::measure::trip_ratio 0.7e-9 inf 0.36e-9}] \
+        [catch {::gourd::measure::trip_ratio 0.7e-9 0.74e-9 0}] \
+        [catch {::gourd::measure::trip_ratio -0.7e-9 0.74e-9 0.36e-9}]
+} -result {1 1 1 1 1}

@@ -110,6 +110,25 @@ test checkerboard-no-last-edge "a run that ends before the rising edge after its
     ::gourd::score::checkerboard $table $ops 1.2
 } -returnCodes error -match glob -result {*before the rising edge after its last cycle*}
 
+test windows-last-edge-only "a run that stops just after the rising edge after its last cycle takes that edge as the end" -body {
+    # 35.3 ns holds the rising edge at 35.05 ns but not its falling edge, so
+    # the last cycle's end comes from the search after the last pair
+    set table [synthetic_run]
+    foreach name [dict keys $table] {
+        dict set table $name [lrange [dict get $table $name] 0 3530]
+    }
+    lmap edge [lindex [::gourd::score::windows $table $ops 1.2] end] {format %.2f [expr {1e9 * $edge}]}
+} -result {25.05 30.05 35.05}
+
+test windows-last-edge-both-ways "the else-branch and a whole last pair give the same windows" -body {
+    set table [synthetic_run]
+    set short $table
+    foreach name [dict keys $table] {
+        dict set short $name [lrange [dict get $table $name] 0 3530]
+    }
+    expr {[::gourd::score::windows $short $ops 1.2] eq [::gourd::score::windows $table $ops 1.2]}
+} -result 1
+
 test checkerboard-short-run "a run that stops before the last cycle is an error" -body {
     ::gourd::score::checkerboard [synthetic_run] {{W 15 0} {R 15} {I} {I} {I} {I} {I}} 1.2
 } -returnCodes error -match glob -result {*clock cycles*needed*}
@@ -144,6 +163,34 @@ test flagged-half "one of two degraded reads missed gives 50%" -body {
 test flagged-no-healthy-after "a degraded read with no healthy read after it is an error" -body {
     ::gourd::score::flagged {1 0 1} {0 2} {1}
 } -returnCodes error -match glob -result {*no healthy read after it*}
+
+test flagged-detect-sequence "the detect sequence's reads are scored cycle by cycle" -body {
+    # cycles 2, 5 and 8 read the degraded cell, cycles 3, 6 and 9 a healthy one
+    set degraded {2 5 8}
+    set healthy {3 6 9}
+    list [format %.1f [::gourd::score::flagged {0 0 1 0 0 1 0 0 1 0} $degraded $healthy]] \
+        [format %.1f [::gourd::score::flagged {0 0 0 0 0 1 0 0 1 0} $degraded $healthy]] \
+        [format %.1f [::gourd::score::flagged {0 0 1 0 0 1 1 0 1 0} $degraded $healthy]] \
+        [format %.1f [::gourd::score::flagged {0 0 1 0 1 1 0 1 1 0} $degraded $healthy]]
+} -result {100.0 66.7 66.7 100.0}
+
+test flagged-order "the cycle lists may come in any order" -body {
+    list [::gourd::score::flagged {0 0 1 0 0 0 0 0 1 0} {8 2 5} {9 3 6}] \
+        [::gourd::score::flagged {0 0 1 0 0 0 0 0 1 0} {2 5 8} {6 9 3}]
+} -result {66.66666666666667 66.66666666666667}
+
+test flagged-next-healthy "the healthy read judged is the first after the degraded one, not a later one" -body {
+    list [::gourd::score::flagged {1 1 0} {0} {1 2}] [::gourd::score::flagged {1 0 1} {0} {1 2}]
+} -result {0.0 100.0}
+
+test flagged-garbled-level "a level other than 0 or 1 never counts as flagged" -body {
+    list [::gourd::score::flagged {0 0 nan 0 0 1 0 0 1 0} {2 5 8} {3 6 9}] \
+        [::gourd::score::flagged {0 0 1 x 0 1 0 0 1 0} {2 5 8} {3 6 9}]
+} -result {66.66666666666667 66.66666666666667}
+
+test flagged-outside "a degraded cycle beyond the run is an error" -body {
+    ::gourd::score::flagged {0 0 1 0} {2 5} {3 6}
+} -returnCodes error -match glob -result {*outside the run*}
 
 test flagged-none "no degraded read is an error, never 100%" -body {
     ::gourd::score::flagged {0 0} {} {1}

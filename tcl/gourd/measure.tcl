@@ -1,7 +1,22 @@
 package provide gourd::measure 1.0
 
 namespace eval ::gourd::measure {
-    namespace export read_table column crossing fall_time value_at peak worst
+    namespace export read_table column crossing fall_time value_at peak worst finite trip_ratio
+}
+
+# NUMBERS
+
+# True for a word that Tcl reads as a double and that is neither nan nor
+# infinite. ngspice writes nan and inf when a run diverges, and Tcl's own
+# test for a double accepts both.
+proc ::gourd::measure::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs(double($value)) <= 1.7976931348623157e308}} within]} {
+        return 0
+    }
+    return $within
 }
 
 # TABLES
@@ -40,7 +55,7 @@ proc ::gourd::measure::read_table {path} {
             error "measure: $path line $row has [llength $fields] fields, expected [llength $names]"
         }
         foreach name $names field $fields {
-            if {![string is double -strict $field]} {
+            if {![finite $field]} {
                 error "measure: $path line $row holds '$field', not a number"
             }
             lappend columns($name) $field
@@ -119,10 +134,16 @@ proc ::gourd::measure::value_at {times values t} {
 
 # Highest (or lowest) value inside a time window.
 proc ::gourd::measure::peak {times values from to {sense max}} {
+    if {$sense ni {max min}} {
+        error "measure: sense must be max or min, not '$sense'"
+    }
     set best {}
     foreach time $times value $values {
         if {$time < $from || $time > $to} {
             continue
+        }
+        if {![finite $value]} {
+            error "measure: '$value' at $time is not a number"
         }
         if {$best eq {} || ($sense eq "max" ? $value > $best : $value < $best)} {
             set best $value
@@ -163,7 +184,7 @@ proc ::gourd::measure::worst {values sense} {
     }
     set best {}
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             error "measure: '$value' is not a number"
         }
         if {$best eq {} || ($sense eq "max" ? $value > $best : $value < $best)} {
@@ -171,4 +192,24 @@ proc ::gourd::measure::worst {values sense} {
         }
     }
     return $best
+}
+
+# TRIP RATIO
+
+# Mean of the falls of the last unflagged and the first flagged cell of a
+# trip search, over the healthy fall. The unflagged cell is the faster one,
+# so a bracket whose falls come in the other order is an error.
+proc ::gourd::measure::trip_ratio {below above healthy} {
+    foreach {name value} [list below $below above $above healthy $healthy] {
+        if {![finite $value]} {
+            error "measure: the $name fall '$value' is not a number"
+        }
+        if {$value <= 0} {
+            error "measure: the $name fall $value is not positive"
+        }
+    }
+    if {$below > $above} {
+        error "measure: the unflagged cell fell in $below s, more slowly than the flagged one ($above s)"
+    }
+    return [expr {0.5 * ($below + $above) / $healthy}]
 }

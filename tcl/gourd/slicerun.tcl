@@ -160,18 +160,33 @@ proc ::gourd::slicerun::run {name text data} {
     cd $dir
     set status [catch {exec ngspice -b $deckPath >& $logPath} message]
     cd $here
-    set handle [open $logPath r]
-    set log [read $handle]
-    close $handle
     if {$status} {
         error "slicerun: ngspice failed on $name.sp ([string trim $message]); see $logPath"
     }
+    check_log $logPath $name.sp
+    return [::gourd::measure::read_table $dataPath]
+}
+
+# LOG SCAN
+
+# Raises an error when the ngspice log at path is missing, reports an error
+# or an aborted run, or never reached the end of a transient. A batch run
+# prints 'No. of Data Rows' once its transient has finished.
+proc ::gourd::slicerun::check_log {path deck} {
+    if {![file exists $path]} {
+        error "slicerun: no ngspice log $path for $deck"
+    }
+    set handle [open $path r]
+    set log [read $handle]
+    close $handle
     foreach pattern {{timestep too small} {doAnalyses: } {Error: } {simulation(s) aborted}} {
-        if {[string first $pattern $log] >= 0} {
-            error "slicerun: ngspice reported '$pattern' on $name.sp; see $logPath"
+        if {[string first [string tolower $pattern] [string tolower $log]] >= 0} {
+            error "slicerun: ngspice reported '$pattern' on $deck; see $path"
         }
     }
-    return [::gourd::measure::read_table $dataPath]
+    if {![regexp {No\. of Data Rows : +[1-9][0-9]*} $log]} {
+        error "slicerun: the transient of $deck did not finish; see $path"
+    }
 }
 
 # TRIAL
