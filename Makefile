@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 SEQUENCES := checkerboard readboth monpower slowclock
 SLICES := xs xwith xwithout
 
-.PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean
+.PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean trip-mismatch plain-buffer
 
 all: stimulus-check test
 
@@ -50,3 +50,15 @@ blocks:
 	$(SIGNOFF) sim $(BLOCKS) trip_blocks --corner $(ALL_CORNERS) -j 2
 	$(SIGNOFF) sim $(BLOCKS) monitor --corner $(ALL_CORNERS) -j 2
 	$(SIGNOFF) sim $(BLOCKS) offset --corner tt -j 2
+
+# Plain buffer chain beside the replica delay element
+plain-buffer:
+	$(SIGNOFF) sim $(BLOCKS) delay plain_buffer --corner $(ALL_CORNERS) -j 2
+
+# Block trip search under 30 fixed-seed mismatch samples, about 80 CPU
+# seconds a sample. A row that misses still leaves its figures, so the note
+# is written whatever the verdict; the script fails when a figure is missing.
+TRIP_MISMATCH_OUT := build/signoff/trip_mismatch
+trip-mismatch:
+	-$(SIGNOFF) sim benches/blocks/trip_mismatch.toml trip_blocks --corner tt,ss_cold --samples 30 -j 2 --out $(TRIP_MISMATCH_OUT)
+	tclsh tcl/trip_mismatch.tcl $(TRIP_MISMATCH_OUT)/spec doc/trip_mismatch.md "make trip-mismatch"

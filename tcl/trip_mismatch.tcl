@@ -1,0 +1,127 @@
+#!/usr/bin/env tclsh
+# Writes the trip-ratio mismatch note from a trip_blocks run under samples.
+# Usage: tclsh tcl/trip_mismatch.tcl SPEC_FOLDER NOTE COMMAND
+lappend auto_path [file join [file dirname [file normalize [info script]]]]
+package require gourd::measure
+
+# The bisection in trip_blocks.sp runs between these scales, so a sample
+# whose trip scale sits at either end never found its trip point.
+set lowestScale 1.3
+set highestScale 3.9
+set samples 30
+
+proc fail {message} {
+    puts stderr "trip_mismatch: $message"
+    exit 1
+}
+
+if {[llength $argv] != 3} {
+    fail "usage: trip_mismatch.tcl SPEC_FOLDER NOTE COMMAND"
+}
+lassign $argv folder note command
+
+# SAMPLE FIGURES
+set path [file join $folder values.csv]
+if {![file exists $path]} {
+    fail "no $path"
+}
+set handle [open $path r]
+set lines [split [string trim [read $handle]] \n]
+close $handle
+if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    fail "$path does not start with the expected header"
+}
+set ratios [dict create]
+foreach line [lrange $lines 1 end] {
+    set fields [split $line ,]
+    if {[lindex $fields 0] ne "trip_ratio_mismatch"} { continue }
+    if {![regexp {^(\S+) sample ([0-9]+)$} [lindex $fields 1] - corner sample]} {
+        fail "unparsed place '[lindex $fields 1]' in $path"
+    }
+    set value [lindex $fields 2]
+    if {![::gourd::measure::finite $value]} {
+        fail "sample $sample at $corner holds '$value', not a number"
+    }
+    dict set ratios $corner $sample $value
+}
+if {[dict size $ratios] == 0} {
+    fail "$path holds no trip_ratio_mismatch figure"
+}
+
+# TRIP SCALES
+# Each sample's own log gives the scale at which FLAG first set.
+set scales [dict create]
+dict for {corner bySample} $ratios {
+    if {[dict size $bySample] != $samples} {
+        fail "$corner has [dict size $bySample] samples, $samples expected"
+    }
+    dict for {sample ratio} $bySample {
+        set log [file join $folder trip_blocks ${corner}_sample_$sample run.log]
+        if {![file exists $log]} {
+            fail "no log $log"
+        }
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        if {![regexp {trip_scale = (\S+)} $text - scale] || ![::gourd::measure::finite $scale]} {
+            fail "no trip scale in $log"
+        }
+        dict set scales $corner $sample $scale
+    }
+}
+
+# STATISTICS
+set rows {}
+set outside {}
+dict for {corner bySample} $ratios {
+    set values [dict values $bySample]
+    set count [llength $values]
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    set highest [::gourd::measure::worst $values max]
+    set lowest [::gourd::measure::worst $values min]
+    set highSample {}
+    set lowSample {}
+    set misses 0
+    dict for {sample value} $bySample {
+        if {$value == $highest && $highSample eq {}} { set highSample $sample }
+        if {$value == $lowest && $lowSample eq {}} { set lowSample $sample }
+        set scale [dict get $scales $corner $sample]
+        if {$scale <= $lowestScale + 0.02 || $scale >= $highestScale - 0.02} {
+            lappend outside "$corner sample $sample (trip scale $scale)"
+        }
+        if {$value < 1.5 || $value > 2.7} { incr misses }
+    }
+    lappend rows [format "| %s | %d | %.3f | %.3f | %.3f | %.3f (sample %s) | %.3f (sample %s) | %d |" \
+        $corner $count $mean $sigma [expr {$mean + 3 * $sigma}] $highest $highSample $lowest $lowSample $misses]
+}
+
+# NOTE
+set commit [string trim [exec git rev-parse --short HEAD]]
+set dirty [expr {[string trim [exec git status --porcelain -- cells netlists benches]] ne {} ? " with uncommitted changes to the circuits or benches" : ""}]
+set text "# Trip ratio under mismatch
+
+The block trip search (`benches/blocks/trip_blocks.sp`, one detector, pulse detector and error register on a degraded cell's 25 fF bitline) was run under $samples fixed-seed mismatch samples at each corner below. The figures come from the schematic, on commit $commit$dirty, by
+
+    $command
+
+Each sample's ratio is the fall time at which FLAG first sets over that sample's own healthy fall. The specification's window is 1.5 to 2.7.
+
+| Corner | Samples | Mean | Sigma | Mean + 3 sigma | Highest | Lowest | Outside 1.5 to 2.7 |
+|---|---|---|---|---|---|---|---|
+[join $rows \n]
+"
+if {[llength $outside]} {
+    append text "
+The search found no trip point inside its scale range of $lowestScale to $highestScale for [join $outside {, }], so that sample's ratio is not a measured trip point and the statistics above are not valid.
+"
+}
+set handle [open $note w]
+puts -nonewline $handle $text
+close $handle
+puts $text
+if {[llength $outside]} { exit 1 }

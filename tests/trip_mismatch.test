@@ -1,0 +1,77 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set script [file join [file dirname [file dirname [file normalize [info script]]]] tcl trip_mismatch.tcl]
+
+# A spec folder as signoff sim leaves it: values.csv and one run.log a
+# sample. ratios is a dict corner -> list of 30 ratios, scales likewise or
+# empty for 2.5 throughout.
+proc mismatch_folder {name ratios {scales {}}} {
+    set folder [file join [::tcltest::temporaryDirectory] mismatch_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set lines [list row,where,value,unit,netlist]
+    dict for {corner values} $ratios {
+        set sample 0
+        foreach value $values {
+            incr sample
+            lappend lines "trip_ratio_mismatch,$corner sample $sample,$value,,schematic"
+            set scale 2.5
+            if {[dict exists $scales $corner]} { set scale [lindex [dict get $scales $corner] [expr {$sample - 1}]] }
+            file mkdir [file join $folder trip_blocks ${corner}_sample_$sample]
+            set handle [open [file join $folder trip_blocks ${corner}_sample_$sample run.log] w]
+            puts $handle "th_ps = 371.2\ntrip_ratio = $value\ntrip_scale = $scale"
+            close $handle
+        }
+    }
+    set handle [open [file join $folder values.csv] w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $folder
+}
+
+proc run_mismatch {folder} {
+    set note [file join $folder note.md]
+    set status [catch {exec tclsh $::script $folder $note {make trip-mismatch} 2>@1} output]
+    return [list $status $output]
+}
+
+proc alternating {low high} {
+    set values {}
+    for {set i 0} {$i < 15} {incr i} { lappend values $low $high }
+    return $values
+}
+
+test mismatch-known "ratios of 1.9 and 2.1 give a mean of 2 and a sigma of 0.102" -body {
+    lassign [run_mismatch [mismatch_folder known [dict create tt [alternating 1.9 2.1]]]] status output
+    list $status [regexp {\| tt \| 30 \| 2.000 \| 0.102 \| 2.305 \| 2.100 \(sample 2\) \| 1.900 \(sample 1\) \| 0 \|} $output]
+} -result {0 1}
+
+test mismatch-order "the highest and lowest samples are found in either order" -body {
+    lassign [run_mismatch [mismatch_folder order [dict create ss_cold [alternating 2.8 1.4]]]] status output
+    list $status [regexp {\| ss_cold \| 30 \| 2.100 \| 0.712 \| 4.236 \| 2.800 \(sample 1\) \| 1.400 \(sample 2\) \| 30 \|} $output]
+} -result {0 1}
+
+test mismatch-nan "a nan ratio fails" -body {
+    set values [alternating 1.9 2.1]
+    lset values 7 nan
+    lindex [run_mismatch [mismatch_folder nan [dict create tt $values]]] 0
+} -result 1
+
+test mismatch-short "a missing sample fails" -body {
+    lassign [run_mismatch [mismatch_folder short [dict create tt [lrange [alternating 1.9 2.1] 1 end]]]] status output
+    list $status [string match "*29 samples, 30 expected*" $output]
+} -result {1 1}
+
+test mismatch-range "a sample whose search never found a trip point fails" -body {
+    set scales [lrepeat 30 2.5]
+    lset scales 4 3.9
+    lassign [run_mismatch [mismatch_folder range [dict create tt [alternating 1.9 2.1]] [dict create tt $scales]]] status output
+    list $status [string match "*no trip point*tt sample 5*" $output]
+} -result {1 1}
+
+test mismatch-missing "a missing values file fails" -body {
+    set folder [file join [::tcltest::temporaryDirectory] mismatch_none]
+    file mkdir $folder
+    lassign [run_mismatch $folder] status output
+    list $status [string match "*no *values.csv*" $output]
+} -result {1 1}
