@@ -5,7 +5,7 @@ checkerboard through the critical row and column
 .include netlists/slice.spice
 .include benches/stimulus/checkerboard.spice
 .include benches/stimulus/contents_xs.spice
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=3e-4 rshunt=1e12
 
 * MACRO SLICE
 xs CLK EN WE A0 A1 A2 A3 D Q ERR VDD VDDM 0 slice
@@ -24,8 +24,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(q) v(err) v(xs.bl) v(xs.blb) v(xs.xcore.wl0) v(xs.xcore.wl1) v(xs.xcore.wl2) v(xs.xcore.wl3) v(xs.xcore.wl4) v(xs.xcore.wl5) v(xs.xcore.wl6) v(xs.xcore.wl7) v(xs.xcore.wl8) v(xs.xcore.wl9) v(xs.xcore.wl10) v(xs.xcore.wl11) v(xs.xcore.wl12) v(xs.xcore.wl13) v(xs.xcore.wl14) v(xs.xcore.wl15)
-let stop = 11.2*tclk_value
-tran 10p $&stop
+let stop = 10.5*tclk_value + 0.3e-9
+tran 100p $&stop
 let clk = v(clk)
 let q = v(q)
 let err = v(err)

@@ -6,7 +6,7 @@ loading: the same reads with and without the monitors on the bitlines
 .include benches/stimulus/readboth.spice
 .include benches/stimulus/contents_xwith.spice
 .include benches/stimulus/contents_xwithout.spice
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=3e-4 rshunt=1e12
 
 * SLICE WITHOUT MONITORS
 * The monitor inputs are held at VDD, so the monitors are still there and
@@ -38,8 +38,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(q_with) v(q_without) v(xwith.xcore.sae) v(xwithout.xcore.sae) v(xwith.bl) v(xwith.blb) v(xwithout.bl) v(xwithout.blb)
-let stop = 5.2*tclk_value
-tran 10p $&stop
+let stop = 4.5*tclk_value + 0.3e-9
+tran 100p $&stop
 let clk = v(clk)
 let q_a = v(q_without)
 let q_b = v(q_with)

@@ -6,7 +6,7 @@ monpower: monitor supply power over reads that discharge BL
 .include netlists/slice.spice
 .include benches/stimulus/monpower.spice
 .include benches/stimulus/contents_xs.spice
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=3e-4 rshunt=1e12
 
 * MACRO SLICE
 xs CLK EN WE A0 A1 A2 A3 D Q ERR VDD VDDM 0 slice
@@ -22,8 +22,8 @@ xerrbuf err_buffered ERR VDD 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(xs.bl) i(vddm)
-let stop = 6.2*tclk_value
-tran 10p $&stop
+let stop = 5.5*tclk_value + 0.3e-9
+tran 100p $&stop
 * whole cycles 1 to 4, the four reads, from rising edge to rising edge
 let from = 1.5*tclk_value
 let to = 5.5*tclk_value

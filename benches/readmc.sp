@@ -5,7 +5,7 @@ readmc: both values of the critical cell under mismatch
 .include netlists/slice.spice
 .include benches/stimulus/readboth.spice
 .include benches/stimulus/contents_xs.spice
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=3e-4 rshunt=1e12
 
 * MACRO SLICE
 xs CLK EN WE A0 A1 A2 A3 D Q ERR VDD VDDM 0 slice
@@ -24,8 +24,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(q) v(err) v(xs.bl) v(xs.blb) v(xs.xcore.sae)
-let stop = 5.2*tclk_value
-tran 10p $&stop
+let stop = 4.5*tclk_value + 0.3e-9
+tran 100p $&stop
 let clk = v(clk)
 let q = v(q)
 let err = v(err)

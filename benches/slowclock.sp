@@ -5,7 +5,7 @@ slowclock: a healthy read of 0 with a 100 ns high phase, the rest of the column 
 .include netlists/slice.spice
 .include benches/stimulus/slowclock.spice
 .include benches/stimulus/opposite_xs.spice
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=3e-4 rshunt=1e12
 
 * MACRO SLICE
 xs CLK EN WE A0 A1 A2 A3 D Q ERR VDD VDDM 0 slice
