@@ -6,8 +6,9 @@ package require gourd::search
 package require gourd::score
 package require gourd::sequences
 
-# The model covers widths down to 0.15 um, a quarter of the access device.
-set highestScale 4.0
+# A scale of 3.6 falls more than 3.3 times the healthy fall at every
+# corner, so the target always lies inside the first secant bracket.
+set highestScale 3.6
 set target 3.0
 set falls [dict create]
 
@@ -28,15 +29,16 @@ if {[catch {
     set found [::gourd::search::solve fall_ratio $target 1.0 $highestScale 0.03 7]
     set scale [format %.4f [dict get $found x]]
 
-    set ops $::gourd::sequences::detect
+    # The critical cell starts with 1, so the first write flips it.
+    set ops [concat [lrepeat $::gourd::slicerun::warmup {I}] $::gourd::sequences::detect]
     set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) \
         eclk v(xs.eclk) flag_t v(xs.xcolumn.flag_t) flag_c v(xs.xcolumn.flag_c)]
-    set table [::gourd::slicerun::run detect [::gourd::slicerun::deck $ops $scale 10e-9 $vectors detect.data] detect.data]
+    set table [::gourd::slicerun::run detect [::gourd::slicerun::deck $ops $scale 10e-9 $vectors detect.data 1] detect.data]
     set vdd $::env(SIGNOFF_VDD)
     set windows [::gourd::score::windows $table $ops $vdd]
     set err [::gourd::score::levels $table err $windows $vdd]
     set q [::gourd::score::levels $table q $windows $vdd]
-    set want [::gourd::cycles::expected $ops {}]
+    set want [::gourd::cycles::expected $ops {15 1}]
 
     set degraded {}
     set healthyReads {}

@@ -12,7 +12,7 @@ loading: the same reads with and without the monitors on the bitlines
 * The monitor inputs are held at VDD, so the monitors are still there and
 * powered but put no load on the bitlines.
 .subckt slice_unmonitored CLK EN WE A0 A1 A2 A3 D Q ERR VDD VDDM VSS
-xcore CLK EN WE A0 A1 A2 A3 D Q ERR bl blb VDD VDD wlc VDD VDDM VSS slice_core
+xcore CLK EN WE A0 A1 A2 A3 D Q ERR bl blb VDD VDD wlc VDD VDDM VDDM VSS slice_core
 xcritical bl blb wlc VDD VSS bitcell
 .ends slice_unmonitored
 

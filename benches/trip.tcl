@@ -4,38 +4,59 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require gourd::slicerun
 package require gourd::search
 
+# SEARCH RANGE
 # The model covers widths down to 0.15 um, a quarter of the access device.
+# The search starts at the middle of the trip window and walks by 0.3 in
+# scale, so a monitor inside the window costs about five trials a value.
 set highestScale 4.0
+set guess 2.2
+set step 0.3
+set tolerance 0.15
 set trials [dict create]
 
-proc flagged {scale} {
-    set scale [format %.4f $scale]
-    if {![dict exists $::trials $scale]} {
-        set result [::gourd::slicerun::trial $scale 0]
+proc flagged {data scale} {
+    set key [format "%d %.4f" $data $scale]
+    if {![dict exists $::trials $key]} {
+        set result [::gourd::slicerun::trial $scale $data]
         if {![dict get $result correct]} {
-            error "trip: the cell at scale $scale did not read back the 0 written to it"
+            error "trip: the cell at scale [format %.4f $scale] did not read back the $data written to it"
         }
-        dict set ::trials $scale $result
-        puts stderr [format "trip: scale %s fall %.4f ns err %d" $scale \
+        dict set ::trials $key $result
+        puts stderr [format "trip: data %d scale %.4f fall %.4f ns err %d" $data $scale \
             [expr {1e9 * [dict get $result fall]}] [dict get $result err]]
     }
-    return [dict get $::trials $scale err]
+    return [dict get $::trials $key err]
 }
 
+proc fall {data scale} {
+    return [dict get $::trials [format "%d %.4f" $data $scale] fall]
+}
+
+# BOTH MONITORS
+# Data 0 discharges BL and tests the BL monitor, data 1 the BLB monitor.
 if {[catch {
-    flagged 1.0
-    set healthy [dict get $trials 1.0000 fall]
-    set found [::gourd::search::first_flag flagged 1.0 $highestScale 3 0.1 9]
-    set below [dict get $trials [format %.4f [dict get $found low]] fall]
-    set above [dict get $trials [format %.4f [dict get $found high]] fall]
-    set ratio [expr {0.5 * ($below + $above) / $healthy}]
+    set ratios [dict create]
+    foreach data {0 1} {
+        set found [::gourd::search::first_flag_near [list flagged $data] 1.0 $guess \
+            $highestScale $step $tolerance 8]
+        set healthy($data) [fall $data 1.0]
+        set below($data) [fall $data [dict get $found low]]
+        set above($data) [fall $data [dict get $found high]]
+        set scaleAt($data) [dict get $found high]
+        dict set ratios ratio_$data [::gourd::search::trip_ratio $below($data) $above($data) $healthy($data)]
+    }
+    lassign [::gourd::search::worse_ratio $ratios] worst ratio
 } message]} {
     puts stderr "trip: $message"
     exit 1
 }
 
 puts [format "ratio = %.4f" $ratio]
-puts [format "th_ns = %.4f" [expr {1e9 * $healthy}]]
-puts [format "trip_fall_ns = %.4f" [expr {0.5e9 * ($below + $above)}]]
-puts [format "trip_scale = %.4f" [dict get $found high]]
+foreach data {0 1} {
+    puts [format "ratio_%d = %.4f" $data [dict get $ratios ratio_$data]]
+    puts [format "th_%d_ns = %.4f" $data [expr {1e9 * $healthy($data)}]]
+    puts [format "trip_fall_%d_ns = %.4f" $data [expr {0.5e9 * ($below($data) + $above($data))}]]
+    puts [format "trip_scale_%d = %.4f" $data $scaleAt($data)]
+}
+puts [format "worse_data = %s" [string index $worst end]]
 puts [format "trials = %d" [dict size $trials]]

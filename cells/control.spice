@@ -1,12 +1,12 @@
 * array control, input latches and strobes
-.subckt control CLK EN WE A0 A1 A2 A3 AL0 AL1 AL2 AL3 LCLK WLEN PCHB SAE WEN RD ARM CLR ECLK VDD VSS
+.subckt control CLK EN WE A0 A1 A2 A3 AL0 AL1 AL2 AL3 LCLK WLEN PCHB SAE WEN RD ARM CLR ECLK VDD VSS VDDM
 
 * CLOCK BUFFERS
-xclknp clkn CLK VDD VDD sg13_lv_pmos w=2.2u l=0.13u     ; ECLK and ARM drivers
+xclknp clkn CLK VDDM VDDM sg13_lv_pmos w=2.2u l=0.13u     ; ECLK and ARM drivers
 xclknn clkn CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xeclkp ECLK clkn VDD VDD sg13_lv_pmos w=3u l=0.13u       ; 16 err_register clocks and wire
+xeclkp ECLK clkn VDDM VDDM sg13_lv_pmos w=3u l=0.13u       ; 16 err_register clocks and wire
 xeclkn ECLK clkn VSS VSS sg13_lv_nmos w=2u l=0.13u
-xarmp ARM clkn VDD VDD sg13_lv_pmos w=3u l=0.13u         ; 32 pulse_detector inputs and wire
+xarmp ARM clkn VDDM VDDM sg13_lv_pmos w=3u l=0.13u         ; 32 pulse_detector inputs and wire
 xarmn ARM clkn VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * LATCH CLOCK
@@ -20,7 +20,7 @@ xlclkip lclki lclkn VDD VDD sg13_lv_pmos w=2.2u l=0.13u  ; latch clocks, WLEN ga
 xlclkin lclki lclkn VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xlclkp LCLK lclkn VDD VDD sg13_lv_pmos w=6u l=0.13u      ; 16 data latches and wire
 xlclkn LCLK lclkn VSS VSS sg13_lv_nmos w=3u l=0.13u
-xclrp CLR lclki VDD VDD sg13_lv_pmos w=3u l=0.13u        ; 32 monitor latch clears and wire
+xclrp CLR lclki VDDM VDDM sg13_lv_pmos w=3u l=0.13u        ; 32 monitor latch clears and wire
 xclrn CLR lclki VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * REPLICA ENABLE

@@ -11,7 +11,7 @@ xcd clkd clkb VDD VSS sg13g2_inv_1
 xgo go LOWT LOWC clkb VDD VSS sg13g2_a21oi_1
 
 * LOW PATH SKEW
-* Sixteen inverters stand in for the pulse detector's falling-edge start
+* Eighteen inverters stand in for the pulse detector's falling-edge start
 * and skew, its overlap gate and latch, and several gates of margin, so
 * the LOW path never beats the latest flag
 xg1p g1 go VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -44,8 +44,12 @@ xg14p g14 g13 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xg14n g14 g13 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xg15p g15 g14 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xg15n g15 g14 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xg16p gor g15 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xg16n gor g15 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg16p g16 g15 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg16n g16 g15 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg17p g17 g16 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg17n g17 g16 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg18p gor g17 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg18n gor g17 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * LOW PATH REPLICA
 * Same replica bitline, rest level and high-point path as the pulse
@@ -54,8 +58,8 @@ xg16n gor g15 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * capacitor's discharge device turns off on clkb, because an overlap dumps
 * part of the charge and leaves the rest level 90 mV low (ff_hot).
 xrp rep CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xra rep gor rmid VSS sg13_lv_nmos w=0.3u l=1.5u
-xrd rmid gor VSS VSS sg13_lv_nmos w=0.325u l=0.13u
+xra rep gor rmid VSS sg13_lv_nmos w=0.27u l=1.5u
+xrd rmid gor VSS VSS sg13_lv_nmos w=0.29u l=0.13u
 xrg VSS rep VSS VSS sg13_lv_nmos w=0.9u l=0.9u
 xrsn rep clkd side VSS sg13_lv_nmos w=0.6u l=0.13u
 xrsp rep clkb side VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -84,6 +88,8 @@ xeon passed ex VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xelp1 el rep els1 VDD sg13_lv_pmos w=0.15u l=0.13u
 xelp2 els1 rep els2 VDD sg13_lv_pmos w=0.15u l=0.13u
 xelp3 els2 rep VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xelr1 els1 CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; inner nodes set while CLK is low, as in the pulse detector
+xelr2 els2 CLK VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xeln el rep VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 
 * NEITHER BITLINE PASSED V_L

@@ -34,21 +34,27 @@ xt3p fall qa VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt3n fall qa VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SET-TIME SKEW
-* Four inverters hold back the second replica's start. The latch needs an
+* Six inverters hold back the second replica's start. The latch needs an
 * overlap of a few gate delays to set, and this skew takes the same gate
 * delays out of D, so the trip ratio no longer rises where gates are slow
-* against the fall (ss_cold).
+* against the fall (ss_cold). Four left the slice at 2.6 there against 1.8
+* at ff_hot.
 xt4p fall1 fall VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt4n fall1 fall VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xt5p fall2 fall1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt5n fall2 fall1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xt6p fall3 fall2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt6n fall3 fall2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt7p fallr fall3 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt7n fallr fall3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt7p fall4 fall3 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt7n fall4 fall3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt8p fall5 fall4 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt8n fall5 fall4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt9p fallr fall5 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt9n fallr fall5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * REPLICA BITLINES
-* Each is the cell's read stack at half width. Its load is the first stages
+* Each is the cell's read stack at 0.45 of its widths, which centres the
+* trip ratio near 2 with the six-inverter skew. Its load is the first stages
 * it drives, an NMOS gate capacitor and a MIM capacitor behind a
 * transmission gate. While CLR is high the replica is precharged to VDDM and
 * the MIM capacitor is emptied. When CLR falls the two share charge, so the
@@ -57,8 +63,8 @@ xt7n fallr fall3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * shortens D where Vtn is high (ss_cold) and lengthens it where Vtn is low
 * (ff_hot).
 xrpr repr clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xrar repr run rmidr VSS sg13_lv_nmos w=0.3u l=1.5u
-xrdr rmidr run VSS VSS sg13_lv_nmos w=0.325u l=0.13u
+xrar repr run rmidr VSS sg13_lv_nmos w=0.27u l=1.5u
+xrdr rmidr run VSS VSS sg13_lv_nmos w=0.29u l=0.13u
 xrgr VSS repr VSS VSS sg13_lv_nmos w=0.9u l=0.9u
 xrsnr repr clrb sider VSS sg13_lv_nmos w=0.6u l=0.13u
 xrspr repr CLR sider VDDM sg13_lv_pmos w=0.6u l=0.13u
@@ -66,8 +72,8 @@ xrzr sider CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xrcr sider VSS cap_cmim w=2.1u l=2.1u
 
 xrpf repf clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xraf repf fallr rmidf VSS sg13_lv_nmos w=0.3u l=1.5u
-xrdf rmidf fallr VSS VSS sg13_lv_nmos w=0.325u l=0.13u
+xraf repf fallr rmidf VSS sg13_lv_nmos w=0.27u l=1.5u
+xrdf rmidf fallr VSS VSS sg13_lv_nmos w=0.29u l=0.13u
 xrgf VSS repf VSS VSS sg13_lv_nmos w=0.9u l=0.9u
 xrsnf repf clrb sidef VSS sg13_lv_nmos w=0.6u l=0.13u
 xrspf repf CLR sidef VDDM sg13_lv_pmos w=0.6u l=0.13u
@@ -80,6 +86,11 @@ xd1n d1 repr VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 xd1p1 d1 repr d1s1 VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd1p2 d1s1 repr d1s2 VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd1p3 d1s2 repr VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
+* The stack's inner nodes are charged only when the replica falls, and at
+* -40 C they hold that charge for many cycles, so the first read after
+* power-up ran 100 ps late. They are set to VDDM in every clear instead.
+xd1r1 d1s1 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
+xd1r2 d1s2 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd2p d2 d1 VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd2n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xd3p d3 d2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
@@ -124,6 +135,8 @@ xedn doneb passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xelp1 el repf els1 VDDM sg13_lv_pmos w=0.15u l=0.13u
 xelp2 els1 repf els2 VDDM sg13_lv_pmos w=0.15u l=0.13u
 xelp3 els2 repf VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
+xelr1 els1 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
+xelr2 els2 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xeln el repf VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 
 * OVERLAP

@@ -2,10 +2,10 @@
 * Control, row decoder, the critical column and the critical row. The
 * critical cell sits at the far end of both its wordline and its bitlines
 * and is placed by the level above on BL, BLB and WLC.
-.subckt slice_core CLK EN WE A0 A1 A2 A3 D Q ERR BL BLB MBL MBLB WLC VDD VDDM VSS
+.subckt slice_core CLK EN WE A0 A1 A2 A3 D Q ERR BL BLB MBL MBLB WLC VDD VDDM VDDMS VSS
 
 * CONTROL AND DECODER
-xcontrol CLK EN WE A0 A1 A2 A3 al0 al1 al2 al3 lclk wlen pchb sae wen rd arm clr eclk VDD VSS control
+xcontrol CLK EN WE A0 A1 A2 A3 al0 al1 al2 al3 lclk wlen pchb sae wen rd arm clr eclk VDD VSS VDDMS control
 xdecoder al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS row_decoder
 
 * CRITICAL COLUMN
@@ -121,6 +121,6 @@ cpchb pchb VSS 6f
 
 * GOURD slice with a healthy critical cell
 .subckt slice CLK EN WE A0 A1 A2 A3 D Q ERR VDD VDDM VSS
-xcore CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM VSS slice_core
+xcore CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM VDDM VSS slice_core
 xcritical bl blb wlc VDD VSS bitcell
 .ends slice

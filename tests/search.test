@@ -62,3 +62,102 @@ test solve-outside "a target beyond the range is an error" -body {
 test solve-garbled "a trial that returns no number is an error" -body {
     ::gourd::search::solve garbled 3.0 1.0 4.0
 } -returnCodes error -match glob -result {*not a number*}
+
+# TRIP RATIO
+
+test trip-ratio-known "falls of 0.7 and 0.9 ns over 0.4 ns give 2.0" -body {
+    format %.3f [::gourd::search::trip_ratio 0.7e-9 0.9e-9 0.4e-9]
+} -result 2.000
+
+test trip-ratio-factor "the healthy fall divides, so doubling it halves the ratio" -body {
+    format %.3f [::gourd::search::trip_ratio 0.7e-9 0.9e-9 0.8e-9]
+} -result 1.000
+
+test trip-ratio-swapped "a flagged fall shorter than the unflagged one is an error" -body {
+    ::gourd::search::trip_ratio 0.9e-9 0.7e-9 0.4e-9
+} -returnCodes error -match glob -result {*shorter than the unflagged*}
+
+test trip-ratio-nan "a fall of nan is an error" -body {
+    ::gourd::search::trip_ratio 0.7e-9 nan 0.4e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test trip-ratio-zero "a healthy fall of zero is an error" -body {
+    ::gourd::search::trip_ratio 0.7e-9 0.9e-9 0
+} -returnCodes error -match glob -result {*not positive*}
+
+# WORSE OF TWO MONITORS
+
+test worse-ratio-high-first "2.6 is farther from 2.1 than 1.8, listed first" -body {
+    ::gourd::search::worse_ratio {ratio_0 2.6 ratio_1 1.8}
+} -result {ratio_0 2.6}
+
+test worse-ratio-high-second "2.6 is farther from 2.1 than 1.8, listed second" -body {
+    ::gourd::search::worse_ratio {ratio_0 1.8 ratio_1 2.6}
+} -result {ratio_1 2.6}
+
+test worse-ratio-low-first "1.5 is farther from 2.1 than 2.5, listed first" -body {
+    ::gourd::search::worse_ratio {ratio_0 1.5 ratio_1 2.5}
+} -result {ratio_0 1.5}
+
+test worse-ratio-low-second "1.5 is farther from 2.1 than 2.5, listed second" -body {
+    ::gourd::search::worse_ratio {ratio_0 2.5 ratio_1 1.5}
+} -result {ratio_1 1.5}
+
+test worse-ratio-not-largest "the worse ratio is not simply the larger one" -body {
+    lindex [::gourd::search::worse_ratio {ratio_0 1.4 ratio_1 2.7}] 1
+} -result 1.4
+
+test worse-ratio-garbled "a ratio of nan is an error" -body {
+    ::gourd::search::worse_ratio {ratio_0 nan ratio_1 2.0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test worse-ratio-empty "no ratios is an error" -body {
+    ::gourd::search::worse_ratio {}
+} -returnCodes error -match glob -result {*no trip ratios*}
+
+# FIRST FLAG FROM A GUESS
+
+set calls 0
+proc counted_step {threshold x} { incr ::calls; expr {$x >= $threshold ? 1 : 0} }
+
+test near-above-guess "a step at 2.3 above a guess of 2.2 is bracketed within 0.15" -body {
+    set result [::gourd::search::first_flag_near {step_at 2.3} 1.0 2.2 4.0 0.3 0.15 8]
+    list [expr {[dict get $result low] < 2.3}] [expr {[dict get $result high] >= 2.3}] \
+        [expr {[dict get $result high] - [dict get $result low] <= 0.15}]
+} -result {1 1 1}
+
+test near-below-guess "a step at 1.7 below a guess of 2.2 is bracketed within 0.15" -body {
+    set result [::gourd::search::first_flag_near {step_at 1.7} 1.0 2.2 4.0 0.3 0.15 8]
+    list [expr {[dict get $result low] < 1.7}] [expr {[dict get $result high] >= 1.7}] \
+        [expr {[dict get $result high] - [dict get $result low] <= 0.15}]
+} -result {1 1 1}
+
+test near-far "a step at 3.6, far above the guess, is still found" -body {
+    set result [::gourd::search::first_flag_near {step_at 3.6} 1.0 2.2 4.0 0.3 0.15 10]
+    list [expr {[dict get $result low] < 3.6}] [expr {[dict get $result high] >= 3.6}] \
+        [expr {[dict get $result high] - [dict get $result low] <= 0.15}]
+} -result {1 1 1}
+
+test near-count "a step next to the guess costs five trials with both ends" -body {
+    set ::calls 0
+    ::gourd::search::first_flag_near {counted_step 2.1} 1.0 2.2 4.0 0.3 0.15 8
+    set ::calls
+} -result 5
+
+proc drops_out {x} { expr {$x >= 2.0 && $x < 3.5 ? 1 : 0} }
+
+test near-drops-out "a flag that is gone again at the high end is an error" -body {
+    ::gourd::search::first_flag_near drops_out 1.0 2.2 4.0 0.3 0.15 8
+} -returnCodes error -match glob -result {*not monotonic*}
+
+test near-low-end "a flag at the low end is an error" -body {
+    ::gourd::search::first_flag_near {step_at 0.5} 1.0 2.2 4.0 0.3
+} -returnCodes error -match glob -result {*already at the low end*}
+
+test near-never "no flag up to the high end is an error" -body {
+    ::gourd::search::first_flag_near {step_at 9} 1.0 2.2 4.0 0.6 0.15 12
+} -returnCodes error -match glob -result {*no flag up to*}
+
+test near-garbled "a trial that returns no 0 or 1 is an error" -body {
+    ::gourd::search::first_flag_near garbled 1.0 2.2 4.0 0.3
+} -returnCodes error -match glob -result {*not 0 or 1*}

@@ -1,52 +1,64 @@
-trip search on the monitor blocks
+trip search on the monitor blocks in one column
 
 * SUPPLIES
 .param sc=2
 vdd VDD 0 {vdd}
+.include netlists/column.spice
 
 * CONTROLS
-* CLR precharges for 5 ns as in a low phase, ARM rises before the wordline
-vclr clr0 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-rclr clr0 clr 1k
-varm arm0 0 pwl(0 0 5.4n 0 5.5n {vdd})
-rarm arm0 arm 1k
-vwl wl0 0 pwl(0 0 6n 0 6.1n {vdd})
-rwl wl0 wl 100
-vclk clk0 0 pwl(0 0 4.95n 0 5.05n {vdd})
-rclk clk0 eclk 1k
-vrd rd0 0 pwl(0 0 5.25n 0 5.35n {vdd})
+* Edges at the slice's ss_cold times after a rising clock at 5 ns: ARM 0.18 ns,
+* PCHB 0.25 ns, CLR 0.34 ns, the far-end wordline 0.73 ns, SAE 1.3 ns, and
+* the capture 0.24 ns after the falling clock at 10 ns
+vclk clk0 0 pwl(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0)
+rclk clk0 lclk 200
+varm arm0 0 pwl(0 0 5.13n 0 5.23n {vdd} 10.1n {vdd} 10.2n 0)
+rarm arm0 arm 200
+vpchb pchb0 0 pwl(0 0 5.2n 0 5.3n {vdd} 10.3n {vdd} 10.4n 0)
+rpchb pchb0 pchb 200
+vclr clr0 0 pwl(0 {vdd} 5.29n {vdd} 5.39n 0 10.5n 0 10.6n {vdd})
+rclr clr0 clr 200
+vwl wl0 0 pwl(0 0 5.66n 0 5.81n {vdd} 10.1n {vdd} 10.25n 0)
+rwl wl0 wl 200
+vsae sae0 0 pwl(0 0 6.25n 0 6.35n {vdd} 10.1n {vdd} 10.2n 0)
+rsae sae0 sae 200
+veclk eclk0 0 pwl(0 0 5.05n 0 5.15n {vdd} 10.19n {vdd} 10.29n 0)
+reclk eclk0 eclk 200
+vrd rd0 0 pwl(0 0 5.2n 0 5.3n {vdd})
 rrd rd0 rd 1k
+vwen wen 0 0
+vd d 0 0
 
-* DEGRADED CELL
-* 21.5 fF and the detector's input make the 25 fF bitline
+* COLUMN
+* The slice's column with the degraded cell in row 15, so the bitlines carry
+* the cells' junctions, the periphery and the wire of the slice
+xcol bl blb bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wen lclk d q arm clr rd eclk e VDD VDD 0 column
 xc bl blb wl VDD 0 bitcell_degraded scale={sc}
-cb bl 0 21.5f
-cbb blb 0 25f
-
-* MONITOR
-xd bl p lo VDD 0 transition_detector
-xp p arm clr f VDD 0 pulse_detector
-xe f f lo lo rd eclk e VDD 0 err_register
+cq q 0 20f
 cerr e 0 20f
 xbe e_buf e VDD 0 sg13g2_buf_1
 
-.ic v(bl)={vdd} v(blb)={vdd} v(xc.q)=0 v(xc.qb)={vdd} v(f)=0 v(xp.flagb)={vdd}
+* START STATE
+* The detector's low-point stack starts as a previous fall of its bitline
+* leaves it, as the slice's write does
+.ic v(bl)={vdd} v(blb)={vdd} v(xc.q)=0 v(xc.qb)={vdd} v(e)=0
+.ic v(xcol.xdetect_t.l1s1)={vdd} v(xcol.xdetect_t.l1s2)={vdd}
+.ic v(xcol.xdetect_c.l1s1)={vdd} v(xcol.xdetect_c.l1s2)={vdd}
 .control
 set num_threads=1
-save vdd bl f p xe.none
+save vdd bl e xcol.flag_t xcol.xerr.none
 alterparam sc = 1
 reset
-tran 5p 11n uic
+tran 5p 11.2n uic
 meas tran vs find v(vdd) at=1n
 let v80=0.8*vs
 let v30=0.3*vs
 meas tran a when v(bl)=v80 fall=1
 meas tran b when v(bl)=v30 fall=1
-meas tran fl find v(f) at=10.9n
+meas tran fl find v(e) at=11.1n
 let th = b-a
 set th_s = $&th
 let flb = fl/vs
-echo "scale 1 th $&th flag $&flb"
+echo "scale 1 th $&th err $&flb"
 
 * BISECTION ON SCALE
 set lo = 1.3
@@ -54,21 +66,21 @@ set hi = 3.9
 set rlo = 0
 set rhi = 0
 set n_s = 0
-while $n_s < 8
+while $n_s < 7
   let mid = ($lo + $hi)/2
   set mid_s = $&mid
   alterparam sc = $mid_s
   reset
-  tran 5p 11n uic
+  tran 5p 11.2n uic
   meas tran vs find v(vdd) at=1n
   let v80=0.8*vs
   let v30=0.3*vs
   meas tran a when v(bl)=v80 fall=1
   meas tran b when v(bl)=v30 fall=1
-  meas tran fl find v(f) at=10.9n
+  meas tran fl find v(e) at=11.1n
   let r = (b-a)/$th_s
   let flb = fl/vs
-  echo "scale $mid_s ratio $&r flag $&flb"
+  echo "scale $mid_s ratio $&r err $&flb"
   if flb > 0.5
     set hi = $mid_s
     set rhi = $&r
@@ -91,11 +103,11 @@ echo "trip_scale = $hi"
 * latest set for a read, so the register's LOW path must fall after it
 alterparam sc = $hi
 reset
-tran 5p 11n uic
+tran 5p 11.2n uic
 meas tran vs find v(vdd) at=1n
 let half = 0.5*vs
-meas tran t_flag when v(f)=half rise=1 td=6n
-meas tran t_none when v(xe.none)=half fall=1 td=6n
+meas tran t_flag when v(xcol.flag_t)=half rise=1 td=5n
+meas tran t_none when v(xcol.xerr.none)=half fall=1 td=5n
 let low_margin_ps = (t_none - t_flag)*1e12
 echo "low_margin_ps = $&low_margin_ps"
 .endc

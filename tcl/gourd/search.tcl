@@ -80,6 +80,81 @@ proc ::gourd::search::first_flag {evaluate low high {gridCount 4} {tolerance 0.0
     return [dict create low $below high $above points [lsort -real -index 0 $points]]
 }
 
+# FIRST FLAG FROM A GUESS
+#
+# As first_flag, for a step whose place is roughly known: low must give 0,
+# then guess is tried, and the search walks from it by step, up while it
+# gives 0 and down while it gives 1, until the step is bracketed inside
+# low to high. Bisection then narrows the bracket to tolerance. Last, high
+# itself is tried unless it was already, so that a flag which drops out
+# again for slower cells is caught. Every point taken must be monotonic.
+# Returns the same dict as first_flag.
+proc ::gourd::search::first_flag_near {evaluate low guess high step {tolerance 0.15} {steps 8}} {
+    if {!($high > $low) || $guess <= $low || $guess > $high || !($step > 0)} {
+        error "search: guess $guess and step $step do not fit in $low to $high"
+    }
+    set points [list [list $low [probe $evaluate $low {0 1}]]]
+    if {[lindex $points 0 1] == 1} {
+        error "search: flagged already at the low end $low"
+    }
+    set used 1
+    set below $low
+    set above {}
+    set x $guess
+    while {$above eq {}} {
+        if {$used >= $steps} {
+            error "search: no flag found after $steps trials"
+        }
+        set y [probe $evaluate $x {0 1}]
+        incr used
+        lappend points [list $x $y]
+        monotonic $points
+        if {$y} {
+            set above $x
+            # walk down until a 0 is found above the known one
+            while 1 {
+                set x [expr {$above - $step}]
+                if {$x <= $below} { break }
+                if {$used >= $steps} {
+                    error "search: no bracket found after $steps trials"
+                }
+                set y [probe $evaluate $x {0 1}]
+                incr used
+                lappend points [list $x $y]
+                monotonic $points
+                if {$y} { set above $x } else { set below $x; break }
+            }
+        } else {
+            set below $x
+            if {$x >= $high} {
+                error "search: no flag up to the high end $high"
+            }
+            set x [expr {min($x + $step, $high)}]
+        }
+    }
+
+    while {$above - $below > $tolerance} {
+        if {$used >= $steps} {
+            error "search: no bracket narrower than $tolerance after $steps trials ($below to $above)"
+        }
+        set x [expr {0.5 * ($below + $above)}]
+        set y [probe $evaluate $x {0 1}]
+        incr used
+        lappend points [list $x $y]
+        monotonic $points
+        if {$y} { set above $x } else { set below $x }
+    }
+
+    if {[lsearch -real -index 0 $points $high] < 0} {
+        if {$used >= $steps} {
+            error "search: no trial left for the high end $high after $steps trials"
+        }
+        lappend points [list $high [probe $evaluate $high {0 1}]]
+        monotonic $points
+    }
+    return [dict create low $below high $above points [lsort -real -index 0 $points]]
+}
+
 # SOLVE
 #
 # x in [low, high] at which the command prefix evaluate returns target,
@@ -129,4 +204,42 @@ proc ::gourd::search::solve {evaluate target low high {tolerance 0.02} {steps 8}
         if {abs($y - $target) < abs([lindex $best 1] - $target)} { set best [list $x $y] }
     }
     return [dict create x [lindex $best 0] y [lindex $best 1] points [lsort -real -index 0 $points]]
+}
+
+# TRIP RATIO
+
+# Trip ratio from the falls just below and just above the first flag, over
+# the healthy fall: the middle of the bracket, (below + above) / 2 / healthy.
+proc ::gourd::search::trip_ratio {below above healthy} {
+    foreach {name value} [list below $below above $above healthy $healthy] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "search: $name fall '$value' is not a number"
+        }
+        if {!($value > 0)} {
+            error "search: $name fall $value is not positive"
+        }
+    }
+    if {$above < $below} {
+        error "search: the flagged fall $above is shorter than the unflagged $below"
+    }
+    return [expr {0.5 * ($below + $above) / $healthy}]
+}
+
+# The worse of the trip ratios in ratios (a dict of name -> ratio): the one
+# farther from centre, so that a monitor near either edge of the window
+# decides the figure. Returns {name ratio}.
+proc ::gourd::search::worse_ratio {ratios {centre 2.1}} {
+    if {[dict size $ratios] == 0} {
+        error "search: no trip ratios to choose from"
+    }
+    set best {}
+    dict for {name ratio} $ratios {
+        if {![string is double -strict $ratio] || [string match -nocase *n* $ratio]} {
+            error "search: trip ratio '$ratio' of $name is not a number"
+        }
+        if {$best eq {} || abs($ratio - $centre) > abs([lindex $best 1] - $centre)} {
+            set best [list $name $ratio]
+        }
+    }
+    return $best
 }

@@ -52,7 +52,8 @@ proc ::gourd::slicerun::spiceinit {dir} {
 
 # Cell contents of a checkerboard: cell (row, column) holds (row + column)
 # mod 2. The critical column is column 15 and the critical row is row 15.
-proc ::gourd::slicerun::checkerboard_ic {prefix critical} {
+# The critical cell itself holds criticalBit.
+proc ::gourd::slicerun::checkerboard_ic {prefix critical {criticalBit 0}} {
     set lines {}
     for {set row 0} {$row < 15} {incr row} {
         lappend lines [state_ic $prefix.xcolumn.xcell$row [expr {($row + 15) % 2}]]
@@ -60,7 +61,7 @@ proc ::gourd::slicerun::checkerboard_ic {prefix critical} {
     for {set column 0} {$column < 15} {incr column} {
         lappend lines [state_ic $prefix.xrow$column [expr {(15 + $column) % 2}]]
     }
-    lappend lines [state_ic $critical 0]
+    lappend lines [state_ic $critical $criticalBit]
     return ".ic\n[join $lines \n]"
 }
 
@@ -90,8 +91,10 @@ proc ::gourd::slicerun::state_ic {cell bit} {
 
 # A slice with the degraded copy of the bitcell as its critical cell, run
 # through ops at period tclk. vectors is a dict of data-file name -> ngspice
-# expression. Returns the deck's text.
-proc ::gourd::slicerun::deck {ops scale tclk vectors data} {
+# expression. The critical cell starts with criticalBit. The run stops at
+# stop seconds, or half a cycle after the last cycle when stop is empty.
+# Returns the deck's text.
+proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop {}}} {
     variable root
     set env [environment]
     set lines {}
@@ -105,7 +108,7 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data} {
     lappend lines ".options method=gear reltol=1e-4 rshunt=1e12"
     lappend lines ""
     lappend lines "* SLICE"
-    lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM 0 slice_core"
+    lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM VDDM 0 slice_core"
     lappend lines "xcritical bl blb wlc VDD 0 bitcell_degraded scale=$scale"
     lappend lines "vdd VDD 0 {vdd}"
     lappend lines "vddm VDDM 0 {vdd}"
@@ -118,9 +121,11 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data} {
     lappend lines ""
     lappend lines [::gourd::cycles::stimulus $ops]
     lappend lines ""
-    lappend lines [checkerboard_ic xs xcritical]
+    lappend lines [checkerboard_ic xs xcritical $criticalBit]
     lappend lines ""
-    set stop [expr {([llength $ops] + 0.5) * $tclk + 0.3e-9}]
+    if {$stop eq {}} {
+        set stop [expr {([llength $ops] + 0.5) * $tclk + 0.3e-9}]
+    }
     set saves {}
     dict for {name expression} $vectors { lappend saves $expression }
     lappend lines ".control"
@@ -176,19 +181,62 @@ proc ::gourd::slicerun::run {name text data} {
 
 # TRIAL
 
-# One search trial: write data to the degraded critical cell and read it
-# back. Returns a dict: correct (the read returned data), err (ERR after
-# the read's falling edge), fall (80% to 30% fall of the bitline that
-# discharged, in seconds).
-proc ::gourd::slicerun::trial {scale data {tclk 10e-9}} {
-    set ops [list [list W 15 $data] {R 15}]
-    set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb)]
+# Cycles that a trial runs before its write, from the start-up bench
+# (benches/startup.tcl), which finds ERR valid from the first read.
+set ::gourd::slicerun::warmup 0
+
+# One search trial: warmup idle cycles, a write of data to the degraded
+# critical cell, which starts with the opposite value, and a read of it. The
+# run stops 1 ns after the read's falling edge, once ERR has been captured.
+# Returns a dict: correct (the read returned data), err (ERR after the
+# read's falling edge), fall (80% to 30% fall of the bitline that
+# discharged, in seconds) and lead (capture minus the set of the flag of
+# that bitline's monitor, in seconds, empty when the flag did not set).
+proc ::gourd::slicerun::trial {scale data {tclk 10e-9} {warmup {}}} {
+    if {$warmup eq {}} {
+        set warmup $::gourd::slicerun::warmup
+    }
+    if {$data ni {0 1}} {
+        error "slicerun: trial data '$data' is not 0 or 1"
+    }
+    set ops [concat [lrepeat $warmup {I}] [list [list W 15 $data] {R 15}]]
+    set flag [expr {$data ? "flag_c" : "flag_t"}]
+    set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) \
+        eclk v(xs.eclk) flag v(xs.xcolumn.$flag)]
     set name [format "trial_%s_%.4f" $data $scale]
-    set table [run $name [deck $ops $scale $tclk $vectors $name.data] $name.data]
+    set stop [expr {[llength $ops] * $tclk + 1.1e-9}]
+    set text [deck $ops $scale $tclk $vectors $name.data [expr {1 - $data}] $stop]
+    set table [run $name $text $name.data]
     set vdd [dict get [environment] vdd]
-    set windows [::gourd::score::windows $table $ops $vdd]
+
+    # CYCLE WINDOWS
+    # The last window ends where the run stops, so ERR is sampled 50 ps
+    # before that, about 0.9 ns after the capture.
+    set times [::gourd::measure::column $table time]
+    set pairs [::gourd::cycles::edges $times [::gourd::measure::column $table clk] $vdd]
+    if {[llength $pairs] != [llength $ops]} {
+        error "slicerun: trial $name holds [llength $pairs] clock cycles, [llength $ops] expected"
+    }
+    set windows {}
+    foreach pair $pairs next [lrange $pairs 1 end] {
+        lassign $pair rise fall
+        set end [expr {$next eq {} ? [lindex $times end] : [lindex $next 0]}]
+        lappend windows [list $rise $fall $end]
+    }
+    set read [expr {[llength $ops] - 1}]
     set q [::gourd::score::levels $table q $windows $vdd]
     set err [::gourd::score::levels $table err $windows $vdd]
     set fall [lindex [::gourd::score::falls $table $ops $windows $vdd] 0 1]
-    return [dict create correct [expr {[lindex $q 1] == $data}] err [lindex $err 1] fall $fall]
+
+    # LATCH LEAD
+    lassign [lindex $windows $read] rise - end
+    set half [expr {0.5 * $vdd}]
+    set set [::gourd::measure::crossing $times [::gourd::measure::column $table flag] $half rise $rise $end]
+    set capture [::gourd::measure::crossing $times [::gourd::measure::column $table eclk] $half fall $rise $end]
+    if {$capture eq {}} {
+        error "slicerun: no capture edge in the read of $name"
+    }
+    set lead [expr {$set eq {} ? {} : $capture - $set}]
+    return [dict create correct [expr {[lindex $q $read] == $data}] err [lindex $err $read] \
+        fall $fall lead $lead]
 }
