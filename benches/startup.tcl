@@ -4,6 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require gourd::slicerun
 package require gourd::cycles
 package require gourd::score
+package require gourd::search
 
 # Supplies and clock ramp together over rampTime and CLK stays high for
 # holdTime more, so the latches, the monitors and ERR come up from whatever
@@ -124,21 +125,7 @@ if {[catch {
     }
 
     # CYCLES UNTIL VALID
-    # ERR is valid from the first cycle after which every read is scored
-    # right: the degraded cell flagged and the healthy one not.
-    set valid {}
-    set n [llength $ops]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set op [lindex $ops $i]
-        if {[lindex $op 0] eq "R"} {
-            set want [expr {[lindex $op 1] == 15 ? 1 : 0}]
-            if {[lindex $err $i] != $want} { break }
-            set valid [expr {$i + 1}]
-        }
-    }
-    if {$valid eq {}} {
-        error "ERR is wrong in the last read, so it never became valid"
-    }
+    set valid [::gourd::search::valid_from $ops $err]
 } message]} {
     puts stderr "startup: $message"
     exit 1

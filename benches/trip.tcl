@@ -34,11 +34,15 @@ proc fall {data scale} {
 
 # BOTH MONITORS
 # Data 0 discharges BL and tests the BL monitor, data 1 the BLB monitor.
+# The two monitors are drawn alike, so the search for data 1 starts at the
+# first flag of data 0 and walks by the tolerance.
 if {[catch {
     set ratios [dict create]
     foreach data {0 1} {
         set found [::gourd::search::first_flag_near [list flagged $data] 1.0 $guess \
             $highestScale $step $tolerance 8]
+        set guess [dict get $found high]
+        set step $tolerance
         set healthy($data) [fall $data 1.0]
         set below($data) [fall $data [dict get $found low]]
         set above($data) [fall $data [dict get $found high]]

@@ -11,7 +11,7 @@ xcd clkd clkb VDD VSS sg13g2_inv_1
 xgo go LOWT LOWC clkb VDD VSS sg13g2_a21oi_1
 
 * LOW PATH SKEW
-* Eighteen inverters stand in for the pulse detector's falling-edge start
+* Twenty inverters stand in for the pulse detector's falling-edge start
 * and skew, its overlap gate and latch, and several gates of margin, so
 * the LOW path never beats the latest flag
 xg1p g1 go VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -48,8 +48,12 @@ xg16p g16 g15 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xg16n g16 g15 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xg17p g17 g16 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xg17n g17 g16 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xg18p gor g17 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xg18n gor g17 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg18p g18 g17 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg18n g18 g17 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg19p g19 g18 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg19n g19 g18 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xg20p gor g19 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xg20n gor g19 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * LOW PATH REPLICA
 * Same replica bitline, rest level and high-point path as the pulse

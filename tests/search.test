@@ -161,3 +161,31 @@ test near-never "no flag up to the high end is an error" -body {
 test near-garbled "a trial that returns no 0 or 1 is an error" -body {
     ::gourd::search::first_flag_near garbled 1.0 2.2 4.0 0.3
 } -returnCodes error -match glob -result {*not 0 or 1*}
+
+# START-UP
+
+set startupOps {{W 15 0} {R 15} {R 14} {R 15}}
+
+test valid-first-read "ERR right in every read is valid from the first read, cycle 2" -body {
+    ::gourd::search::valid_from $startupOps {0 1 0 1}
+} -result 2
+
+test valid-missed-first "a missed first degraded read moves validity to cycle 3" -body {
+    ::gourd::search::valid_from $startupOps {0 0 0 1}
+} -result 3
+
+test valid-false-flag "a flagged healthy read moves validity to cycle 4" -body {
+    ::gourd::search::valid_from $startupOps {0 1 1 1}
+} -result 4
+
+test valid-swapped "ERR high for the healthy row and low for the degraded one is never valid" -body {
+    ::gourd::search::valid_from $startupOps {0 0 1 0}
+} -returnCodes error -match glob -result {*never became valid*}
+
+test valid-garbled "an ERR level that is not 0 or 1 is an error" -body {
+    ::gourd::search::valid_from $startupOps {0 1 nan 1}
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+test valid-short "fewer ERR levels than operations is an error" -body {
+    ::gourd::search::valid_from $startupOps {0 1 0}
+} -returnCodes error -match glob -result {*operations against*}

@@ -243,3 +243,31 @@ proc ::gourd::search::worse_ratio {ratios {centre 2.1}} {
     }
     return $best
 }
+
+# START-UP
+
+# First cycle (counted from 1) from which every read scores right: ERR 1 in
+# a read of degradedRow and 0 in a read of any other row. err holds one
+# level a cycle. A last read that is wrong is an error, since ERR then never
+# became valid.
+proc ::gourd::search::valid_from {ops err {degradedRow 15}} {
+    if {[llength $ops] != [llength $err]} {
+        error "search: [llength $ops] operations against [llength $err] ERR levels"
+    }
+    set valid {}
+    for {set i [expr {[llength $ops] - 1}]} {$i >= 0} {incr i -1} {
+        set op [lindex $ops $i]
+        set level [lindex $err $i]
+        if {$level ni {0 1}} {
+            error "search: ERR level '$level' in cycle [expr {$i + 1}] is not 0 or 1"
+        }
+        if {[lindex $op 0] ne "R"} { continue }
+        set want [expr {[lindex $op 1] == $degradedRow ? 1 : 0}]
+        if {$level != $want} { break }
+        set valid [expr {$i + 1}]
+    }
+    if {$valid eq {}} {
+        error "search: ERR is wrong in the last read, so it never became valid"
+    }
+    return $valid
+}

@@ -6,28 +6,30 @@ Each bitline has a transition detector and a pulse detector, and each column has
 
 The transition detector has two four-inverter paths on the bitline. The high-point path starts with a 0.5 um PMOS against three stacked minimum NMOS, and the low-point path with a 0.3/0.3 um NMOS against three stacked minimum PMOS. A transmission-gate XNOR and an output inverter make PULSE, which is high while the bitline is between V_H and V_L, so its width is W = k T + s. LOW is the output of the low-point path.
 
-The pulse detector's delay element is a pair of replica bitlines. Each is the cell's read stack at half width (access 0.3/1.5 um, pull-down 0.325/0.13 um). Its load is the copies of the detector's first stages that it drives, a 0.9/0.9 um NMOS gate capacitor and a 2.1 x 2.1 um MIM capacitor behind a transmission gate.
+The pulse detector's delay element is a pair of replica bitlines. Each is the cell's read stack at 0.45 of its widths (access 0.27/1.5 um, pull-down 0.29/0.13 um). Its load is the copies of the detector's first stages that it drives, a 0.9/0.9 um NMOS gate capacitor and a 2.1 x 2.1 um MIM capacitor behind a transmission gate.
 
 - While CLR is high the replica is precharged to VDDM and the MIM capacitor is emptied. When CLR falls the two share charge, so the replica rests at about 0.7 VDDM, a little above V_H at every corner, and no static current flows.
 - The first replica starts on the armed rising edge of PULSE (held by a latch) and drives a copy of the detector's low-point path up to its output inverter.
-- The second starts on the falling edge of PULSE, four inverters later, and drives a copy of the high-point path, the XNOR and the output inverter.
+- The second starts on the falling edge of PULSE, six inverters later, and drives a copy of the high-point path, the XNOR and the output inverter.
+- The inner nodes of the PMOS stacks in the copies are tied to VDDM while CLR is high. They would otherwise keep the charge of the last discharge for many cycles at -40 C, and the first read after start-up would see a slower copy (note First read after start-up missed at ss_cold).
 - The latch is set while the first replica has passed V_L and the second has not yet passed V_H, so the flag sets when W exceeds the first replica's pulse width. Once the second replica passes V_H, both replicas stop. CLR dominates the latch.
 
-Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The four inverters take a few gate delays out of D, which cancels the overlap that the latch needs to set. That overlap is a gate-delay term, worth about 0.45 of trip ratio per gate at ss_cold and under 0.1 at ff_hot. The NMOS gate capacitor loses charge below Vtn, which a bitline does not, so D shortens where Vtn is high (ss_cold) and lengthens where it is low (ff_hot).
+Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The six inverters take a few gate delays out of D, which cancels the overlap that the latch needs to set. That overlap is a gate-delay term, worth about 0.45 of trip ratio per gate at ss_cold and under 0.1 at ff_hot. With four inverters the slice tripped at 2.63 at ss_cold against 2.03 at tt. Six bring ss_cold down to the other corners, and the narrower replica stack then lifts every corner by about 10% to centre the window. The NMOS gate capacitor loses charge below Vtn, which a bitline does not, so D shortens where Vtn is high (ss_cold) and lengthens where it is low (ff_hot).
 
-The error register flags a read in which neither bitline has passed V_L. Its LOW path must never beat the latest flag set, so it is built from the same replica. An a21oi starts it when either LOW falls while CLK is high, sixteen inverters stand in for the pulse detector's start, skew, overlap gate and latch plus some margin, and the replica, its rest level and its high-point path copy the second replica. The replica is precharged while CLK is low and shares its charge when CLK rises. Three inverters then give `none`, and the register captures RD and (FLAGT or FLAGC or none) in a kit flip-flop on the falling edge of ECLK. Because the start is gated by CLK, the replica never fights its own precharge after the capture.
+The error register flags a read in which neither bitline has passed V_L. Its LOW path must never beat the latest flag set, so it is built from the same replica. An a21oi starts it when either LOW falls while CLK is high, twenty inverters stand in for the pulse detector's start, skew, overlap gate and latch plus some margin, and the replica, its rest level and its high-point path copy the second replica. The replica is precharged while CLK is low and shares its charge when CLK rises. Three inverters then give `none`, and the register captures RD and (FLAGT or FLAGC or none) in a kit flip-flop on the falling edge of ECLK. Because the start is gated by CLK, the replica never fights its own precharge after the capture. The register runs on VDDM with the monitors, and so do the last stages of the ARM, CLR and ECLK drivers in the control block.
 
 | Block | Ports |
 |---|---|
 | transition_detector | IN PULSE LOW VDDM VSS |
 | pulse_detector | PULSE ARM CLR FLAG VDDM VSS |
-| err_register | FLAGT FLAGC LOWT LOWC RD CLK ERR VDD VSS |
+| err_register | FLAGT FLAGC LOWT LOWC RD CLK ERR VDD VSS (VDD tied to VDDM in the column) |
 
 ## Benches
 
 - `benches/blocks/detector.sp` measures the healthy fall of one cell on 25 fF, then drives three detectors through 1 kOhm with linear ramps at that fall, at three times that fall and at a 20 ns full-swing fall. V_H and V_L are the input voltages at which the first stages cross mid-rail on the slow ramp. The input capacitance is the charge drawn over the slow ramp divided by VDD. Every output is loaded by a pulse detector and an error register.
 - `benches/blocks/delay.sp` runs two pulse detectors with ARM high after a 5 ns precharge phase, beside one cell discharging 25 fF through a wordline with a 100 ps edge. One gets a long pulse and gives the first replica's delay (rising PULSE to the low-point copy's output). The other gets a 300 ps pulse and gives the second replica's delay (falling PULSE to the high-point copy's output). D is the first minus the second.
-- `benches/blocks/trip_blocks.sp` bisects the scale of a degraded cell on the bitline of one detector, pulse detector and error register until FLAG first sets, and prints the fall time there over the healthy fall. It then reruns the cell just above the trip point, where FLAG sets at the end of the overlap, which is the latest set for a read. The LOW margin is the fall of the register's `none` minus the rise of FLAG in that run, and it must be positive.
+- `benches/blocks/trip_blocks.sp` places a degraded cell in row 15 of the slice's own column (`netlists/column.spice`: 15 cells, precharge, sense amplifier, write driver, wire and both monitors), drives the strobes from sources at the slice's ss_cold times (ARM 0.18 ns, PCHB 0.25 ns, CLR 0.34 ns, far-end wordline 0.73 ns and SAE 1.3 ns after the rising clock, capture 0.24 ns after the falling one), and bisects the scale until ERR is high 0.86 ns after the capture. It prints the fall there over the healthy fall. It then reruns the cell just above the trip point, where FLAG sets at the end of the overlap, which is the latest set for a read. The LOW margin is the fall of the register's `none` minus the rise of FLAG in that run, and it must be positive. The detector's low-point stack starts charged, as a write of the monitored value leaves it in the slice.
+- Before the column was used, this bench put the monitor on a plain 25 fF capacitor. The column's bitline falls 3% to 9% faster than that (more at cold, where its junctions shrink), so the old bench read 0.1 to 0.3 lower than the slice.
 - `benches/blocks/monitor.sp` has three columns (healthy cell, degraded cell, dead cell with its wordline held low), each with a cell on 25 fF bitlines, a PMOS precharge, two detectors, two pulse detectors and an error register whose ERR drives 20 fF and one sg13g2_buf_1. A first run sets the degraded cell's scale for a 3x fall by one proportional step. It then runs a read with a 4.75 ns high phase and an idle cycle. The 3x lead is the capture at the falling edge of ECLK minus the set of FLAG on the degraded column, with the wordline 0.5 ns after the clock. The energy is the VDDM charge of the healthy column's two monitors over the read cycle, including the precharge, halved.
 - `benches/blocks/trip_ratio.tcl` combines the four into the table below.
 
@@ -38,9 +40,29 @@ The benches need a configuration of kind models whose library lists bitcell, tra
     signoff sim CONFIG monitor --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2
     tclsh benches/blocks/trip_ratio.tcl build/signoff/NAME.sim.detector+delay/spec build/signoff/NAME.sim.trip_blocks/spec build/signoff/NAME.sim.monitor/spec
 
-On one thread a detector run takes about 32 s, a delay run about 8 s, a trip_blocks run about 80 s and a monitor run about 150 s at each corner.
+On one thread a detector run takes about 32 s, a delay run about 8 s and a monitor run about 150 s at each corner. The trip_blocks run on the column takes 190 to 225 s of CPU at each corner on a loaded machine.
 
 ## Results
+
+### Trip ratio of the current design
+
+Schematic. The block figures come from `signoff sim benches/blocks/blocks.toml trip_blocks --corner C`, one corner a run, with the error register's LOW path at eighteen inverters. The slice figures come from `signoff sim signoff/gourd.toml trip --corner C`, the worse of the two data values, with the bracket narrowed to 0.15 in scale (about 0.07 in ratio).
+
+| corner | T_h on the column (ps) | trip ratio, blocks | LOW margin (ps) | T_h on the slice (ps) | trip ratio, slice (ratio_0, ratio_1) |
+|---|---|---|---|---|---|
+| tt | 349 | 2.04 | 136 | 351 | 1.94 (1.94, 1.94) |
+| ss_cold | 341 | 2.31 | 188 | 351 | 2.21 (2.21, 2.21) |
+| ff_hot | 411 | 1.92 | 82 | 403 | 1.97 (1.97, 1.97) |
+| sf_hot | 560 | 1.94 | 157 | 568 | 1.80 (1.84, 1.80) |
+| fs_cold | 228 | 2.15 | 12 | 233 | 1.97 (2.00, 1.97) |
+
+The block search sits about 0.1 above the slice at tt and ss_cold and within 0.2 elsewhere. The margin of 12 ps at fs_cold led to two more inverters in the LOW path (twenty), which the slice runs of sf_hot and fs_cold already carry. It has not been measured again on the block bench.
+
+The same bench with the previous cut (four skew inverters, replica stacks at half the cell's widths) gave 2.72 at ss_cold, and the slice 2.03 at tt and 2.63 at ss_cold. With six skew inverters and half-width stacks the block search gave 1.83 at tt, 2.02 at ss_cold, 1.76 at ff_hot, 1.73 at sf_hot and 1.86 at fs_cold.
+
+### Previous cut on 25 fF
+
+The table below is kept for its detector and delay figures. It was made before the start-up fix, the six-inverter skew and the narrower replica stacks, with the bitline a plain 25 fF capacitor, so its trip ratios, D and energies no longer describe the design.
 
 Schematic, every figure from the runs above at the corner of its row. The trip ratio (formula) is (D - s)/(k T_h) with k and s from the detector bench and D and T_h from the delay bench. The block trip ratio and the LOW margin come from `trip_blocks.sp`. The rest level is the first replica's voltage before the pulse, from the delay bench. The 3x ratio, 3x lead and energy come from `monitor.sp`.
 
@@ -56,8 +78,7 @@ At every corner the monitor bench left ERR low for the healthy read and set it f
 
 ## Open items
 
-- The 3x lead is 549 ps at ss_cold and 544 ps at sf_hot with the wordline 0.5 ns after the clock. On the slice (CI's `signoff run`, schematic) the latch sets 0.95 ns before the capture at ss_cold and 1.07 ns at sf_hot in the reads that flag.
-- On the slice the trip ratio is 2.07 at tt, 1.84 at ff_hot, 1.88 at sf_hot and 2.28 at fs_cold, close to the block search, but 3.50 at ss_cold against 2.30 here, so one of the detect bench's three 3x reads goes unflagged there. The note Trip ratio on the slice at ss_cold holds what is known.
-- The LOW margin is smallest at fs_cold (63 ps) and ff_hot (79 ps), where gates are fast. It is a margin of gate delays on matched replicas, not a timing budget of its own.
-- The monitor energy is 169 fJ at ff_hot and 120 fJ at fs_cold, where crowbar current in the replica's first stages is largest. The limit applies at tt only.
-- The error register's replica is on VDD, so its energy is not in the VDDM figure.
+- The detector, delay and monitor benches have not been rerun on the current design, so k, s, D, the 3x lead and the block energy above are from the previous cut.
+- The copies' first stages are still at the detector's sizes. Widening them moved the trip point (note Widened replica copies moved the trip point), so the mismatch of the trip ratio is as the design review estimated.
+- On the slice at tt (`signoff sim signoff/gourd.toml monpower --corner tt`) the column's monitors draw 420 fJ a read cycle on VDDM and the strobe drivers 265 fJ on VDDMS, 21.8 uW per bitline against 15. A run with a 0 V source on each monitor's supply gave 213 fJ for the error register, 142 fJ for the pulse detector of the falling bitline, 27 fJ for the other one and 37 fJ for both detectors.
+- The LOW margin is smallest at fs_cold, where gates are fast. It is a margin of gate delays on matched replicas, not a timing budget of its own.

@@ -16,3 +16,11 @@ The cause is not found yet. Two differences between the benches are the candidat
 - In the slice, CLR falls at the rising edge, about 0.2 ns before the wordline rises at ss_cold, and the replicas' charge sharing, which sets their rest level, is slowest at ss_cold. A rest level still above its target lengthens D.
 
 The row stays open in the pending list with its best figure. The next step is to rerun `trip_blocks.sp` with the slice's CLR and wordline timing and with a bitline built from the cells' own junctions, to tell the two apart.
+
+## Resolution
+
+Three causes were found, and the slice now trips at 2.21 at ss_cold (schematic, `signoff sim signoff/gourd.toml trip --corner ss_cold`, worse of both data values).
+
+- The search measured the first read after the operating point, whose low-point copy was 100 ps slow because its stack's inner nodes started low (note First read after start-up missed at ss_cold). With those nodes set in every clear the first read equals the steady state, 2.63.
+- The block bench's 25 fF capacitor falls 3% to 9% slower than the column's bitline, most at ss_cold, which hid 0.2 to 0.3 of the slice's ratio there. `trip_blocks.sp` now uses the column itself and reads 2.72 where the slice read 2.63 with the same cells.
+- The rest of the spread is the latch's overlap, a gate-delay term. Six set-time skew inverters instead of four and replica stacks at 0.45 of the cell's widths give 1.80 to 2.21 on the slice at the five corners.
