@@ -6,8 +6,8 @@ package require gourd::search
 package require gourd::score
 package require gourd::sequences
 
-# A scale of 3.6 falls more than 3.3 times the healthy fall at every
-# corner, so the target always lies inside the first secant bracket.
+# A scale of 3.6 falls 3.1 to 3.7 times the healthy fall at the five
+# corners, so the target lies inside the first secant bracket.
 set highestScale 3.6
 set target 3.0
 set falls [dict create]

@@ -16,10 +16,10 @@ set holdTime 2e-9
 set tclk 10e-9
 set ops {{W 15 0} {R 15} {R 14} {R 15}}
 
-# A scale of 3.2 gives a fall of at least 3 times the healthy one at the
+# A scale of 3.4 gives a fall of 3.1 to 3.7 times the healthy one at the
 # five corners, printed as fall_ratio.
-set scale 3.2
-set lowestRatio 2.9
+set scale 3.4
+set lowestRatio 3.0
 
 # DECK
 

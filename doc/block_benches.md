@@ -76,6 +76,12 @@ Schematic, every figure from the runs above at the corner of its row. The trip r
 
 At every corner the monitor bench left ERR low for the healthy read and set it for the 3x read and the dead cell, FLAG was clear at the end of the next low phase, and the idle cycle loaded ERR low. The energy limit of 120 fJ applies at tt. The block trip ratio is inside the budget of 1.7 to 2.4 at all five corners.
 
+## Start-up and power on the slice
+
+`benches/startup.tcl` ramps VDD, VDDM and CLK together over 10 ns through 0.5 ohm, holds CLK high for 2 ns, and then runs a write of 0 into a degraded cell (scale 3.4), a read of it, a read of row 14 (healthy, whatever the ramp left in it) and a second read of the degraded cell. No node gets an initial condition. `startup_cycles` is the first cycle, counted from 1 after power-up, from which every read is scored right. The search trials run `startup_cycles - 2` idle cycles before their write (`::gourd::slicerun::warmup`), which is none.
+
+`benches/monpower.sp` reads a 0 in four cycles, so BL and its monitor swing in every one. It takes the column's VDDM over whole read cycles and one sixteenth of VDDMS, the supply of the ARM, CLR and ECLK drivers, and prints the sum at 100 MHz per column (`uw_per_column`) and per bitline (`uw_per_bitline`, half of it).
+
 ## Open items
 
 - The detector, delay and monitor benches have not been rerun on the current design, so k, s, D, the 3x lead and the block energy above are from the previous cut.
