@@ -56,7 +56,7 @@ Schematic. The block figures come from `signoff sim benches/blocks/blocks.toml t
 | sf_hot | 560 | 1.94 | 157 | 568 | 1.80 (1.84, 1.80) |
 | fs_cold | 228 | 2.15 | 12 | 233 | 1.97 (2.00, 1.97) |
 
-The block search sits about 0.1 above the slice at tt and ss_cold and within 0.2 elsewhere. The margin of 12 ps at fs_cold led to two more inverters in the LOW path (twenty), which the slice runs of sf_hot and fs_cold already carry. It has not been measured again on the block bench.
+The block search sits about 0.1 above the slice at tt and ss_cold and within 0.2 elsewhere. The margin of 12 ps at fs_cold led to two more inverters in the LOW path (twenty), after which the same bench gave 54 ps at fs_cold and 113 ps at ff_hot, with the trip ratio unchanged (2.15 and 1.92). The slice's trip runs at tt and ss_cold were made before that change and the rest after it. The LOW path does not set the trip point, because a read at the trip point passes V_L long before the capture.
 
 The same bench with the previous cut (four skew inverters, replica stacks at half the cell's widths) gave 2.72 at ss_cold, and the slice 2.03 at tt and 2.63 at ss_cold. With six skew inverters and half-width stacks the block search gave 1.83 at tt, 2.02 at ss_cold, 1.76 at ff_hot, 1.73 at sf_hot and 1.86 at fs_cold.
 
@@ -86,5 +86,5 @@ At every corner the monitor bench left ERR low for the healthy read and set it f
 
 - The detector, delay and monitor benches have not been rerun on the current design, so k, s, D, the 3x lead and the block energy above are from the previous cut.
 - The copies' first stages are still at the detector's sizes. Widening them moved the trip point (note Widened replica copies moved the trip point), so the mismatch of the trip ratio is as the design review estimated.
-- On the slice at tt (`signoff sim signoff/gourd.toml monpower --corner tt`) the column's monitors draw 420 fJ a read cycle on VDDM and the strobe drivers 265 fJ on VDDMS, 21.8 uW per bitline against 15. A run with a 0 V source on each monitor's supply gave 213 fJ for the error register, 142 fJ for the pulse detector of the falling bitline, 27 fJ for the other one and 37 fJ for both detectors.
+- On the slice at tt (`signoff sim signoff/gourd.toml monpower --corner tt`) the column's monitors draw 420 fJ a read cycle on VDDM and the strobe drivers 265 fJ on VDDMS, 21.8 uW per bitline against 15. A run with a 0 V source on each monitor's supply gave 213 fJ for the error register, 142 fJ for the pulse detector of the falling bitline, 27 fJ for the other one and 37 fJ for both detectors. Inside the error register the twenty-inverter chain takes 46 fJ, the replica with its high-point path and `none` 66 fJ, and the kit cells (clock inverters, a21oi, or3, and2 and the flip-flop) 102 fJ. No energy cut has been made yet.
 - The LOW margin is smallest at fs_cold, where gates are fast. It is a margin of gate delays on matched replicas, not a timing budget of its own.
