@@ -6,7 +6,7 @@ monpower: monitor supply power over reads that discharge BL
 .include netlists/slice.spice
 .include benches/stimulus/monpower.spice
 .include benches/stimulus/contents_xs.spice
-.options method=gear reltol=3e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * MACRO SLICE
 xs CLK EN WE A0 A1 A2 A3 D Q ERR VDD VDDM 0 slice

@@ -102,7 +102,7 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data} {
         lappend lines ".include [file join $root $file]"
     }
     lappend lines ".param tclk=$tclk"
-    lappend lines ".options method=gear reltol=3e-4 rshunt=1e12"
+    lappend lines ".options method=gear reltol=1e-4 rshunt=1e12"
     lappend lines ""
     lappend lines "* SLICE"
     lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM 0 slice_core"
