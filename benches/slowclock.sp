@@ -25,7 +25,7 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(q) v(err) v(xs.bl) v(xs.blb)
 let stop = 2.5*tclk_value + 0.3e-9
-tran 100p $&stop
+tran 1n $&stop
 let clk = v(clk)
 let q = v(q)
 let err = v(err)
