@@ -36,7 +36,7 @@ Other settings tried on readmc at ss_cold, against 547.34 mV committed:
 | reltol 3e-4, abstol 1e-11, vntol 1e-5, 100 ps | 549.15 (+0.33 %) | 53 |
 | reltol 3e-4, gminsteps 0, 100 ps | 549.14 (+0.33 %) | 57 |
 
-Note that the slice's operating point costs about 22 s of CPU at tt, where dynamic and true gmin stepping both fail before source stepping finds it. With `gminsteps=0` the operating point of the tt trial deck took 7 s and came out equal in all 527 printed node voltages, and readmc took 48 s instead of 61 s at tt and 42 s instead of 51 s at fs_cold. At reltol 3e-4 it also saved 37 s on the two checkerboard runs at tt and 78 s on four trials at tt, with the same figures to the last printed digit. At ss_cold, where dynamic gmin stepping succeeds, it saved nothing on the checkerboard and cost 15 s on readmc (57 against 41 s) and 29 s on four trials, so we left it out. A deck cannot choose it by corner.
+Note that the slice's operating point costs about 22 s of CPU at tt, where dynamic and true gmin stepping both fail before source stepping finds it. With `gminsteps=0` the operating point of the tt trial deck took 7 s and came out equal in all 527 printed node voltages, and readmc took 48 s instead of 61 s at tt and 42 s instead of 51 s at fs_cold. At reltol 3e-4 it also saved 37 s on the two checkerboard runs at tt and 78 s on four trials at tt, with the checkerboard figures unchanged and the trial falls within 0.03 %. At ss_cold, where dynamic gmin stepping succeeds, it saved nothing on the checkerboard and cost 15 s on readmc (57 against 41 s) and 29 s on four trials, so we left it out. A deck cannot choose it by corner.
 
 ## Figures before and after
 
