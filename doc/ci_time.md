@@ -2,7 +2,7 @@
 
 ## Deck settings
 
-Every slice deck and the search trial deck now run gear integration with a 100 ps transient step, and stop 0.3 ns after the rising edge that closes their last cycle. In ngspice the step also caps the internal step (at the smaller of the step and a fiftieth of the run), so the committed 10 ps step forced at least 100 points a cycle where nothing moves. The scoring code needs nothing after that rising edge.
+The slice decks and the search trial deck keep gear integration and now take a 100 ps transient step (1 ns on the slow-clock bench). In ngspice the step also caps the internal step (at the smaller of the step and a fiftieth of the run), so the committed 10 ps step forced at least 1,000 points a cycle where nothing moves. The macro decks now stop 0.3 ns after the rising edge that closes their last cycle, as the trial deck already did, because the scoring code needs nothing after that edge.
 
 | Deck | Options | Step | Stop |
 |---|---|---|---|
