@@ -6,7 +6,7 @@ monpower: monitor supply energy over reads that discharge BL
 .include netlists/slice.spice
 .include benches/stimulus/monpower.spice
 .include benches/stimulus/contents_xs.spice
-.options method=gear reltol=3e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * MACRO SLICE
 * As the slice, with the strobe drivers' monitor supply brought out apart
