@@ -4,8 +4,8 @@
 * CLOCK BUFFERS
 xclknp clkn CLK VDD VDD sg13_lv_pmos w=2.2u l=0.13u     ; ECLK and ARM drivers
 xclknn clkn CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xeclkp ECLK clkn VDD VDD sg13_lv_pmos w=3u l=0.13u       ; 16 err_register clocks and wire
-xeclkn ECLK clkn VSS VSS sg13_lv_nmos w=2u l=0.13u
+xeclkp ECLK clkn VDD VDD sg13_lv_pmos w=5u l=0.13u       ; 16 err_register clocks and wire
+xeclkn ECLK clkn VSS VSS sg13_lv_nmos w=3.5u l=0.13u
 xarmp ARM clkn VDD VDD sg13_lv_pmos w=3u l=0.13u         ; 32 pulse_detector inputs and wire
 xarmn ARM clkn VSS VSS sg13_lv_nmos w=2u l=0.13u
 
@@ -16,12 +16,12 @@ xlcnp1 lcs CLK VDD VDD sg13_lv_pmos w=4u l=0.13u
 xlcnp2 lclkn quietn lcs VDD sg13_lv_pmos w=4u l=0.13u
 xlcnn1 lclkn CLK VSS VSS sg13_lv_nmos w=2u l=0.13u     ; closes the latches two gates after CLK
 xlcnn2 lclkn quietn VSS VSS sg13_lv_nmos w=2u l=0.13u
-xlclkip lclki lclkn VDD VDD sg13_lv_pmos w=2.2u l=0.13u  ; latch clocks, WLEN gate, CLR driver
-xlclkin lclki lclkn VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xlclkip lclki lclkn VDD VDD sg13_lv_pmos w=3.5u l=0.13u  ; latch clocks, WLEN gate, CLR driver
+xlclkin lclki lclkn VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 xlclkp LCLK lclkn VDD VDD sg13_lv_pmos w=6u l=0.13u      ; 16 data latches and wire
 xlclkn LCLK lclkn VSS VSS sg13_lv_nmos w=3u l=0.13u
-xclrp CLR lclki VDD VDD sg13_lv_pmos w=3u l=0.13u        ; 32 monitor latch clears and wire
-xclrn CLR lclki VSS VSS sg13_lv_nmos w=2u l=0.13u
+xclrp CLR lclki VDD VDD sg13_lv_pmos w=6u l=0.13u        ; 32 monitor latch clears and wire
+xclrn CLR lclki VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * REPLICA ENABLE
 * A copy of the WLEN gate without EN, so the replica fires in every cycle and
@@ -154,8 +154,8 @@ xrdnp1 rdn enl VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 xrdnp2 rdn wex VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 xrdnn1 rdn enl rds VSS sg13_lv_nmos w=1u l=0.13u
 xrdnn2 rds wex VSS VSS sg13_lv_nmos w=1u l=0.13u
-xrdp RD rdn VDD VDD sg13_lv_pmos w=2.2u l=0.13u          ; 16 err_registers and wire
-xrdn RD rdn VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xrdp RD rdn VDD VDD sg13_lv_pmos w=3.5u l=0.13u          ; 16 err_registers and wire
+xrdn RD rdn VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 
 xwennp1 wenn CLK VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 xwennp2 wenn enl VDD VDD sg13_lv_pmos w=0.75u l=0.13u
@@ -189,11 +189,11 @@ xs1in s1 s1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * SENSE ENABLE DRIVER
 * ANDed with start again so SAE falls as soon as WLEN does
-xsaenp1 saen s1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u      ; 9 um driver gate
-xsaenp2 saen start VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xsaenn1 saen s1 saes VSS sg13_lv_nmos w=2u l=0.13u
-xsaenn2 saes start VSS VSS sg13_lv_nmos w=2u l=0.13u
-xsaep SAE saen VDD VDD sg13_lv_pmos w=6u l=0.13u           ; 16 sense amplifier tails and wire
-xsaen SAE saen VSS VSS sg13_lv_nmos w=3u l=0.13u
+xsaenp1 saen s1 VDD VDD sg13_lv_pmos w=2.5u l=0.13u      ; 21 um driver gate
+xsaenp2 saen start VDD VDD sg13_lv_pmos w=2.5u l=0.13u
+xsaenn1 saen s1 saes VSS sg13_lv_nmos w=3.5u l=0.13u
+xsaenn2 saes start VSS VSS sg13_lv_nmos w=3.5u l=0.13u
+xsaep SAE saen VDD VDD sg13_lv_pmos w=14u l=0.13u          ; 16 sense amplifier switches, 21 fF each
+xsaen SAE saen VSS VSS sg13_lv_nmos w=7u l=0.13u
 
 .ends control

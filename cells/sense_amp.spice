@@ -5,31 +5,35 @@
 * Sources on VSS and drains low while SAE is low, so the gates stay in
 * inversion and SAE moves little of their charge (low kickback). The pair
 * works in triode as a conductance ratio, so it is long enough to set the
-* current against the switches and the latch. Pelgrom at 3.9 mV um gives
-* 3.9/sqrt(0.6*0.5) = 7.1 mV a device, 10.1 mV for the pair.
+* current against the switches and the latch. At 0.7 V of overdrive its
+* width, length and mobility terms add to the 7.1 mV of threshold sigma a
+* device, and the pair alone spreads about 17 mV. A larger pair would load
+* the bitlines, which already sit near 30 fF.
 xn1 ina BL VSS VSS sg13_lv_nmos w=0.6u l=0.5u
 xn2 inb BLB VSS VSS sg13_lv_nmos w=0.6u l=0.5u
 
 * ENABLE SWITCHES
-xn3 taila SAE ina VSS sg13_lv_nmos w=1u l=0.13u
-xn4 tailb SAE inb VSS sg13_lv_nmos w=1u l=0.13u
+* Wide, because they turn on during the SAE edge, when they are the largest
+* resistance in the stack and their mismatch outweighs the input's
+xn3 taila SAE ina VSS sg13_lv_nmos w=4u l=0.13u
+xn4 tailb SAE inb VSS sg13_lv_nmos w=4u l=0.13u
 
 * REGENERATION SWITCHES
 * A copy of SAE delayed by two inverters grounds the tails once the input
 * pair has set the imbalance, so the latch regenerates at full strength
 xn18 saeb SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xp18 saeb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn19 saed saeb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xp19 saed saeb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xn20 taila saed VSS VSS sg13_lv_nmos w=1u l=0.13u
-xn21 tailb saed VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn19 saed saeb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xp19 saed saeb VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xn20 taila saed VSS VSS sg13_lv_nmos w=3u l=0.13u
+xn21 tailb saed VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * LATCH
-* 1.2/0.2 gives 8.0 mV (NMOS) and 4.5 mV (PMOS) a device by Pelgrom. The
-* estimate for the whole amplifier is about 11 mV, but the 30-sample
-* mismatch run spreads several times wider, so the offset is not met yet.
-xn5 outa outb taila VSS sg13_lv_nmos w=1.2u l=0.2u
-xn6 outb outa tailb VSS sg13_lv_nmos w=1.2u l=0.2u
+* The NMOS regenerate on top of the switches, so they are long and wide
+* (5.6 mV a device by Pelgrom, and 0.7% from the length spread instead of
+* 1%)
+xn5 outa outb taila VSS sg13_lv_nmos w=2.4u l=0.3u
+xn6 outb outa tailb VSS sg13_lv_nmos w=2.4u l=0.3u
 xp5 outa outb VDD VDD sg13_lv_pmos w=1.2u l=0.2u
 xp6 outb outa VDD VDD sg13_lv_pmos w=1.2u l=0.2u
 
@@ -45,6 +49,12 @@ xn10 setq outa VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xp10 setq outa VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 xn11 clrq outb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xp11 clrq outb VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+
+* SET-SIDE DUMMY
+* Gate load equal to the Q driver's on clrq, so that outa and outb see the
+* same capacitance. Without it the amplifier leans about 10 mV toward 0.
+xp22 VDD setq VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+xn22 VSS setq VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * OUTPUT LATCH
 * hold = NOR(clrq, holdb), holdb = NOR(setq, hold). The set and clear

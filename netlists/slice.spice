@@ -106,15 +106,17 @@ cwl13 wl13 VSS 150f
 cwl14 wl14 VSS 150f
 
 * STROBE LOADS
-* The 15 other columns' strobe inputs and about 40 um of wire across the
-* columns. PCHB already carries the 15 precharge blocks of the critical row.
-csae sae VSS 60f
-cwen wen VSS 25f
-clclk lclk VSS 35f
-carm arm VSS 45f
-cclr clr VSS 45f
-crd rd VSS 25f
-ceclk eclk VSS 35f
+* 15 times one column's largest gate load over the five corners
+* (benches/blocks/strobe_loads.sp), plus 7 fF for about 40 um of wire across
+* the columns. PCHB already carries the 15 precharge blocks of the critical
+* row, so it gets the wire alone.
+csae sae VSS 320f
+cwen wen VSS 31f
+clclk lclk VSS 40f
+carm arm VSS 38f
+cclr clr VSS 152f
+crd rd VSS 54f
+ceclk eclk VSS 73f
 cpchb pchb VSS 6f
 
 .ends slice_core

@@ -24,7 +24,7 @@ if {$mode eq "pwl"} {
     set title "checkerboard contents of slice $name"
 } else {
     set text [::gourd::slicerun::opposite_ic $name.xcore $name.xcritical]
-    set title "critical cell 0, rest of its column 1, in slice $name"
+    set title "critical cell 1, rest of its column 1, in slice $name"
 }
 set handle [open $path w]
 puts $handle "* $title"

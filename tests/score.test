@@ -177,6 +177,79 @@ test sense-differential-no-sae "a read in which SAE never fires is an error" -bo
     ::gourd::score::sense_differential $table $ops $windows 1.2
 } -returnCodes error -match glob -result {*SAE never fired*}
 
+# SAE pulses whose 50% points are at the given times, each 1 ns wide
+proc with_sae_pulses {table times} {
+    set corners {{0 0}}
+    foreach at $times {
+        lappend corners [list [expr {$at - 0.025e-9}] 0] [list [expr {$at + 0.025e-9}] 1.2] \
+            [list [expr {$at + 1e-9}] 1.2] [list [expr {$at + 1.05e-9}] 0]
+    }
+    dict set table sae [lindex [pwl_samples $corners 10e-12 62e-9] 1]
+    return $table
+}
+
+set readBoth {{W 15 0} {R 15} {W 15 1} {R 15} {I}}
+
+test sense-differential-signed "a read of 0 whose BL fell is positive, and negative if a 1 was expected" -body {
+    set table [with_sae [synthetic_run] 15.8e-9]
+    set windows [::gourd::score::windows $table $ops 1.2]
+    set right [lindex [::gourd::score::sense_differential $table $ops $windows 1.2] 0 1]
+    set flipped [lindex [::gourd::score::sense_differential $table {{W 15 1} {R 15} {I}} $windows 1.2] 0 1]
+    list [format %.3f $right] [format %.3f $flipped]
+} -result {0.300 -0.300}
+
+test sense-differential-both-values "reads of 0 and of 1 are both positive when right" -body {
+    set table [with_sae_pulses [synthetic_run] {15.8e-9 36.0e-9}]
+    set windows [::gourd::score::windows $table $readBoth 1.2]
+    lmap item [::gourd::score::sense_differential $table $readBoth $windows 1.2] {
+        format "%d %.3f" [lindex $item 0] [lindex $item 1]
+    }
+} -result {{1 0.300} {3 0.600}}
+
+test sense-differential-nan "a differential that is not a number fails" -body {
+    set table [with_sae [synthetic_run] 15.8e-9]
+    set bl [dict get $table bl]
+    dict set table bl [lreplace $bl 1580 1580 NaN]
+    set windows [::gourd::score::windows $table $ops 1.2]
+    ::gourd::score::sense_differential $table $ops $windows 1.2
+} -returnCodes error -match glob -result {*non-numeric*}
+
+# READS UNDER TEST
+
+test reads-known "the smallest signed differential and the slowest fall, in either order" -body {
+    set early [::gourd::score::reads [with_sae_pulses [synthetic_run qStart 0 qEnd 0 qLate {36.5e-9 1.2}] {15.8e-9 36.0e-9}] $readBoth 1.2]
+    set late [::gourd::score::reads [with_sae_pulses [synthetic_run qStart 0 qEnd 0 qLate {36.5e-9 1.2}] {16.0e-9 35.8e-9}] $readBoth 1.2]
+    list [format %.3f [dict get $early dv_min]] [format %.3f [dict get $late dv_min]] \
+        [dict get $early reads] [dict get $early wrong_reads] [format %.3f [expr {1e9 * [dict get $early fall_max]}]]
+} -result {0.300 0.300 2 0 0.400}
+
+test reads-silent "a wrong read with ERR low is silent, one with ERR high is flagged" -body {
+    # Q stays low, so the read of 1 in cycle 3 is wrong
+    set table [with_sae_pulses [synthetic_run qStart 0 qEnd 0] {15.8e-9 36.0e-9}]
+    set quiet [::gourd::score::reads $table $readBoth 1.2]
+    set table [with_sae_pulses [synthetic_run qStart 0 qEnd 0 err {0 0 0}] {15.8e-9 36.0e-9}]
+    set errAt3 [pwl_samples {{0 0} {40.5e-9 0} {40.6e-9 1.2} {50.5e-9 1.2} {50.6e-9 0}} 10e-12 62e-9]
+    dict set table err [lindex $errAt3 1]
+    set flagged [::gourd::score::reads $table $readBoth 1.2]
+    list [dict get $quiet wrong_reads] [dict get $quiet silent_reads] \
+        [dict get $flagged wrong_reads] [dict get $flagged silent_reads] [dict get $flagged err_flags]
+} -result {1 1 1 0 1}
+
+test reads-wrong-side "a read whose wrong bitline fell has a negative differential" -body {
+    set table [with_sae_pulses [synthetic_run] {15.8e-9 36.0e-9}]
+    set result [::gourd::score::reads $table {{W 15 1} {R 15} {W 15 0} {R 15} {I}} 1.2]
+    list [format %.3f [dict get $result dv_min]] [format %.3f [expr {1e9 * [dict get $result fall_max]}]]
+} -result {-0.600 0.400}
+
+test reads-missing-sae "a run without SAE fails" -body {
+    ::gourd::score::reads [synthetic_run] $readBoth 1.2
+} -returnCodes error -match glob -result {*no vector 'sae'*}
+
+test reads-unwritten "a read of a row that was never written fails" -body {
+    set table [with_sae_pulses [synthetic_run] {15.8e-9 36.0e-9}]
+    ::gourd::score::reads $table {{I} {R 15} {W 15 1} {R 15} {I}} 1.2
+} -returnCodes error -match glob -result {*holds no known value*}
+
 # LOADING
 
 # Run a falls 1.5 V/ns from 15.6 ns, run b 1.2 V/ns. Both fire SAE at 15.8 ns

@@ -4,6 +4,7 @@ package require gourd::cycles
 
 namespace eval ::gourd::score {
     namespace export windows levels access falls wordline_peaks checkerboard flagged
+    namespace export sense_differential reads
 }
 
 # CYCLE WINDOWS
@@ -201,30 +202,98 @@ proc ::gourd::score::flagged {err degraded healthy} {
 
 # SENSING
 
-# Bitline differential |BL - BLB| at SAE's 50% rise in every read. SAE that
-# does not fire in a read is an error. Names default to sae, bl, blb.
+# Bitline differential at SAE's 50% rise in every read, signed by the data
+# expected: BL - BLB for a 1 and BLB - BL for a 0, so it is positive when
+# the right bitline fell and negative when the cell flipped or the wrong side
+# discharged. SAE that does not fire in a read, or a differential that is
+# not a finite number, is an error. Names default to sae, bl, blb, and start
+# is the known contents before the run, as for cycles::expected.
 # Returns a list of {cycle volts time}.
-proc ::gourd::score::sense_differential {table ops windows vdd {sae sae} {bl bl} {blb blb}} {
+proc ::gourd::score::sense_differential {table ops windows vdd {sae sae} {bl bl} {blb blb} {start {}}} {
     set times [::gourd::measure::column $table time]
     set enable [::gourd::measure::column $table $sae]
     set true [::gourd::measure::column $table $bl]
     set complement [::gourd::measure::column $table $blb]
+    set want [::gourd::cycles::expected $ops $start]
     set result {}
     set n 0
-    foreach op $ops window $windows {
+    foreach op $ops window $windows bit $want {
         if {[lindex $op 0] eq "R"} {
             lassign $window rise fall end
             set at [::gourd::measure::crossing $times $enable [expr {0.5 * $vdd}] rise $rise $end]
             if {$at eq {}} {
                 error "score: SAE never fired in the read of cycle $n"
             }
-            set difference [expr {abs([::gourd::measure::value_at $times $true $at]
-                - [::gourd::measure::value_at $times $complement $at])}]
+            set difference [expr {[::gourd::measure::value_at $times $true $at]
+                - [::gourd::measure::value_at $times $complement $at]}]
+            if {![string is double -strict $difference] || $difference != $difference
+                    || abs($difference) > 1e3} {
+                error "score: the differential in the read of cycle $n is '$difference', not a number"
+            }
+            if {!$bit} {
+                set difference [expr {-$difference}]
+            }
             lappend result [list $n $difference $at]
         }
         incr n
     }
     return $result
+}
+
+# READS UNDER TEST
+
+# Scores every read of a run: Q at the end of its cycle against the data
+# last written, ERR after its falling edge, the signed differential at SAE
+# and the fall of the bitline that should have discharged. A silent read
+# returns wrong data with ERR low. start gives the rows that hold known data
+# before the run (a dict row -> bit). Returns a dict: reads, wrong_reads,
+# silent_reads, err_flags (ERR in any cycle), dv_min (volts, the smallest
+# signed differential), fall_max (seconds, of the bitline that fell) and
+# details, one {cycle data q err volts seconds} a read.
+proc ::gourd::score::reads {table ops vdd {start {}}} {
+    set windows [windows $table $ops $vdd]
+    set want [::gourd::cycles::expected $ops $start]
+    set q [levels $table q $windows $vdd]
+    set err [levels $table err $windows $vdd]
+    set reads 0
+    set wrong 0
+    set silent 0
+    set flags 0
+    set details {}
+    set margins {}
+    set sensed [sense_differential $table $ops $windows $vdd sae bl blb $start]
+    set n 0
+    foreach op $ops bit $want level $q flag $err {
+        incr flags $flag
+        if {[lindex $op 0] eq "R"} {
+            incr reads
+            if {$level != $bit} {
+                incr wrong
+                if {!$flag} { incr silent }
+            }
+            set margin [lindex $sensed [expr {$reads - 1}] 1]
+            lappend margins $margin
+            lappend details [list $n $bit $level $flag $margin]
+        }
+        incr n
+    }
+    # the fall is measured on the bitline that is lower at the falling
+    # edge, so a read whose cell flipped is scored, not lost
+    set times [::gourd::measure::column $table time]
+    set bl [::gourd::measure::column $table bl]
+    set blb [::gourd::measure::column $table blb]
+    set fallList {}
+    foreach op $ops window $windows {
+        if {[lindex $op 0] ne "R"} { continue }
+        lassign $window rise fall end
+        set line [expr {[::gourd::measure::value_at $times $bl $fall]
+            < [::gourd::measure::value_at $times $blb $fall] ? $bl : $blb}]
+        lappend fallList [::gourd::measure::fall_time $times $line $vdd $rise $fall]
+    }
+    return [dict create reads $reads wrong_reads $wrong silent_reads $silent err_flags $flags \
+        dv_min [::gourd::measure::worst $margins min] \
+        fall_max [::gourd::measure::worst $fallList max] \
+        details [lmap item $details fall $fallList {linsert $item end $fall}]]
 }
 
 # LOADING

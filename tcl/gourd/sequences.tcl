@@ -5,11 +5,12 @@ namespace eval ::gourd::sequences {}
 # CHECKERBOARD
 # The critical cell (row 15) and the row next to it hold opposite data, each
 # is written and read both ways, and every later read toggles Q. Cell (row,
-# column) of a checkerboard holds (row + column) mod 2, so row 15 of the
-# critical column 15 holds 0.
+# column) of the starting checkerboard holds (row + column) mod 2, so row 15
+# of the critical column 15 holds 0 and row 14 holds 1, and the first writes
+# flip both.
 set ::gourd::sequences::checkerboard {
-    {W 15 0} {W 14 1} {R 15} {R 14} {I}
-    {W 15 1} {W 14 0} {R 14} {R 15} {I}
+    {W 15 1} {W 14 0} {R 15} {R 14} {I}
+    {W 15 0} {W 14 1} {R 14} {R 15} {I}
 }
 
 # DETECT
@@ -21,10 +22,10 @@ set ::gourd::sequences::detect {
 }
 
 # READ BOTH VALUES
-# The critical cell written and read both ways, for the mismatch and the
-# loading benches.
+# The critical cell, which starts at 0, written and read both ways, for the
+# mismatch and the loading benches. Both writes flip it.
 set ::gourd::sequences::readboth {
-    {W 15 0} {R 15} {W 15 1} {R 15}
+    {W 15 1} {R 15} {W 15 0} {R 15}
 }
 
 # MONITOR POWER

@@ -52,7 +52,9 @@ proc ::gourd::slicerun::spiceinit {dir} {
 
 # Cell contents of a checkerboard: cell (row, column) holds (row + column)
 # mod 2. The critical column is column 15 and the critical row is row 15.
-proc ::gourd::slicerun::checkerboard_ic {prefix critical} {
+# The critical cell holds criticalBit, and every latch starts as latch_ic
+# gives it for that value.
+proc ::gourd::slicerun::checkerboard_ic {prefix critical {criticalBit 0}} {
     set lines {}
     for {set row 0} {$row < 15} {incr row} {
         lappend lines [state_ic $prefix.xcolumn.xcell$row [expr {($row + 15) % 2}]]
@@ -60,15 +62,16 @@ proc ::gourd::slicerun::checkerboard_ic {prefix critical} {
     for {set column 0} {$column < 15} {incr column} {
         lappend lines [state_ic $prefix.xrow$column [expr {(15 + $column) % 2}]]
     }
-    lappend lines [state_ic $critical 0]
+    lappend lines [state_ic $critical $criticalBit]
+    lappend lines {*}[latch_ic $prefix $criticalBit]
     return ".ic\n[join $lines \n]"
 }
 
-# Cell contents for the slow-clock check: the critical cell holds 0 and the
-# other 15 cells of the critical column hold 1, so all of them leak from the
-# bitline that a read of the critical cell leaves high. The critical row's
-# other cells keep the checkerboard.
-proc ::gourd::slicerun::opposite_ic {prefix critical} {
+# Cell contents for the slow-clock check: the critical cell holds
+# criticalBit and the other 15 cells of the critical column hold 1, so all
+# of them leak from the bitline that a read of a 0 in the critical cell
+# leaves high. The critical row's other cells keep the checkerboard.
+proc ::gourd::slicerun::opposite_ic {prefix critical {criticalBit 1}} {
     set lines {}
     for {set row 0} {$row < 15} {incr row} {
         lappend lines [state_ic $prefix.xcolumn.xcell$row 1]
@@ -76,16 +79,63 @@ proc ::gourd::slicerun::opposite_ic {prefix critical} {
     for {set column 0} {$column < 15} {incr column} {
         lappend lines [state_ic $prefix.xrow$column [expr {(15 + $column) % 2}]]
     }
-    lappend lines [state_ic $critical 0]
+    lappend lines [state_ic $critical $criticalBit]
+    lappend lines {*}[latch_ic $prefix $criticalBit]
     return ".ic\n[join $lines \n]"
 }
 
 proc ::gourd::slicerun::state_ic {cell bit} {
+    if {$bit ni {0 1}} {
+        error "slicerun: cell state '$bit' is not 0 or 1"
+    }
     set high "{vdd}"
     if {$bit} {
         return "+ v($cell.q)=$high v($cell.qb)=0"
     }
     return "+ v($cell.q)=0 v($cell.qb)=$high"
+}
+
+# LATCH STATES
+# Every bench opens in the low phase with a write of the opposite of
+# criticalBit to row 15. The input latches are transparent then and already
+# hold that write (EN, WE and A all 1, D the new data). Q holds criticalBit,
+# so the first read of the written data toggles it. The monitor latches are
+# clear and ERR is 0.
+proc ::gourd::slicerun::latch_ic {prefix criticalBit} {
+    if {$criticalBit ni {0 1}} {
+        error "slicerun: critical bit '$criticalBit' is not 0 or 1"
+    }
+    set high "{vdd}"
+    set data [expr {1 - $criticalBit}]
+    set lines {}
+
+    # INPUT LATCHES
+    set control $prefix.xcontrol
+    set inputs "+ v($control.enx)=0 v($control.enl)=$high v($control.wex)=0 v($control.wel)=$high"
+    foreach bit {0 1 2 3} {
+        append inputs " v($control.a${bit}x)=0 v($prefix.al$bit)=$high"
+    }
+    lappend lines $inputs
+    set driver $prefix.xcolumn.xwrite
+    lappend lines [expr {$data
+        ? "+ v($driver.data)=$high v($driver.datab)=0"
+        : "+ v($driver.data)=0 v($driver.datab)=$high"}]
+
+    # SENSE AMPLIFIER OUTPUT LATCH
+    set sense $prefix.xcolumn.xsense
+    lappend lines [expr {$criticalBit
+        ? "+ v($sense.hold)=$high v($sense.holdb)=0"
+        : "+ v($sense.hold)=0 v($sense.holdb)=$high"}]
+
+    # MONITOR LATCHES
+    foreach side {t c} {
+        lappend lines "+ v($prefix.xcolumn.flag_$side)=0 v($prefix.xcolumn.xpulse_$side.flagb)=$high v($prefix.xcolumn.xpulse_$side.run)=0 v($prefix.xcolumn.xpulse_$side.runk)=$high"
+    }
+
+    # ERR FLIP-FLOP
+    set flop $prefix.xcolumn.xerr.xff
+    lappend lines "+ v($flop.net6)=$high v($flop.net4)=0 v($flop.net5)=0 v($flop.net2)=$high v($flop.net1)=$high"
+    return $lines
 }
 
 # A slice with the degraded copy of the bitcell as its critical cell, run
