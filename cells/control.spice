@@ -189,11 +189,11 @@ xs1in s1 s1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * SENSE ENABLE DRIVER
 * ANDed with start again so SAE falls as soon as WLEN does
-xsaenp1 saen s1 VDD VDD sg13_lv_pmos w=2.5u l=0.13u      ; 21 um driver gate
-xsaenp2 saen start VDD VDD sg13_lv_pmos w=2.5u l=0.13u
-xsaenn1 saen s1 saes VSS sg13_lv_nmos w=3.5u l=0.13u
-xsaenn2 saes start VSS VSS sg13_lv_nmos w=3.5u l=0.13u
-xsaep SAE saen VDD VDD sg13_lv_pmos w=14u l=0.13u          ; 16 sense amplifier switches, 21 fF each
-xsaen SAE saen VSS VSS sg13_lv_nmos w=7u l=0.13u
+xsaenp1 saen s1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u      ; 9 um driver gate
+xsaenp2 saen start VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xsaenn1 saen s1 saes VSS sg13_lv_nmos w=2u l=0.13u
+xsaenn2 saes start VSS VSS sg13_lv_nmos w=2u l=0.13u
+xsaep SAE saen VDD VDD sg13_lv_pmos w=6u l=0.13u           ; 16 sense amplifier enables and wire
+xsaen SAE saen VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 .ends control

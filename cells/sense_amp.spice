@@ -14,17 +14,28 @@ xn2 inb BLB VSS VSS sg13_lv_nmos w=0.6u l=0.5u
 
 * ENABLE SWITCHES
 * Wide, because they turn on during the SAE edge, when they are the largest
-* resistance in the stack and their mismatch outweighs the input's
-xn3 taila SAE ina VSS sg13_lv_nmos w=4u l=0.13u
-xn4 tailb SAE inb VSS sg13_lv_nmos w=4u l=0.13u
+* resistance in the stack and their mismatch outweighs the input's. They
+* take a local copy of SAE two inverters late, so the reset devices are off
+* first and the edge is about 30 ps whatever the SAE wire does. With the
+* 250 ps edge of the shared SAE line the offset sigma grows from 24 to 35 mV.
+xn3 taila sael ina VSS sg13_lv_nmos w=4u l=0.13u
+xn4 tailb sael inb VSS sg13_lv_nmos w=4u l=0.13u
+
+* LOCAL ENABLE
+xn18 saeb SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xp18 saeb SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xn23 sael saeb VSS VSS sg13_lv_nmos w=1.5u l=0.13u       ; 8 um of switch gate
+xp23 sael saeb VDD VDD sg13_lv_pmos w=3u l=0.13u
 
 * REGENERATION SWITCHES
-* A copy of SAE delayed by two inverters grounds the tails once the input
-* pair has set the imbalance, so the latch regenerates at full strength
-xn18 saeb SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xp18 saeb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn19 saed saeb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp19 saed saeb VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+* A copy of the local enable two slow inverters later grounds the tails once
+* the input pair has set the imbalance, so the latch regenerates at full
+* strength. Grounding them sooner lets the switches' mismatch decide and
+* raises the offset sigma from 23.5 to 28 mV.
+xn24 saedb sael VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xp24 saedb sael VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xn19 saed saedb VSS VSS sg13_lv_nmos w=0.3u l=0.26u
+xp19 saed saedb VDD VDD sg13_lv_pmos w=0.6u l=0.26u
 xn20 taila saed VSS VSS sg13_lv_nmos w=3u l=0.13u
 xn21 tailb saed VSS VSS sg13_lv_nmos w=3u l=0.13u
 

@@ -110,7 +110,7 @@ cwl14 wl14 VSS 150f
 * (benches/blocks/strobe_loads.sp), plus 7 fF for about 40 um of wire across
 * the columns. PCHB already carries the 15 precharge blocks of the critical
 * row, so it gets the wire alone.
-csae sae VSS 320f
+csae sae VSS 59f
 cwen wen VSS 31f
 clclk lclk VSS 40f
 carm arm VSS 38f
