@@ -11,10 +11,10 @@ package require gourd::score
 # ERR rises. The second sits just below the corner's trip point on the
 # slice, the slowest cell that the monitor leaves unflagged.
 set scales {
-    tt      {2.8 1.9}
-    ss_cold {2.65 2.3}
-    ff_hot  {2.9 1.7}
-    sf_hot  {2.8 1.7}
+    tt      {2.85 1.9}
+    ss_cold {2.5 2.3}
+    ff_hot  {3.0 1.7}
+    sf_hot  {2.95 1.7}
     fs_cold {2.8 2.1}
 }
 set tclk 10e-9

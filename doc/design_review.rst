@@ -106,9 +106,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R1
      - A cell just below the trip point at sf_hot gives a small differential at a fixed SAE, which the amplifier's offset can overturn with ERR low.
      - serious
-     - SAE comes from a copy of the read stack, so the differential at SAE is several hundred mV at every corner (``readmc``, ``benches/blocks/control_decoder.sp``). A read of a cell just below trip with offset applied is not built.
-     - Not built.
-     - open
+     - The offset was cut from 55.9 to 23.5 mV sigma at tt by sizes and a local enable in the amplifier, and a cell at 2.7 times the healthy fall still gives more than 3 sigma of offset plus margin at SAE at every corner. Taken further as R9.
+     - Own rows ``silent_reads`` (five corners) and ``silent_reads_mismatch`` (30 samples at tt).
+     - built
    * - R2
      - A cell about 5x slow passes V_L just before the capture while its flag sets just after it, so ERR stays low.
      - serious
@@ -132,4 +132,34 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Wrong for this design. The selected cell holds the high bitline at about 0.8 VDD (1.055 V at ff_hot, settled within 80 ns), well above V_H, so the pulse never starts. The datasheet states a high phase of at most 100 ns, the longest that was simulated.
      - Own row ``slow_clock_false_flags``: ``benches/slowclock.sp`` at ff_hot, a 100 ns high phase with the other 15 cells of the column holding the opposite value.
+     - fixed
+   * - R9
+     - A slow cell below the trip point can be read wrong with ERR low, because the amplifier's offset was about 56 mV sigma against a 15 mV budget.
+     - serious
+     - Enable switches 4/0.13 um on a local copy of SAE, regeneration two slow inverters later, latch NMOS 2.4/0.3 um and a dummy load that balances the latch outputs. 23.5 mV sigma at tt remains, most of it the triode input pair, so the 15 mV budget is still missed and SAE was checked against the 2.7x cell instead (note Column periphery).
+     - ``benches/silent.tcl`` reads a 2.7x cell of both values at every corner and, under mismatch at tt, cells at 2.7x and just below the trip point. ``benches/blocks/sense_amp_offset.sp`` under 30 samples.
+     - built
+   * - R11
+     - Writes that change nothing: the checkerboard's and readmc's first writes put into the cells what they already held.
+     - serious
+     - The checkerboard now writes 1 to row 15 and 0 to row 14 first, readmc writes 1 first, and the critical cell starts at 0, so every write flips its cell. The slow-clock contents start the critical cell at 1 for its write of 0.
+     - ``checkerboard``, ``readmc``, ``slowclock``. ``make stimulus-check`` keeps the generated contents in step.
+     - fixed
+   * - R12
+     - The differential at SAE had no sign, so a sample whose cell flipped passed with a large differential.
+     - serious
+     - ``dv_sae_mv`` is BL minus BLB signed by the data expected, positive when the read is right, and a flipped read makes it negative.
+     - Own row ``wrong_reads`` (30 samples at tt and ss_cold). ``tests/score.test`` checks both signs, both values and a garbled differential.
+     - built
+   * - R14
+     - The slice under-loaded the strobes, so CLR's release before the row was not shown at the real load.
+     - serious
+     - Each strobe's lumped load is 15 times one column's measured load plus wire, and the CLR, ECLK and RD drivers were widened. CLR leads the row by at least 103 ps (ff_hot).
+     - ``benches/blocks/strobe_loads.sp`` and ``benches/blocks/strobe_lead.sp`` at five corners (note The slice under-loaded the strobes).
+     - fixed
+   * - R16
+     - Only the cells had a defined start, so the amplifier's output latch and the ERR flip-flop started wherever the operating point left them.
+     - minor
+     - The generated contents also set the input latches, the write driver's data latch, the amplifier's output latch (Q at the critical cell's start value), both monitor latches and the ERR flip-flop.
+     - ``make stimulus-check``, and every macro bench that includes the contents.
      - fixed

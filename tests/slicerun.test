@@ -1,0 +1,35 @@
+source [file join [file dirname [info script]] common.tcl]
+package require gourd::slicerun
+
+# START STATES
+
+test contents-default "the critical cell starts at 0, Q at 0 and the write driver holds the 1 to come" -body {
+    set text [::gourd::slicerun::checkerboard_ic xs xcritical]
+    list [string match {*v(xcritical.q)=0 v(xcritical.qb)={vdd}*} $text] \
+        [string match {*v(xs.xcolumn.xsense.hold)=0 v(xs.xcolumn.xsense.holdb)={vdd}*} $text] \
+        [string match {*v(xs.xcolumn.xwrite.data)={vdd} v(xs.xcolumn.xwrite.datab)=0*} $text]
+} -result {1 1 1}
+
+test contents-critical-one "a critical cell that starts at 1 gives Q at 1 and a write of 0 to come" -body {
+    set text [::gourd::slicerun::checkerboard_ic xs xcritical 1]
+    list [string match {*v(xcritical.q)={vdd} v(xcritical.qb)=0*} $text] \
+        [string match {*v(xs.xcolumn.xsense.hold)={vdd} v(xs.xcolumn.xsense.holdb)=0*} $text] \
+        [string match {*v(xs.xcolumn.xwrite.data)=0 v(xs.xcolumn.xwrite.datab)={vdd}*} $text]
+} -result {1 1 1}
+
+test contents-latches "both monitor latches clear, ERR low, the row 15 write latched" -body {
+    set text [::gourd::slicerun::checkerboard_ic xs xcritical]
+    list [regexp -all {v\(xs\.xcolumn\.flag_[tc]\)=0} $text] \
+        [string match {*v(xs.xcolumn.xerr.xff.net5)=0*} $text] \
+        [regexp -all {v\(xs\.al[0-3]\)=\{vdd\}} $text] \
+        [string match "*v(xs.xcontrol.wex)=0 v(xs.xcontrol.wel)={vdd}*" $text]
+} -result {2 1 4 1}
+
+test contents-opposite "the slow-clock contents start the critical cell at 1 and the rest of its column at 1" -body {
+    set text [::gourd::slicerun::opposite_ic xs xcritical]
+    list [string match {*v(xcritical.q)={vdd}*} $text] [regexp -all {v\(xs\.xcolumn\.xcell[0-9]+\.q\)=\{vdd\}} $text]
+} -result {1 15}
+
+test contents-bad-bit "a start value other than 0 or 1 fails" -body {
+    ::gourd::slicerun::checkerboard_ic xs xcritical 2
+} -returnCodes error -match glob -result {*not 0 or 1*}

@@ -23,11 +23,19 @@ When PCHB rises, the channel charge and overlap of the precharge devices lift bo
 | Q | read data, 1 when BLB falls and BL stays high |
 | VDD, VSS | supply |
 
-The input pair (0.6/0.5 um) has its sources on VSS and drives the latch through two enable switches (1/0.13 um) gated by SAE. While SAE is low the latch outputs are reset to VDD and equalized, the tails sit one threshold below VDD and the pair's drains are low. The input gates therefore stay in inversion, and SAE moves little of their charge, which keeps kickback low. A copy of SAE delayed by two inverters grounds the tails after the pair has set the imbalance. The cross-coupled latch is 1.2/0.2 um for both NMOS and PMOS.
+The input pair (0.6/0.5 um) has its sources on VSS and drives the latch through two enable switches (4/0.13 um). While SAE is low the latch outputs are reset to VDD and equalized, the tails sit one threshold below VDD and the pair's drains are low. The input gates therefore stay in inversion, and the enable edge moves little of their charge, which keeps kickback low. The cross-coupled latch has 2.4/0.3 um NMOS and 1.2/0.2 um PMOS.
 
-Each latch output drives one inverter of the same size (setq, clrq), into a NOR set-reset latch. Q is NOR(holdb, clrq), with 2.4 um PMOS and 1 um NMOS, so a read of 0 pulls Q low one stage earlier than through the latch. While SAE is low both inverters are low and the latch holds, so Q changes only when SAE fires and holds through writes and idle cycles.
+SAE drives only the reset devices and a local inverter pair, whose output (sael) switches the enable devices about 30 ps later with a sharp edge. The reset devices are therefore off before the switches conduct, and the amplifier does not depend on the edge of the shared SAE line. Two slow inverters after sael, 3/0.13 um switches ground the tails so that the latch regenerates at full strength.
 
-The Pelgrom estimate of the offset (3.9 mV um NMOS, 2.2 mV um PMOS) is 10.1 mV for the input pair and about 11 mV in total. The mismatch run disagrees, see below.
+Each latch output drives one inverter of the same size (setq, clrq), into a NOR set-reset latch. Q is NOR(holdb, clrq), with 2.4 um PMOS and 1 um NMOS, so a read of 0 pulls Q low one stage earlier than through the latch. A dummy gate on setq matches the Q driver's load on clrq. While SAE is low both inverters are low and the latch holds, so Q changes only when SAE fires and holds through writes and idle cycles.
+
+### Offset
+
+The input pair works in triode, so the input step changes its current only by the step over its overdrive (about 0.7 V). Every device in series with the pair therefore counts several times over at the input. The first cut had 55.9 mV of offset sigma at tt, set mostly by the enable switches and the latch NMOS (see the note Sense amplifier offset set by the switches and the latch, not the input pair). The present sizes give 23.5 mV sigma at tt and 23.1 mV at sf_hot, with a mean within 2 mV of zero. What remains is mostly the input pair, whose width, length and mobility spreads act on the same 0.7 V overdrive. A larger pair would add bitline capacitance, so the 15 mV budget is still missed.
+
+### Sense timing against slow cells
+
+Every read must be correct or flagged. The slowest cell that the trip-ratio window lets go unflagged falls 2.7 times as slowly as a healthy one, so SAE must come late enough that such a cell still gives 3 sigma of offset plus margin. The sense delay chain already does this at every corner, and it was left as it was. The silent-read bench reads a degraded cell at a fixed scale per corner, chosen to give about 2.7 times the healthy fall, writing and reading both values.
 
 ## Write driver
 
@@ -97,9 +105,24 @@ Weakened cell, `signoff sim CONFIG weak --corner CORNER`, schematic. Both writes
 
 The healthy fall in this column is about 10% shorter than the bitcell's figures on an ideal 25 fF (0.33 against 0.37 ns at tt). The capacitance from the precharge charge is an average over the whole swing, while the sense amplifier's input gates and the junctions hold less charge at low bitline voltage.
 
+### Present sense amplifier in the column bench
+
+The tables above predate the present amplifier. The column bench was rerun with the present cell and amplifier (`signoff sim benches/blocks/blocks.toml column --corner CORNER`, schematic). SAE comes from the bench's own source here, at a fixed time after the wordline:
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Bitline capacitance, fF | 29.9 | 29.3 | 30.7 | 30.0 | 29.9 |
+| Healthy fall T_h, 80% to 30%, ps | 357 | 374 | 403 | 580 | 239 |
+| Differential at SAE, mV | 213 | 235 | 190 | 204 | 201 |
+| SAE to Q 50%, rise / fall, ps | 500 / 445 | 736 / 648 | 390 / 355 | 641 / 593 | 395 / 343 |
+| Kickback on the high bitline, mV | 33 | 22 | 45 | 28 | 42 |
+| Reads correct (of 3), writes correct (of 2) | 3, 2 | 3, 2 | 3, 2 | 3, 2 | 3, 2 |
+
+The local enable and the slower regeneration cost about 190 ps of SAE to Q at tt (314 ps before) and 290 ps at ss_cold. The wide enable switches raise the kickback from 22 to 33 mV at tt and to 45 mV at ff_hot, inside the 50 mV budget.
+
 ## Not met
 
-- Offset. The bisection gives a nominal offset of 22.7 mV at tt with 1.3 mV of hysteresis (`signoff sim CONFIG offset --corner tt --samples 0`, schematic). Earlier, nominal at tt, `signoff sim CONFIG offset --corner tt` returns 1 only at +30 and +40 mV, a systematic offset of 20 to 30 mV. In 30 mismatch samples at tt (the same deck in a configuration with a `samples = 30` row, run with `-j 2`), 11 samples read 0 at +40 mV and 7 read 1 at -40 mV, so the sigma is several times the 15 mV allowed. Quadrupling the area of the input pair and the latch did not change the outcomes, so the cause lies in the evaluation, not in the sizes that Pelgrom covers. The 150 mV reads pass only because they carry no mismatch. A double-tail amplifier met the offset (12.5 mV sigma at tt) but loaded the bitlines to 30.3 fF and kicked the floating bitline by up to 106 mV, so it was not adopted (see Double-tail sense amplifier loaded and kicked the floating bitline).
-- SAE to Q at tt is 303 ps, under 0.5 ns but not well under, and 445 ps at ss_cold. Both latch outputs fall to about mid-rail together before the latch regenerates, and the two NOR stages behind it add about 100 ps. This is the same weakness as the offset.
-- Bitline capacitance is 25.3 to 26.7 fF, inside 20 to 30 fF but above the nominal 25 fF. The sense amplifier's input gates are about 2.5 fF of it.
-- The crossings outside the five corners were not run.
+- Offset. 23.5 mV sigma at tt over 30 samples against 15 mV (`signoff sim benches/blocks/blocks.toml offset --corner tt --samples 30`, schematic). The silent-read bench shows that SAE covers it for every cell up to 2.7 times the healthy fall. A double-tail amplifier met the offset (12.5 mV sigma at tt) but loaded the bitlines to 30.3 fF and kicked the floating bitline by up to 106 mV, so it was not adopted (see Double-tail sense amplifier loaded and kicked the floating bitline).
+- SAE to Q is 500 ps at tt and 736 ps at ss_cold. Both latch outputs fall to about mid-rail together before the latch regenerates, the two NOR stages behind it add about 100 ps, and the local enable and delayed regeneration add the rest.
+- Bitline capacitance is about 30 fF, at the top of the 20 to 30 fF range. The sense amplifier's input gates are about 2.5 fF of it.
+- The crossings outside the five corners were not run with the present amplifier.
