@@ -50,13 +50,13 @@ Schematic. The block figures come from `signoff sim benches/blocks/blocks.toml t
 
 | corner | T_h on the column (ps) | trip ratio, blocks | LOW margin (ps) | T_h on the slice (ps) | trip ratio, slice (ratio_0, ratio_1) |
 |---|---|---|---|---|---|
-| tt | 349 | 2.04 | 136 | 351 | 1.94 (1.94, 1.94) |
+| tt | 349 | 2.04 | 136 | 351 | 1.91 (1.94, 1.91) |
 | ss_cold | 341 | 2.31 | 188 | 351 | 2.21 (2.21, 2.21) |
 | ff_hot | 411 | 1.92 | 82 | 403 | 1.97 (1.97, 1.97) |
 | sf_hot | 560 | 1.94 | 157 | 568 | 1.80 (1.84, 1.80) |
 | fs_cold | 228 | 2.15 | 12 | 233 | 1.97 (2.00, 1.97) |
 
-The block search sits about 0.1 above the slice at tt and ss_cold and within 0.2 elsewhere. The margin of 12 ps at fs_cold led to two more inverters in the LOW path (twenty), after which the same bench gave 54 ps at fs_cold and 113 ps at ff_hot, with the trip ratio unchanged (2.15 and 1.92). The slice's trip runs at tt and ss_cold were made before that change and the rest after it. The LOW path does not set the trip point, because a read at the trip point passes V_L long before the capture.
+The block search sits about 0.1 above the slice at tt and ss_cold and within 0.2 elsewhere. The margin of 12 ps at fs_cold led to two more inverters in the LOW path (twenty), after which the same bench gave 54 ps at fs_cold and 113 ps at ff_hot, with the trip ratio unchanged (2.15 and 1.92). Every slice run in the table has the twenty-inverter LOW path. The LOW path does not set the trip point, because a read at the trip point passes V_L long before the capture.
 
 The same bench with the previous cut (four skew inverters, replica stacks at half the cell's widths) gave 2.72 at ss_cold, and the slice 2.03 at tt and 2.63 at ss_cold. With six skew inverters and half-width stacks the block search gave 1.83 at tt, 2.02 at ss_cold, 1.76 at ff_hot, 1.73 at sf_hot and 1.86 at fs_cold.
 
