@@ -21,7 +21,7 @@ va3 a3s 0 pwl(0 {vdd} 41.300n {vdd} 41.400n 0 51.300n 0 51.400n {vdd})
 ra3 a3s a3 500
 
 * BLOCKS
-xctl clk en we a0 a1 a2 a3 al0 al1 al2 al3 lclk wlen pchb sae wen rd arm clr eclk vdd 0 control
+xctl clk en we a0 a1 a2 a3 al0 al1 al2 al3 lclk wlen pchb sae wen rd arm clr eclk vdd 0 vdd control
 xdec al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * STROBE LOADS

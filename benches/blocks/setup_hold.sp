@@ -37,7 +37,7 @@ ra1_s setups a1_s 200
 ra2_s setups a2_s 200
 ra3_s setups a3_s 200
 rd_s setups d_s 200
-xctl_s clk en_s we_s a0_s a1_s a2_s a3_s al0_s al1_s al2_s al3_s lclk_s wlen_s pchb_s sae_s wen_s rd_s arm_s clr_s eclk_s vdd 0 control
+xctl_s clk en_s we_s a0_s a1_s a2_s a3_s al0_s al1_s al2_s al3_s lclk_s wlen_s pchb_s sae_s wen_s rd_s arm_s clr_s eclk_s vdd 0 vdd control
 xdec_s al0_s al1_s al2_s al3_s wlen_s wl0_s wl1_s wl2_s wl3_s wl4_s wl5_s wl6_s wl7_s wl8_s wl9_s wl10_s wl11_s wl12_s wl13_s wl14_s wl15_s vdd 0 row_decoder
 xwd_s d_s lclk_s wen_s bl_s blb_s vdd 0 write_driver
 xpre_s bl_s blb_s pchb_s vdd precharge
@@ -50,7 +50,7 @@ ra1_h holds a1_h 200
 ra2_h holds a2_h 200
 ra3_h holds a3_h 200
 rd_h holds d_h 200
-xctl_h clk en_h we_h a0_h a1_h a2_h a3_h al0_h al1_h al2_h al3_h lclk_h wlen_h pchb_h sae_h wen_h rd_h arm_h clr_h eclk_h vdd 0 control
+xctl_h clk en_h we_h a0_h a1_h a2_h a3_h al0_h al1_h al2_h al3_h lclk_h wlen_h pchb_h sae_h wen_h rd_h arm_h clr_h eclk_h vdd 0 vdd control
 xdec_h al0_h al1_h al2_h al3_h wlen_h wl0_h wl1_h wl2_h wl3_h wl4_h wl5_h wl6_h wl7_h wl8_h wl9_h wl10_h wl11_h wl12_h wl13_h wl14_h wl15_h vdd 0 row_decoder
 xwd_h d_h lclk_h wen_h bl_h blb_h vdd 0 write_driver
 xpre_h bl_h blb_h pchb_h vdd precharge
