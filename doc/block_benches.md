@@ -87,4 +87,5 @@ At every corner the monitor bench left ERR low for the healthy read and set it f
 - The detector, delay and monitor benches have not been rerun on the current design, so k, s, D, the 3x lead and the block energy above are from the previous cut.
 - The copies' first stages are still at the detector's sizes. Widening them moved the trip point (note Widened replica copies moved the trip point), so the mismatch of the trip ratio is as the design review estimated.
 - On the slice at tt (`signoff sim signoff/gourd.toml monpower --corner tt`) the column's monitors draw 420 fJ a read cycle on VDDM and the strobe drivers 265 fJ on VDDMS, 21.8 uW per bitline against 15. A run with a 0 V source on each monitor's supply gave 213 fJ for the error register, 142 fJ for the pulse detector of the falling bitline, 27 fJ for the other one and 37 fJ for both detectors. Inside the error register the twenty-inverter chain takes 46 fJ, the replica with its high-point path and `none` 66 fJ, and the kit cells (clock inverters, a21oi, or3, and2 and the flip-flop) 102 fJ. No energy cut has been made yet.
+- At 200 MHz (2.5 ns high phase) the checkerboard now gives ERR in all four reads at tt and at ss_cold (`signoff sim signoff/gourd.toml checkerboard --corner tt`, the tclk = 5 ns run), against none before these changes (the same run on the previous cells). The LOW path, now twenty inverters and a slower replica, ends after the capture of a healthy read when the high phase is that short. At 100 MHz the checkerboard gives no flags at tt and ss_cold, and the slow-clock check none at ff_hot. The monitor's timing is budgeted for a high phase of at least 4.75 ns, so ERR is not valid at 200 MHz.
 - The LOW margin is smallest at fs_cold, where gates are fast. It is a margin of gate delays on matched replicas, not a timing budget of its own.
