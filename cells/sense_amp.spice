@@ -31,7 +31,7 @@ xp23 sael saeb VDD VDD sg13_lv_pmos w=3u l=0.13u
 * A copy of the local enable two slow inverters later grounds the tails once
 * the input pair has set the imbalance, so the latch regenerates at full
 * strength. Grounding them sooner lets the switches' mismatch decide and
-* raises the offset sigma from 23.5 to 28 mV.
+* raises the offset sigma from 24 to 28 mV.
 xn24 saedb sael VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xp24 saedb sael VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xn19 saed saedb VSS VSS sg13_lv_nmos w=0.3u l=0.26u

@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R1
      - A cell just below the trip point at sf_hot gives a small differential at a fixed SAE, which the amplifier's offset can overturn with ERR low.
      - serious
-     - The offset was cut from 55.9 to 23.5 mV sigma at tt by sizes and a local enable in the amplifier, and a cell at 2.7 times the healthy fall still gives more than 3 sigma of offset plus margin at SAE at every corner. Taken further as R9.
+     - The offset was cut from 55.9 to 23.9 mV sigma at tt by sizes and a local enable in the amplifier, and a cell at 2.7 times the healthy fall still gives more than 3 sigma of offset plus margin at SAE at every corner. Taken further as R9.
      - Own rows ``silent_reads`` (five corners) and ``silent_reads_mismatch`` (30 samples at tt).
      - built
    * - R2
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R9
      - A slow cell below the trip point can be read wrong with ERR low, because the amplifier's offset was about 56 mV sigma against a 15 mV budget.
      - serious
-     - Enable switches 4/0.13 um on a local copy of SAE, regeneration two slow inverters later, latch NMOS 2.4/0.3 um and a dummy load that balances the latch outputs. 23.5 mV sigma at tt remains, most of it the triode input pair, so the 15 mV budget is still missed and SAE was checked against the 2.7x cell instead (note Column periphery).
+     - Enable switches 4/0.13 um on a local copy of SAE, regeneration two slow inverters later, latch NMOS 2.4/0.3 um and a dummy load that balances the latch outputs. 23.9 mV sigma at tt remains, most of it the triode input pair, so the 15 mV budget is still missed and SAE was checked against the 2.7x cell instead (note Column periphery).
      - ``benches/silent.tcl`` reads a 2.7x cell of both values at every corner and, under mismatch at tt, cells at 2.7x and just below the trip point. ``benches/blocks/sense_amp_offset.sp`` under 30 samples.
      - built
    * - R11

@@ -31,11 +31,25 @@ Each latch output drives one inverter of the same size (setq, clrq), into a NOR 
 
 ### Offset
 
-The input pair works in triode, so the input step changes its current only by the step over its overdrive (about 0.7 V). Every device in series with the pair therefore counts several times over at the input. The first cut had 55.9 mV of offset sigma at tt, set mostly by the enable switches and the latch NMOS (see the note Sense amplifier offset set by the switches and the latch, not the input pair). The present sizes give 23.5 mV sigma at tt and 23.1 mV at sf_hot, with a mean within 2 mV of zero. What remains is mostly the input pair, whose width, length and mobility spreads act on the same 0.7 V overdrive. A larger pair would add bitline capacitance, so the 15 mV budget is still missed.
+The input pair works in triode, so the input step changes its current only by the step over its overdrive (about 0.7 V). Every device in series with the pair therefore counts several times over at the input. The first cut had 55.9 mV of offset sigma at tt, set mostly by the enable switches and the latch NMOS (see the note Sense amplifier offset set by the switches and the latch, not the input pair). The present amplifier gives 23.9 mV sigma and a mean of -1.3 mV at tt. Before the local enable was added, sf_hot gave 23.1 mV against 24.4 mV at tt, so the corners differ little. What remains is mostly the input pair, whose width, length and mobility spreads act on the same 0.7 V overdrive. A larger pair would add bitline capacitance, so the 15 mV budget is still missed.
 
 ### Sense timing against slow cells
 
-Every read must be correct or flagged. The slowest cell that the trip-ratio window lets go unflagged falls 2.7 times as slowly as a healthy one, so SAE must come late enough that such a cell still gives 3 sigma of offset plus margin. The sense delay chain already does this at every corner, and it was left as it was. The silent-read bench reads a degraded cell at a fixed scale per corner, chosen to give about 2.7 times the healthy fall, writing and reading both values.
+Every read must be correct or flagged. The slowest cell that the trip-ratio window lets go unflagged falls 2.7 times as slowly as a healthy one, so SAE must come late enough that such a cell still gives 3 sigma of offset plus margin. The sense delay chain already does this at every corner, and it was left as it was. The silent-read bench (`benches/silent.tcl`, rows `silent_reads` and `silent_reads_mismatch`) reads a degraded cell at a fixed scale per corner, chosen to give about 2.7 times the healthy fall, and writes and reads both values. Every write flips the cell. A healthy read of row 14 follows and gives the fall ratio. Under mismatch at tt each sample writes and reads one value at one of two scales (2.85, about 2.7 times the healthy fall, and 1.9, just below the trip point), chosen by its seed, so that 30 samples cover both values at both scales. A read is silent when Q is wrong and ERR is low.
+
+Nominal, `signoff sim signoff/gourd.toml silent --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0`, schematic:
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Scale | 2.85 | 2.5 | 3.0 | 2.95 | 2.8 |
+| Fall over the healthy fall | 2.65 | 2.70 | 2.68 | 2.71 | 2.73 |
+| Differential at SAE, smaller of the two values, mV | 186 | 207 | 165 | 135 | 231 |
+| ERR | 1 | 0 | 1 | 1 | 1 |
+| Wrong and silent reads | 0 | 0 | 0 | 0 | 0 |
+
+The smallest differential, 135 mV at sf_hot, is 5.6 times the offset sigma at tt, so 3 sigma of offset (72 mV) leaves more than 60 mV of margin. At ss_cold the cell stays unflagged because the slice trips only at 3.5 times the healthy fall there, and it still reads right with 207 mV.
+
+The slower SAE to Q (below) lengthens the access in the checkerboard to 1.97 ns at ss_cold and 1.72 ns at sf_hot (`signoff sim signoff/gourd.toml checkerboard --corner ss_cold,sf_hot`, schematic), against 1.64 and 1.44 ns before and the 3.2 ns budget.
 
 ## Write driver
 
@@ -122,7 +136,7 @@ The local enable and the slower regeneration cost about 190 ps of SAE to Q at tt
 
 ## Not met
 
-- Offset. 23.5 mV sigma at tt over 30 samples against 15 mV (`signoff sim benches/blocks/blocks.toml offset --corner tt --samples 30`, schematic). The silent-read bench shows that SAE covers it for every cell up to 2.7 times the healthy fall. A double-tail amplifier met the offset (12.5 mV sigma at tt) but loaded the bitlines to 30.3 fF and kicked the floating bitline by up to 106 mV, so it was not adopted (see Double-tail sense amplifier loaded and kicked the floating bitline).
+- Offset. 23.9 mV sigma at tt over 30 samples against 15 mV (`signoff sim benches/blocks/blocks.toml offset --corner tt --samples 30`, schematic). The silent-read bench shows that SAE covers it for every cell up to 2.7 times the healthy fall. A double-tail amplifier met the offset (12.5 mV sigma at tt) but loaded the bitlines to 30.3 fF and kicked the floating bitline by up to 106 mV, so it was not adopted (see Double-tail sense amplifier loaded and kicked the floating bitline).
 - SAE to Q is 500 ps at tt and 736 ps at ss_cold. Both latch outputs fall to about mid-rail together before the latch regenerates, the two NOR stages behind it add about 100 ps, and the local enable and delayed regeneration add the rest.
 - Bitline capacitance is about 30 fF, at the top of the 20 to 30 fF range. The sense amplifier's input gates are about 2.5 fF of it.
 - The crossings outside the five corners were not run with the present amplifier.

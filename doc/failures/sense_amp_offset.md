@@ -6,4 +6,4 @@ Quadrupling the area of the input pair and of the latch, or skewing the set and 
 
 Not fixed yet. Candidates: turn the reset devices off before the enable switches conduct (drive the switches from a buffered, sharper copy of SAE), keep the input pair in saturation with a low-kickback arrangement (for example a PMOS-loaded preamplifier stage in front of the latch), and rerun the 30-sample staircase after each change.
 
-The cause was found later and the offset was cut to 23.5 mV sigma, see Sense amplifier offset set by the switches and the latch, not the input pair.
+The cause was found later and the offset was cut to 23.9 mV sigma, see Sense amplifier offset set by the switches and the latch, not the input pair.
