@@ -48,17 +48,24 @@ if {[catch {
     }
     set critical [expr {1 - $data}]
 
-    # The trial deck starts the critical cell at 0; this one starts it at the
-    # opposite of the first write, so every write flips the cell.
+    # The contents of the trial deck are replaced by contents that start the
+    # critical cell at the opposite of the first write, so every write flips it
     set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) sae v(xs.sae)]
     set text [::gourd::slicerun::deck $ops $scale $tclk $vectors silent.data]
-    set plain [::gourd::slicerun::checkerboard_ic xs xcritical]
-    set at [string first $plain $text]
-    if {$at < 0} {
+    set found 0
+    foreach bit {0 1} {
+        set plain [::gourd::slicerun::checkerboard_ic xs xcritical $bit]
+        set at [string first $plain $text]
+        if {$at >= 0} {
+            set text [string replace $text $at [expr {$at + [string length $plain] - 1}] \
+                [::gourd::slicerun::checkerboard_ic xs xcritical $critical]]
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
         error "the trial deck holds no checkerboard contents to replace"
     }
-    set text [string replace $text $at [expr {$at + [string length $plain] - 1}] \
-        [::gourd::slicerun::checkerboard_ic xs xcritical $critical]]
     set table [::gourd::slicerun::run silent $text silent.data]
 
     set result [::gourd::score::reads $table $ops [dict get $run vdd] {14 1}]
