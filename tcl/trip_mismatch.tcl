@@ -48,9 +48,11 @@ if {[dict size $ratios] == 0} {
     fail "$path holds no trip_ratio_mismatch figure"
 }
 
-# TRIP SCALES
-# Each sample's own log gives the scale at which FLAG first set.
+# TRIP SCALES AND LOW MARGINS
+# Each sample's own log gives the scale at which FLAG first set, and the
+# margin of the error register's LOW path over the latest flag set.
 set scales [dict create]
+set margins [dict create]
 dict for {corner bySample} $ratios {
     if {[dict size $bySample] != $samples} {
         fail "$corner has [dict size $bySample] samples, $samples expected"
@@ -66,12 +68,17 @@ dict for {corner bySample} $ratios {
         if {![regexp {trip_scale = (\S+)} $text - scale] || ![::gourd::measure::finite $scale]} {
             fail "no trip scale in $log"
         }
+        if {![regexp {low_margin_ps = (\S+)} $text - margin] || ![::gourd::measure::finite $margin]} {
+            fail "no LOW margin in $log"
+        }
         dict set scales $corner $sample $scale
+        dict set margins $corner $sample $margin
     }
 }
 
 # STATISTICS
 set rows {}
+set marginRows {}
 set outside {}
 dict for {corner bySample} $ratios {
     set values [dict values $bySample]
@@ -98,6 +105,16 @@ dict for {corner bySample} $ratios {
     }
     lappend rows [format "| %s | %d | %.3f | %.3f | %.3f | %.3f (sample %s) | %.3f (sample %s) | %d |" \
         $corner $count $mean $sigma [expr {$mean + 3 * $sigma}] $highest $highSample $lowest $lowSample $misses]
+
+    set marginValues [dict values [dict get $margins $corner]]
+    set smallest [::gourd::measure::worst $marginValues min]
+    set negative 0
+    set smallSample {}
+    dict for {sample margin} [dict get $margins $corner] {
+        if {$margin < 0} { incr negative }
+        if {$margin == $smallest && $smallSample eq {}} { set smallSample $sample }
+    }
+    lappend marginRows [format "| %s | %.1f (sample %s) | %d |" $corner $smallest $smallSample $negative]
 }
 
 # NOTE
@@ -114,6 +131,14 @@ Each sample's ratio is the fall time at which FLAG first sets over that sample's
 | Corner | Samples | Mean | Sigma | Mean + 3 sigma | Highest | Lowest | Outside 1.5 to 2.7 |
 |---|---|---|---|---|---|---|---|
 [join $rows \n]
+
+The same runs give the LOW margin, the fall of the error register's `none` minus the rise of FLAG in a read just above the trip point. It must be positive, or a cell that passes V_L just before the capture can go unreported.
+
+| Corner | Smallest LOW margin (ps) | Samples below 0 |
+|---|---|---|
+[join $marginRows \n]
+
+This note is written by `tcl/trip_mismatch.tcl` from the run's `values.csv` and logs.
 "
 if {[llength $outside]} {
     append text "

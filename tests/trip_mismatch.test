@@ -5,7 +5,7 @@ set script [file join [file dirname [file dirname [file normalize [info script]]
 # A spec folder as signoff sim leaves it: values.csv and one run.log a
 # sample. ratios is a dict corner -> list of 30 ratios, scales likewise or
 # empty for 2.5 throughout.
-proc mismatch_folder {name ratios {scales {}}} {
+proc mismatch_folder {name ratios {scales {}} {margins {}}} {
     set folder [file join [::tcltest::temporaryDirectory] mismatch_$name]
     file delete -force $folder
     file mkdir $folder
@@ -17,9 +17,11 @@ proc mismatch_folder {name ratios {scales {}}} {
             lappend lines "trip_ratio_mismatch,$corner sample $sample,$value,,schematic"
             set scale 2.5
             if {[dict exists $scales $corner]} { set scale [lindex [dict get $scales $corner] [expr {$sample - 1}]] }
+            set margin 120.5
+            if {[dict exists $margins $corner]} { set margin [lindex [dict get $margins $corner] [expr {$sample - 1}]] }
             file mkdir [file join $folder trip_blocks ${corner}_sample_$sample]
             set handle [open [file join $folder trip_blocks ${corner}_sample_$sample run.log] w]
-            puts $handle "th_ps = 371.2\ntrip_ratio = $value\ntrip_scale = $scale"
+            puts $handle "th_ps = 371.2\ntrip_ratio = $value\ntrip_scale = $scale\nlow_margin_ps = $margin"
             close $handle
         }
     }
@@ -74,4 +76,19 @@ test mismatch-missing "a missing values file fails" -body {
     file mkdir $folder
     lassign [run_mismatch $folder] status output
     list $status [string match "*no *values.csv*" $output]
+} -result {1 1}
+
+test mismatch-low-margin "the smallest LOW margin and the negative ones are reported, wherever they stand" -body {
+    set margins [lrepeat 30 100.0]
+    lset margins 0 -20.0
+    lset margins 29 -35.5
+    lassign [run_mismatch [mismatch_folder margin [dict create tt [alternating 1.9 2.1]] {} [dict create tt $margins]]] status output
+    list $status [regexp {\| tt \| -35.5 \(sample 30\) \| 2 \|} $output]
+} -result {0 1}
+
+test mismatch-low-margin-garbled "a LOW margin of nan fails" -body {
+    set margins [lrepeat 30 100.0]
+    lset margins 3 nan
+    lassign [run_mismatch [mismatch_folder margin_nan [dict create tt [alternating 1.9 2.1]] {} [dict create tt $margins]]] status output
+    list $status [string match "*no LOW margin*" $output]
 } -result {1 1}
