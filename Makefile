@@ -55,7 +55,7 @@ blocks:
 plain-buffer:
 	$(SIGNOFF) sim $(BLOCKS) delay plain_buffer --corner $(ALL_CORNERS) -j 2
 
-# Block trip search under 30 fixed-seed mismatch samples, about 80 CPU
+# Block trip search under 30 fixed-seed mismatch samples, about 70 CPU
 # seconds a sample. A row that misses still leaves its figures, so the note
 # is written whatever the verdict; the script fails when a figure is missing.
 TRIP_MISMATCH_OUT := build/signoff/trip_mismatch
