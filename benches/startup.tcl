@@ -74,7 +74,7 @@ proc startup_deck {ops scale tclk vectors data} {
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=7"
     lappend lines "save [join $saves { }]"
-    lappend lines "tran 10p $stop"
+    lappend lines "tran 100p $stop"
     dict for {name expression} $vectors {
         lappend lines "let $name = $expression"
     }

@@ -2,6 +2,7 @@
 # Trip ratio: the fall time at which ERR first rises, over the healthy fall.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require gourd::slicerun
+package require gourd::measure
 package require gourd::search
 
 # SEARCH RANGE
@@ -47,7 +48,7 @@ if {[catch {
         set below($data) [fall $data [dict get $found low]]
         set above($data) [fall $data [dict get $found high]]
         set scaleAt($data) [dict get $found high]
-        dict set ratios ratio_$data [::gourd::search::trip_ratio $below($data) $above($data) $healthy($data)]
+        dict set ratios ratio_$data [::gourd::measure::trip_ratio $below($data) $above($data) $healthy($data)]
     }
     lassign [::gourd::search::worse_ratio $ratios] worst ratio
 } message]} {

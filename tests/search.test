@@ -63,28 +63,6 @@ test solve-garbled "a trial that returns no number is an error" -body {
     ::gourd::search::solve garbled 3.0 1.0 4.0
 } -returnCodes error -match glob -result {*not a number*}
 
-# TRIP RATIO
-
-test trip-ratio-known "falls of 0.7 and 0.9 ns over 0.4 ns give 2.0" -body {
-    format %.3f [::gourd::search::trip_ratio 0.7e-9 0.9e-9 0.4e-9]
-} -result 2.000
-
-test trip-ratio-factor "the healthy fall divides, so doubling it halves the ratio" -body {
-    format %.3f [::gourd::search::trip_ratio 0.7e-9 0.9e-9 0.8e-9]
-} -result 1.000
-
-test trip-ratio-swapped "a flagged fall shorter than the unflagged one is an error" -body {
-    ::gourd::search::trip_ratio 0.9e-9 0.7e-9 0.4e-9
-} -returnCodes error -match glob -result {*shorter than the unflagged*}
-
-test trip-ratio-nan "a fall of nan is an error" -body {
-    ::gourd::search::trip_ratio 0.7e-9 nan 0.4e-9
-} -returnCodes error -match glob -result {*not a number*}
-
-test trip-ratio-zero "a healthy fall of zero is an error" -body {
-    ::gourd::search::trip_ratio 0.7e-9 0.9e-9 0
-} -returnCodes error -match glob -result {*not positive*}
-
 # WORSE OF TWO MONITORS
 
 test worse-ratio-high-first "2.6 is farther from 2.1 than 1.8, listed first" -body {

@@ -206,25 +206,6 @@ proc ::gourd::search::solve {evaluate target low high {tolerance 0.02} {steps 8}
     return [dict create x [lindex $best 0] y [lindex $best 1] points [lsort -real -index 0 $points]]
 }
 
-# TRIP RATIO
-
-# Trip ratio from the falls just below and just above the first flag, over
-# the healthy fall: the middle of the bracket, (below + above) / 2 / healthy.
-proc ::gourd::search::trip_ratio {below above healthy} {
-    foreach {name value} [list below $below above $above healthy $healthy] {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "search: $name fall '$value' is not a number"
-        }
-        if {!($value > 0)} {
-            error "search: $name fall $value is not positive"
-        }
-    }
-    if {$above < $below} {
-        error "search: the flagged fall $above is shorter than the unflagged $below"
-    }
-    return [expr {0.5 * ($below + $above) / $healthy}]
-}
-
 # The worse of the trip ratios in ratios (a dict of name -> ratio): the one
 # farther from centre, so that a monitor near either edge of the window
 # decides the figure. Returns {name ratio}.
