@@ -149,7 +149,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The differential at SAE had no sign, so a sample whose cell flipped passed with a large differential.
      - serious
      - ``dv_sae_mv`` is BL minus BLB signed by the data expected, positive when the read is right, and a flipped read makes it negative.
-     - Own row ``wrong_reads`` (30 samples at tt and ss_cold). ``tests/score.test`` checks both signs, both values and a garbled differential.
+     - Own row ``wrong_reads`` (30 samples at tt and ss_cold). ``tests/score.test`` checks both signs, both values and a garbled differential. Nominal ``readmc`` gives +509 mV at tt and +546 mV at ss_cold.
      - built
    * - R14
      - The slice under-loaded the strobes, so CLR's release before the row was not shown at the real load.

@@ -49,7 +49,14 @@ Nominal, `signoff sim signoff/gourd.toml silent --corner tt,ss_cold,ff_hot,sf_ho
 
 The smallest differential, 135 mV at sf_hot, is 5.6 times the offset sigma at tt, so 3 sigma of offset (72 mV) leaves more than 60 mV of margin. At ss_cold the cell stays unflagged because the slice trips only at 3.5 times the healthy fall there, and it still reads right with 207 mV.
 
-The slower SAE to Q (below) lengthens the access in the checkerboard to 1.97 ns at ss_cold and 1.72 ns at sf_hot (`signoff sim signoff/gourd.toml checkerboard --corner ss_cold,sf_hot`, schematic), against 1.64 and 1.44 ns before and the 3.2 ns budget.
+The slower SAE to Q (below) lengthens the access in the checkerboard (`signoff sim signoff/gourd.toml checkerboard --corner CORNER`, schematic). Every bit was correct and ERR stayed low at every corner:
+
+| Access, CLK to Q, ns | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|
+| Present amplifier and strobe loads | 1.97 | 1.06 | 1.72 | 1.07 |
+| First cut | 1.64 | 0.90 | 1.44 | 0.90 |
+
+The budget is 3.2 ns at any corner.
 
 ## Write driver
 
