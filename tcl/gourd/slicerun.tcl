@@ -133,6 +133,8 @@ proc ::gourd::slicerun::latch_ic {prefix criticalBit} {
     }
 
     # ERR FLIP-FLOP
+    # Internal nets of the kit's sg13g2_dfrbp_1: net6 and net4 hold the
+    # master, net5 the slave (Q follows it) and net1 and net2 its inverses
     set flop $prefix.xcolumn.xerr.xff
     lappend lines "+ v($flop.net6)=$high v($flop.net4)=0 v($flop.net5)=0 v($flop.net2)=$high v($flop.net1)=$high"
     return $lines
