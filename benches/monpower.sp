@@ -30,13 +30,13 @@ xerrbuf err_buffered ERR VDD 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(xs.bl) i(vddm) i(vddms)
-let stop = 5.5*tclk_value + 0.3e-9
+let stop = 6.5*tclk_value + 0.3e-9
 tran 100p $&stop
 
 * READ CYCLES
-* whole cycles 1 to 4, the four reads, from rising edge to rising edge
-let from = 1.5*tclk_value
-let to = 5.5*tclk_value
+* whole cycles 2 to 5, the four reads, from rising edge to rising edge
+let from = 2.5*tclk_value
+let to = 6.5*tclk_value
 meas tran column_current avg i(vddm) from=$&from to=$&to
 meas tran strobe_current avg i(vddms) from=$&from to=$&to
 meas tran bl_low min v(xs.bl) from=$&from to=$&to

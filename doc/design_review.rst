@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added five cases (R1 to R5 below). This table keeps each finding, what was done about it and where it is checked now. Status words: *fixed* (in the circuit and shown by the named run), *built* (the part or bench exists and runs, its figures are in ``signoff/pending`` or the datasheet), *open* (listed in ``signoff/pending``).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added five cases (R1 to R5 below). The first cut was then read against the specification and its benches, with a few diagnostic runs of the slice, which gave R6 to R21. The later changes of principle (the reset devices in the replicas' copies, the monitor circuits on VDDM, the amplifier's local enable and the strobe loads) were read by a reviewer who had no part in them and got only the specification and the design, and its cases follow from R22. This table keeps each finding, what was done about it and where it is checked now. Status words: *fixed* (in the circuit and shown by the named run), *built* (the part or bench exists and runs, its figures are in ``signoff/pending`` or the datasheet), *bounded* (the effect stays and a note bounds it at every corner), *open* (listed in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +28,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 3
      - No bench showed that a flag clears, so a sticky latch passed.
      - serious
-     - ``detect`` interleaves degraded reads of both values with healthy reads, a write and an idle cycle, and counts a degraded read only if the healthy read after it is low.
-     - Planted fault ``tests/faults/clear_disconnected.patch`` must fail ``detect_3x``. Sign-off cannot count the catch while the row still fails at ss_cold without it.
-     - open
+     - ``detect`` interleaves degraded reads of both values with healthy reads, a write and an idle cycle, and counts a degraded read only if the healthy read after it is low. The start-up bench needs the healthy read after a flagged one to be clear too.
+     - Planted fault ``tests/faults/clear_disconnected.patch``, aimed at the own row ``startup_cycles`` because that bench is five times shorter than the detect search.
+     - fixed
    * - 4
      - The detector's switching points could not sit at 0.65 and 0.30 VDD, and k moves with the corner.
      - serious
@@ -88,8 +88,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 13
      - ERR could rise at power-up.
      - minor
-     - ERR is valid after one whole low phase. Every bench starts in the low phase with its latches defined.
-     - Every bench.
+     - Every bench starts in the low phase with its latches defined. The datasheet now states ERR from the start-up bench (R15).
+     - Every bench, and ``benches/startup.tcl``.
      - fixed
    * - 14
      - The hold-leakage stretch row is out of reach, and its remedy was wrong.
@@ -118,9 +118,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R3
      - The macro has no input setup or hold limits, and every bench gives 0.3 ns of hold.
      - serious
-     - Not built yet.
-     - None.
-     - open
+     - Setup and hold of EN, WE, A and D characterized on the control block, decoder and write driver at the five corners, 50 ps resolution. Largest figures are 100 ps of setup (EN, WE, A) and 200 ps of hold (D at ss_cold). The datasheet states 0.2 ns of setup and 0.25 ns of hold, and every bench now changes its inputs 0.25 ns after the rising edge.
+     - ``make setup-hold`` (``benches/blocks/setup_hold.sp``), recorded in the note Input setup and hold.
+     - fixed
    * - R4
      - The column is never checked or extracted as one layout.
      - serious
@@ -133,12 +133,36 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Wrong for this design. The selected cell holds the high bitline at about 0.8 VDD (1.055 V at ff_hot, settled within 80 ns), well above V_H, so the pulse never starts. The datasheet states a high phase of at most 100 ns, the longest that was simulated.
      - Own row ``slow_clock_false_flags``: ``benches/slowclock.sp`` at ff_hot, a 100 ns high phase with the other 15 cells of the column holding the opposite value.
      - fixed
+   * - R6
+     - The first read after start-up missed a 3x cell at ss_cold (ERR 0, 1, 1 over three reads), so the trip search, which measures first reads, gave 3.50.
+     - serious
+     - The inner nodes of the three-PMOS stacks in the replicas' copies floated and kept the charge of the last discharge for many cycles at -40 C, which made the first replica 82 ps late. A 0.15/0.13 um PMOS ties each inner node to VDDM during the clear (note First read after start-up missed at ss_cold). ERR is valid from the first read at every corner, so the searches need no warm-up cycles.
+     - Own row ``startup_cycles`` (``benches/startup.tcl``, supplies ramped with CLK high, no initial conditions) at five corners.
+     - fixed
+   * - R7
+     - Only the BL monitor was ever searched, so the BLB monitor's trip point was unknown.
+     - serious
+     - ``trip`` searches both data values and prints ``ratio_0``, ``ratio_1`` and ``ratio``, the one farther from the centre of the window (2.1). Every trial writes its cell from the opposite value.
+     - ``trip`` at five corners. ``tests/search.test`` checks the choice of the worse ratio in both orders.
+     - fixed
+   * - R8
+     - Mismatch of the detector's first stages and of their copies spreads the trip ratio past the window (about 0.36 sigma estimated at ss_cold).
+     - serious
+     - Not fixed. Widening the copies moved the trip point (to 2.82 at tt), because the replica's charge sits mostly in gates that are in inversion at the rest level (note Widened replica copies moved the trip point), so the copies stay at the detector's sizes. A widened copy must be matched on the detector bench first.
+     - ``make trip-mismatch`` (block search, 30 samples) on the monitor before the start-up fix: tt mean 2.02 and sigma 0.20, ss_cold mean 2.32 and sigma 0.43 with 6 of 30 samples above 2.7, and one LOW margin of -134 ps (note Trip ratio under mismatch). Not rerun on the present monitor.
+     - open
    * - R9
      - A slow cell below the trip point can be read wrong with ERR low, because the amplifier's offset was about 56 mV sigma against a 15 mV budget.
      - serious
      - Enable switches 4/0.13 um on a local copy of SAE, regeneration two slow inverters later, latch NMOS 2.4/0.3 um and a dummy load that balances the latch outputs. 23.9 mV sigma at tt remains, most of it the triode input pair, so the 15 mV budget is still missed and SAE was checked against the 2.7x cell instead (note Column periphery).
      - ``benches/silent.tcl`` reads a 2.7x cell of both values at every corner and, under mismatch at tt, cells at 2.7x and just below the trip point. ``benches/blocks/sense_amp_offset.sp`` under 30 samples.
      - built
+   * - R10
+     - Monitor power is over the limit under a full account (the err_register on VDD and the strobe drivers were left out).
+     - serious
+     - The err_register and the ARM, CLR and ECLK drivers are on VDDM. ``monpower`` prints ``uw_per_bitline``, the column's monitor energy over a read cycle plus a sixteenth of the strobe drivers' energy, over two bitlines at 100 MHz, and ``uw_per_column``. No energy cut is made yet.
+     - ``monpower`` at tt (row ``monitor_power``).
+     - open
    * - R11
      - Writes that change nothing: the checkerboard's and readmc's first writes put into the cells what they already held.
      - serious
@@ -151,11 +175,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ``dv_sae_mv`` is BL minus BLB signed by the data expected, positive when the read is right, and a flipped read makes it negative.
      - Own row ``wrong_reads`` (30 samples at tt and ss_cold). ``tests/score.test`` checks both signs, both values and a garbled differential. Nominal ``readmc`` gives +509 mV at tt and +546 mV at ss_cold.
      - built
+   * - R13
+     - The crossings were not the specification's: fast and hot at low supply and the passives against the transistors were missing.
+     - serious
+     - The crossings are corners of the block configuration ``benches/blocks/blocks.toml`` (ff 1.08 V 105 C, ss -40 C with bcs passives, ff 105 C with wcs passives, and the earlier four), which also lists the macro's checkerboard, trip and detect.
+     - Not run on the present design.
+     - open
    * - R14
      - The slice under-loaded the strobes, so CLR's release before the row was not shown at the real load.
      - serious
      - Each strobe's lumped load is 15 times one column's measured load plus wire, and the CLR, ECLK and RD drivers were widened. CLR leads the row by at least 103 ps (ff_hot).
      - ``benches/blocks/strobe_loads.sp`` and ``benches/blocks/strobe_lead.sp`` at five corners (note The slice under-loaded the strobes).
+     - fixed
+   * - R15
+     - With CLK high at power-up the flag latch and RD may come up set, so "ERR valid after one whole low phase" was unproven.
+     - minor
+     - The start-up bench ramps the supplies with CLK high and reads ERR in every cycle. ERR after the power-up high phase is 0 and ERR is valid from the first read at every corner, which the datasheet states.
+     - Own row ``startup_cycles`` at five corners.
      - fixed
    * - R16
      - Only the cells had a defined start, so the amplifier's output latch and the ERR flip-flop started wherever the operating point left them.
@@ -163,3 +199,33 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The generated contents also set the input latches, the write driver's data latch, the amplifier's output latch (Q at the critical cell's start value), both monitor latches and the ERR flip-flop.
      - ``make stimulus-check``, and every macro bench that includes the contents.
      - fixed
+   * - R17
+     - NaN passed as a number, and a worst could be picked over it.
+     - minor
+     - ``::gourd::measure::finite`` rejects nan and inf, and ``read_table``, ``worst``, ``peak`` and ``trip_ratio`` use it.
+     - ``tests/measure.test`` (nan and inf waveforms in ``tests/cases/``).
+     - fixed
+   * - R18
+     - The trip-ratio formula, detect's cycle classification, the cycle windows without a following edge and the ngspice log scan had no test.
+     - minor
+     - Known-answer tests for each. The log scan is a proc of its own (``::gourd::slicerun::check_log``), and ``::gourd::score::flagged`` now fails on an ERR level other than 0 or 1.
+     - ``tests/measure.test``, ``tests/score.test``, ``tests/slicerun.test`` with logs in ``tests/cases/``.
+     - fixed
+   * - R19
+     - The delay element is not the specification's plain buffer, and no comparison showed that it tracks better.
+     - minor
+     - A plain buffer chain sized for 2x at tt runs on the same block bench. Its D/T_h spans 0.69 to 1.29 over the five corners against 0.89 to 1.06 for the replica element, and by formula it would leave the window at ss_cold, ff_hot and sf_hot, so the replica element stays (note Plain buffer beside the replica delay element).
+     - ``make plain-buffer``, schematic, on the monitor before the start-up fix.
+     - fixed
+   * - R20
+     - The discharged bitline undershoots to -194 mV at the end of each access at tt, cause not traced.
+     - minor
+     - The source is the channel charge of the selected cell's 0.6/1.5 um access device, about half of which leaves onto the undriven bitline as the row falls. The dip is bounded at 225 mV (fs_cold), below the junctions' turn-on, and the unselected cells holding 1 lose at most 31 mV (note Bitline undershoot below ground). It is not removed, because the access device sets the healthy fall.
+     - ``benches/blocks/undershoot.sp`` at five corners, on the periphery before the strobe changes.
+     - bounded
+   * - R21
+     - CI takes 37 minutes and 13,900 core-seconds on the schematic alone.
+     - minor
+     - A 100 ps step, reltol 3e-4 where no figure moves by 1 % (1e-4 kept for the search trials, loading and monpower), stops right after the last needed edge, and the planted fault aimed at the short start-up row (note CI time).
+     - The README records the CPU and wall time of a whole CI run.
+     - open

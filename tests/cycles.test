@@ -28,11 +28,11 @@ test expected-unwritten "a read of a row never written is an error" -body {
 
 # STIMULUS
 
-test stimulus-launch "inputs for cycle 1 change 0.3 ns after the first rising edge" -body {
+test stimulus-launch "inputs for cycle 1 change 0.25 ns after the first rising edge, the stated hold time" -body {
     set text [::gourd::cycles::stimulus {{W 15 0} {R 15}}]
     regexp -line {^vwe we_source 0 pwl\((.*)\)$} $text - points
     set points
-} -result {0 {vdd} {(1-0.5)*tclk+0.3e-9} {vdd} {(1-0.5)*tclk+0.3e-9+100e-12} 0}
+} -result {0 {vdd} {(1-0.5)*tclk+0.25e-9} {vdd} {(1-0.5)*tclk+0.25e-9+100e-12} 0}
 
 test stimulus-address "the address bits follow the row, A0 the lowest" -body {
     set text [::gourd::cycles::stimulus {{R 14} {R 13}}]

@@ -183,10 +183,10 @@ test flagged-next-healthy "the healthy read judged is the first after the degrad
     list [::gourd::score::flagged {1 1 0} {0} {1 2}] [::gourd::score::flagged {1 0 1} {0} {1 2}]
 } -result {0.0 100.0}
 
-test flagged-garbled-level "a level other than 0 or 1 never counts as flagged" -body {
-    list [::gourd::score::flagged {0 0 nan 0 0 1 0 0 1 0} {2 5 8} {3 6 9}] \
-        [::gourd::score::flagged {0 0 1 x 0 1 0 0 1 0} {2 5 8} {3 6 9}]
-} -result {66.66666666666667 66.66666666666667}
+test flagged-garbled-level "a level other than 0 or 1 in a scored cycle is an error" -body {
+    list [catch {::gourd::score::flagged {0 0 nan 0 0 1 0 0 1 0} {2 5 8} {3 6 9}}] \
+        [catch {::gourd::score::flagged {0 0 1 x 0 1 0 0 1 0} {2 5 8} {3 6 9}}]
+} -result {1 1}
 
 test flagged-outside "a degraded cycle beyond the run is an error" -body {
     ::gourd::score::flagged {0 0 1 0} {2 5} {3 6}

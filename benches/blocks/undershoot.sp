@@ -22,10 +22,10 @@ xerrbuf err_buffered ERR VDD 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(xs.bl) v(xs.wlc) v(xs.xcore.sae) v(xs.xcore.pchb) v(xs.xcritical.q) v(xs.xcore.xcolumn.xcell0.q) v(xs.xcore.xcolumn.xcell2.q)
-tran 10p 3.2e-8
-* second read: cycle 2, rising edge at 2.5 tclk
-let from = 2.5*tclk_value
-let to = 3.5*tclk_value
+tran 10p 4.6e-8
+* second read: cycle 3, rising edge at 3.5 tclk
+let from = 3.5*tclk_value
+let to = 4.5*tclk_value
 let half = 0.5*vdd_value
 meas tran bl_min min v(xs.bl) from=$&from to=$&to
 meas tran t_bl_min min_at v(xs.bl) from=$&from to=$&to

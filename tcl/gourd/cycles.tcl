@@ -72,7 +72,7 @@ proc ::gourd::cycles::expected {ops start} {
 # in tclk, so one file serves every clock period. Each source drives its
 # macro pin through a source resistance.
 
-proc ::gourd::cycles::stimulus {ops {resistance 200} {edge 100e-12} {launch 0.3e-9}} {
+proc ::gourd::cycles::stimulus {ops {resistance 200} {edge 100e-12} {launch 0.25e-9}} {
     check_ops $ops
     set count [llength $ops]
 

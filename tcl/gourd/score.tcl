@@ -193,6 +193,11 @@ proc ::gourd::score::flagged {err degraded healthy} {
         if {$next >= [llength $err]} {
             error "score: healthy cycle $next lies outside the run"
         }
+        foreach scored [list $cycle $next] {
+            if {[lindex $err $scored] ni {0 1}} {
+                error "score: ERR level '[lindex $err $scored]' in cycle $scored is not 0 or 1"
+            }
+        }
         if {[lindex $err $cycle] == 1 && [lindex $err $next] == 0} {
             incr count
         }

@@ -29,9 +29,10 @@ set ::gourd::sequences::readboth {
 }
 
 # MONITOR POWER
-# Four reads of a 0, so BL and its monitor swing in every one of them.
+# Four reads of a 0, so BL and its monitor swing in every one of them. The
+# critical cell starts at 0, so a write of 1 comes first and both writes flip it.
 set ::gourd::sequences::monpower {
-    {W 15 0} {R 15} {R 15} {R 15} {R 15} {I}
+    {W 15 1} {W 15 0} {R 15} {R 15} {R 15} {R 15}
 }
 
 # SLOW CLOCK

@@ -8,21 +8,23 @@ Run on the schematic with
 
     make setup-hold
 
-which is `signoff sim benches/blocks/blocks.toml setup_hold --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`, on commit 7903b29 with its control block and sizes. One corner takes about 280 s on one core.
+which is `signoff sim benches/blocks/blocks.toml setup_hold --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`, on commit dbc6dfd with its control block and strobe drivers. One corner takes about 280 s on one core.
 
 | Pin | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | EN | setup, ps | 50 | 100 | 50 | 100 | 50 |
-| WE | setup, ps | 100 | 100 | 50 | 100 | 50 |
+| WE | setup, ps | 50 | 100 | 50 | 100 | 50 |
 | A | setup, ps | 50 | 100 | 50 | 50 | 50 |
-| D | setup, ps | -50 | -50 | -50 | -50 | 0 |
+| D | setup, ps | -50 | -50 | -50 | -50 | -50 |
 | EN | hold, ps | 50 | 50 | 50 | 50 | 50 |
-| WE | hold, ps | 50 | 0 | 50 | 50 | 0 |
+| WE | hold, ps | 50 | 0 | 50 | 50 | 50 |
 | A | hold, ps | 50 | 50 | 50 | 100 | 50 |
-| D | hold, ps | 150 | 150 | 100 | 150 | 100 |
+| D | hold, ps | 150 | 200 | 100 | 150 | 100 |
+
+An earlier run on commit 7903b29, before the latch-clock driver was widened, gave the same setup figures within 50 ps and a hold of D of 150 ps at ss_cold.
 
 ## Stated limits
 
-We state a setup time of 0.2 ns and a hold time of 0.2 ns for every input pin, against the 50% point of the rising edge of CLK, at least 50 ps above the largest figure at the five corners. The benches change their inputs exactly 0.2 ns after each rising edge, so every macro bench runs at the stated hold limit. The longest hold is D's, because its latch is closed by the buffered LCLK, which rises after the internal latch clock of the control block.
+We state a setup time of 0.2 ns and a hold time of 0.25 ns for every input pin, against the 50% point of the rising edge of CLK. Both are at least 50 ps above the largest figure at the five corners. The benches change their inputs exactly 0.25 ns after each rising edge, so every macro bench runs at the stated hold limit. The longest hold is D's, because its latch is closed by the buffered LCLK, which rises after the internal latch clock of the control block.
 
 The crossings outside the five corners have not been run on this bench.

@@ -1,6 +1,6 @@
 # Bitline undershoot below ground
 
-At the end of every read the discharged bitline dips below ground, by 194 mV at tt in the monitor-power bench. The block bench `benches/blocks/undershoot.sp` reads a 0 from the critical cell of the slice four times and measures the second read. Every figure below is from the schematic, run as
+At the end of every read the discharged bitline dips below ground, by 194 mV at tt in the monitor-power bench. The block bench `benches/blocks/undershoot.sp` writes the critical cell of the slice to 1 and then to 0, reads the 0 four times and measures the second read. The figures below were made before the first write of 1 was added, with the same read. Every figure below is from the schematic, run as
 
     signoff sim benches/blocks/blocks.toml undershoot --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2
 
