@@ -16,9 +16,10 @@ set holdTime 2e-9
 set tclk 10e-9
 set ops {{W 15 0} {R 15} {R 14} {R 15}}
 
-# A scale of 3.4 gives a fall of 3.1 to 3.7 times the healthy one at the
-# five corners, printed as fall_ratio.
-set scale 3.4
+# A scale of 3.6 gives a fall of 3.2 to 3.9 times the healthy one at the
+# five corners, printed as fall_ratio. At 3.4 the fall at ff_hot came to
+# only 2.99 times the healthy one, and the bench stops below 3.
+set scale 3.6
 set lowestRatio 3.0
 
 # DECK
