@@ -108,7 +108,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The offset was cut from 55.9 to 23.9 mV sigma at tt by sizes and a local enable in the amplifier, and a cell at 2.7 times the healthy fall still gives more than 3 sigma of offset plus margin at SAE at every corner. Taken further as R9.
      - Own rows ``silent_reads`` (five corners) and ``silent_reads_mismatch`` (30 samples at tt).
-     - built
+     - fixed
    * - R2
      - A cell about 5x slow passes V_L just before the capture while its flag sets just after it, so ERR stays low.
      - serious
@@ -155,8 +155,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A slow cell below the trip point can be read wrong with ERR low, because the amplifier's offset was about 56 mV sigma against a 15 mV budget.
      - serious
      - Enable switches 4/0.13 um on a local copy of SAE, regeneration two slow inverters later, latch NMOS 2.4/0.3 um and a dummy load that balances the latch outputs. 23.9 mV sigma at tt remains, most of it the triode input pair, so the 15 mV budget is still missed and SAE was checked against the 2.7x cell instead (note Column periphery).
-     - ``benches/silent.tcl`` reads a 2.7x cell of both values at every corner and, under mismatch at tt, cells at 2.7x and just below the trip point. ``benches/blocks/sense_amp_offset.sp`` under 30 samples.
-     - built
+     - Own rows ``silent_reads`` and ``silent_reads_mismatch``: ``benches/silent.tcl`` reads a 2.7x cell of both values at every corner and, under 30 mismatch samples at tt, cells at 2.7x and just below the trip point, with no silent read in the sign-off run on commit dbc6dfd. The nominal reads use one scale a corner, so the region between the trip point and 2.7x is read only under mismatch at tt. ``benches/blocks/sense_amp_offset.sp`` under 30 samples.
+     - fixed
    * - R10
      - Monitor power is over the limit under a full account (the err_register on VDD and the strobe drivers were left out).
      - serious
@@ -228,4 +228,16 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - A 100 ps step, reltol 3e-4 where no figure moves by 1 % (1e-4 kept for the search trials, loading and monpower), stops right after the last needed edge, and the planted fault aimed at the short start-up row (note CI time).
      - The README records the CPU and wall time of a whole CI run.
+     - open
+   * - R22
+     - VDDM ramped up inside the high phase of a healthy read (tt) sets both flag latches, and nothing clears them before the falling edge, so that read returns ERR = 1 with the right data. The ERR flip-flop, now on VDDM, also loses its state whenever VDDM is cycled.
+     - minor
+     - Not fixed. The proposed fix holds CLR and the flip-flop's reset from a VDDM power-good until one low phase has passed. The datasheet states instead that ERR is not valid in the first cycle after VDDM comes up, so a sequencer must skip that cycle.
+     - A slice bench with VDDM ramped inside a read's high phase at every corner, not built.
+     - open
+   * - R23
+     - With VDDM at 0 V and VDD on, reads stay correct (501 mV at SAE, tt) but ERR reads 0 in every cycle, so a switched-off monitor looks exactly like a healthy memory.
+     - minor
+     - Not fixed. The proposed fix is a monitor-valid output made in the VDD domain from VDDM, or an ERR forced high from the VDD domain while VDDM is off. The datasheet states that ERR means nothing while VDDM is off.
+     - A slice bench with VDDM at 0 V, not built.
      - open

@@ -47,7 +47,9 @@ Nominal, `signoff sim signoff/gourd.toml silent --corner tt,ss_cold,ff_hot,sf_ho
 | ERR | 1 | 0 | 1 | 1 | 1 |
 | Wrong and silent reads | 0 | 0 | 0 | 0 | 0 |
 
-The smallest differential, 135 mV at sf_hot, is 5.6 times the offset sigma at tt, so 3 sigma of offset (72 mV) leaves more than 60 mV of margin. At ss_cold the cell stays unflagged because the slice trips only at 3.5 times the healthy fall there, and it still reads right with 207 mV.
+On the merged design (the whole sign-off run on commit dbc6dfd) the same reads gave the same differentials within 1 mV, and ERR is 1 at ss_cold as well, because the slice there now trips at 2.24 times the healthy fall.
+
+The smallest differential, 135 mV at sf_hot, is 5.6 times the offset sigma at tt, so 3 sigma of offset (72 mV) leaves more than 60 mV of margin.
 
 The slower SAE to Q (below) lengthens the access in the checkerboard (`signoff sim signoff/gourd.toml checkerboard --corner CORNER`, schematic). Every bit was correct and ERR stayed low at every corner:
 

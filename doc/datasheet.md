@@ -11,9 +11,11 @@ Every figure below comes from the schematic with estimated wire loads, not from 
 | VDD, VDDM | 1.08 | 1.20 | 1.32 | V |
 | Junction temperature | -40 | 27 | 105 | C |
 | Clock frequency | | 100 | | MHz |
-| CLK high phase | 4.75 | | | ns |
+| CLK high phase, ERR valid | 4.75 | | | ns |
 | CLK low phase | 4.75 | | | ns |
 | CLK high phase, longest simulated | | | 100 | ns |
+| Input setup to CLK rising | 0.2 | | | ns |
+| Input hold after CLK rising | 0.25 | | | ns |
 
 The high phase must be at least 4.75 ns at any duty cycle, because the monitor's capture of a 3x slow read is budgeted inside it. During a long high phase the bitline that a read leaves high is held by the selected cell at about 0.8 VDD while the other cells of the column leak from it, which stays above the monitor's high switching point. This was simulated with a 100 ns high phase at ff_hot (`benches/slowclock.sp`), which is therefore the longest high phase stated.
 
@@ -31,7 +33,7 @@ The high phase must be at least 4.75 ns at any duty cycle, because the monitor's
 | VDD, VSS | supply | array, periphery and logic |
 | VDDM | supply | monitors only, tied to VDD in use |
 
-Input setup and hold limits are not characterized yet. Every bench changes EN, WE, A and D 0.3 ns after the rising edge through 200 Ohm with 100 ps edges.
+EN, WE, A and D must be stable from 0.2 ns before to 0.25 ns after the 50% point of the rising edge of CLK. The largest figures over the five corners were 100 ps of setup (EN, WE and A) and 200 ps of hold (D at ss_cold), from `make setup-hold` on the schematic at 50 ps resolution (note Input setup and hold). Every bench changes its inputs 0.25 ns after the rising edge through 200 Ohm with 100 ps edges.
 
 ## Operation
 
@@ -39,18 +41,52 @@ The input latches for EN, WE, A and D are transparent while the internal latch c
 
 In the high phase the addressed wordline stays high, so a read discharges one bitline rail to rail. SAE fires from a delay through a copy of the cell's read stack and is gated by RD, so Q changes only in reads and holds through writes and idle cycles. A write drives one bitline low for the whole high phase.
 
-The falling edge drops the wordline and captures ERR. ERR is 1 when the read's bitline fell slower than the trip point, or when neither bitline passed its low switching point (a dead or very slow cell). Write and idle cycles load ERR with 0. After power-up ERR is valid once one whole low phase has passed. The low phase precharges the bitlines and holds the monitor latches clear.
+The falling edge drops the wordline and captures ERR. ERR is 1 when the read's bitline fell slower than the trip point, or when neither bitline passed its low switching point (a dead or very slow cell). Write and idle cycles load ERR with 0. The low phase precharges the bitlines and holds the monitor latches clear.
+
+## Power-up and the monitor supply
+
+With VDD and VDDM ramped together while CLK is high, ERR comes up 0 and is valid from the first read. The start-up bench (`benches/startup.tcl`, supplies ramped over 10 ns with CLK held high 2 ns more, no initial conditions) found this at the five corners in the sign-off run on commit dbc6dfd, schematic: a 3.2x to 3.7x cell written in cycle 1 was flagged in its first read in cycle 2, and the healthy read after it was not.
+
+VDDM feeds every monitor circuit, the error register and the ARM, CLR and ECLK drivers. It must be tied to VDD in use. The following is known of it and not guarded by the design:
+
+- If VDDM comes up while CLK runs, the read in progress may return ERR = 1, so ERR is not valid in the first cycle after VDDM is up.
+- While VDDM is off, reads stay correct and ERR reads 0 in every cycle, so ERR then gives no sign that the monitors are off.
 
 ## Results
 
 See the results table in the README, which is the one place the figures are kept, with the run behind each.
 
-## Area and bitline power
+## Monitor
 
-The column is not drawn, so no area is reported. The bitline's own switching power is C V^2 f per column and read: with the 26 fF per bitline measured from the precharge charge in `benches/blocks/column_periphery.sp` at tt, one bitline swinging rail to rail at 1.2 V and 100 MHz takes about 3.7 uW per column.
+Each column has a transition detector and a pulse detector on each bitline and one error register. The pulse detector's delay element is a pair of replica bitlines discharged through copies of the cell's read stack at 0.45 of its widths, which track the cell's read current over process, supply and temperature. The trip ratio is untrimmed.
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | Run |
+|---|---|---|---|---|---|---|
+| Healthy 80% to 30% fall, ns | 0.361 | 0.348 | 0.399 | 0.575 | 0.241 | checkerboard |
+| Trip ratio, worse of BL and BLB | 2.03 | 2.24 | 1.96 | 1.90 | 2.05 | trip |
+| 3x reads flagged, % | 100 | 100 | 100 | 100 | 100 | detect |
+| Flag set before the capture, 3x read, ns | 1.99 | 0.95 | 2.32 | 0.99 | 2.72 | detect |
+
+All from the sign-off run on commit dbc6dfd, schematic. Under mismatch the block trip search gave a mean of 2.02 and a sigma of 0.20 at tt, and 2.32 and 0.43 at ss_cold, with 6 of 30 samples above 2.7 there (`make trip-mismatch`, on the monitor before the start-up fix and with a plain 25 fF bitline, note Trip ratio under mismatch). The present monitor has not been run under mismatch, so the spread of its trip ratio is not stated.
+
+A plain buffer chain sized for a trip ratio of 2 at tt tracks the healthy fall much worse than the replica element: its delay over the healthy fall runs from 0.69 to 1.29 over the five corners against 0.89 to 1.06 for the replica (note Plain buffer beside the replica delay element, block benches).
+
+ERR is valid only with a high phase of at least 4.75 ns. At 200 MHz (a 2.5 ns high phase) the error register's dead-cell path has not finished by the capture, and ERR rises in healthy reads too, so the stretch access figure at 200 MHz covers Q alone.
+
+## Power
+
+The monitor power is the column's VDDM energy over a read cycle plus one sixteenth of the energy of the ARM, CLR and ECLK drivers, over the column's two bitlines at 100 MHz. At tt it is 22.5 uW per bitline, 45.0 uW per column (419 fJ on the column's VDDM and 31 fJ as its share of 495 fJ in the drivers), against the specification's 15 uW (monpower, sign-off run on commit dbc6dfd, schematic). Of the column's own energy the error register takes about half.
+
+The bitline's own switching power is C V^2 f per column and read: with the 26 fF per bitline measured from the precharge charge in `benches/blocks/column_periphery.sp` at tt, one bitline swinging rail to rail at 1.2 V and 100 MHz takes about 3.7 uW per column.
+
+Hold leakage is 15.1 nA per bit at ff_hot (leakage), against the 2 nA stretch row.
+
+## Area
+
+The column is not drawn, so no area is reported.
 
 ## Limitations
 
 - Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is not drawn yet.
-- The crossings of process, supply and temperature outside the five corners have not been run.
-- Input setup and hold limits are not stated yet.
+- The crossings of process, supply and temperature outside the five corners have not been run on the present design.
+- The monitor power is over its limit, and the trip ratio's spread under mismatch is not known for the present monitor.
