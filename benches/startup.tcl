@@ -48,11 +48,7 @@ proc startup_deck {ops scale tclk vectors data} {
     lappend lines "vddm vddm_source 0 pwl(0 0 {tramp} {vdd})"
     lappend lines "rvddm vddm_source VDDM 0.5"
     lappend lines ""
-    lappend lines "* OUTPUT LOADS"
-    lappend lines "cq Q 0 20f"
-    lappend lines "xqbuf q_buffered Q VDD 0 sg13g2_buf_1"
-    lappend lines "cerr ERR 0 20f"
-    lappend lines "xerrbuf err_buffered ERR VDD 0 sg13g2_buf_1"
+    lappend lines [::gourd::slicerun::output_loads]
     lappend lines ""
 
     # STIMULUS
@@ -68,20 +64,7 @@ proc startup_deck {ops scale tclk vectors data} {
     lappend lines ""
 
     set stop [expr {$shift + ([llength $ops] + 0.5) * $tclk + 0.3e-9}]
-    set saves {}
-    dict for {name expression} $vectors { lappend saves $expression }
-    lappend lines ".control"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
-    lappend lines "option numdgt=7"
-    lappend lines "save [join $saves { }]"
-    lappend lines "tran 100p $stop"
-    dict for {name expression} $vectors {
-        lappend lines "let $name = $expression"
-    }
-    lappend lines "wrdata $data [join [dict keys $vectors] { }]"
-    lappend lines ".endc"
-    lappend lines ".end"
+    lappend lines [::gourd::slicerun::control $vectors $data $stop]
     return [join $lines \n]
 }
 

@@ -31,6 +31,25 @@ proc ::gourd::search::probe {evaluate x allowed} {
     return $y
 }
 
+# BISECTION
+#
+# Narrows a bracket whose low end gave 0 and high end 1 to tolerance, with
+# used trials already spent of steps. Returns {below above used points}.
+proc ::gourd::search::bisect {evaluate below above tolerance steps used points} {
+    while {$above - $below > $tolerance} {
+        if {$used >= $steps} {
+            error "search: no bracket narrower than $tolerance after $steps trials ($below to $above)"
+        }
+        set x [expr {0.5 * ($below + $above)}]
+        set y [probe $evaluate $x {0 1}]
+        incr used
+        lappend points [list $x $y]
+        monotonic $points
+        if {$y} { set above $x } else { set below $x }
+    }
+    return [list $below $above $used $points]
+}
+
 # FIRST FLAG
 #
 # Smallest x in [low, high] at which the command prefix evaluate returns 1.
@@ -66,17 +85,7 @@ proc ::gourd::search::first_flag {evaluate low high {gridCount 4} {tolerance 0.0
         if {$y == 1 && $x < $above} { set above $x }
     }
 
-    while {$above - $below > $tolerance} {
-        if {$used >= $steps} {
-            error "search: no bracket narrower than $tolerance after $steps trials ($below to $above)"
-        }
-        set x [expr {0.5 * ($below + $above)}]
-        set y [probe $evaluate $x {0 1}]
-        incr used
-        lappend points [list $x $y]
-        monotonic $points
-        if {$y} { set above $x } else { set below $x }
-    }
+    lassign [bisect $evaluate $below $above $tolerance $steps $used $points] below above used points
     return [dict create low $below high $above points [lsort -real -index 0 $points]]
 }
 
@@ -133,17 +142,7 @@ proc ::gourd::search::first_flag_near {evaluate low guess high step {tolerance 0
         }
     }
 
-    while {$above - $below > $tolerance} {
-        if {$used >= $steps} {
-            error "search: no bracket narrower than $tolerance after $steps trials ($below to $above)"
-        }
-        set x [expr {0.5 * ($below + $above)}]
-        set y [probe $evaluate $x {0 1}]
-        incr used
-        lappend points [list $x $y]
-        monotonic $points
-        if {$y} { set above $x } else { set below $x }
-    }
+    lassign [bisect $evaluate $below $above $tolerance $steps $used $points] below above used points
 
     if {[lsearch -real -index 0 $points $high] < 0} {
         if {$used >= $steps} {

@@ -164,11 +164,7 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop 
     lappend lines "vdd VDD 0 {vdd}"
     lappend lines "vddm VDDM 0 {vdd}"
     lappend lines ""
-    lappend lines "* OUTPUT LOADS"
-    lappend lines "cq Q 0 20f"
-    lappend lines "xqbuf q_buffered Q VDD 0 sg13g2_buf_1"
-    lappend lines "cerr ERR 0 20f"
-    lappend lines "xerrbuf err_buffered ERR VDD 0 sg13g2_buf_1"
+    lappend lines [output_loads]
     lappend lines ""
     lappend lines [::gourd::cycles::stimulus $ops]
     lappend lines ""
@@ -177,8 +173,27 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop 
     if {$stop eq {}} {
         set stop [expr {([llength $ops] + 0.5) * $tclk + 0.3e-9}]
     }
+    lappend lines [control $vectors $data $stop]
+    return [join $lines \n]
+}
+
+# Q and ERR each drive 20 fF and one sg13g2_buf_1 input.
+proc ::gourd::slicerun::output_loads {} {
+    return [join {
+        "* OUTPUT LOADS"
+        "cq Q 0 20f"
+        "xqbuf q_buffered Q VDD 0 sg13g2_buf_1"
+        "cerr ERR 0 20f"
+        "xerrbuf err_buffered ERR VDD 0 sg13g2_buf_1"
+    } \n]
+}
+
+# The control section that runs the transient to stop and writes the
+# vectors (a dict of data-file name -> ngspice expression) to data.
+proc ::gourd::slicerun::control {vectors data stop} {
     set saves {}
     dict for {name expression} $vectors { lappend saves $expression }
+    set lines {}
     lappend lines ".control"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"

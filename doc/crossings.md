@@ -42,3 +42,19 @@ SAE fires at a fixed time after the wordline in this bench, chosen from supply a
 Both blocks work at every crossing. The thinnest margins are CLR's lead over the rising row at ff 1.32 V -40 C (88 ps) and the precharge at ss 1.08 V 105 C, which reaches 0.98 VDD 1.28 ns after the falling edge against the 1.5 ns budget. The column bench's bitlines come to about 30 fF with the enlarged cell, the top of the 20 to 30 fF budget.
 
 The monitor blocks and the macro's own rows have not been run at the crossings yet.
+
+## Crossing corners
+
+The figures above use `--at` overrides of the five corners. The block configuration `benches/blocks/blocks.toml` now holds the crossings as corners of their own, with the specification's fast and hot corner at low supply and the passives against the transistors added:
+
+| Corner | Process | VDD (V) | Temperature (C) | res, cap, hbt |
+|---|---|---|---|---|
+| ff_low_hot | ff | 1.08 | 105 | typical |
+| ss_cold_bcs | ss | 1.08 | -40 | bcs |
+| ff_hot_wcs | ff | 1.32 | 105 | wcs |
+| ss_hot | ss | 1.08 | 105 | wcs |
+| ff_cold | ff | 1.32 | -40 | bcs |
+| fs_low | fs | 1.08 | -40 | typical |
+| sf_high | sf | 1.32 | 105 | typical |
+
+The same configuration lists the macro's checkerboard, trip and detect, so one command runs them there, for example `signoff sim benches/blocks/blocks.toml trip --corner ff_low_hot,ss_cold_bcs,ff_hot_wcs`. None of the present design's benches has been run at these corners yet.
