@@ -179,7 +179,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The crossings were not the specification's: fast and hot at low supply and the passives against the transistors were missing.
      - serious
      - The crossings are corners of the block configuration ``benches/blocks/blocks.toml`` (ff 1.08 V 105 C, ss -40 C with bcs passives, ff 105 C with wcs passives, and the earlier four), which also lists the macro's checkerboard, trip and detect.
-     - Not run on the present design.
+     - The checkerboard passes at all seven. Trip and detect pass at ss -40 C bcs and ff 105 C wcs. At ff 1.08 V 105 C the trip ratio is 1.97, but the degraded cell cannot reach a 3x fall, so detect has no figure there (note Corner crossings). The rest is not run.
      - open
    * - R14
      - The slice under-loaded the strobes, so CLR's release before the row was not shown at the real load.
@@ -227,7 +227,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - CI takes 37 minutes and 13,900 core-seconds on the schematic alone.
      - minor
      - A 100 ps step, reltol 3e-4 where no figure moves by 1 % (1e-4 kept for the search trials, loading and monpower), stops right after the last needed edge, and the planted fault aimed at the short start-up row (note CI time).
-     - The README records the CPU and wall time of a whole CI run.
+     - The README records the CPU and wall time of a whole CI run: 9,353 core-seconds on a clean clone of commit 1aefdc1, against 9,000.
      - open
    * - R22
      - VDDM ramped up inside the high phase of a healthy read (tt) sets both flag latches, and nothing clears them before the falling edge, so that read returns ERR = 1 with the right data. The ERR flip-flop, now on VDDM, also loses its state whenever VDDM is cycled.

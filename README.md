@@ -67,9 +67,7 @@ The plot shows the checkerboard at tt on the schematic of commit 4d44dc9, before
 
 ## CI time
 
-One whole run of `signoff run signoff/gourd.toml -j 6` on commit dbc6dfd took 1,565 s of wall time and 8,917 core-seconds (user and system time of the command and its children) on an 8-core machine shared with other jobs. Its planted fault was refused then, because the start-up row failed at ff_hot without it, so the fault's five start-up runs (about 330 core-seconds) are not in that figure. The budget for the whole of `.ci/run` is 9,000 core-seconds, and `ci_budget` stays in `signoff/pending` until a whole run on a clean clone is inside it.
-
-The deck settings and the budget are in the note CI time.
+One whole `.ci/run` on a clean clone of commit 1aefdc1, with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0 in 1,368 s of wall time and 9,353 core-seconds (user and system time of the script and its children). The sign-off's spec check took 1,297 s and the planted fault 66 s. Other jobs of about two cores ran on the machine at the same time. The budget for the whole of `.ci/run` is 9,000 core-seconds, so `ci_budget` stays in `signoff/pending`. By the times of the run folders, readmc's 60 samples take about 3,700 s, the trip searches 1,800, the silent reads 1,700, the detect searches 1,500 and the checkerboards 700. The deck settings and the budget are in the note CI time.
 
 ## Commands
 

@@ -57,4 +57,30 @@ The figures above use `--at` overrides of the five corners. The block configurat
 | fs_low | fs | 1.08 | -40 | typical |
 | sf_high | sf | 1.32 | 105 | typical |
 
-The same configuration lists the macro's checkerboard, trip and detect, so one command runs them there, for example `signoff sim benches/blocks/blocks.toml trip --corner ff_low_hot,ss_cold_bcs,ff_hot_wcs`. None of the present design's benches has been run at these corners yet.
+The same configuration lists the macro's checkerboard, trip and detect, so one command runs them there, for example `signoff sim benches/blocks/blocks.toml trip --corner ff_low_hot,ss_cold_bcs,ff_hot_wcs`. ## Checkerboard at the crossing corners
+
+Schematic, commit 4fb34e1, run as `signoff sim benches/blocks/blocks.toml checkerboard --corner ff_low_hot,ss_cold_bcs,ff_hot_wcs,ss_hot,ff_cold,fs_low,sf_high -j 2`:
+
+| Figure | ff_low_hot | ss_cold_bcs | ff_hot_wcs | ss_hot | ff_cold | fs_low | sf_high |
+|---|---|---|---|---|---|---|---|
+| Bits correct, % | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
+| ERR cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Access, CLK to Q, ns | 1.44 | 1.98 | 1.07 | 2.15 | 0.90 | 1.63 | 1.22 |
+| Healthy 80% to 30% fall, ns | 0.496 | 0.348 | 0.399 | 0.609 | 0.233 | 0.295 | 0.444 |
+
+The checkerboard holds at every crossing. The slowest access, 2.15 ns at ss 1.08 V 105 C, leaves 1.85 ns to the 4.0 ns row. The healthy fall there, 0.609 ns, is just over the 0.6 ns budget of the architecture, which only moves the 3x deadline.
+
+## Trip and detect at the specification's crossings
+
+Schematic, commit 4fb34e1, run as `signoff sim benches/blocks/blocks.toml detect trip --corner ff_low_hot,ss_cold_bcs,ff_hot_wcs -j 3`:
+
+| Figure | ff_low_hot | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|
+| Trip ratio, worse of BL and BLB | 1.97 | 1.92 | 2.03 |
+| Healthy fall, ns | 0.495 | 0.347 | 0.399 |
+| 3x reads flagged, % | no figure | 100 | 100 |
+| Flag set before the capture, 3x read, ns | no figure | 0.92 | 2.34 |
+
+The trip ratio stays inside the 1.7 to 2.4 aim at all three. With the passives at bcs the MIM capacitors are smaller, so the replicas' delay is shorter, and the ratio falls from 2.24 at ss_cold to 1.92.
+
+At ff 1.08 V 105 C the detect search could not make a 3x cell. The degraded cell narrowed 4x, the model's floor of 0.15 um, falls only 2.92 times as slowly as a healthy one there, because the hot, fast pull-down and access devices lose less current to narrowing than at the other corners. This is a limit of the bench's means of slowing the cell, not of the monitor, whose trip ratio there is 1.97. It stays a listed miss until the cell is slowed by a means that reaches 3x at every corner.
