@@ -122,7 +122,7 @@ set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain -- cells netlists benches]] ne {} ? " with uncommitted changes to the circuits or benches" : ""}]
 set text "# Trip ratio under mismatch
 
-The block trip search (`benches/blocks/trip_blocks.sp`, one detector, pulse detector and error register on a degraded cell's 25 fF bitline) was run under $samples fixed-seed mismatch samples at each corner below. The figures come from the schematic, on commit $commit$dirty, by
+The block trip search (`benches/blocks/trip_blocks.sp`, a degraded cell in row 15 of the slice's own column with both monitors and the error register, strobes from sources at the slice's timing) was run under $samples fixed-seed mismatch samples at each corner below. The figures come from the schematic, on commit $commit$dirty, by
 
     $command
 
