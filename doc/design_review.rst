@@ -149,7 +149,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Mismatch of the detector's first stages and of their copies spreads the trip ratio past the window (about 0.36 sigma estimated at ss_cold).
      - serious
      - Not fixed. Widening the copies moved the trip point (to 2.82 at tt), because the replica's charge sits mostly in gates that are in inversion at the rest level (note Widened replica copies moved the trip point), so the copies stay at the detector's sizes. A widened copy must be matched on the detector bench first.
-     - ``make trip-mismatch`` (block search, 30 samples) on the monitor before the start-up fix: tt mean 2.02 and sigma 0.20, ss_cold mean 2.32 and sigma 0.43 with 6 of 30 samples above 2.7, and one LOW margin of -134 ps (note Trip ratio under mismatch). Not rerun on the present monitor.
+     - ``make trip-mismatch`` (block search, 30 samples) on the present monitor: tt mean 2.21 and sigma 0.31, ss_cold mean 2.52 and sigma 0.56 with 10 of 30 samples above 2.7, smallest LOW margin 109 ps (note Trip ratio under mismatch).
      - open
    * - R9
      - A slow cell below the trip point can be read wrong with ERR low, because the amplifier's offset was about 56 mV sigma against a 15 mV budget.

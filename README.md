@@ -67,7 +67,14 @@ The plot shows the checkerboard at tt on the schematic of commit 4d44dc9, before
 
 ## CI time
 
-One whole `.ci/run` on a clean clone of commit 1aefdc1, with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0 in 1,368 s of wall time and 9,353 core-seconds (user and system time of the script and its children). The sign-off's spec check took 1,297 s and the planted fault 66 s. Other jobs of about two cores ran on the machine at the same time. The budget for the whole of `.ci/run` is 9,000 core-seconds, so `ci_budget` stays in `signoff/pending`. By the times of the run folders, readmc's 60 samples take about 3,700 s, the trip searches 1,800, the silent reads 1,700, the detect searches 1,500 and the checkerboards 700. The deck settings and the budget are in the note CI time.
+Two whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0:
+
+| Commit | Wall time | Core-seconds (user and system) | Spec check | Planted fault | Other jobs on the machine |
+|---|---|---|---|---|---|
+| 1aefdc1 | 1,368 s | 9,353 | 1,297 s | 66 s | about two cores |
+| ee49b14 | 1,993 s | 10,129 | 1,872 s | 116 s | four cores |
+
+The commits differ only in shared deck-building code and notes, and the second run's larger CPU time comes with the heavier load beside it. The budget for the whole of `.ci/run` is 9,000 core-seconds, so `ci_budget` stays in `signoff/pending`. By the times of the run folders of the first run, readmc's 60 samples take about 3,700 s, the trip searches 1,800, the silent reads 1,700, the detect searches 1,500 and the checkerboards 700. The deck settings and the budget are in the note CI time.
 
 ## Commands
 

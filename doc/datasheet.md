@@ -45,7 +45,7 @@ The falling edge drops the wordline and captures ERR. ERR is 1 when the read's b
 
 ## Power-up and the monitor supply
 
-With VDD and VDDM ramped together while CLK is high, ERR comes up 0 and is valid from the first read. The start-up bench (`benches/startup.tcl`, supplies ramped over 10 ns with CLK held high 2 ns more, no initial conditions) found this at the five corners in the sign-off run on commit dbc6dfd, schematic: a 3.2x to 3.7x cell written in cycle 1 was flagged in its first read in cycle 2, and the healthy read after it was not.
+With VDD and VDDM ramped together while CLK is high, ERR comes up 0 and is valid from the first read. The start-up bench (`benches/startup.tcl`, supplies ramped over 10 ns with CLK held high 2 ns more, no initial conditions) found this at the five corners in the clean-clone CI run on commit 1aefdc1, schematic: a cell falling 3.15 to 3.68 times as slowly as a healthy one, written in cycle 1, was flagged in its first read in cycle 2, and the healthy read after it was not.
 
 VDDM feeds every monitor circuit, the error register and the ARM, CLR and ECLK drivers. It must be tied to VDD in use. The following is known of it and not guarded by the design:
 
@@ -67,7 +67,7 @@ Each column has a transition detector and a pulse detector on each bitline and o
 | 3x reads flagged, % | 100 | 100 | 100 | 100 | 100 | detect |
 | Flag set before the capture, 3x read, ns | 1.99 | 0.95 | 2.32 | 0.99 | 2.72 | detect |
 
-All from the sign-off run on commit dbc6dfd, schematic. Under mismatch the block trip search gave a mean of 2.02 and a sigma of 0.20 at tt, and 2.32 and 0.43 at ss_cold, with 6 of 30 samples above 2.7 there (`make trip-mismatch`, on the monitor before the start-up fix and with a plain 25 fF bitline, note Trip ratio under mismatch). The present monitor has not been run under mismatch, so the spread of its trip ratio is not stated.
+All from the sign-off run on commit dbc6dfd, schematic. Under 30 fixed-seed mismatch samples the block trip search on the present monitor gave a mean of 2.21 and a sigma of 0.31 at tt (highest 2.70), and a mean of 2.52 and a sigma of 0.56 at ss_cold, with 10 of 30 samples above 2.7 (highest 3.85), so a monitor can miss a 3x cell under mismatch at ss_cold (`make trip-mismatch` on commit bfca502, schematic, note Trip ratio under mismatch). The copies of the detector's first stages are not yet sized for matching.
 
 A plain buffer chain sized for a trip ratio of 2 at tt tracks the healthy fall much worse than the replica element: its delay over the healthy fall runs from 0.69 to 1.29 over the five corners against 0.89 to 1.06 for the replica (note Plain buffer beside the replica delay element, block benches).
 
@@ -89,4 +89,4 @@ The column is not drawn, so no area is reported.
 
 - Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is not drawn yet.
 - The crossings of process, supply and temperature outside the five corners have not been run on the present design.
-- The monitor power is over its limit, and the trip ratio's spread under mismatch is not known for the present monitor.
+- The monitor power is over its limit, and the trip ratio's spread under mismatch takes it past 2.7 in a third of the samples at ss_cold.
