@@ -135,7 +135,7 @@ xedn doneb passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xelp1 el repf els1 VDDM sg13_lv_pmos w=0.15u l=0.13u
 xelp2 els1 repf els2 VDDM sg13_lv_pmos w=0.15u l=0.13u
 xelp3 els2 repf VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
-xelr1 els1 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
+xelr1 els1 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u  ; inner nodes set in every clear, as in the first stage
 xelr2 els2 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xeln el repf VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 
