@@ -1,11 +1,13 @@
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gourd.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 SEQUENCES := checkerboard readboth monpower slowclock
 SLICES := xs xwith xwithout
 
-.PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean setup-hold trip-mismatch plain-buffer
+.PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean setup-hold trip-mismatch plain-buffer gds
 
 all: stimulus-check test
 
@@ -36,8 +38,13 @@ stimulus-check:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
+# DRAWN COLUMN
+gds:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/column.py -rd output=build/gds/column.gds
+
 clean:
-	rm -rf build/signoff build/stimulus
+	rm -rf build/signoff build/stimulus build/gds
 
 # BLOCK BENCHES, outside CI
 BLOCKS := benches/blocks/blocks.toml

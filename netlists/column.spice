@@ -1,8 +1,8 @@
-* GOURD column: 15 cells, periphery and both monitors
-* Row 15, the critical cell at the far end of the bitlines, is placed by the
-* level above so that benches can put a degraded copy there. MBL and MBLB
-* are the monitor inputs, joined to BL and BLB in use.
-.subckt column BL BLB MBL MBLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 PCHB SAE WEN LCLK D Q ARM CLR RD ECLK ERR VDD VDDM VSS
+* GOURD column: 16 cells, periphery and both monitors
+* The drawn column's schematic, with no estimated wire loads. Row 15 is the
+* far end of the bitlines. MBL and MBLB are the monitor inputs, joined to BL
+* and BLB in use.
+.subckt column BL BLB MBL MBLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCHB SAE WEN LCLK D Q ARM CLR RD ECLK ERR VDD VDDM VSS
 
 * ARRAY
 xcell0 BL BLB WL0 VDD VSS bitcell
@@ -20,13 +20,7 @@ xcell11 BL BLB WL11 VDD VSS bitcell
 xcell12 BL BLB WL12 VDD VSS bitcell
 xcell13 BL BLB WL13 VDD VSS bitcell
 xcell14 BL BLB WL14 VDD VSS bitcell
-
-* BITLINE WIRE
-* About 40 um of Metal2 at 0.15 fF/um, half at each end of the array
-cwire_bl_near BL VSS 3f
-cwire_bl_far BL VSS 3f
-cwire_blb_near BLB VSS 3f
-cwire_blb_far BLB VSS 3f
+xcell15 BL BLB WL15 VDD VSS bitcell
 
 * PERIPHERY
 xprecharge BL BLB PCHB VDD precharge

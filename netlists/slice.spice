@@ -1,7 +1,9 @@
 * GOURD simulation slice
 * Control, row decoder, the critical column and the critical row. The
 * critical cell sits at the far end of both its wordline and its bitlines
-* and is placed by the level above on BL, BLB and WLC.
+* and is placed by the level above on BL, BLB and WLC. It stands in for the
+* drawn column's row-15 cell, which is held unselected with its word line on
+* VSS and loads the bitlines as a seventeenth cell.
 .subckt slice_core CLK EN WE A0 A1 A2 A3 D Q ERR BL BLB MBL MBLB WLC VDD VDDM VDDMS VSS
 
 * CONTROL AND DECODER
@@ -9,7 +11,13 @@ xcontrol CLK EN WE A0 A1 A2 A3 al0 al1 al2 al3 lclk wlen pchb sae wen rd arm clr
 xdecoder al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS row_decoder
 
 * CRITICAL COLUMN
-xcolumn BL BLB MBL MBLB wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 pchb sae wen lclk D Q arm clr rd eclk ERR VDD VDDM VSS column
+xcolumn BL BLB MBL MBLB wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 VSS pchb sae wen lclk D Q arm clr rd eclk ERR VDD VDDM VSS column
+
+* BITLINE WIRE
+* About 40 um of Metal2 at 0.15 fF/um on each bitline, the schematic's
+* estimate; the drawn column's extraction carries its own wire
+cwire_bl BL VSS 6f
+cwire_blb BLB VSS 6f
 
 * CRITICAL ROW WIRE
 * About 40 um of Metal1 wordline in four pieces, 2 fF and 10 Ohm each

@@ -51,10 +51,10 @@ test contents-latches "both monitor latches clear, ERR low, the row 15 write lat
         [string match "*v(xs.xcontrol.wex)=0 v(xs.xcontrol.wel)={vdd}*" $text]
 } -result {2 1 4 1}
 
-test contents-opposite "the slow-clock contents start the critical cell at 1 and the rest of its column at 1" -body {
+test contents-opposite "the slow-clock contents start the critical cell at 1 and the 16 drawn cells of its column at 1" -body {
     set text [::gourd::slicerun::opposite_ic xs xcritical]
     list [string match {*v(xcritical.q)={vdd}*} $text] [regexp -all {v\(xs\.xcolumn\.xcell[0-9]+\.q\)=\{vdd\}} $text]
-} -result {1 15}
+} -result {1 16}
 
 test contents-bad-bit "a start value other than 0 or 1 fails" -body {
     ::gourd::slicerun::checkerboard_ic xs xcritical 2

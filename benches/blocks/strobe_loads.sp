@@ -12,7 +12,7 @@ vddm VDDM 0 {vdd}
 
 * COLUMN
 * All rows off, so the precharge holds both bitlines at VDD throughout
-xcolumn bl blb bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wen lclk d q arm clr rd eclk err VDD VDDM 0 column
+xcolumn bl blb bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wen lclk d q arm clr rd eclk err VDD VDDM 0 column
 vd d_s 0 0
 rd_in d_s d {rsrc}
 cq q 0 20f

@@ -31,7 +31,9 @@ vd d 0 0
 * COLUMN
 * The slice's column with the degraded cell in row 15, so the bitlines carry
 * the cells' junctions, the periphery and the wire of the slice
-xcol bl blb bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wen lclk d q arm clr rd eclk e VDD VDD 0 column
+xcol bl blb bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wen lclk d q arm clr rd eclk e VDD VDD 0 column
+cwire_bl bl 0 6f
+cwire_blb blb 0 6f
 xc bl blb wl VDD 0 bitcell_degraded scale={sc}
 cq q 0 20f
 cerr e 0 20f

@@ -56,8 +56,8 @@ proc ::gourd::slicerun::spiceinit {dir} {
 # gives it for that value.
 proc ::gourd::slicerun::checkerboard_ic {prefix critical {criticalBit 0}} {
     set lines {}
-    for {set row 0} {$row < 15} {incr row} {
-        lappend lines [state_ic $prefix.xcolumn.xcell$row [expr {($row + 15) % 2}]]
+    for {set row 0} {$row < 16} {incr row} {
+        lappend lines [state_ic [column_net $prefix xcell$row] [expr {($row + 15) % 2}]]
     }
     for {set column 0} {$column < 15} {incr column} {
         lappend lines [state_ic $prefix.xrow$column [expr {(15 + $column) % 2}]]
@@ -73,8 +73,8 @@ proc ::gourd::slicerun::checkerboard_ic {prefix critical {criticalBit 0}} {
 # leaves high. The critical row's other cells keep the checkerboard.
 proc ::gourd::slicerun::opposite_ic {prefix critical {criticalBit 1}} {
     set lines {}
-    for {set row 0} {$row < 15} {incr row} {
-        lappend lines [state_ic $prefix.xcolumn.xcell$row 1]
+    for {set row 0} {$row < 16} {incr row} {
+        lappend lines [state_ic [column_net $prefix xcell$row] 1]
     }
     for {set column 0} {$column < 15} {incr column} {
         lappend lines [state_ic $prefix.xrow$column [expr {(15 + $column) % 2}]]
@@ -93,6 +93,12 @@ proc ::gourd::slicerun::state_ic {cell bit} {
         return "+ v($cell.q)=$high v($cell.qb)=0"
     }
     return "+ v($cell.q)=0 v($cell.qb)=$high"
+}
+
+# A net inside the column. The slice simulates the column's schematic; its
+# extraction is flat and would name xsense.hold as xsense_hold.
+proc ::gourd::slicerun::column_net {prefix path} {
+    return "$prefix.xcolumn.$path"
 }
 
 # LATCH STATES
@@ -116,27 +122,30 @@ proc ::gourd::slicerun::latch_ic {prefix criticalBit} {
         append inputs " v($control.a${bit}x)=0 v($prefix.al$bit)=$high"
     }
     lappend lines $inputs
-    set driver $prefix.xcolumn.xwrite
+    set data_net [column_net $prefix xwrite.data]
+    set datab_net [column_net $prefix xwrite.datab]
     lappend lines [expr {$data
-        ? "+ v($driver.data)=$high v($driver.datab)=0"
-        : "+ v($driver.data)=0 v($driver.datab)=$high"}]
+        ? "+ v($data_net)=$high v($datab_net)=0"
+        : "+ v($data_net)=0 v($datab_net)=$high"}]
 
     # SENSE AMPLIFIER OUTPUT LATCH
-    set sense $prefix.xcolumn.xsense
+    set hold [column_net $prefix xsense.hold]
+    set holdb [column_net $prefix xsense.holdb]
     lappend lines [expr {$criticalBit
-        ? "+ v($sense.hold)=$high v($sense.holdb)=0"
-        : "+ v($sense.hold)=0 v($sense.holdb)=$high"}]
+        ? "+ v($hold)=$high v($holdb)=0"
+        : "+ v($hold)=0 v($holdb)=$high"}]
 
     # MONITOR LATCHES
     foreach side {t c} {
-        lappend lines "+ v($prefix.xcolumn.flag_$side)=0 v($prefix.xcolumn.xpulse_$side.flagb)=$high v($prefix.xcolumn.xpulse_$side.run)=0 v($prefix.xcolumn.xpulse_$side.runk)=$high"
+        set pulse xpulse_$side
+        lappend lines "+ v([column_net $prefix flag_$side])=0 v([column_net $prefix $pulse.flagb])=$high v([column_net $prefix $pulse.run])=0 v([column_net $prefix $pulse.runk])=$high"
     }
 
     # ERR FLIP-FLOP
     # Internal nets of the kit's sg13g2_dfrbp_1: net6 and net4 hold the
     # master, net5 the slave (Q follows it) and net1 and net2 its inverses
-    set flop $prefix.xcolumn.xerr.xff
-    lappend lines "+ v($flop.net6)=$high v($flop.net4)=0 v($flop.net5)=0 v($flop.net2)=$high v($flop.net1)=$high"
+    set flop xerr.xff
+    lappend lines "+ v([column_net $prefix $flop.net6])=$high v([column_net $prefix $flop.net4])=0 v([column_net $prefix $flop.net5])=0 v([column_net $prefix $flop.net2])=$high v([column_net $prefix $flop.net1])=$high"
     return $lines
 }
 

@@ -1,0 +1,846 @@
+# Draws the GOURD column (16 cells, periphery and both monitors) as build/gds/column.gds.
+# Run as: klayout -zz -r layout/column.py -rd output=build/gds/column.gds
+# with KLAYOUT_PATH pointing at the kit's klayout folder (the kit's PCells).
+
+import os
+import re
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+STDCELL_GDS = os.path.join(PDK, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+STDCELL_LEF = os.path.join(PDK, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+STDCELL_SPICE = os.path.join(PDK, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
+}
+
+# RULES (um)
+GRID = 0.005
+VIA = 0.19                 # Via1 to Via3 and Via4 size
+VIA_END = 0.05             # metal end-of-line enclosure of a via
+VIA_SIDE = 0.01            # side enclosure, worst of Metal1 and Metal2 to Metal5
+WIRE = 0.2                 # Metal2 to Metal4 width
+STUB_PITCH = 0.5           # Metal2 stubs and Metal4 slots
+TRACK_PITCH = 0.48         # Metal3 tracks
+TRACK_GAP = 0.5            # end-to-end gap of two segments on one track
+GATE_OFFSET = 0.5          # gate contact beyond the drain column
+GROUP_GAP = 1.4            # between an NMOS group, a PMOS well and a standard-cell group
+DEVICE_GAP = 0.36          # gate pad to the next device's diffusion
+ROW_MIN = 18.0             # rows may be as wide as the bitcell, and at least this
+TAP_EVERY = 12.0           # latch-up: a tap at least this often in a group
+
+CELLS = ["bitcell", "precharge", "sense_amp", "write_driver", "transition_detector",
+         "pulse_detector", "err_register"]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def dbu(value):
+    return int(round(value * 1000))
+
+
+# NETLISTS
+
+class Device:
+    def __init__(self, name, kind, nets, params, model):
+        self.name = name          # flat name, xsense/xn1
+        self.kind = kind          # nmos, pmos, std, mim
+        self.nets = nets          # terminal -> flat net
+        self.params = params
+        self.model = model
+
+
+def read_subckts(path):
+    """Subcircuits of a SPICE file: name -> (ports, [(section, line words)])."""
+    result = {}
+    current = None
+    section = ""
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split(";")[0].rstrip()
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "*":
+                text = line[1:].strip()
+                if text and text == text.upper() and re.search(r"[A-Z]", text):
+                    section = text
+                continue
+            if words[0].startswith("*"):
+                continue
+            lower = words[0].lower()
+            if lower == ".subckt":
+                current = words[1]
+                result[current] = (words[2:], [])
+                section = ""
+            elif lower == ".ends":
+                current = None
+            elif current is not None and lower[0] in "xmc":
+                result[current][1].append((section, words))
+    return result
+
+
+def stdcell_ports():
+    ports = {}
+    with open(STDCELL_SPICE) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                ports[words[1]] = words[2:]
+    return ports
+
+
+def parse_params(words):
+    params = {}
+    positional = []
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        else:
+            positional.append(word)
+    return positional, params
+
+
+def flatten(subckts, stdports, cell, prefix, netmap):
+    """Sections of one leaf cell instance: [(section title, [Device])]."""
+    ports, lines = subckts[cell]
+    sections = []
+    for section, words in lines:
+        positional, params = parse_params(words)
+        name = positional[0]
+        model = positional[-1]
+        nets = [netmap.get(net, prefix + "/" + net) for net in positional[1:-1]]
+        flat = prefix + "/" + name
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            if len(nets) != 4:
+                raise SystemExit("layout: %s has %d nets" % (flat, len(nets)))
+            kind = "nmos" if model.endswith("nmos") else "pmos"
+            device = Device(flat, kind, {"D": nets[0], "G": nets[1], "S": nets[2], "B": nets[3]},
+                            params, model)
+            if params.get("ng", "1") != "1" or "m" in params:
+                raise SystemExit("layout: %s has ng or m, which this script does not draw" % flat)
+        elif model == "cap_cmim":
+            device = Device(flat, "mim", {"PLUS": nets[0], "MINUS": nets[1]}, params, model)
+        elif model in stdports:
+            names = stdports[model]
+            if len(names) != len(nets):
+                raise SystemExit("layout: %s does not match %s's ports" % (flat, model))
+            device = Device(flat, "std", dict(zip(names, nets)), params, model)
+        else:
+            raise SystemExit("layout: %s uses %s, which this script does not draw" % (flat, model))
+        if not sections or sections[-1][0] != section:
+            sections.append((section, []))
+        sections[-1][1].append(device)
+    return sections
+
+
+def column_instances(subckts):
+    """Instances of the column subcircuit: [(instance, cell, {port: net})]."""
+    ports, lines = subckts["column"]
+    result = []
+    for section, words in lines:
+        positional, params = parse_params(words)
+        if words[0].lower().startswith("x") and positional[-1] in CELLS:
+            cell = positional[-1]
+            cell_ports = subckts[cell][0]
+            result.append((positional[0], cell, dict(zip(cell_ports, positional[1:-1]))))
+        elif words[0].lower().startswith("x"):
+            raise SystemExit("layout: the column instantiates %s, which this script does not draw"
+                             % positional[-1])
+        else:
+            raise SystemExit("layout: the drawn column's schematic holds %s, which has no layout"
+                             % words[0])
+    return ports, result
+
+
+# GEOMETRY
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(
+            pya.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1))))
+
+    def via(self, layer, x, y, size=VIA):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer]).insert(pya.Text(text, dbu(x), dbu(y)))
+
+    def place(self, child, x, y):
+        self.cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(dbu(x), dbu(y))))
+
+
+def pcell(layout, name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit("layout: the kit's PCell library has no %s" % name)
+    return cell
+
+
+def layer_box(layout, cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+    box = region.bbox()
+    return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]
+
+
+class Terminal:
+    def __init__(self, net, x, y):
+        self.net = net
+        self.x = x
+        self.y = y
+
+
+def stub_pad(canvas, x, y):
+    # Metal1 under the foot of the Metal2 stub
+    canvas.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+class Drawer:
+    def __init__(self, layout, stdlayout, lef):
+        self.layout = layout
+        self.stdlayout = stdlayout
+        self.lef = lef
+        self.stdcells = {}
+        self.pcells = {}
+
+    def device_cell(self, device):
+        key = (device.kind, device.params.get("w"), device.params.get("l"))
+        if key not in self.pcells:
+            self.pcells[key] = pcell(self.layout, device.kind,
+                                     {"w": device.params["w"], "l": device.params["l"], "ng": "1"})
+        return self.pcells[key]
+
+    def tap_cell(self, kind):
+        key = (kind,)
+        if key not in self.pcells:
+            self.pcells[key] = pcell(self.layout, kind, {"w": "1u", "l": "0.6u"})
+        return self.pcells[key]
+
+    def std_cell(self, model):
+        if model not in self.stdcells:
+            source = self.stdlayout.cell(model)
+            if source is None:
+                raise SystemExit("layout: %s is not in the kit's standard-cell GDS" % model)
+            target = self.layout.create_cell(model)
+            target.copy_tree(source)
+            self.stdcells[model] = target
+        return self.stdcells[model]
+
+    # DEVICE ROW
+
+    def draw_row(self, canvas, devices):
+        """Draws a row's devices; returns terminals, pin line, width and MIM capacitors."""
+        groups = []
+        mims = []
+        for device in devices:
+            if device.kind == "mim":
+                mims.append(device)
+                continue
+            if device.kind == "pmos":
+                key = ("pmos", device.nets["B"])
+            elif device.kind == "nmos":
+                if device.nets["B"] != "VSS":
+                    raise SystemExit("layout: %s has its body on %s, not the substrate"
+                                     % (device.name, device.nets["B"]))
+                key = ("nmos", "VSS")
+            else:
+                key = ("std", device.nets.get("VDD"))
+            # one group a kind and well, in netlist order inside it
+            for group_key, members in groups:
+                if group_key == key:
+                    members.append(device)
+                    break
+            else:
+                groups.append((key, [device]))
+
+        tallest = 0.0
+        for key, members in groups:
+            for device in members:
+                if device.kind in ("nmos", "pmos"):
+                    cell = self.device_cell(device)
+                    tallest = max(tallest, layer_box(self.layout, cell, "Activ")[3])
+        has_std = any(key[0] == "std" for key, members in groups)
+        y_pin = snap(max(tallest + 1.0, 4.6 if has_std else 0.0))
+
+        terminals = []
+        x = 0.6
+        for key, members in groups:
+            if key[0] == "std":
+                x = self.draw_std_group(canvas, members, x, y_pin, terminals)
+            else:
+                x = self.draw_mos_group(canvas, key, members, x, y_pin, terminals)
+            x = snap(x + GROUP_GAP)
+        return terminals, y_pin, x, mims
+
+    def draw_mos_group(self, canvas, key, devices, x, y_pin, terminals):
+        kind, body = key
+        tap = None if kind == "pmos" else self.tap_cell("ptap1")
+        start = x
+        since_tap = None
+        segment = None           # first diffusion and highest gate bar since the last tap
+        segments = []
+        for device in devices:
+            if since_tap is None or x - since_tap > TAP_EVERY:
+                if segment:
+                    segments.append(segment + [x - DEVICE_GAP])
+                    segment = None
+                # body tap, its Metal1 carried up to the pin line
+                if tap is None:
+                    # the well tap is drawn here: the kit's ntap1 adds a buried layer that
+                    # notches the one the DRC deck generates under a wide well
+                    canvas.box("Activ", x, 0.0, x + 1.0, 0.36)
+                    for contact in (0.16, 0.5, 0.84):
+                        canvas.via("Cont", x + contact, 0.18, 0.16)
+                    canvas.box("Metal1", x + 0.08, 0.05, x + 0.92, 0.31)
+                else:
+                    canvas.place(tap, x, 0.0)
+                tap_x = x + 0.5
+                canvas.box("Metal1", tap_x - 0.1, 0.2, tap_x + 0.1, y_pin)
+                stub_pad(canvas, tap_x, y_pin)
+                terminals.append(Terminal(body, tap_x, y_pin))
+                since_tap = x
+                x = snap(x + 1.0 + 0.6)
+            cell = self.device_cell(device)
+            active = layer_box(self.layout, cell, "Activ")
+            poly = layer_box(self.layout, cell, "GatPoly")
+            canvas.place(cell, x, 0.0)
+            left = x + 0.15
+            right = x + active[2] - 0.15
+            top = active[3]
+            for name, column in (("S", left), ("D", right)):
+                canvas.box("Metal1", column - 0.08, 0.0, column + 0.08, y_pin)
+                stub_pad(canvas, column, y_pin)
+                terminals.append(Terminal(device.nets[name], column, y_pin))
+
+            # gate: poly bar over the field to a contact beyond the drain
+            gate = right + GATE_OFFSET
+            bar = top + 0.25
+            canvas.box("GatPoly", x + poly[0], poly[3] - 0.01, x + poly[2], bar + 0.3)
+            canvas.box("GatPoly", x + poly[0], bar, gate + 0.15, bar + 0.3)
+            canvas.via("Cont", gate, bar + 0.15, 0.16)
+            canvas.box("Metal1", gate - 0.15, bar, gate + 0.15, bar + 0.3)
+            canvas.box("Metal1", gate - 0.1, bar, gate + 0.1, y_pin)
+            stub_pad(canvas, gate, y_pin)
+            terminals.append(Terminal(device.nets["G"], gate, y_pin))
+            if segment is None:
+                segment = [x, bar]
+            segment[1] = max(segment[1], bar)
+            x = snap(gate + 0.15 + DEVICE_GAP + 0.01)
+        if segment:
+            segments.append(segment + [x - DEVICE_GAP])
+        if kind == "pmos":
+            # one implant over each run of devices, so no notch is left between them
+            for first, bar, last in segments:
+                canvas.box("pSD", first - 0.18, -0.3, last + 0.05, bar + 0.45)
+            canvas.box("NWell", start - 0.31, -0.35, x + 0.1, y_pin - 0.3)
+        return x
+
+    def draw_std_group(self, canvas, devices, x, y_pin, terminals):
+        # rails run through the group; the first micron holds the rail stubs
+        start = x
+        supply = devices[0].nets["VDD"]
+        ground = devices[0].nets["VSS"]
+        terminals.append(Terminal(ground, x + 0.25, 0.0))
+        terminals.append(Terminal(supply, x + 0.75, 3.78))
+        x = x + 1.0
+        taken = [x - 0.75, x - 0.25]
+        for device in devices:
+            cell = self.std_cell(device.model)
+            canvas.place(cell, x, 0.0)
+            pins = self.lef[device.model]["pins"]
+            wanted = [(pin, net) for pin, net in device.nets.items() if pin not in ("VDD", "VSS")]
+            for pin in ("VDD", "VSS"):
+                if device.nets[pin] != (supply if pin == "VDD" else ground):
+                    raise SystemExit("layout: %s has rails on other nets than its group"
+                                     % device.name)
+            spots = self.pin_spots([(pin, pins[pin]) for pin, net in wanted], x, taken)
+            if spots is None:
+                raise SystemExit("layout: no free via spots on the pins of %s" % device.name)
+            for (pin, net), spot in zip(wanted, spots):
+                taken.append(spot[0])
+                terminals.append(Terminal(net, spot[0], spot[1]))
+            x = x + self.lef[device.model]["width"]
+        end = x + 0.24
+        canvas.box("Metal1", start, -0.22, end, 0.22)
+        canvas.box("Metal1", start, 3.56, end, 4.0)
+        return end
+
+    def pin_spots(self, pins, x0, taken):
+        """Via1 spots inside the pins' Metal1, each clear of every other stub."""
+        options = []
+        for pin, rects in pins:
+            candidates = []
+            for left, bottom, right, top in rects:
+                if right - left < 0.21 or top - bottom < 0.29:
+                    continue
+                y = snap((bottom + top) / 2)
+                x = left + 0.105
+                while x <= right - 0.105 + 1e-9:
+                    candidates.append((snap(x0 + x), y))
+                    x += 0.025
+            options.append(candidates)
+        order = sorted(range(len(pins)), key=lambda index: len(options[index]))
+        chosen = [None] * len(pins)
+
+        def search(depth, used):
+            if depth == len(order):
+                return True
+            index = order[depth]
+            for spot in options[index]:
+                if all(abs(spot[0] - other) >= STUB_PITCH - 0.08 for other in used):
+                    chosen[index] = spot
+                    if search(depth + 1, used + [spot[0]]):
+                        return True
+            return False
+
+        return chosen if search(0, list(taken)) else None
+
+
+def read_lef(path, models):
+    result = {}
+    current = None
+    pin = None
+    layer = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "MACRO":
+                current = words[1] if words[1] in models else None
+                if current:
+                    result[current] = {"pins": {}, "width": 0.0}
+            elif current is None:
+                continue
+            elif words[0] == "SIZE":
+                result[current]["width"] = float(words[1])
+            elif words[0] == "PIN":
+                pin = words[1]
+                result[current]["pins"][pin] = []
+            elif words[0] == "LAYER":
+                layer = words[1]
+            elif words[0] == "RECT" and pin is not None and layer == "Metal1":
+                result[current]["pins"][pin].append([float(value) for value in words[1:5]])
+            elif words[0] == "END" and len(words) > 1 and words[1] == pin:
+                pin = None
+    return result
+
+
+# ROWS
+
+class Row:
+    def __init__(self, name, devices):
+        self.name = name
+        self.devices = devices
+        self.cell = None
+        self.terminals = []
+        self.mims = []
+        self.y_pin = 0.0
+        self.width = 0.0
+        self.tracks = {}           # net -> track index
+        self.height = 0.0
+        self.y = 0.0
+        self.shared = False
+        self.mim_spots = []
+
+
+def row_width(drawer, devices):
+    scratch = drawer.layout.create_cell("scratch")
+    canvas = Canvas(drawer.layout, scratch)
+    terminals, y_pin, width, mims = drawer.draw_row(canvas, devices)
+    drawer.layout.delete_cell(scratch.cell_index())
+    return width
+
+
+def pack_rows(drawer, name, sections, limit):
+    """Packs a cell's sections, in order, into rows no wider than limit."""
+    rows = []
+    current = []
+    for title, devices in sections:
+        trial = current + devices
+        if current and row_width(drawer, trial) > limit:
+            rows.append(current)
+            current = []
+            trial = list(devices)
+        if row_width(drawer, trial) <= limit:
+            current = trial
+            continue
+        for device in devices:
+            if current and row_width(drawer, current + [device]) > limit:
+                rows.append(current)
+                current = []
+            current.append(device)
+    if current:
+        rows.append(current)
+    return [Row("%s_row%d" % (name, index), devices) for index, devices in enumerate(rows)]
+
+
+# ROUTING
+
+# Strobes and word lines run across the macro, so each is one Metal3 track over
+# the column's full width. D, Q and the supplies leave at the bottom edge, ERR
+# and VDDM at the top edge.
+ACROSS = {"PCHB", "SAE", "WEN", "LCLK", "ARM", "CLR", "RD", "ECLK"}
+BOTTOM = {"D", "Q", "VDD", "VSS"}
+TOP = {"ERR", "VDDM", "VDD", "VSS"}
+
+
+def across(net):
+    return net in ACROSS or re.fullmatch(r"WL\d+", net) is not None
+
+
+def row_nets(row):
+    nets = set(terminal.net for terminal in row.terminals)
+    for mim in row.mims:
+        nets.update(mim.nets.values())
+    return nets
+
+
+def slot_x(index):
+    return snap(0.6 + index * STUB_PITCH)
+
+
+def slot_index(x):
+    return max(0, int(round((x - 0.6) / STUB_PITCH)))
+
+
+def overlaps(a, b):
+    return a[0] <= b[1] and b[0] <= a[1]
+
+
+def assign_slots(rows, preferred):
+    """Metal4 slot of every net that joins rows or leaves at an edge: net -> (index, low, high)."""
+    presence = {}
+    for index, row in enumerate(rows):
+        for net in row_nets(row):
+            presence.setdefault(net, set()).add(index)
+    wanted = []
+    for net, where in presence.items():
+        low, high = min(where), max(where)
+        if net in BOTTOM:
+            low = -1
+        if net in TOP:
+            high = len(rows)
+        if high > low:
+            wanted.append((low, high, net))
+    occupied = {}                # slot index -> [(low, high)]
+
+    def free(index, span):
+        return all(not overlaps(span, other) for other in occupied.get(index, []))
+
+    slots = {}
+    # bitlines first, at their cells' drains, with the neighbouring slots kept clear
+    for low, high, net in sorted(wanted, key=lambda item: item[2] not in preferred):
+        span = (low, high)
+        if net in preferred:
+            index = preferred[net]
+            for neighbour in (index - 1, index, index + 1):
+                if neighbour >= 0 and not free(neighbour, span):
+                    raise SystemExit("layout: the slot of %s is taken" % net)
+            for neighbour in (index - 1, index, index + 1):
+                if neighbour >= 0:
+                    occupied.setdefault(neighbour, []).append(span)
+            slots[net] = (index, low, high)
+    for low, high, net in sorted(wanted):
+        if net in slots:
+            continue
+        index = 0
+        while not free(index, (low, high)):
+            index += 1
+        occupied.setdefault(index, []).append((low, high))
+        slots[net] = (index, low, high)
+    return slots
+
+
+def pack_tracks(spans):
+    """Left-edge packing of {net: (left, right)} into track indices."""
+    order = sorted(spans.items(), key=lambda item: (item[1][0], item[1][1], item[0]))
+    ends = []
+    tracks = {}
+    for net, (left, right) in order:
+        for index, end in enumerate(ends):
+            if end + TRACK_GAP <= left:
+                ends[index] = right
+                tracks[net] = index
+                break
+        else:
+            ends.append(right)
+            tracks[net] = len(ends) - 1
+    return tracks
+
+
+def place_mims(row, position, slots):
+    """Slot grid positions of a row's MIM capacitors: [(mim, ground slot, plus slot)]."""
+    busy = set(index for index, low, high in slots.values() if low <= position <= high)
+    placed = []
+    start = 0
+    for mim in row.mims:
+        index = start
+        while index in busy or index + 9 in busy:
+            index += 1
+        placed.append((mim, index, index + 9))
+        start = index + 11
+    return placed
+
+
+def track_y(row, index):
+    return snap(row.y_pin + 0.9 + index * TRACK_PITCH)
+
+
+def route_row(row, slots, width, buses):
+    """Draws a row's channel: Metal3 tracks, stubs, vias to the slots and MIM wiring."""
+    canvas = Canvas(row.cell.layout(), row.cell)
+    points = {}
+    for terminal in row.terminals:
+        points.setdefault(terminal.net, []).append(terminal.x)
+    for mim, ground, plus in row.mim_spots:
+        points.setdefault(mim.nets["MINUS"], []).append(slot_x(ground))
+        points.setdefault(mim.nets["PLUS"], []).append(slot_x(plus))
+    spans = {}
+    for net, xs in points.items():
+        xs = list(xs)
+        if net in slots:
+            xs.append(slot_x(slots[net][0]))
+        if net in buses:
+            spans[net] = (0.0, width)
+            continue
+        if len(xs) < 2:
+            continue
+        left, right = min(xs) - 0.145, max(xs) + 0.145
+        right = max(right, left + 0.8)
+        spans[net] = (snap(left), snap(right))
+    row.tracks = pack_tracks(spans)
+    count = max(row.tracks.values()) + 1 if row.tracks else 0
+    row.height = snap(track_y(row, count - 1) + 0.6 if count else row.y_pin + 0.6)
+    if row.mims:
+        row.height = max(row.height, 4.4)
+
+    # tracks
+    for net, (left, right) in spans.items():
+        y = track_y(row, row.tracks[net])
+        canvas.box("Metal3", left, y - WIRE / 2, right, y + WIRE / 2)
+
+    # stubs
+    for terminal in row.terminals:
+        if terminal.net not in row.tracks:
+            continue
+        y = track_y(row, row.tracks[terminal.net])
+        canvas.via("Via1", terminal.x, terminal.y)
+        canvas.box("Metal2", terminal.x - WIRE / 2, terminal.y - 0.145, terminal.x + WIRE / 2, y + 0.145)
+        canvas.via("Via2", terminal.x, y)
+
+    # onto the slots
+    for net in row.tracks:
+        if net in slots:
+            canvas.via("Via3", slot_x(slots[net][0]), track_y(row, row.tracks[net]))
+
+    # MIM capacitors over the row, wired down to their nets' tracks
+    centre = snap(row.height / 2)
+    for mim, ground_slot, plus_slot in row.mim_spots:
+        ground, plus = slot_x(ground_slot), slot_x(plus_slot)
+        plate = ground + 1.2
+        canvas.place(mim_cell(row.cell.layout(), mim), plate, centre - 1.05)
+        y_ground = track_y(row, row.tracks[mim.nets["MINUS"]])
+        y_plus = track_y(row, row.tracks[mim.nets["PLUS"]])
+        canvas.box("Metal5", ground - 0.31, centre - 0.31, plate - 0.5, centre + 0.31)
+        canvas.box("Metal5", ground - 0.31, min(centre, y_ground) - 0.31, ground + 0.31,
+                   max(centre, y_ground) + 0.31)
+        canvas.box("TopMetal1", plate + 0.42, centre - 0.82, plus + 0.65, centre + 0.82)
+        canvas.via("TopVia1", plus, centre, 0.42)
+        canvas.box("Metal5", plus - 0.31, min(centre, y_plus) - 0.31, plus + 0.31,
+                   max(centre, y_plus) + 0.31)
+        for x, y in ((ground, y_ground), (plus, y_plus)):
+            canvas.via("Via4", x, y)
+            canvas.box("Metal4", x - WIRE / 2, y - 0.4, x + WIRE / 2, y + 0.4)
+            canvas.via("Via3", x, y)
+
+
+MIM_CELLS = {}
+
+
+def mim_cell(layout, mim):
+    key = (mim.params["w"], mim.params["l"])
+    if key not in MIM_CELLS:
+        MIM_CELLS[key] = pcell(layout, "cmim", {"w": mim.params["w"], "l": mim.params["l"]})
+    return MIM_CELLS[key]
+
+
+# COLUMN
+
+# Rows from the bottom: the sense amplifier and write driver next to D and Q,
+# the array, then the monitors at the far end of the bitlines next to ERR
+BELOW = ["xwrite", "xsense", "xprecharge"]
+ABOVE = ["xdetect_t", "xdetect_c", "xpulse_t", "xpulse_c", "xerr"]
+
+
+def main():
+    output = globals().get("output") or os.path.join(ROOT, "build/gds/column.gds")
+    subckts = {}
+    for cell in CELLS:
+        subckts.update(read_subckts(os.path.join(ROOT, "cells", cell + ".spice")))
+    subckts.update(read_subckts(os.path.join(ROOT, "netlists/column.spice")))
+    stdports = stdcell_ports()
+    ports, instances = column_instances(subckts)
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    stdlayout = pya.Layout()
+    stdlayout.read(STDCELL_GDS)
+    models = set()
+    for instance, cell, netmap in instances:
+        for line_section, words in subckts[cell][1]:
+            models.add(words[-1])
+    drawer = Drawer(layout, stdlayout, read_lef(STDCELL_LEF, models))
+
+    by_name = {instance: (cell, dict(netmap, instance=instance)) for instance, cell, netmap in instances}
+    array = sorted([name for name in by_name if by_name[name][0] == "bitcell"],
+                   key=lambda name: int(re.sub(r"\D", "", name)))
+    if len(array) != 16:
+        raise SystemExit("layout: the column holds %d cells, not 16" % len(array))
+    missing = set(by_name) - set(BELOW) - set(ABOVE) - set(array)
+    if missing:
+        raise SystemExit("layout: no place for %s" % ", ".join(sorted(missing)))
+
+    # one drawn bitcell, with its word line under a neutral name
+    bitcell = layout.create_cell("gourd_bitcell")
+    generic = dict(by_name[array[0]][1], WL="WL")
+    bit_devices = []
+    for title, devices in flatten(subckts, stdports, "bitcell", "xcell", generic):
+        bit_devices.extend(devices)
+    bit_row = Row("gourd_bitcell", bit_devices)
+    bit_row.cell = bitcell
+    bit_row.terminals, bit_row.y_pin, bit_row.width, bit_row.mims = drawer.draw_row(
+        Canvas(layout, bitcell), bit_devices)
+    limit = max(ROW_MIN, bit_row.width)
+
+    def build(instances_in_order):
+        built = []
+        for instance in instances_in_order:
+            cell, netmap = by_name[instance]
+            sections = flatten(subckts, stdports, cell, instance, netmap)
+            for row in pack_rows(drawer, instance, sections, limit):
+                row.cell = layout.create_cell("gourd_" + row.name)
+                row.terminals, row.y_pin, row.width, row.mims = drawer.draw_row(
+                    Canvas(layout, row.cell), row.devices)
+                built.append(row)
+        return built
+
+    below = build(BELOW)
+    above = build(ABOVE)
+    array_rows = []
+    for name in array:
+        row = Row(name, [])
+        row.cell = bitcell
+        row.shared = True
+        row.terminals = [Terminal(name_for(t.net, by_name[name][1]), t.x, t.y) for t in bit_row.terminals]
+        row.y_pin = bit_row.y_pin
+        row.width = bit_row.width
+        array_rows.append(row)
+    all_rows = below + array_rows + above
+
+    # bitline slots over the cells' drains
+    preferred = {}
+    for net in ("BL", "BLB"):
+        xs = [t.x for t in bit_row.terminals if t.net == net]
+        if len(xs) != 1:
+            raise SystemExit("layout: the bitcell has %d %s terminals" % (len(xs), net))
+        preferred[net] = slot_index(xs[0])
+    if abs(preferred["BL"] - preferred["BLB"]) < 3:
+        raise SystemExit("layout: the bitline slots are too close")
+    slots = assign_slots(all_rows, preferred)
+    for position, row in enumerate(all_rows):
+        row.mim_spots = place_mims(row, position, slots) if row.mims else []
+    nslots = 1 + max(index for index, low, high in slots.values())
+    width = max([row.width for row in all_rows] + [slot_x(nslots)] +
+                [slot_x(plus) + 0.65 for row in all_rows for mim, ground, plus in row.mim_spots])
+    width = snap(width + 0.6)
+
+    # the first row of each strobe carries it across the column
+    buses = {}
+    for position, row in enumerate(all_rows):
+        for net in row_nets(row):
+            if across(net) and net not in buses:
+                buses[net] = position
+    for position, row in enumerate(below + above):
+        route_row(row, slots, width, {net for net, first in buses.items()
+                                      if all_rows[first] is row})
+    bit_row.mim_spots = []
+    route_row(bit_row, slots, width, {"WL"})
+    for row in array_rows:
+        row.tracks = {name_for(net, by_name[row.name][1]): index for net, index in bit_row.tracks.items()}
+        row.height = bit_row.height
+
+    # stack the rows
+    top = layout.create_cell("column")
+    canvas = Canvas(layout, top)
+    y = 1.2
+    for row in all_rows:
+        row.y = snap(y)
+        canvas.place(row.cell, 0.0, row.y)
+        y = row.y + row.height + 1.0
+    height = snap(y)
+
+    # slots and the ports at the edges
+    labelled = set()
+    for net, (index, low, high) in slots.items():
+        ys = [all_rows[r].y + track_y(all_rows[r], all_rows[r].tracks[net])
+              for r in range(max(low, 0), min(high, len(all_rows) - 1) + 1) if net in all_rows[r].tracks]
+        if not ys:
+            raise SystemExit("layout: net %s has a slot and no track" % net)
+        bottom = 0.0 if low < 0 else min(ys) - 0.145
+        upper = height if high >= len(all_rows) else max(ys) + 0.145
+        x = slot_x(index)
+        canvas.box("Metal4", x - WIRE / 2, bottom, x + WIRE / 2, upper)
+        if net in ports and not across(net):
+            at = upper - 0.5 if net in TOP and net not in BOTTOM else bottom
+            canvas.box("Metal4.pin", x - WIRE / 2, at, x + WIRE / 2, at + 0.5)
+            canvas.label("Metal4.pin", net, x, at + 0.25)
+            labelled.add(net)
+    for net, position in buses.items():
+        row = all_rows[position]
+        y = row.y + track_y(row, row.tracks[net])
+        canvas.box("Metal3.pin", 0.0, y - WIRE / 2, 0.5, y + WIRE / 2)
+        canvas.label("Metal3.pin", net, 0.25, y)
+        labelled.add(net)
+    for port in ports:
+        if port not in labelled:
+            raise SystemExit("layout: port %s is not drawn" % port)
+
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    layout.write(output)
+    print("layout: %s, %d rows, %d slots, %.2f x %.2f um" % (output, len(all_rows), nslots, width, height))
+
+
+def name_for(net, own_map):
+    """Net of one array row for a net of the drawn bitcell."""
+    if net == "WL":
+        return own_map["WL"]
+    if net.startswith("xcell/"):
+        return own_map["instance"] + net[len("xcell"):]
+    return net
+
+
+try:
+    main()
+except SystemExit as failure:
+    if failure.code not in (None, 0):
+        sys.stderr.write("%s\n" % failure.code)
+        os._exit(1)

@@ -24,11 +24,11 @@ Each monitor is a transition detector (two skewed four-inverter paths into a tra
    +-------------------------------------------------------------------+
 ```
 
-Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels above are netlists in `netlists/`: `column.spice` (15 cells, the periphery and both monitors, with estimated wire loads) and `slice.spice` (control, row decoder, the critical column and the 15 other cells of the critical row as wordline loads, each on its own precharged bitlines). The critical cell sits at the far end of both its wordline and its bitlines.
+Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels above are netlists in `netlists/`: `column.spice` (16 cells, the periphery and both monitors; the drawn column's schematic, with no wire loads) and `slice.spice` (control, row decoder, the critical column with the schematic's wire estimate, and the 15 other cells of the critical row as wordline loads, each on its own precharged bitlines). The critical cell sits at the far end of both its wordline and its bitlines, beside the drawn row-15 cell, which the slice holds unselected. `layout/column.py` draws the column (note Drawn column).
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (the column is not drawn yet, so there is no extracted column), from one whole run of `signoff run signoff/gourd.toml` on commit dbc6dfd. A figure in bold misses its limit and stands in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads, from one whole run of `signoff run signoff/gourd.toml` on commit dbc6dfd, before the column's schematic gained the drawn row-15 cell. The column is drawn, but its extraction is not simulated in the slice yet, so there is no extracted column in this table. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -65,6 +65,17 @@ Notes on the figures:
 
 The plot shows the checkerboard at tt on the schematic of commit 4d44dc9, before the first writes were made to flip their cells (`benches/checkerboard.sp`, drawn by `tcl/plot.tcl`): writes of rows 15 and 14, reads of both, an idle cycle, then the inverse. Q changes only in the reads that toggle it, and ERR stays low.
 
+The drawn column has its own configuration, `signoff/column.toml` (`signoff run signoff/column.toml`, extracted layout):
+
+| Row or check | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| DRC, the kit's KLayout deck | no violation | pass | | | | |
+| LVS, Magic and netgen | match | 566 devices, 34 ports | | | | |
+| Area | | 12,356 um2 (20.9 x 591.8 um) | | | | |
+| Bitline capacitance, worse bitline with its monitor input (own row) | at most 25 fF | **65.7** | **64.4** | **69.2** | **66.3** | **65.4** |
+
+The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier and fails LVS. The schematic's bitline is 17.0 fF at tt on the same bench (`signoff sim signoff/column.toml bitline --corner tt --schematic`), 23 fF with the slice's wire estimate.
+
 ## CI time
 
 Two whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0:
@@ -86,12 +97,13 @@ The measurement code's tests:
 
     make test
 
-`make bench BENCH=detect CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. The block benches and the recorded runs outside CI are `make blocks`, `make setup-hold`, `make plain-buffer` and `make trip-mismatch`.
+`make bench BENCH=detect CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make gds` draws the column into `build/gds/column.gds`, which `signoff run signoff/column.toml` checks. The block benches and the recorded runs outside CI are `make blocks`, `make setup-hold`, `make plain-buffer` and `make trip-mismatch`.
 
 ## Requirements
 
 - `signoff`, the project's sign-off command, is required. It supplies the kit's models and corners to every bench and judges each figure against the specification's rows in `signoff/gourd.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (`ihp-sg13g2`).
+- KLayout with the kit's PCell library (`libs.tech/klayout`), for `make gds`. The sign-off runs the kit's DRC deck in KLayout and LVS and extraction in Magic and netgen.
 - Tcl 8.6 with tcltest, and GNU make. `.ci/run` installs them from Debian's packages where they are missing.
 
 ## Layout of the repository
@@ -100,6 +112,7 @@ The measurement code's tests:
 |---|---|
 | `cells/` | leaf blocks, one subcircuit a file |
 | `netlists/` | column and slice netlists |
+| `layout/` | the column's layout script and its picture's script |
 | `benches/` | the macro benches that sign-off runs, their Tcl scoring and searches, and the bench-side degraded cell |
 | `benches/stimulus/` | generated PWL stimuli and cell contents (by `tcl/stimulus.tcl`, `make stimulus`) |
 | `benches/blocks/` | block benches run outside CI |
