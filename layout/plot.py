@@ -16,7 +16,9 @@ def main():
     source = globals().get("input", "build/gds/column.gds")
     target = globals().get("output", "doc/plots/column_layout.png")
     if not os.path.exists(source):
-        raise SystemExit("plot: %s does not exist; run make gds first" % source)
+        # KLayout ends a script's SystemExit quietly, so the status is set here
+        sys.stderr.write("plot: %s does not exist; run make gds first\n" % source)
+        os._exit(1)
     view = pya.LayoutView()
     view.load_layout(source, True)
     view.max_hier()
@@ -37,9 +39,4 @@ def main():
     print("plot: %s" % target)
 
 
-try:
-    main()
-except SystemExit as failure:
-    if failure.code not in (None, 0):
-        sys.stderr.write("%s\n" % failure.code)
-        os._exit(1)
+main()
