@@ -838,6 +838,7 @@ def name_for(net, own_map):
     return net
 
 
+# KLayout ends a script's SystemExit quietly, so the failing status is set here
 try:
     main()
 except SystemExit as failure:
