@@ -32,7 +32,8 @@ vdis dis 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
 rdis_bl dis bl 20k
 rdis_blb dis blb 20k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
+.nodeset v(bl)={vdd} v(blb)={vdd} v(q)=0 v(err)=0
 .tran 10p 8n
 .meas tran bl90 when v(bl)='0.9*vdd' fall=1
 .meas tran bl50 when v(bl)='0.5*vdd' fall=1

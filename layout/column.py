@@ -569,9 +569,13 @@ def assign_slots(rows, preferred):
     return slots
 
 
+# Bitlines and monitor inputs take the lowest tracks, for the shortest stubs
+NEAR = {"BL", "BLB", "MBL", "MBLB"}
+
+
 def pack_tracks(spans):
     """Left-edge packing of {net: (left, right)} into track indices."""
-    order = sorted(spans.items(), key=lambda item: (item[1][0], item[1][1], item[0]))
+    order = sorted(spans.items(), key=lambda item: (item[0] not in NEAR, item[1][0], item[1][1], item[0]))
     ends = []
     tracks = {}
     for net, (left, right) in order:
@@ -682,6 +686,135 @@ def mim_cell(layout, mim):
     return MIM_CELLS[key]
 
 
+# BITCELL
+
+# The bitcell is drawn by hand: both halves mirror each other about the centre,
+# the access device at the bottom, then the pull-down, then the pull-up in a
+# well shared with the neighbouring half. BL and BLB run on Metal2 over the
+# access devices' outer contacts, so a column of cells carries them unbroken.
+# The word line and both supplies are Metal3 rails over the full width.
+CELL_HEIGHT = 4.5
+CELL_CENTRE = 4.1          # puts BL and BLB on the slot grid (slots 2 and 12)
+INNER = 0.62               # Q and QB strips from the centre
+Y_ACCESS = 0.55
+Y_PULLDOWN = 1.75
+Y_PULLUP = 3.75
+Y_WL = 0.15
+Y_VSS = 2.075
+Y_VDD = 3.90
+Y_CROSS = (2.80, 3.35)     # gate pads of the left and right inverters
+
+
+def stack_to_metal3(canvas, x, y):
+    """Via1 and Via2 over a Metal1 spot, on a Metal2 pad."""
+    canvas.box("Metal1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    canvas.via("Via1", x, y)
+    canvas.box("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    canvas.via("Via2", x, y)
+
+
+def draw_bitcell(layout, drawer, devices, width):
+    """Draws the bitcell; returns the cell and the x of BL and BLB."""
+    named = {device.name.split("/")[-1]: device for device in devices}
+    for name in ("xa1", "xa2", "xn1", "xn2", "xp1", "xp2"):
+        if name not in named:
+            raise SystemExit("layout: the bitcell has no %s" % name)
+    for left, right in (("xa1", "xa2"), ("xn1", "xn2"), ("xp1", "xp2")):
+        if named[left].params != named[right].params:
+            raise SystemExit("layout: the bitcell's %s and %s differ" % (left, right))
+    if named["xa1"].nets["D"] != "BL" or named["xa2"].nets["D"] != "BLB":
+        raise SystemExit("layout: the bitcell's access devices do not drain to BL and BLB")
+
+    cell = layout.create_cell("gourd_bitcell")
+    canvas = Canvas(layout, cell)
+    c = CELL_CENTRE
+    x_q = c - INNER
+    placed = {}
+    for name, y in (("xa1", Y_ACCESS), ("xn1", Y_PULLDOWN), ("xp1", Y_PULLUP)):
+        device = named[name]
+        pcell_ = drawer.device_cell(device)
+        active = layer_box(layout, pcell_, "Activ")
+        poly = layer_box(layout, pcell_, "GatPoly")
+        x0 = snap(x_q + 0.15 - active[2])
+        # left half as drawn, right half mirrored about the centre
+        cell.insert(pya.CellInstArray(pcell_.cell_index(), pya.Trans(dbu(x0), dbu(y))))
+        cell.insert(pya.CellInstArray(pcell_.cell_index(),
+                                      pya.Trans(pya.Trans.M90, dbu(2 * c - x0), dbu(y))))
+        placed[name] = (x0, active, poly)
+
+    def both(layer, x0, y0, x1, y1):
+        canvas.box(layer, x0, y0, x1, y1)
+        canvas.box(layer, 2 * c - x1, y0, 2 * c - x0, y1)
+
+    # Q and QB strips over the inner contacts
+    top = Y_PULLUP + placed["xp1"][1][3]
+    both("Metal1", x_q - 0.08, Y_ACCESS, x_q + 0.08, top)
+
+    # word line: the access gates run down to contacts under the Metal3 rail
+    x0, active, poly = placed["xa1"]
+    gate = snap(x0 + (poly[0] + poly[2]) / 2)
+    both("GatPoly", x0 + poly[0], 0.0, x0 + poly[2], Y_ACCESS + poly[1] + 0.01)
+    for x in (gate, 2 * c - gate):
+        canvas.via("Cont", x, Y_WL, 0.16)
+        canvas.box("Metal1", x - 0.15, Y_WL - 0.15, x + 0.15, Y_WL + 0.15)
+        canvas.via("Via1", x, Y_WL)
+        canvas.box("Metal2", x - 0.15, Y_WL - 0.25, x + 0.15, Y_WL + 0.25)
+        canvas.via("Via2", x, Y_WL)
+
+    # bitlines
+    x_bl = snap(x0 + 0.15)
+    for x in (x_bl, 2 * c - x_bl):
+        canvas.box("Metal1", x - 0.105, Y_ACCESS + 0.155, x + 0.105, Y_ACCESS + 0.445)
+        canvas.via("Via1", x, Y_ACCESS + 0.3)
+        canvas.box("Metal2", x - 0.1, 0.0, x + 0.1, CELL_HEIGHT)
+
+    # inverter gates: pull-down and pull-up gates joined, with a pad for the cross wire
+    xn0, n_active, n_poly = placed["xn1"]
+    xp0, p_active, p_poly = placed["xp1"]
+    line = (snap(xn0 + n_poly[0]), snap(xn0 + n_poly[2]))
+    if min(line[1], xp0 + p_poly[2]) - max(line[0], xp0 + p_poly[0]) < 0.05:
+        raise SystemExit("layout: the bitcell's pull-down and pull-up gates do not line up")
+    # one wide joint from the pull-down's gate end to the pull-up's, so no sliver is left
+    both("GatPoly", min(line[0], xp0 + p_poly[0]), Y_PULLDOWN + n_poly[3] - 0.01,
+         max(line[1], xp0 + p_poly[2]), Y_PULLUP + p_poly[1] + 0.01)
+    for side, y in zip((1, -1), Y_CROSS):
+        pad = (line[1] - 0.43, line[1]) if side == 1 else (2 * c - line[1], 2 * c - line[1] + 0.43)
+        canvas.box("GatPoly", pad[0], y - 0.15, pad[1], y + 0.15)
+        x = snap(pad[0] + 0.15) if side == 1 else snap(pad[1] - 0.15)
+        canvas.via("Cont", x, y, 0.16)
+        canvas.box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        canvas.via("Via1", x, y)
+        # the cross wire lands on the other half's strip
+        other = c + INNER if side == 1 else c - INNER
+        canvas.box("Metal1", other - 0.105, y - 0.145, other + 0.105, y + 0.145)
+        canvas.via("Via1", other, y)
+        canvas.box("Metal2", min(x, other) - 0.145, y - 0.1, max(x, other) + 0.145, y + 0.1)
+
+    # supplies: pull-down and pull-up sources up to their rails
+    for name, y in (("xn1", Y_VSS), ("xp1", Y_VDD)):
+        x = snap(placed[name][0] + 0.15)
+        for spot in (x, 2 * c - x):
+            stack_to_metal3(canvas, spot, y)
+
+    # taps beyond the bitlines, in every cell
+    tap_x = snap(x_bl - 0.9)
+    for x in (tap_x, 2 * c - tap_x):
+        canvas.box("Activ", x - 0.15, Y_VSS - 0.225, x + 0.15, Y_VSS + 0.225)
+        canvas.box("pSD", x - 0.25, Y_VSS - 0.255, x + 0.25, Y_VSS + 0.255)
+        canvas.via("Cont", x, Y_VSS, 0.16)
+        stack_to_metal3(canvas, x, Y_VSS)
+        canvas.box("Activ", x - 0.15, Y_VDD - 0.225, x + 0.15, Y_VDD + 0.225)
+        canvas.via("Cont", x, Y_VDD, 0.16)
+        stack_to_metal3(canvas, x, Y_VDD)
+    canvas.box("NWell", tap_x - 0.39, min(Y_PULLUP - 0.31, Y_VDD - 0.225 - 0.245), 2 * c - tap_x + 0.39,
+               max(Y_PULLUP + p_active[3] + 0.31, Y_VDD + 0.225 + 0.24))
+
+    # rails
+    for y in (Y_WL, Y_VSS, Y_VDD):
+        canvas.box("Metal3", 0.0, y - 0.1, width, y + 0.1)
+    return cell, x_bl, snap(2 * c - x_bl)
+
+
 # COLUMN
 
 # Rows from the bottom: the sense amplifier and write driver next to D and Q,
@@ -715,63 +848,56 @@ def main():
                    key=lambda name: int(re.sub(r"\D", "", name)))
     if len(array) != 16:
         raise SystemExit("layout: the column holds %d cells, not 16" % len(array))
+    for name in array:
+        netmap = by_name[name][1]
+        if (netmap["BL"], netmap["BLB"], netmap["VDD"], netmap["VSS"]) != ("BL", "BLB", "VDD", "VSS"):
+            raise SystemExit("layout: %s is not on the column's bitlines and supplies" % name)
     missing = set(by_name) - set(BELOW) - set(ABOVE) - set(array)
     if missing:
         raise SystemExit("layout: no place for %s" % ", ".join(sorted(missing)))
 
-    # one drawn bitcell, with its word line under a neutral name
-    bitcell = layout.create_cell("gourd_bitcell")
-    generic = dict(by_name[array[0]][1], WL="WL")
-    bit_devices = []
-    for title, devices in flatten(subckts, stdports, "bitcell", "xcell", generic):
-        bit_devices.extend(devices)
-    bit_row = Row("gourd_bitcell", bit_devices)
-    bit_row.cell = bitcell
-    bit_row.terminals, bit_row.y_pin, bit_row.width, bit_row.mims = drawer.draw_row(
-        Canvas(layout, bitcell), bit_devices)
-    limit = max(ROW_MIN, bit_row.width)
-
-    def build(instances_in_order):
-        built = []
+    def build(instances_in_order, near_side):
+        """Rows of the instances in order, with every device on a bitline or monitor
+        input pulled into rows of its own on the array's side."""
+        near = []
+        rows = []
         for instance in instances_in_order:
             cell, netmap = by_name[instance]
-            sections = flatten(subckts, stdports, cell, instance, netmap)
-            for row in pack_rows(drawer, instance, sections, limit):
-                row.cell = layout.create_cell("gourd_" + row.name)
-                row.terminals, row.y_pin, row.width, row.mims = drawer.draw_row(
-                    Canvas(layout, row.cell), row.devices)
-                built.append(row)
-        return built
+            sections = []
+            for title, devices in flatten(subckts, stdports, cell, instance, netmap):
+                near.extend(device for device in devices if NEAR & set(device.nets.values()))
+                rest = [device for device in devices if not NEAR & set(device.nets.values())]
+                if rest:
+                    sections.append((title, rest))
+            rows.extend(pack_rows(drawer, instance, sections, ROW_MIN))
+        inputs = pack_rows(drawer, "input_" + near_side, [("INPUT", near)], ROW_MIN) if near else []
+        ordered = rows + inputs[::-1] if near_side == "below" else inputs + rows
+        for row in ordered:
+            row.cell = layout.create_cell("gourd_" + row.name)
+            row.terminals, row.y_pin, row.width, row.mims = drawer.draw_row(
+                Canvas(layout, row.cell), row.devices)
+        return ordered
 
-    below = build(BELOW)
-    above = build(ABOVE)
-    array_rows = []
-    for name in array:
-        row = Row(name, [])
-        row.cell = bitcell
-        row.shared = True
-        row.terminals = [Terminal(name_for(t.net, by_name[name][1]), t.x, t.y) for t in bit_row.terminals]
-        row.y_pin = bit_row.y_pin
-        row.width = bit_row.width
-        array_rows.append(row)
-    all_rows = below + array_rows + above
+    below = build(BELOW, "below")
+    above = build(ABOVE, "above")
+    all_rows = below + above
 
-    # bitline slots over the cells' drains
-    preferred = {}
-    for net in ("BL", "BLB"):
-        xs = [t.x for t in bit_row.terminals if t.net == net]
-        if len(xs) != 1:
-            raise SystemExit("layout: the bitcell has %d %s terminals" % (len(xs), net))
-        preferred[net] = slot_index(xs[0])
-    if abs(preferred["BL"] - preferred["BLB"]) < 3:
-        raise SystemExit("layout: the bitline slots are too close")
+    # bitline slots under the cells' bitlines, with the neighbouring slots kept clear
+    bit_devices = []
+    for title, devices in flatten(subckts, stdports, "bitcell", "xcell", dict(by_name[array[0]][1])):
+        bit_devices.extend(devices)
+    preferred = {"BL": slot_index(CELL_CENTRE - 2.5), "BLB": slot_index(CELL_CENTRE + 2.5)}
     slots = assign_slots(all_rows, preferred)
     for position, row in enumerate(all_rows):
         row.mim_spots = place_mims(row, position, slots) if row.mims else []
     nslots = 1 + max(index for index, low, high in slots.values())
-    width = max([row.width for row in all_rows] + [slot_x(nslots)] +
+    width = max([row.width for row in all_rows] + [slot_x(nslots), 2 * CELL_CENTRE + 0.6] +
                 [slot_x(plus) + 0.65 for row in all_rows for mim, ground, plus in row.mim_spots])
     width = snap(width + 0.6)
+    bitcell, x_bl, x_blb = draw_bitcell(layout, drawer, bit_devices, width)
+    for net, x in (("BL", x_bl), ("BLB", x_blb)):
+        if net in slots and abs(slot_x(slots[net][0]) - x) > 1e-6:
+            raise SystemExit("layout: the %s slot is not under the cells' %s" % (net, net))
 
     # the first row of each strobe carries it across the column
     buses = {}
@@ -779,26 +905,28 @@ def main():
         for net in row_nets(row):
             if across(net) and net not in buses:
                 buses[net] = position
-    for position, row in enumerate(below + above):
-        route_row(row, slots, width, {net for net, first in buses.items()
-                                      if all_rows[first] is row})
-    bit_row.mim_spots = []
-    route_row(bit_row, slots, width, {"WL"})
-    for row in array_rows:
-        row.tracks = {name_for(net, by_name[row.name][1]): index for net, index in bit_row.tracks.items()}
-        row.height = bit_row.height
+    for row in all_rows:
+        route_row(row, slots, width, {net for net, first in buses.items() if all_rows[first] is row})
 
-    # stack the rows
+    # stack the rows, with the array between the periphery and the monitors
     top = layout.create_cell("column")
     canvas = Canvas(layout, top)
     y = 1.2
-    for row in all_rows:
+    for row in below:
+        row.y = snap(y)
+        canvas.place(row.cell, 0.0, row.y)
+        y = row.y + row.height + 1.0
+    array_y = snap(y + 0.4)
+    for index, name in enumerate(array):
+        canvas.place(bitcell, 0.0, array_y + index * CELL_HEIGHT)
+    y = array_y + len(array) * CELL_HEIGHT + 1.0
+    for row in above:
         row.y = snap(y)
         canvas.place(row.cell, 0.0, row.y)
         y = row.y + row.height + 1.0
     height = snap(y)
 
-    # slots and the ports at the edges
+    # slots and the ports at the edges; VDD and VSS reach each cell's rails
     labelled = set()
     for net, (index, low, high) in slots.items():
         ys = [all_rows[r].y + track_y(all_rows[r], all_rows[r].tracks[net])
@@ -808,7 +936,19 @@ def main():
         bottom = 0.0 if low < 0 else min(ys) - 0.145
         upper = height if high >= len(all_rows) else max(ys) + 0.145
         x = slot_x(index)
+        if net in ("BL", "BLB"):
+            # up into the gap under the array, where the cells' Metal2 comes down to meet it
+            joint = array_y - 0.6
+            upper = max(upper, joint + 0.145)
+            canvas.box("Metal2", x - 0.1, joint - 0.145, x + 0.1, array_y + 0.01)
+            canvas.via("Via2", x, joint)
+            canvas.box("Metal3", x - 0.145, joint - 0.36, x + 0.145, joint + 0.36)
+            canvas.via("Via3", x, joint)
         canvas.box("Metal4", x - WIRE / 2, bottom, x + WIRE / 2, upper)
+        if net in ("VDD", "VSS"):
+            rail = Y_VDD if net == "VDD" else Y_VSS
+            for row in range(len(array)):
+                canvas.via("Via3", x, array_y + row * CELL_HEIGHT + rail)
         if net in ports and not across(net):
             at = upper - 0.5 if net in TOP and net not in BOTTOM else bottom
             canvas.box("Metal4.pin", x - WIRE / 2, at, x + WIRE / 2, at + 0.5)
@@ -820,22 +960,20 @@ def main():
         canvas.box("Metal3.pin", 0.0, y - WIRE / 2, 0.5, y + WIRE / 2)
         canvas.label("Metal3.pin", net, 0.25, y)
         labelled.add(net)
+    for index, name in enumerate(array):
+        wl = by_name[name][1]["WL"]
+        y = array_y + index * CELL_HEIGHT + Y_WL
+        canvas.box("Metal3.pin", 0.0, y - WIRE / 2, 0.5, y + WIRE / 2)
+        canvas.label("Metal3.pin", wl, 0.25, y)
+        labelled.add(wl)
     for port in ports:
         if port not in labelled:
             raise SystemExit("layout: port %s is not drawn" % port)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     layout.write(output)
-    print("layout: %s, %d rows, %d slots, %.2f x %.2f um" % (output, len(all_rows), nslots, width, height))
-
-
-def name_for(net, own_map):
-    """Net of one array row for a net of the drawn bitcell."""
-    if net == "WL":
-        return own_map["WL"]
-    if net.startswith("xcell/"):
-        return own_map["instance"] + net[len("xcell"):]
-    return net
+    print("layout: %s, %d rows and 16 cells, %d slots, %.2f x %.2f um"
+          % (output, len(all_rows), nslots, width, height))
 
 
 # KLayout ends a script's SystemExit quietly, so the failing status is set here

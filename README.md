@@ -71,8 +71,8 @@ The drawn column has its own configuration, `signoff/column.toml` (`signoff run 
 |---|---|---|---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | pass | | | | |
 | LVS, Magic and netgen | match | 566 devices, 34 ports | | | | |
-| Area | | 12,356 um2 (20.9 x 591.8 um) | | | | |
-| Bitline capacitance, worse bitline with its monitor input (own row) | at most 25 fF | **65.7** | **64.4** | **69.2** | **66.3** | **65.4** |
+| Area | | 11,275 um2 (18.0 x 625.7 um) | | | | |
+| Bitline capacitance, worse bitline with its monitor input (own row) | at most 25 fF | **41.0** | **39.4** | **42.6** | **40.9** | **40.8** |
 
 The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier and fails LVS. The schematic's bitline is 17.0 fF at tt on the same bench (`signoff sim signoff/column.toml bitline --corner tt --schematic`), 23 fF with the slice's wire estimate.
 

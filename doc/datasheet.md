@@ -83,14 +83,14 @@ Hold leakage is 15.1 nA per bit at ff_hot (leakage), against the 2 nA stretch ro
 
 ## Area
 
-The drawn column is 20.9 by 591.8 um, 12,356 um2 (`column.area_um2`, `signoff run signoff/column.toml`, extracted layout of this commit). Its width is the bitcell's row, so columns abut; the macro's 16 columns then take about 0.20 mm2 before the control and the row decoder, which are not drawn. The column passes the kit's DRC deck and matches its schematic (note Drawn column).
+The drawn column is 18.0 by 625.7 um, 11,275 um2 (`column.area_um2`, `signoff run signoff/column.toml`, extracted layout of this commit). Its strobes and word lines cross it on full-width tracks, so columns abut at an 18.0 um pitch; the macro's 16 columns then take about 0.18 mm2 before the control and the row decoder, which are not drawn. The column passes the kit's DRC deck and matches its schematic (note Drawn column).
 
 ![Drawn column](plots/column_layout.png)
 
-The drawn bitlines carry 64 to 69 fF over the five corners against the 23 fF that the monitor was sized for, so no figure of this datasheet is taken on the extraction yet (note Drawn column heavier than its schematic).
+The drawn bitlines carry 39 to 43 fF over the five corners against the 23 fF that the monitor was sized for, so no figure of this datasheet is taken on the extraction yet (note Drawn column heavier than its schematic).
 
 ## Limitations
 
-- Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is drawn but carries almost three times the bitline capacitance that the monitor was sized for, so it is not simulated in the slice yet.
+- Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is drawn but carries almost twice the bitline capacitance that the monitor was sized for, so it is not simulated in the slice yet.
 - The crossings of process, supply and temperature outside the five corners have not been run on the present design.
 - The monitor power is over its limit, and the trip ratio's spread under mismatch takes it past 2.7 in a third of the samples at ss_cold.
