@@ -5,6 +5,7 @@ checkerboard through the critical row and column
 .include netlists/slice.spice
 .include benches/stimulus/checkerboard.spice
 .include benches/stimulus/contents_xs.spice
+.include benches/nodeset_slice.spice
 .options method=gear reltol=3e-4 rshunt=1e12
 
 * MACRO SLICE

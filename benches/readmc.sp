@@ -5,6 +5,7 @@ readmc: both values of the critical cell under mismatch
 .include netlists/slice.spice
 .include benches/stimulus/readboth.spice
 .include benches/stimulus/contents_xs.spice
+.include benches/nodeset_slice.spice
 .options method=gear reltol=3e-4 rshunt=1e12
 
 * MACRO SLICE

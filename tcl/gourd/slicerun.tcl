@@ -170,6 +170,14 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop 
     lappend lines ""
     lappend lines [checkerboard_ic xs xcritical $criticalBit]
     lappend lines ""
+
+    # OPERATING POINT GUESS
+    # The slice's operating point costs about 22 s at tt from a cold start,
+    # where gmin stepping fails before source stepping finds it. A nodeset
+    # taken from one solved trial lets Newton converge in a few iterations,
+    # and the solution itself does not change.
+    lappend lines ".include [file join $root benches/nodeset_trial.spice]"
+    lappend lines ""
     if {$stop eq {}} {
         set stop [expr {([llength $ops] + 0.5) * $tclk + 0.3e-9}]
     }
