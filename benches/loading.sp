@@ -6,6 +6,7 @@ loading: the same reads with and without the monitors on the bitlines
 .include benches/stimulus/readboth.spice
 .include benches/stimulus/contents_xwith.spice
 .include benches/stimulus/contents_xwithout.spice
+.include benches/nodeset_loading.spice
 .options method=gear reltol=1e-4 rshunt=1e12
 
 * SLICE WITHOUT MONITORS
