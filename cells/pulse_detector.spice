@@ -63,22 +63,22 @@ xt9n fallr fall5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * shortens D where Vtn is high (ss_cold) and lengthens it where Vtn is low
 * (ff_hot).
 xrpr repr clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xrar repr run rmidr VSS sg13_lv_nmos w=0.27u l=1.5u
-xrdr rmidr run VSS VSS sg13_lv_nmos w=0.29u l=0.13u
-xrgr VSS repr VSS VSS sg13_lv_nmos w=0.9u l=0.9u
-xrsnr repr clrb sider VSS sg13_lv_nmos w=0.6u l=0.13u
-xrspr repr CLR sider VDDM sg13_lv_pmos w=0.6u l=0.13u
+xrar repr run rmidr VSS sg13_lv_nmos w=0.19u l=1.5u
+xrdr rmidr run VSS VSS sg13_lv_nmos w=0.21u l=0.13u
+xrgr VSS repr VSS VSS sg13_lv_nmos w=0.7u l=0.7u
+xrsnr repr clrb sider VSS sg13_lv_nmos w=0.3u l=0.13u
+xrspr repr CLR sider VDDM sg13_lv_pmos w=0.3u l=0.13u
 xrzr sider CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrcr sider VSS cap_cmim w=2.1u l=2.1u
+xrcr sider VSS cap_cmim w=1.75u l=1.75u
 
 xrpf repf clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xraf repf fallr rmidf VSS sg13_lv_nmos w=0.27u l=1.5u
-xrdf rmidf fallr VSS VSS sg13_lv_nmos w=0.29u l=0.13u
-xrgf VSS repf VSS VSS sg13_lv_nmos w=0.9u l=0.9u
-xrsnf repf clrb sidef VSS sg13_lv_nmos w=0.6u l=0.13u
-xrspf repf CLR sidef VDDM sg13_lv_pmos w=0.6u l=0.13u
+xraf repf fallr rmidf VSS sg13_lv_nmos w=0.19u l=1.5u
+xrdf rmidf fallr VSS VSS sg13_lv_nmos w=0.21u l=0.13u
+xrgf VSS repf VSS VSS sg13_lv_nmos w=0.7u l=0.7u
+xrsnf repf clrb sidef VSS sg13_lv_nmos w=0.3u l=0.13u
+xrspf repf CLR sidef VDDM sg13_lv_pmos w=0.3u l=0.13u
 xrzf sidef CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrcf sidef VSS cap_cmim w=2.1u l=2.1u
+xrcf sidef VSS cap_cmim w=1.75u l=1.75u
 
 * FIRST REPLICA LOW-POINT PATH
 * Copy of the detector's path from the bitline to the falling edge of PULSE
