@@ -4,8 +4,6 @@
 * CLOCK
 xckp clkb CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xckn clkb CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xcdp clkd clkb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xcdn clkd clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * LOW PATH START
 * go rises when either LOW falls in the high phase, and stays low while CLK
@@ -59,48 +57,21 @@ xg6p gor g5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; drives the replica's access g
 xg6n gor g5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * LOW PATH REPLICA
-* The pulse detector's replica bitline at half its widths and capacitance,
-* with the same rest level and high-point path. It falls more slowly than
-* the second replica, so the LOW path trails the latest flag set at every
-* corner. The share gate opens on clkd, one gate after the MIM capacitor's
-* discharge device turns off on clkb, because an overlap dumps part of the
-* charge and leaves the rest level 90 mV low (ff_hot). The pull-down is
-* driven by go, so the stack stops as soon as CLK falls and never fights the
-* precharge.
+* A minimum read stack on a gate capacitor, precharged to VDD while CLK is
+* low, with no capacitor to share. A plain inverter with a low switching
+* point senses it, so the replica's long run from VDD takes the place of the
+* pulse detector's high-point path copy. The pull-down is driven by go, so
+* the stack stops as soon as CLK falls and never fights the precharge.
 xrp rep CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xra rep gor rmid VSS sg13_lv_nmos w=0.15u l=1.5u
 xrd rmid go VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrg VSS rep VSS VSS sg13_lv_nmos w=0.64u l=0.64u
-xrsn rep clkd side VSS sg13_lv_nmos w=0.3u l=0.13u
-xrsp rep clkb side VDD sg13_lv_pmos w=0.3u l=0.13u
-xrz side clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrc side VSS cap_cmim w=1.5u l=1.5u
-
-* REPLICA HIGH-POINT PATH
-xe1p e1 rep VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xe1n1 e1 rep e1s1 VSS sg13_lv_nmos w=0.15u l=0.13u
-xe1n2 e1s1 rep e1s2 VSS sg13_lv_nmos w=0.15u l=0.13u
-xe1n3 e1s2 rep VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xe2p e2 e1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xe2n e2 e1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xe3p e3 e2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xe3n e3 e2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xe4p e4 e3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xe4n e4 e3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xet1n ex e4 VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-xet1p ex e3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xet2n ex e3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xet2p ex e4 VSS VDD sg13_lv_pmos w=0.3u l=0.13u
-xeop passed ex VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xeon passed ex VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrg VSS rep VSS VSS sg13_lv_nmos w=0.6u l=0.6u
 
 * NEITHER BITLINE PASSED V_L
-xn1p n1 passed VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn1n n1 passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xn2p n2 n1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn2n n2 n1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xn3p none n2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn3n none n2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xn1p passed rep VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xn1n passed rep VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xn2p none passed VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xn2n none passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * ERROR CONDITION
 * derr = RD and (FLAGT or FLAGC or none), from minimum devices rather than
