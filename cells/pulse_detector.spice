@@ -53,9 +53,11 @@ xt9p fallr fall5 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt9n fallr fall5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * REPLICA BITLINES
-* Each is the cell's read stack at 0.45 of its widths, which centres the
-* trip ratio near 2 with the six-inverter skew. Its load is the first stages
-* it drives, an NMOS gate capacitor and a MIM capacitor behind a
+* Each is the cell's read stack at about a third of its widths, which with
+* the six-inverter skew centres the trip ratio near 2. The stack, the NMOS
+* gate capacitor and the MIM capacitor are scaled together, so a smaller
+* replica keeps D and draws less charge. Its load is the first stages it
+* drives, the gate capacitor and the MIM capacitor behind a
 * transmission gate. While CLR is high the replica is precharged to VDDM and
 * the MIM capacitor is emptied. When CLR falls the two share charge, so the
 * replica rests near 0.7 VDDM, just above V_H, and no static current flows.

@@ -6,7 +6,7 @@ Each bitline has a transition detector and a pulse detector, and each column has
 
 The transition detector has two four-inverter paths on the bitline. The high-point path starts with a 0.5 um PMOS against three stacked minimum NMOS, and the low-point path with a 0.3/0.3 um NMOS against three stacked minimum PMOS. A transmission-gate XNOR and an output inverter make PULSE, which is high while the bitline is between V_H and V_L, so its width is W = k T + s. LOW is the output of the low-point path.
 
-The pulse detector's delay element is a pair of replica bitlines. Each is the cell's read stack at 0.45 of its widths (access 0.27/1.5 um, pull-down 0.29/0.13 um). Its load is the copies of the detector's first stages that it drives, a 0.9/0.9 um NMOS gate capacitor and a 2.1 x 2.1 um MIM capacitor behind a transmission gate.
+The pulse detector's delay element is a pair of replica bitlines. Each is the cell's read stack at about a third of its widths (access 0.19/1.5 um, pull-down 0.21/0.13 um). Its load is the copies of the detector's first stages that it drives, a 0.7/0.7 um NMOS gate capacitor and a 1.75 x 1.75 um MIM capacitor behind a transmission gate. The stack and both capacitors were scaled together from 0.45 of the cell's widths to cut the charge of each discharge, which left the trip ratio within 0.06 at every corner (note Monitor power).
 
 - While CLR is high the replica is precharged to VDDM and the MIM capacitor is emptied. When CLR falls the two share charge, so the replica rests at about 0.7 VDDM, a little above V_H at every corner, and no static current flows.
 - The first replica starts on the armed rising edge of PULSE (held by a latch) and drives a copy of the detector's low-point path up to its output inverter.
@@ -16,7 +16,7 @@ The pulse detector's delay element is a pair of replica bitlines. Each is the ce
 
 Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The six inverters take a few gate delays out of D, which cancels the overlap that the latch needs to set. That overlap is a gate-delay term, worth about 0.45 of trip ratio per gate at ss_cold and under 0.1 at ff_hot. With four inverters the slice tripped at 2.63 at ss_cold against 2.03 at tt. Six bring ss_cold down to the other corners, and the narrower replica stack then lifts every corner by about 10% to centre the window. The NMOS gate capacitor loses charge below Vtn, which a bitline does not, so D shortens where Vtn is high (ss_cold) and lengthens where it is low (ff_hot).
 
-The error register flags a read in which neither bitline has passed V_L. Its LOW path must never beat the latest flag set, so it is built from the same replica. An a21oi starts it when either LOW falls while CLK is high, twenty inverters stand in for the pulse detector's start, skew, overlap gate and latch plus some margin, and the replica, its rest level and its high-point path copy the second replica. The replica is precharged while CLK is low and shares its charge when CLK rises. Three inverters then give `none`, and the register captures RD and (FLAGT or FLAGC or none) in a kit flip-flop on the falling edge of ECLK. Because the start is gated by CLK, the replica never fights its own precharge after the capture. The register runs on VDDM with the monitors, and so do the last stages of the ARM, CLR and ECLK drivers in the control block.
+The error register flags a read in which neither bitline has passed V_L. Its LOW path must never beat the latest flag set, and must end well before the capture in a healthy read. A gate of minimum devices starts it when either LOW falls while CLK is high. Five inverters of three stacked minimum devices and a plain one stand in for the pulse detector's start, skew, overlap gate and latch plus some margin, and then start a minimum read stack on a 0.6/0.6 um gate capacitor that was precharged to VDD while CLK was low. An inverter with a low switching point senses that replica, and a second one gives `none`. The replica runs from VDD rather than from a shared rest level, so its longer run replaces the copy of the high-point path, and the LOW path trails the latest flag set by 146 ps or more at the five corners. The register captures RD and (FLAGT or FLAGC or none), made by a gate of minimum devices, in a kit flip-flop on the falling edge of ECLK. The stack's pull-down is driven by the start gate, which falls one gate after CLK, so the replica never fights its own precharge after the capture. The register runs on VDDM with the monitors, and so do the last stages of the ARM, CLR and ECLK drivers in the control block.
 
 | Block | Ports |
 |---|---|
@@ -44,7 +44,21 @@ On one thread a detector run takes about 32 s, a delay run about 8 s and a monit
 
 ## Results
 
-### Trip ratio of the current design
+### Present monitor
+
+Schematic, on commit fc9da8e. The block search (`signoff sim benches/blocks/blocks.toml trip_blocks --corner C`) was run with the present pulse detector, and the slice's trip search (`signoff sim signoff/gourd.toml trip --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2`) with the whole present design. The LOW margins of the present error register are from the note Monitor power.
+
+| corner | trip ratio, blocks | LOW margin (ps) | trip ratio, slice (ratio_0, ratio_1) |
+|---|---|---|---|
+| tt | 2.19 | 224 | 1.89 (1.93, 1.89) |
+| ss_cold | 2.36 | 328 | 2.07 (2.12, 2.07) |
+| ff_hot | 2.08 | 262 | 1.88 (1.91, 1.88) |
+| sf_hot | 1.91 | 418 | 1.84 (1.87, 1.84) |
+| fs_cold | 2.07 | 146 | 2.05 (2.05, 2.05) |
+
+The tables below describe earlier cuts and are kept for their history.
+
+### Trip ratio before the energy cut
 
 Schematic. The block figures come from `signoff sim benches/blocks/blocks.toml trip_blocks --corner C`, one corner a run, with the error register's LOW path at eighteen inverters. The slice figures come from `signoff sim signoff/gourd.toml trip --corner C`, the worse of the two data values, with the bracket narrowed to 0.15 in scale (about 0.07 in ratio).
 
@@ -86,6 +100,6 @@ At every corner the monitor bench left ERR low for the healthy read and set it f
 
 - The detector, delay and monitor benches have not been rerun on the current design, so k, s, D, the 3x lead and the block energy above are from the previous cut.
 - The copies' first stages are still at the detector's sizes. Widening them moved the trip point (note Widened replica copies moved the trip point), so the mismatch of the trip ratio is as the design review estimated.
-- On the slice at tt (`signoff sim signoff/gourd.toml monpower --corner tt`) the column's monitors draw 420 fJ a read cycle on VDDM and the strobe drivers 265 fJ on VDDMS, 21.8 uW per bitline against 15. A run with a 0 V source on each monitor's supply gave 213 fJ for the error register, 142 fJ for the pulse detector of the falling bitline, 27 fJ for the other one and 37 fJ for both detectors. Inside the error register the twenty-inverter chain takes 46 fJ, the replica with its high-point path and `none` 66 fJ, and the kit cells (clock inverters, a21oi, or3, and2 and the flip-flop) 102 fJ. No energy cut has been made yet.
-- At 200 MHz (2.5 ns high phase) the checkerboard now gives ERR in all four reads at tt and at ss_cold (`signoff sim signoff/gourd.toml checkerboard --corner tt`, the tclk = 5 ns run), against none before these changes (the same run on the previous cells). The LOW path, now twenty inverters and a slower replica, ends after the capture of a healthy read when the high phase is that short. At 100 MHz the checkerboard gives no flags at tt and ss_cold, and the slow-clock check none at ff_hot. The monitor's timing is budgeted for a high phase of at least 4.75 ns, so ERR is not valid at 200 MHz.
+- The monitor power is 14.95 uW per bitline at tt (`signoff sim signoff/gourd.toml monpower --corner tt` on commit fc9da8e, schematic), against 15. The energy split and the steps that brought it down from 22.6 uW are in the note Monitor power.
+- At 200 MHz (2.5 ns high phase) the checkerboard now gives ERR in all four reads at tt and at ss_cold (`signoff sim signoff/gourd.toml checkerboard --corner tt`, the tclk = 5 ns run), against none before these changes (the same run on the previous cells). The LOW path ends after the capture of a healthy read when the high phase is that short. At 100 MHz the checkerboard gives no flags at tt and ss_cold, and the slow-clock check none at ff_hot. The monitor's timing is budgeted for a high phase of at least 4.75 ns, so ERR is not valid at 200 MHz.
 - The LOW margin is smallest at fs_cold, where gates are fast. It is a margin of gate delays on matched replicas, not a timing budget of its own.
