@@ -16,6 +16,19 @@ Schematic, `signoff sim signoff/gourd.toml monpower --corner tt,ss_cold,ff_hot,s
 
 The row is met at tt with 0.05 uW to spare, which is less than one percent. Any later change that adds charge to the monitor will break it again, so the split below is the budget to work from.
 
+The other monitor rows were run on the same commit, schematic, with `signoff sim signoff/gourd.toml BENCH --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2` (silent at tt and ss_cold only):
+
+| Row | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Trip ratio, worse of BL and BLB (trip) | 1.89 | 2.07 | 1.88 | 1.84 | 2.05 |
+| 3x reads flagged, % (detect) | 100 | 100 | 100 | 100 | 100 |
+| Flag set before the capture, 3x read, ns (detect) | 2.03 | 1.01 | 2.36 | 1.04 | 2.75 |
+| Cycles after power-up until ERR is valid (startup) | 2 | 2 | 2 | 2 | 2 |
+| Reads wrong with ERR low (silent), nominal and 30 samples | 0 | 0 | | | |
+| False flags (checkerboard) | 0 | 0 | 0 | 0 | 0 |
+
+Before the change the trip ratio was 2.03, 2.24, 1.96, 1.90 and 2.05. The checkerboard at 200 MHz still flags every read at tt, ss_cold and sf_hot, as it did before, because ERR is only valid with a high phase of at least 4.75 ns.
+
 ## Where the energy goes
 
 The split comes from a copy of the monpower deck in which every capital-commented section of the monitor cells, and each of the four strobe drivers, draws its supply through its own 0 V source. The copy's total agrees with the bench to 0.01 uW. It was made for this note and is not kept in the project. Energy is booked to the section whose devices draw it from the supply, so a node's charge goes to the stage that drives it.
