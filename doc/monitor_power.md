@@ -27,7 +27,7 @@ The other monitor rows were run on the same commit, schematic, with `signoff sim
 | Reads wrong with ERR low (silent), nominal and 30 samples | 0 | 0 | | | |
 | False flags (checkerboard) | 0 | 0 | 0 | 0 | 0 |
 
-Before the change the trip ratio was 2.03, 2.24, 1.96, 1.90 and 2.05. The checkerboard at 200 MHz still flags every read at tt, ss_cold and sf_hot, as it did before, because ERR is only valid with a high phase of at least 4.75 ns.
+Before the change the trip ratio was 2.03, 2.24, 1.96, 1.90 and 2.05. The checkerboard at 200 MHz flags every read at tt, ss_cold and sf_hot (before the change it was recorded doing so at tt and ss_cold), because ERR is only valid with a high phase of at least 4.75 ns.
 
 ## Where the energy goes
 
