@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added five cases (R1 to R5 below). The first cut was then read against the specification and its benches, with a few diagnostic runs of the slice, which gave R6 to R21. The later changes of principle (the reset devices in the replicas' copies, the monitor circuits on VDDM, the amplifier's local enable and the strobe loads) were read by a reviewer who had no part in them and got only the specification and the design, and its cases follow from R22. This table keeps each finding, what was done about it and where it is checked now. Status words: *fixed* (in the circuit and shown by the named run), *built* (the part or bench exists and runs, its figures are in ``signoff/pending`` or the datasheet), *bounded* (the effect stays and a note bounds it at every corner), *open* (listed in ``signoff/pending``).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added five cases (R1 to R5 below). The first cut was then read against the specification and its benches, with a few diagnostic runs of the slice, which gave R6 to R21. The later changes of principle (the reset devices in the replicas' copies, the monitor circuits on VDDM, the amplifier's local enable and the strobe loads) were read by a reviewer who had no part in them and got only the specification and the design, and its cases follow from R22. The error register's LOW path, redesigned to cut the monitor's energy, was read the same way by another reviewer, by reading the netlists only, and its cases follow from R24. This table keeps each finding, what was done about it and where it is checked now. Status words: *fixed* (in the circuit and shown by the named run), *built* (the part or bench exists and runs, its figures are in ``signoff/pending`` or the datasheet), *bounded* (the effect stays and a note bounds it at every corner), *open* (listed in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -160,9 +160,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R10
      - Monitor power is over the limit under a full account (the err_register on VDD and the strobe drivers were left out).
      - serious
-     - The err_register and the ARM, CLR and ECLK drivers are on VDDM. ``monpower`` prints ``uw_per_bitline``, the column's monitor energy over a read cycle plus a sixteenth of the strobe drivers' energy, over two bitlines at 100 MHz, and ``uw_per_column``. No energy cut is made yet.
+     - The err_register and the ARM, CLR and ECLK drivers are on VDDM. ``monpower`` prints ``uw_per_bitline``, the column's monitor energy over a read cycle plus a sixteenth of the strobe drivers' energy, over two bitlines at 100 MHz, and ``uw_per_column``. The energy was then cut from 421 to 268 fJ a read (note Monitor power): the error register's replica stops with CLK and runs on a gate capacitor without a charge share, its skew chain is five stacked stages, its logic is minimum devices, and the pulse detector's replicas are narrower. 14.94 uW at tt leaves 0.4 % of margin.
      - ``monpower`` at tt (row ``monitor_power``).
-     - open
+     - fixed
    * - R11
      - Writes that change nothing: the checkerboard's and readmc's first writes put into the cells what they already held.
      - serious
@@ -240,4 +240,52 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - Not fixed. The proposed fix is a monitor-valid output made in the VDD domain from VDDM, or an ERR forced high from the VDD domain while VDDM is off. The datasheet states that ERR means nothing while VDDM is off.
      - A slice bench with VDDM at 0 V, not built.
+     - open
+   * - R24
+     - The error register's replica is precharged by ECLK itself while the capture flip-flop is clocked one inverter later, and the replica's small node reaches the low switching point within tens of ps, so a healthy read with RD still high could raise D of the flip-flop inside its hold window (fast corner, 1.32 V, slow ECLK fall).
+     - serious
+     - Not changed. The proposed fix precharges the replica from a clock delayed past the capture.
+     - The checkerboard at the five corners gives no false flag on the changed register (run on commit fc9da8e). An ECLK fall swept from 50 to 400 ps at ff 1.32 V, -40 and 105 C, is not built.
+     - open
+   * - R25
+     - The LOW path's delay grew (five stages of three stacked minimum devices, and a replica that swings from the supply to its switching point through a 0.15/1.5 um stack), so at ss 1.08 V the path may not end before the capture and a healthy read would be flagged.
+     - serious
+     - Not changed; the healthy read's LOW path ends at least 1.77 ns before the capture at the five corners on the block bench (note Monitor power).
+     - Checkerboard and detect at the five corners (commit fc9da8e), no false flag. ss at 105 C and 1.08 V is a crossing and was not run on the changed register.
+     - open
+   * - R26
+     - The LOW path no longer copies the pulse detector's second replica, so its margin over the latest flag does not track; a cell just above the trip point whose flag sets late could see the LOW path end first and go unreported at a corner where the stacks are fast against the flag (fs or ff, -40 C, 1.32 V), or under mismatch.
+     - medium
+     - Not changed; the margin is 146 to 418 ps at the five corners on the block bench, from a cut-down deck that is not kept (note Monitor power).
+     - trip, detect and silent at the five corners pass on commit fc9da8e. The margin under mismatch and at the fast cold crossings is not measured.
+     - open
+   * - R27
+     - The inner nodes of the chain's stacked stages are never reset, so the LOW path's delay depends on history (the first read after power-up at -40 C, or after a long low phase at 105 C).
+     - medium
+     - Not changed.
+     - The start-up bench gives 2 cycles at the five corners on commit fc9da8e. A long clock-low hold at 105 C is not run.
+     - open
+   * - R28
+     - At 200 MHz the 2.5 ns high phase is shorter than the LOW path plus the healthy low crossing, so ERR rises on every read.
+     - minor
+     - Stated: ERR is valid only with a high phase of at least 4.75 ns; the 200 MHz row is a stretch row on access alone.
+     - checkerboard at tclk = 5 ns flags every read at tt, ss_cold and sf_hot (commit fc9da8e).
+     - bounded
+   * - R29
+     - ECLK and RD come from the VDD domain into PMOS gates on VDDM, so with VDDM above VDD the replica's precharge device and two others are not fully off and leak.
+     - minor
+     - Not changed. The specification names one supply range for both; VDDM is tied to VDD in every bench.
+     - A run with VDDM at 1.32 V and VDD at 1.08 V is not built.
+     - open
+   * - R30
+     - The replica pull-down now stops when LOW recovers, so a precharge that starts before the capture could let the replica recover and flag a healthy read.
+     - minor
+     - Not changed. CLK's falling edge starts both the precharge and the capture.
+     - Checkerboard at the five corners, no false flag. An ECLK sweep against PCHB is not built.
+     - open
+   * - R31
+     - With a dead cell and a very long high phase at -40 C, gate leakage of the replica's gate capacitor could take the replica below its switching point, so the dead cell goes unreported. The old register had the same exposure.
+     - minor
+     - Not changed.
+     - The slow-clock bench holds a 100 ns high phase at ff_hot with healthy cells only. A dead cell at 10 us to 1 ms is not run.
      - open

@@ -660,13 +660,16 @@ def route_row(row, slots, width, buses):
     for mim, ground_slot, plus_slot in row.mim_spots:
         ground, plus = slot_x(ground_slot), slot_x(plus_slot)
         plate = ground + 1.2
-        canvas.place(mim_cell(row.cell.layout(), mim), plate, centre - 1.05)
+        cap = mim_cell(row.cell.layout(), mim)
+        size = layer_box(row.cell.layout(), cap, "TopMetal1")
+        # the top plate's centre sits on the row's centre line, under the TopMetal1 strip
+        canvas.place(cap, plate, snap(centre - (size[1] + size[3]) / 2))
         y_ground = track_y(row, row.tracks[mim.nets["MINUS"]])
         y_plus = track_y(row, row.tracks[mim.nets["PLUS"]])
         canvas.box("Metal5", ground - 0.31, centre - 0.31, plate - 0.5, centre + 0.31)
         canvas.box("Metal5", ground - 0.31, min(centre, y_ground) - 0.31, ground + 0.31,
                    max(centre, y_ground) + 0.31)
-        canvas.box("TopMetal1", plate + 0.42, centre - 0.82, plus + 0.65, centre + 0.82)
+        canvas.box("TopMetal1", plate + size[0], centre - 0.82, plus + 0.65, centre + 0.82)
         canvas.via("TopVia1", plus, centre, 0.42)
         canvas.box("Metal5", plus - 0.31, min(centre, y_plus) - 0.31, plus + 0.31,
                    max(centre, y_plus) + 0.31)

@@ -75,7 +75,7 @@ ERR is valid only with a high phase of at least 4.75 ns. At 200 MHz (a 2.5 ns hi
 
 ## Power
 
-The monitor power is the column's VDDM energy over a read cycle plus one sixteenth of the energy of the ARM, CLR and ECLK drivers, over the column's two bitlines at 100 MHz. At tt it is 22.5 uW per bitline, 45.0 uW per column (419 fJ on the column's VDDM and 31 fJ as its share of 495 fJ in the drivers), against the specification's 15 uW (monpower, sign-off run on commit dbc6dfd, schematic). Of the column's own energy the error register takes about half.
+The monitor power is the column's VDDM energy over a read cycle plus one sixteenth of the energy of the ARM, CLR and ECLK drivers, over the column's two bitlines at 100 MHz. At tt it is 14.94 uW per bitline, 29.9 uW per column (268 fJ on the column's VDDM and 31 fJ as its share of 490 fJ in the drivers), against the specification's 15 uW (`signoff sim signoff/gourd.toml monpower --corner tt` on commit e5f0efa, schematic). On commit fc9da8e, before the slice gained the drawn row-15 cell, the column's own energy split into 125 fJ for the pulse detector of the falling bitline, 90 for the error register, 33 for both transition detectors and 21 for the idle pulse detector (note Monitor power), and the other corners gave 11.4 (ss_cold), 23.5 (ff_hot), 12.8 (sf_hot) and 18.0 uW (fs_cold); the specification holds the row at tt only.
 
 The bitline's own switching power is C V^2 f per column and read: with the 26 fF per bitline measured from the precharge charge in `benches/blocks/column_periphery.sp` at tt, one bitline swinging rail to rail at 1.2 V and 100 MHz takes about 3.7 uW per column.
 
@@ -93,4 +93,4 @@ The drawn bitlines carry 39 to 43 fF over the five corners against the 23 fF tha
 
 - Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is drawn but carries almost twice the bitline capacitance that the monitor was sized for, so it is not simulated in the slice yet.
 - The crossings of process, supply and temperature outside the five corners have not been run on the present design.
-- The monitor power is over its limit, and the trip ratio's spread under mismatch takes it past 2.7 in a third of the samples at ss_cold.
+- The monitor power meets its limit at tt by 0.4 %. The trip ratio's spread under mismatch took it past 2.7 in a third of the samples at ss_cold on the monitor before the energy cut, and has not been measured since.
