@@ -45,7 +45,7 @@ Every figure below comes from the schematic with estimated wire loads, from one 
 | The same, 30 mismatch samples (own row) | 0 | 0 | | | | | silent |
 | Cycles after power-up until ERR is valid (own row) | at most 2 | 2 | 2 | 2 | 2 | 2 | startup |
 | Access increase from monitor loading | at most 5 % | 2.94 | | | | | loading |
-| Monitor power per bitline | at most 15 uW | **22.5** | | | | | monpower |
+| Monitor power per bitline | at most 15 uW | 14.94 (commit e5f0efa, after the energy cut) | | | | | monpower |
 | Read access at 200 MHz (stretch) | at most 2.5 ns | 1.35 | | | | | checkerboard, tclk = 5 ns |
 | Hold leakage per bit (stretch) | at most 2 nA | | | **15.1** | | | leakage |
 | False flags, 100 ns high phase (own row) | 0 | | | 0 | | | slowclock |
