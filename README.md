@@ -28,35 +28,36 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels abo
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from one whole run of `signoff run signoff/gourd.toml` on commit dbc6dfd, before the column's schematic gained the drawn row-15 cell. The column is drawn, but its extraction is not simulated in the slice yet, so there is no extracted column in this table. A figure in bold misses its limit and stands in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads, from the whole `.ci/run` on a clean clone of commit a2790f4 (`signoff run signoff/gourd.toml`). The column is drawn, but its extraction is not simulated in the slice yet, so there is no extracted column in this table. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to Q, 100 MHz | at most 4.0 ns | 1.35 | 1.97 | 1.07 | 1.73 | 1.07 | checkerboard |
+| Read access, CLK to Q, 100 MHz | at most 4.0 ns | 1.35 | 1.98 | 1.07 | 1.73 | 1.07 | checkerboard |
 | Checkerboard bits correct | 100 % | 100 | 100 | 100 | 100 | 100 | checkerboard |
 | False flags, nominal cells | 0 | 0 | 0 | 0 | 0 | 0 | checkerboard |
-| Differential at SAE, mean minus 3 sigma, 30 samples | at least 120 mV | 468 | 490 | | | | readmc |
+| Differential at SAE, mean minus 3 sigma, 30 samples | at least 120 mV | 460 | 476 | | | | readmc |
 | False flags, 30 mismatch samples | 0 | 0 | | | | | readmc |
 | Wrong reads, 30 mismatch samples (own row) | 0 | 0 | 0 | | | | readmc |
 | 3x reads flagged | 100 % | 100 | 100 | 100 | 100 | 100 | detect |
-| Latch set before the capture, 3x read | 0.5 ns budget | 1.99 | 0.95 | 2.32 | 0.99 | 2.72 | detect |
-| Trip ratio, worse of BL and BLB | 1.5 to 2.7 | 2.03 | 2.24 | 1.96 | 1.90 | 2.05 | trip |
+| Latch set before the capture, 3x read | 0.5 ns budget | 2.01 | 0.98 | 2.34 | 1.02 | 2.73 | detect |
+| Trip ratio, worse of BL and BLB | 1.5 to 2.7 | 1.90 | 1.99 | 1.82 | 1.78 | 2.05 | trip |
 | Reads wrong with ERR low, about 2.7x cells (own row) | 0 | 0 | 0 | 0 | 0 | 0 | silent |
 | The same, 30 mismatch samples (own row) | 0 | 0 | | | | | silent |
 | Cycles after power-up until ERR is valid (own row) | at most 2 | 2 | 2 | 2 | 2 | 2 | startup |
-| Access increase from monitor loading | at most 5 % | 2.94 | | | | | loading |
-| Monitor power per bitline | at most 15 uW | 14.94 (commit e5f0efa, after the energy cut) | | | | | monpower |
+| Access increase from monitor loading | at most 5 % | 2.86 | | | | | loading |
+| Monitor power per bitline | at most 15 uW | 14.94 | | | | | monpower |
 | Read access at 200 MHz (stretch) | at most 2.5 ns | 1.35 | | | | | checkerboard, tclk = 5 ns |
 | Hold leakage per bit (stretch) | at most 2 nA | | | **15.1** | | | leakage |
 | False flags, 100 ns high phase (own row) | 0 | | | 0 | | | slowclock |
 
 Notes on the figures:
 
-- The healthy 80% to 30% fall is 0.361 ns at tt, 0.348 at ss_cold, 0.399 at ff_hot, 0.575 at sf_hot and 0.241 at fs_cold (checkerboard).
-- The differential at SAE is signed by the data, so a read that flips gives a negative figure. Its mean is 506 mV at tt and 543 mV at ss_cold, with sigmas of 12.7 and 17.9 mV (readmc).
-- The start-up bench ran at scale 3.4 in that run, which fell only 2.99 times the healthy fall at ff_hot and stopped the bench there. At scale 3.6 the five corners gave 2 cycles with falls of 3.15 to 3.68 times the healthy one (`signoff sim signoff/gourd.toml startup --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`, schematic).
-- Loading costs 71 mV of differential at SAE at tt, and the plain CLK-to-Q change is 0.10 % (loading).
-- The monitor power counts the column's whole VDDM (both monitors and the error register) and one sixteenth of the ARM, CLR and ECLK drivers, over two bitlines (datasheet, Power).
+- The healthy 80% to 30% fall is 0.369 ns at tt, 0.357 at ss_cold, 0.407 at ff_hot, 0.586 at sf_hot and 0.246 at fs_cold (checkerboard). The bitlines now carry the drawn row-15 cell beside the critical cell, a seventeenth cell, so the falls are about 2 % slower than before.
+- The differential at SAE is signed by the data, so a read that flips gives a negative figure. Its mean is 498 mV at tt and 533 mV at ss_cold, with sigmas of 12.7 and 19.1 mV (readmc).
+- The start-up bench reads a cell narrowed 3.6 times, which falls 3.15 to 3.68 times the healthy fall at the five corners.
+- Loading costs 68 mV of differential at SAE at tt, and the plain CLK-to-Q change is 0.10 % (loading).
+- The monitor power counts the column's whole VDDM (both monitors and the error register) and one sixteenth of the ARM, CLR and ECLK drivers, over two bitlines (datasheet, Power). It is met by 0.4 % after the energy cut (note Monitor power).
+- At 200 MHz the error register's LOW path does not end within the 2.5 ns high phase, so ERR rises in every read; that row judges access only.
 - The silent-read bench reads one fixed scale a corner (about 2.7 times the healthy fall) in both values, and under mismatch at tt cells at 2.7x and just below the trip point.
 - The planted fault `tests/faults/clear_disconnected.patch` disconnects the pulse detector's clear, so the healthy read after a flagged one stays flagged, and must fail the start-up row (4 cycles at every corner with the patch, `signoff sim` on a patched copy).
 - Block-level figures are in the notes Monitor block benches, Column periphery, Control and row decoder, Input setup and hold, Plain buffer beside the replica delay element, Trip ratio under mismatch and Corner crossings.
@@ -78,14 +79,15 @@ The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BL
 
 ## CI time
 
-Two whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0:
+Three whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0:
 
-| Commit | Wall time | Core-seconds (user and system) | Spec check | Planted fault | Other jobs on the machine |
-|---|---|---|---|---|---|
-| 1aefdc1 | 1,368 s | 9,353 | 1,297 s | 66 s | about two cores |
-| ee49b14 | 1,993 s | 10,129 | 1,872 s | 116 s | four cores |
+| Commit | Wall time | Core-seconds (user and system) | Other jobs on the machine |
+|---|---|---|---|
+| 1aefdc1 | 1,368 s | 9,353 | about two cores |
+| ee49b14 | 1,993 s | 10,129 | four cores |
+| a2790f4 | 991 s | 7,433 | none |
 
-The commits differ only in shared deck-building code and notes, and the second run's larger CPU time comes with the heavier load beside it. The budget for the whole of `.ci/run` is 9,000 core-seconds, so `ci_budget` stays in `signoff/pending`. By the times of the run folders of the first run, readmc's 60 samples take about 3,700 s, the trip searches 1,800, the silent reads 1,700, the detect searches 1,500 and the checkerboards 700. The deck settings and the budget are in the note CI time.
+The last run holds the drawn column (`make gds` and `signoff run signoff/column.toml`, about 100 core-seconds) and the operating-point guesses of the slice decks (note CI time), against the 9,000 core-second budget. The slice still simulates the column's schematic, and the model and the sequencer's flow are not built yet; both will add to the figure.
 
 ## Commands
 

@@ -58,16 +58,16 @@ See the results table in the README, which is the one place the figures are kept
 
 ## Monitor
 
-Each column has a transition detector and a pulse detector on each bitline and one error register. The pulse detector's delay element is a pair of replica bitlines discharged through copies of the cell's read stack at 0.45 of its widths, which track the cell's read current over process, supply and temperature. The trip ratio is untrimmed.
+Each column has a transition detector and a pulse detector on each bitline and one error register. The pulse detector's delay element is a pair of replica bitlines discharged through narrow copies of the cell's read stack (0.19/1.5 and 0.21/0.13 um), which track the cell's read current over process, supply and temperature. The trip ratio is untrimmed.
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | Run |
 |---|---|---|---|---|---|---|
-| Healthy 80% to 30% fall, ns | 0.361 | 0.348 | 0.399 | 0.575 | 0.241 | checkerboard |
-| Trip ratio, worse of BL and BLB | 2.03 | 2.24 | 1.96 | 1.90 | 2.05 | trip |
+| Healthy 80% to 30% fall, ns | 0.369 | 0.357 | 0.407 | 0.586 | 0.246 | checkerboard |
+| Trip ratio, worse of BL and BLB | 1.90 | 1.99 | 1.82 | 1.78 | 2.05 | trip |
 | 3x reads flagged, % | 100 | 100 | 100 | 100 | 100 | detect |
-| Flag set before the capture, 3x read, ns | 1.99 | 0.95 | 2.32 | 0.99 | 2.72 | detect |
+| Flag set before the capture, 3x read, ns | 2.01 | 0.98 | 2.34 | 1.02 | 2.73 | detect |
 
-All from the sign-off run on commit dbc6dfd, schematic. Under 30 fixed-seed mismatch samples the block trip search on the present monitor gave a mean of 2.21 and a sigma of 0.31 at tt (highest 2.70), and a mean of 2.52 and a sigma of 0.56 at ss_cold, with 10 of 30 samples above 2.7 (highest 3.85), so a monitor can miss a 3x cell under mismatch at ss_cold (`make trip-mismatch` on commit bfca502, schematic, note Trip ratio under mismatch). The copies of the detector's first stages are not yet sized for matching.
+All from the whole `.ci/run` on commit a2790f4, schematic. Under 30 fixed-seed mismatch samples the block trip search on the monitor before the energy cut gave a mean of 2.21 and a sigma of 0.31 at tt (highest 2.70), and a mean of 2.52 and a sigma of 0.56 at ss_cold, with 10 of 30 samples above 2.7 (highest 3.85), so a monitor can miss a 3x cell under mismatch at ss_cold (`make trip-mismatch` on commit bfca502, schematic, note Trip ratio under mismatch). The copies of the detector's first stages are not yet sized for matching, and the spread has not been measured on the present monitor.
 
 A plain buffer chain sized for a trip ratio of 2 at tt tracks the healthy fall much worse than the replica element: its delay over the healthy fall runs from 0.69 to 1.29 over the five corners against 0.89 to 1.06 for the replica (note Plain buffer beside the replica delay element, block benches).
 
