@@ -59,6 +59,8 @@ Settings that we tried on the operating point and did not keep:
 
 ## Budget
 
+A whole `.ci/run` on a clean clone of commit a2790f4, with the drawn column, the monitor after its energy cut and the nodesets made again from that circuit, took 7,433 core-seconds and 991 s of wall time on 8 cores with nothing else running: `signoff run signoff/gourd.toml` took 901 s for its rows and 58 s for the planted fault, and `signoff run signoff/column.toml` about 30 s. The table below is the estimate made before that run, from single-bench runs.
+
 The table sums one-core CPU seconds of the runs that `.ci/run` makes, with the nodeset. Measured figures come from the runs above. A corner that was not timed takes the mean of the timed corners of the same bench, and those lines are marked as estimates. A checkerboard run at one corner in CI holds only the 100 MHz deck, so it is taken as half of the timed pair.
 
 | CI step | Runs | Core-seconds a run | Core-seconds after | Core-seconds before |
