@@ -3,6 +3,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gourd.toml
 CORNER ?= tt
+JOBS ?= 2
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 SEQUENCES := checkerboard readboth monpower slowclock
 SLICES := xs xwith xwithout
@@ -71,5 +72,5 @@ plain-buffer:
 # is written whatever the verdict; the script fails when a figure is missing.
 TRIP_MISMATCH_OUT := build/signoff/trip_mismatch
 trip-mismatch:
-	-$(SIGNOFF) sim benches/blocks/trip_mismatch.toml trip_blocks --corner tt,ss_cold --samples 30 -j 2 --out $(TRIP_MISMATCH_OUT)
+	-$(SIGNOFF) sim benches/blocks/trip_mismatch.toml trip_blocks --corner tt,ss_cold --samples 30 -j $(JOBS) --out $(TRIP_MISMATCH_OUT)
 	tclsh tcl/trip_mismatch.tcl $(TRIP_MISMATCH_OUT)/spec doc/trip_mismatch.md "make trip-mismatch"
