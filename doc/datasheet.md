@@ -67,7 +67,7 @@ Each column has a transition detector and a pulse detector on each bitline and o
 | 3x reads flagged, % | 100 | 100 | 100 | 100 | 100 | detect |
 | Flag set before the capture, 3x read, ns | 2.01 | 0.98 | 2.34 | 1.02 | 2.73 | detect |
 
-All from the whole `.ci/run` on commit a2790f4, schematic. Under 30 fixed-seed mismatch samples the block trip search on the monitor before the energy cut gave a mean of 2.21 and a sigma of 0.31 at tt (highest 2.70), and a mean of 2.52 and a sigma of 0.56 at ss_cold, with 10 of 30 samples above 2.7 (highest 3.85), so a monitor can miss a 3x cell under mismatch at ss_cold (`make trip-mismatch` on commit bfca502, schematic, note Trip ratio under mismatch). The copies of the detector's first stages are not yet sized for matching, and the spread has not been measured on the present monitor.
+All from the whole `.ci/run` on commit a2790f4, schematic. Under 30 fixed-seed mismatch samples the block trip search on the present monitor gave a mean of 2.12 and a sigma of 0.26 at tt (1.56 to 2.53), and a mean of 2.30 and a sigma of 0.51 at ss_cold with 7 of 30 samples outside 1.5 to 2.7 (0.67 to 3.23), so at ss_cold a monitor can miss a 3x cell or flag healthy reads under mismatch (`make trip-mismatch JOBS=7` on commit 7eab494, schematic, note Trip ratio under mismatch). The copies of the detector's first stages are not yet sized for matching.
 
 A plain buffer chain sized for a trip ratio of 2 at tt tracks the healthy fall much worse than the replica element: its delay over the healthy fall runs from 0.69 to 1.29 over the five corners against 0.89 to 1.06 for the replica (note Plain buffer beside the replica delay element, block benches).
 
@@ -93,4 +93,4 @@ The drawn bitlines carry 39 to 43 fF over the five corners against the 23 fF tha
 
 - Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is drawn but carries almost twice the bitline capacitance that the monitor was sized for, so it is not simulated in the slice yet.
 - The crossings of process, supply and temperature outside the five corners have not been run on the present design.
-- The monitor power meets its limit at tt by 0.4 %. The trip ratio's spread under mismatch took it past 2.7 in a third of the samples at ss_cold on the monitor before the energy cut, and has not been measured since.
+- The monitor power meets its limit at tt by 0.4 %. The trip ratio's spread under mismatch takes 7 of 30 samples outside 1.5 to 2.7 at ss_cold, one of them below 1.
