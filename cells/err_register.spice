@@ -63,12 +63,12 @@ xg6n gor g5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * pulse detector's high-point path copy. The pull-down is driven by go, so
 * the stack stops as soon as CLK falls and never fights the precharge.
 xrp rep CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xra rep gor rmid VSS sg13_lv_nmos w=0.15u l=1.5u
+xra rep gor rmid VSS sg13_lv_nmos w=0.15u l=1.5u  ; minimum width, the least charge for a long run
 xrd rmid go VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrg VSS rep VSS VSS sg13_lv_nmos w=0.6u l=0.6u
+xrg VSS rep VSS VSS sg13_lv_nmos w=0.6u l=0.6u  ; sets the run: LOW margin 146 to 418 ps over the five corners, healthy path done 1.77 ns before the capture (note Monitor power)
 
 * NEITHER BITLINE PASSED V_L
-xn1p passed rep VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xn1p passed rep VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; weak PMOS against a wider NMOS puts the switching point low
 xn1n passed rep VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xn2p none passed VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xn2n none passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u

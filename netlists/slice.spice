@@ -15,7 +15,9 @@ xcolumn BL BLB MBL MBLB wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 w
 
 * BITLINE WIRE
 * About 40 um of Metal2 at 0.15 fF/um on each bitline, the schematic's
-* estimate; the drawn column's extraction carries its own wire
+* estimate. The drawn column carries about 26 fF of wire on each bitline and
+* its monitor input, so this estimate is optimistic until the slice runs on
+* the extraction (note Drawn column heavier than its schematic).
 cwire_bl BL VSS 6f
 cwire_blb BLB VSS 6f
 
