@@ -29,12 +29,21 @@ VIA = 0.19                 # Via1 to Via3 and Via4 size
 VIA_END = 0.05             # metal end-of-line enclosure of a via
 VIA_SIDE = 0.01            # side enclosure, worst of Metal1 and Metal2 to Metal5
 WIRE = 0.2                 # Metal2 to Metal4 width
-STUB_PITCH = 0.5           # Metal2 stubs and Metal4 slots
+STUB_PITCH = 0.5           # Metal4 slots
+TERMINAL_PITCH = 0.42      # Metal2 stubs of one row
 TRACK_PITCH = 0.48         # Metal3 tracks
+MIN_STUB = 0.75            # Metal2 and Metal4 pieces, for the area rule
 TRACK_GAP = 0.5            # end-to-end gap of two segments on one track
-GATE_OFFSET = 0.5          # gate contact beyond the drain column
-GROUP_GAP = 1.4            # between an NMOS group, a PMOS well and a standard-cell group
-DEVICE_GAP = 0.36          # gate pad to the next device's diffusion
+GATE_BACK = 0.42           # gate contact before the source column
+Y_GATE = -0.35             # gate contacts below the diffusion
+BASE = 0.6                 # diffusion bottom in a row
+STD_BASE = 0.3             # standard cells' ground rail centre in a row
+TAP_CLEAR = 0.49           # implant edge before a well tap
+TAP = 0.5                  # substrate and well taps, square, for the implant's area
+GROUP_GAP = 0.5            # between an NMOS group and a PMOS well
+STD_GAP = 1.4              # either side of a standard-cell group
+DEVICE_GAP = 0.55          # drain column to the next gate column, one terminal pitch past the diffusion
+SHORT_SECTION = 4          # devices of a section kept in one row
 ROW_MIN = 18.0             # rows may be as wide as the bitcell, and at least this
 TAP_EVERY = 12.0           # latch-up: a tap at least this often in a group
 
@@ -208,8 +217,8 @@ class Terminal:
 
 
 def stub_pad(canvas, x, y):
-    # Metal1 under the foot of the Metal2 stub
-    canvas.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    # Metal1 under the foot of the Metal2 stub, long enough for the area rule
+    canvas.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.31)
 
 
 class Drawer:
@@ -230,7 +239,7 @@ class Drawer:
     def tap_cell(self, kind):
         key = (kind,)
         if key not in self.pcells:
-            self.pcells[key] = pcell(self.layout, kind, {"w": "1u", "l": "0.6u"})
+            self.pcells[key] = pcell(self.layout, kind, {"w": "%gu" % TAP, "l": "%gu" % TAP})
         return self.pcells[key]
 
     def std_cell(self, model):
@@ -270,100 +279,104 @@ class Drawer:
             else:
                 groups.append((key, [device]))
 
-        tallest = 0.0
+        tallest = TAP
         for key, members in groups:
             for device in members:
                 if device.kind in ("nmos", "pmos"):
                     cell = self.device_cell(device)
                     tallest = max(tallest, layer_box(self.layout, cell, "Activ")[3])
         has_std = any(key[0] == "std" for key, members in groups)
-        y_pin = snap(max(tallest + 1.0, 4.6 if has_std else 0.0))
+        top = snap(max(BASE + tallest + 0.35, STD_BASE + 4.0 if has_std else 0.0))
 
         terminals = []
         x = 0.6
+        previous = None
         for key, members in groups:
+            if previous is not None:
+                x = snap(x + (STD_GAP if "std" in (key[0], previous) else GROUP_GAP))
             if key[0] == "std":
-                x = self.draw_std_group(canvas, members, x, y_pin, terminals)
+                x = self.draw_std_group(canvas, members, x, terminals)
             else:
-                x = self.draw_mos_group(canvas, key, members, x, y_pin, terminals)
-            x = snap(x + GROUP_GAP)
-        return terminals, y_pin, x, mims
+                x = self.draw_mos_group(canvas, key, members, x, terminals)
+            previous = key[0]
+        x = snap(x + 0.6)
+        return terminals, top, x, mims
 
-    def draw_mos_group(self, canvas, key, devices, x, y_pin, terminals):
+    def draw_mos_group(self, canvas, key, devices, x, terminals):
         kind, body = key
         tap = None if kind == "pmos" else self.tap_cell("ptap1")
         start = x
         since_tap = None
-        segment = None           # first diffusion and highest gate bar since the last tap
+        first = None             # left edge of the devices since the last tap
         segments = []
+        tallest = TAP
         for device in devices:
             if since_tap is None or x - since_tap > TAP_EVERY:
-                if segment:
-                    segments.append(segment + [x - DEVICE_GAP])
-                    segment = None
-                # body tap, its Metal1 carried up to the pin line
+                if first is not None:
+                    segments.append((first, x - TAP_CLEAR))
+                    first = None
+                # body tap with its via on the tap itself
                 if tap is None:
                     # the well tap is drawn here: the kit's ntap1 adds a buried layer that
                     # notches the one the DRC deck generates under a wide well
-                    canvas.box("Activ", x, 0.0, x + 1.0, 0.36)
-                    for contact in (0.16, 0.5, 0.84):
-                        canvas.via("Cont", x + contact, 0.18, 0.16)
-                    canvas.box("Metal1", x + 0.08, 0.05, x + 0.92, 0.31)
+                    canvas.box("Activ", x, BASE, x + TAP, BASE + TAP)
+                    canvas.via("Cont", x + TAP / 2, BASE + TAP / 2, 0.16)
+                    canvas.box("Metal1", x + TAP / 2 - 0.08, BASE + 0.1, x + TAP / 2 + 0.08, BASE + TAP - 0.1)
                 else:
-                    canvas.place(tap, x, 0.0)
-                tap_x = x + 0.5
-                canvas.box("Metal1", tap_x - 0.1, 0.2, tap_x + 0.1, y_pin)
-                stub_pad(canvas, tap_x, y_pin)
-                terminals.append(Terminal(body, tap_x, y_pin))
+                    canvas.place(tap, x, BASE)
+                tap_x = snap(x + TAP / 2)
+                tap_y = snap(BASE + TAP / 2)
+                stub_pad(canvas, tap_x, tap_y)
+                terminals.append(Terminal(body, tap_x, tap_y))
                 since_tap = x
-                x = snap(x + 1.0 + 0.6)
+                # the implant of the devices stays clear of an n-type well tap
+                x = snap(x + TAP + (0.94 if kind == "pmos" else 0.55))
             cell = self.device_cell(device)
             active = layer_box(self.layout, cell, "Activ")
             poly = layer_box(self.layout, cell, "GatPoly")
-            canvas.place(cell, x, 0.0)
+            contacts = layer_box(self.layout, cell, "Cont")
+            tallest = max(tallest, active[3])
+            canvas.place(cell, x, BASE)
+            if first is None:
+                first = x - GATE_BACK - 0.15
             left = x + 0.15
             right = x + active[2] - 0.15
-            top = active[3]
+            y_contact = snap(BASE + (contacts[1] + contacts[3]) / 2)
             for name, column in (("S", left), ("D", right)):
-                canvas.box("Metal1", column - 0.08, 0.0, column + 0.08, y_pin)
-                stub_pad(canvas, column, y_pin)
-                terminals.append(Terminal(device.nets[name], column, y_pin))
+                stub_pad(canvas, column, y_contact)
+                terminals.append(Terminal(device.nets[name], column, y_contact))
 
-            # gate: poly bar over the field to a contact beyond the drain
-            gate = right + GATE_OFFSET
-            bar = top + 0.25
-            canvas.box("GatPoly", x + poly[0], poly[3] - 0.01, x + poly[2], bar + 0.3)
-            canvas.box("GatPoly", x + poly[0], bar, gate + 0.15, bar + 0.3)
-            canvas.via("Cont", gate, bar + 0.15, 0.16)
-            canvas.box("Metal1", gate - 0.15, bar, gate + 0.15, bar + 0.3)
-            canvas.box("Metal1", gate - 0.1, bar, gate + 0.1, y_pin)
-            stub_pad(canvas, gate, y_pin)
-            terminals.append(Terminal(device.nets["G"], gate, y_pin))
-            if segment is None:
-                segment = [x, bar]
-            segment[1] = max(segment[1], bar)
-            x = snap(gate + 0.15 + DEVICE_GAP + 0.01)
-        if segment:
-            segments.append(segment + [x - DEVICE_GAP])
+            # gate: poly down past the diffusion, then back to a contact before the source
+            gate = snap(left - GATE_BACK)
+            y_gate = snap(BASE + Y_GATE)
+            canvas.box("GatPoly", x + poly[0], y_gate - 0.15, x + poly[2], BASE + poly[1] + 0.01)
+            canvas.box("GatPoly", gate - 0.15, y_gate - 0.15, x + poly[2], y_gate + 0.15)
+            canvas.via("Cont", gate, y_gate, 0.16)
+            canvas.box("Metal1", gate - 0.15, y_gate - 0.19, gate + 0.15, y_gate + 0.15)
+            terminals.append(Terminal(device.nets["G"], gate, y_gate))
+            x = snap(x + active[2] + DEVICE_GAP)
+        if first is not None:
+            segments.append((first, x - DEVICE_GAP))
         if kind == "pmos":
-            # one implant over each run of devices, so no notch is left between them
-            for first, bar, last in segments:
-                canvas.box("pSD", first - 0.18, -0.3, last + 0.05, bar + 0.45)
-            canvas.box("NWell", start - 0.31, -0.35, x + 0.1, y_pin - 0.3)
+            # one implant over each run of devices, gate contacts included
+            for left_edge, right_edge in segments:
+                canvas.box("pSD", left_edge - 0.05, BASE + Y_GATE - 0.25, right_edge + 0.18,
+                           BASE + tallest + 0.3)
+            canvas.box("NWell", start - 0.31, BASE + Y_GATE - 0.31, x + 0.1, BASE + tallest + 0.31)
         return x
 
-    def draw_std_group(self, canvas, devices, x, y_pin, terminals):
+    def draw_std_group(self, canvas, devices, x, terminals):
         # rails run through the group; the first micron holds the rail stubs
         start = x
         supply = devices[0].nets["VDD"]
         ground = devices[0].nets["VSS"]
-        terminals.append(Terminal(ground, x + 0.25, 0.0))
-        terminals.append(Terminal(supply, x + 0.75, 3.78))
+        terminals.append(Terminal(ground, x + 0.25, STD_BASE))
+        terminals.append(Terminal(supply, x + 0.75, STD_BASE + 3.78))
         x = x + 1.0
         taken = [x - 0.75, x - 0.25]
         for device in devices:
             cell = self.std_cell(device.model)
-            canvas.place(cell, x, 0.0)
+            canvas.place(cell, x, STD_BASE)
             pins = self.lef[device.model]["pins"]
             wanted = [(pin, net) for pin, net in device.nets.items() if pin not in ("VDD", "VSS")]
             for pin in ("VDD", "VSS"):
@@ -375,11 +388,11 @@ class Drawer:
                 raise SystemExit("layout: no free via spots on the pins of %s" % device.name)
             for (pin, net), spot in zip(wanted, spots):
                 taken.append(spot[0])
-                terminals.append(Terminal(net, spot[0], spot[1]))
+                terminals.append(Terminal(net, spot[0], snap(STD_BASE + spot[1])))
             x = x + self.lef[device.model]["width"]
         end = x + 0.24
-        canvas.box("Metal1", start, -0.22, end, 0.22)
-        canvas.box("Metal1", start, 3.56, end, 4.0)
+        canvas.box("Metal1", start, STD_BASE - 0.22, end, STD_BASE + 0.22)
+        canvas.box("Metal1", start, STD_BASE + 3.56, end, STD_BASE + 4.0)
         return end
 
     def pin_spots(self, pins, x0, taken):
@@ -404,7 +417,7 @@ class Drawer:
                 return True
             index = order[depth]
             for spot in options[index]:
-                if all(abs(spot[0] - other) >= STUB_PITCH - 0.08 for other in used):
+                if all(abs(spot[0] - other) >= TERMINAL_PITCH for other in used):
                     chosen[index] = spot
                     if search(depth + 1, used + [spot[0]]):
                         return True
@@ -452,7 +465,7 @@ class Row:
         self.cell = None
         self.terminals = []
         self.mims = []
-        self.y_pin = 0.0
+        self.top = 0.0
         self.width = 0.0
         self.tracks = {}           # net -> track index
         self.height = 0.0
@@ -464,23 +477,24 @@ class Row:
 def row_width(drawer, devices):
     scratch = drawer.layout.create_cell("scratch")
     canvas = Canvas(drawer.layout, scratch)
-    terminals, y_pin, width, mims = drawer.draw_row(canvas, devices)
+    terminals, top, width, mims = drawer.draw_row(canvas, devices)
     drawer.layout.delete_cell(scratch.cell_index())
     return width
 
 
 def pack_rows(drawer, name, sections, limit):
-    """Packs a cell's sections, in order, into rows no wider than limit."""
+    """Packs a cell's sections, in order, into rows no wider than limit. A section
+    that does not fit in the rest of a row starts the next one if it fits there
+    whole and is short; a longer one fills the rest of the row device by device."""
     rows = []
     current = []
     for title, devices in sections:
-        trial = current + devices
-        if current and row_width(drawer, trial) > limit:
+        if row_width(drawer, current + devices) <= limit:
+            current = current + devices
+            continue
+        if current and len(devices) <= SHORT_SECTION and row_width(drawer, devices) <= limit:
             rows.append(current)
-            current = []
-            trial = list(devices)
-        if row_width(drawer, trial) <= limit:
-            current = trial
+            current = list(devices)
             continue
         for device in devices:
             if current and row_width(drawer, current + [device]) > limit:
@@ -525,8 +539,8 @@ def overlaps(a, b):
     return a[0] <= b[1] and b[0] <= a[1]
 
 
-def assign_slots(rows, preferred):
-    """Metal4 slot of every net that joins rows or leaves at an edge: net -> (index, low, high)."""
+def assign_slots(rows, preferred, ports):
+    """Metal4 slot of every net that joins rows, leaves at an edge or is a port: net -> (index, low, high)."""
     presence = {}
     for index, row in enumerate(rows):
         for net in row_nets(row):
@@ -538,7 +552,7 @@ def assign_slots(rows, preferred):
             low = -1
         if net in TOP:
             high = len(rows)
-        if high > low:
+        if high > low or net in preferred or (net in ports and not across(net)):
             wanted.append((low, high, net))
     occupied = {}                # slot index -> [(low, high)]
 
@@ -605,7 +619,8 @@ def place_mims(row, position, slots):
 
 
 def track_y(row, index):
-    return snap(row.y_pin + 0.9 + index * TRACK_PITCH)
+    # the tracks run over the devices, from the gate contacts' level up
+    return snap(BASE + Y_GATE + index * TRACK_PITCH)
 
 
 def route_row(row, slots, width, buses):
@@ -632,7 +647,7 @@ def route_row(row, slots, width, buses):
         spans[net] = (snap(left), snap(right))
     row.tracks = pack_tracks(spans)
     count = max(row.tracks.values()) + 1 if row.tracks else 0
-    row.height = snap(track_y(row, count - 1) + 0.6 if count else row.y_pin + 0.6)
+    row.height = snap(max(track_y(row, count - 1) + 0.3 if count else 0.0, row.top))
     if row.mims:
         row.height = max(row.height, 4.4)
 
@@ -647,7 +662,11 @@ def route_row(row, slots, width, buses):
             continue
         y = track_y(row, row.tracks[terminal.net])
         canvas.via("Via1", terminal.x, terminal.y)
-        canvas.box("Metal2", terminal.x - WIRE / 2, terminal.y - 0.145, terminal.x + WIRE / 2, y + 0.145)
+        low, high = min(terminal.y, y) - 0.145, max(terminal.y, y) + 0.145
+        if high - low < MIN_STUB:
+            middle = (low + high) / 2
+            low, high = snap(middle - MIN_STUB / 2), snap(middle + MIN_STUB / 2)
+        canvas.box("Metal2", terminal.x - WIRE / 2, low, terminal.x + WIRE / 2, high)
         canvas.via("Via2", terminal.x, y)
 
     # onto the slots
@@ -877,7 +896,7 @@ def main():
         ordered = rows + inputs[::-1] if near_side == "below" else inputs + rows
         for row in ordered:
             row.cell = layout.create_cell("gourd_" + row.name)
-            row.terminals, row.y_pin, row.width, row.mims = drawer.draw_row(
+            row.terminals, row.top, row.width, row.mims = drawer.draw_row(
                 Canvas(layout, row.cell), row.devices)
         return ordered
 
@@ -890,7 +909,7 @@ def main():
     for title, devices in flatten(subckts, stdports, "bitcell", "xcell", dict(by_name[array[0]][1])):
         bit_devices.extend(devices)
     preferred = {"BL": slot_index(CELL_CENTRE - 2.5), "BLB": slot_index(CELL_CENTRE + 2.5)}
-    slots = assign_slots(all_rows, preferred)
+    slots = assign_slots(all_rows, preferred, ports)
     for position, row in enumerate(all_rows):
         row.mim_spots = place_mims(row, position, slots) if row.mims else []
     nslots = 1 + max(index for index, low, high in slots.values())
@@ -947,6 +966,7 @@ def main():
             canvas.via("Via2", x, joint)
             canvas.box("Metal3", x - 0.145, joint - 0.36, x + 0.145, joint + 0.36)
             canvas.via("Via3", x, joint)
+        upper = max(upper, bottom + MIN_STUB)
         canvas.box("Metal4", x - WIRE / 2, bottom, x + WIRE / 2, upper)
         if net in ("VDD", "VSS"):
             rail = Y_VDD if net == "VDD" else Y_VSS
