@@ -2,6 +2,7 @@
 # Run as: klayout -zz -r layout/column.py -rd output=build/gds/column.gds
 # with KLAYOUT_PATH pointing at the kit's klayout folder (the kit's PCells).
 
+import math
 import os
 import re
 import sys
@@ -29,15 +30,18 @@ VIA = 0.19                 # Via1 to Via3 and Via4 size
 VIA_END = 0.05             # metal end-of-line enclosure of a via
 VIA_SIDE = 0.01            # side enclosure, worst of Metal1 and Metal2 to Metal5
 WIRE = 0.2                 # Metal2 to Metal4 width
-STUB_PITCH = 0.5           # Metal4 slots
+SLOT_PITCH = 1.0           # Metal4 slots, wide apart because they run in parallel over many rows
+MIM_REACH = 4.5            # from a MIM capacitor's ground piece to its plate's
 TERMINAL_PITCH = 0.42      # Metal2 stubs of one row
-TRACK_PITCH = 0.48         # Metal3 tracks
+TRACK_PITCH = 0.5          # Metal3 tracks, so stubs of two nets in one column clear by one track
 MIN_STUB = 0.75            # Metal2 and Metal4 pieces, for the area rule
 TRACK_GAP = 0.5            # end-to-end gap of two segments on one track
 GATE_BACK = 0.42           # gate contact before the source column
 Y_GATE = -0.35             # gate contacts below the diffusion
-BASE = 0.6                 # diffusion bottom in a row
-STD_BASE = 0.3             # standard cells' ground rail centre in a row
+N_BASE = 1.6               # NMOS diffusion bottom in a row
+RAIL_DROP = 1.3            # NMOS rail centre below the diffusion, clear of lengthened gate stubs
+P_RAIL = 1.3               # least PMOS rail centre over the PMOS diffusion
+STD_BASE = 0.3             # standard cells' ground rail, on the NMOS rail
 TAP_CLEAR = 0.49           # implant edge before a well tap
 TAP = 0.5                  # substrate and well taps, square, for the implant's area
 GROUP_GAP = 0.5            # between an NMOS group and a PMOS well
@@ -210,10 +214,41 @@ def layer_box(layout, cell, layer):
 
 
 class Terminal:
-    def __init__(self, net, x, y):
+    def __init__(self, net, x, y, tier="n"):
         self.net = net
         self.x = x
         self.y = y
+        self.tier = tier          # n and s stubs lengthen downwards, p upwards
+
+
+class RowDrawing:
+    def __init__(self):
+        self.terminals = []
+        self.rails = []           # [net, y, left, right] of each tier's Metal1 rail
+        self.edges = []           # (lower net, upper net) sharing a stub column
+        self.mims = []
+        self.top = 0.0
+        self.width = 0.0
+        self.p_lowest = 0.0
+        self.lowest = {}          # net -> lowest track
+
+
+def cyclic(edges):
+    """True if the ordering of tracks that the edges ask for has a cycle."""
+    after = {}
+    for lower, upper in edges:
+        after.setdefault(lower, set()).add(upper)
+    state = {}
+
+    def visit(net):
+        state[net] = 1
+        for other in after.get(net, ()):
+            if state.get(other) == 1 or (other not in state and visit(other)):
+                return True
+        state[net] = 2
+        return False
+
+    return any(net not in state and visit(net) for net in list(after))
 
 
 def stub_pad(canvas, x, y):
@@ -254,126 +289,242 @@ class Drawer:
 
     # DEVICE ROW
 
-    def draw_row(self, canvas, devices):
-        """Draws a row's devices; returns terminals, pin line, width and MIM capacitors."""
-        groups = []
-        mims = []
-        for device in devices:
-            if device.kind == "mim":
-                mims.append(device)
-                continue
-            if device.kind == "pmos":
-                key = ("pmos", device.nets["B"])
-            elif device.kind == "nmos":
-                if device.nets["B"] != "VSS":
-                    raise SystemExit("layout: %s has its body on %s, not the substrate"
-                                     % (device.name, device.nets["B"]))
-                key = ("nmos", "VSS")
-            else:
-                key = ("std", device.nets.get("VDD"))
-            # one group a kind and well, in netlist order inside it
-            for group_key, members in groups:
-                if group_key == key:
-                    members.append(device)
-                    break
-            else:
-                groups.append((key, [device]))
+    def geometry(self, device):
+        cell = self.device_cell(device)
+        return (cell, layer_box(self.layout, cell, "Activ"), layer_box(self.layout, cell, "GatPoly"),
+                layer_box(self.layout, cell, "Cont"))
 
-        tallest = TAP
-        for key, members in groups:
-            for device in members:
-                if device.kind in ("nmos", "pmos"):
-                    cell = self.device_cell(device)
-                    tallest = max(tallest, layer_box(self.layout, cell, "Activ")[3])
-        has_std = any(key[0] == "std" for key, members in groups)
-        top = snap(max(BASE + tallest + 0.35, STD_BASE + 4.0 if has_std else 0.0))
+    def offsets(self, device):
+        """Columns of a device's gate, source and drain from its origin."""
+        active = self.geometry(device)[1]
+        return (("G", snap(0.15 - GATE_BACK)), ("S", 0.15), ("D", snap(active[2] - 0.15)))
 
-        terminals = []
-        x = 0.6
-        previous = None
-        for key, members in groups:
-            if previous is not None:
-                x = snap(x + (STD_GAP if "std" in (key[0], previous) else GROUP_GAP))
-            if key[0] == "std":
-                x = self.draw_std_group(canvas, members, x, terminals)
-            else:
-                x = self.draw_mos_group(canvas, key, members, x, terminals)
-            previous = key[0]
-        x = snap(x + 0.6)
-        return terminals, top, x, mims
-
-    def draw_mos_group(self, canvas, key, devices, x, terminals):
-        kind, body = key
-        tap = None if kind == "pmos" else self.tap_cell("ptap1")
-        start = x
+    def plan_tier(self, devices, kind, rail, x, columns=None, partners=None, strict=False):
+        """Places one tier from x: [("tap", None, x) or ("device", device, x)], end."""
+        plan = []
         since_tap = None
-        first = None             # left edge of the devices since the last tap
-        segments = []
-        tallest = TAP
         for device in devices:
             if since_tap is None or x - since_tap > TAP_EVERY:
-                if first is not None:
-                    segments.append((first, x - TAP_CLEAR))
-                    first = None
-                # body tap with its via on the tap itself
-                if tap is None:
-                    # the well tap is drawn here: the kit's ntap1 adds a buried layer that
-                    # notches the one the DRC deck generates under a wide well
-                    canvas.box("Activ", x, BASE, x + TAP, BASE + TAP)
-                    canvas.via("Cont", x + TAP / 2, BASE + TAP / 2, 0.16)
-                    canvas.box("Metal1", x + TAP / 2 - 0.08, BASE + 0.1, x + TAP / 2 + 0.08, BASE + TAP - 0.1)
-                else:
-                    canvas.place(tap, x, BASE)
-                tap_x = snap(x + TAP / 2)
-                tap_y = snap(BASE + TAP / 2)
-                stub_pad(canvas, tap_x, tap_y)
-                terminals.append(Terminal(body, tap_x, tap_y))
+                plan.append(("tap", None, x))
                 since_tap = x
                 # the implant of the devices stays clear of an n-type well tap
                 x = snap(x + TAP + (0.94 if kind == "pmos" else 0.55))
-            cell = self.device_cell(device)
-            active = layer_box(self.layout, cell, "Activ")
-            poly = layer_box(self.layout, cell, "GatPoly")
-            contacts = layer_box(self.layout, cell, "Cont")
+            if columns is not None:
+                x = self.aligned(device, rail, x, columns, partners.get(device.name), strict)
+            plan.append(("device", device, x))
+            x = snap(x + self.geometry(device)[1][2] + DEVICE_GAP)
+        return plan, x
+
+    def aligned(self, device, rail, cursor, columns, partner, strict):
+        """First origin from cursor at which every stub of a PMOS either lies on an
+        NMOS stub's column or a terminal pitch clear of all of them; the partner's
+        origin is tried first, so an inverter's halves share their columns."""
+        own = [(offset, device.nets[name]) for name, offset in self.offsets(device)
+               if device.nets[name] != rail]
+
+        def valid(x):
+            for offset, net in own:
+                position = x + offset
+                for column, other in columns:
+                    distance = abs(position - column)
+                    if distance < 0.001:
+                        if strict and net != other:
+                            return False
+                    elif distance < TERMINAL_PITCH - 0.001:
+                        return False
+            return True
+
+        candidates = {cursor}
+        for column, other in columns:
+            for offset, net in own:
+                if column - offset >= cursor:
+                    candidates.add(snap(column - offset))
+        last = max([column for column, other in columns] + [cursor])
+        candidates.add(snap(last + 2 * TERMINAL_PITCH + GATE_BACK))
+        order = sorted(candidates)
+        if partner is not None and partner >= cursor:
+            order = [partner] + order
+        for x in order:
+            if valid(x):
+                return x
+        raise SystemExit("layout: no place for %s in its tier" % device.name)
+
+    def tier_terminals(self, plan, rail, base=0.0):
+        """Stub columns of a tier: [(x, net, via y)]."""
+        result = []
+        for what, device, x in plan:
+            if what != "device":
+                continue
+            contacts = self.geometry(device)[3]
+            for name, offset in self.offsets(device):
+                if device.nets[name] != rail:
+                    y = base + (Y_GATE if name == "G" else contacts[1] + 0.08)
+                    result.append((snap(x + offset), device.nets[name], snap(y)))
+        return result
+
+    def draw_row(self, canvas, devices, p_base=None):
+        """Draws a row: standard cells and NMOS in the lower tier, PMOS in the upper
+        one, each tier on its own Metal1 rail, and the tracks between them."""
+        mims, std, nmos, pmos = [], [], [], []
+        for device in devices:
+            {"mim": mims, "std": std, "nmos": nmos, "pmos": pmos}[device.kind].append(device)
+        for device in nmos:
+            if device.nets["B"] != "VSS":
+                raise SystemExit("layout: %s has its body on %s, not the substrate"
+                                 % (device.name, device.nets["B"]))
+        wells = sorted(set(device.nets["B"] for device in pmos))
+        if len(wells) > 1:
+            raise SystemExit("layout: a row holds PMOS in the wells of %s" % ", ".join(wells))
+        p_rail = wells[0] if wells else None
+
+        drawing = RowDrawing()
+        x = 0.6
+        std_end = None
+        if std:
+            x = self.draw_std_group(canvas, std, x, drawing.terminals)
+            std_end = x
+            x = snap(x + STD_GAP)
+        n_plan, n_end = self.plan_tier(nmos, "nmos", "VSS", x)
+
+        # each PMOS is placed over the latest NMOS that shares a net with it
+        partners = {}
+        for device in pmos:
+            for what, other, ox in n_plan:
+                if what == "device" and set(device.nets[t] for t in "GD") & set(other.nets[t] for t in "GD"):
+                    partners[device.name] = ox
+        columns = self.tier_terminals(n_plan, "VSS", N_BASE)
+        places = [(column, net) for column, net, y in columns]
+        p_plan, p_end = self.plan_tier(pmos, "pmos", p_rail, x, places, partners)
+        edges, lowest = self.crossings(columns, self.tier_terminals(p_plan, p_rail))
+        if cyclic(edges):
+            p_plan, p_end = self.plan_tier(pmos, "pmos", p_rail, x, places, partners, strict=True)
+            edges, lowest = self.crossings(columns, self.tier_terminals(p_plan, p_rail))
+        drawing.edges = edges
+        drawing.lowest = lowest
+
+        n_tall = max([TAP] + [self.geometry(device)[1][3] for device in nmos])
+        p_tall = max([TAP] + [self.geometry(device)[1][3] for device in pmos])
+        p_rail_y = snap(max(p_tall + 0.5, P_RAIL))
+        # the PMOS gate contacts stay clear of the NMOS tier and its well spacing
+        drawing.p_lowest = snap(N_BASE + max(n_tall, 0.46) + 0.97)
+        if std and pmos:
+            drawing.p_lowest = max(drawing.p_lowest, snap(STD_BASE + 4.0 + 0.2 - p_rail_y + 0.15))
+        if p_base is None:
+            p_base = drawing.p_lowest
+
+        n_left = 0.6
+        n_right = max(n_end - DEVICE_GAP + 0.3, std_end or 0.0, n_left + 1.0)
+        if nmos or std:
+            rail_y = snap(N_BASE - RAIL_DROP)
+            self.draw_tier(canvas, n_plan, "nmos", "VSS", N_BASE, rail_y, drawing.terminals, "n")
+            drawing.rails.append(["VSS", rail_y, n_left, snap(n_right)])
+        top = N_BASE + n_tall + 0.35
+        if std:
+            top = max(top, STD_BASE + 4.0 + 0.22)
+        if pmos:
+            rail_y = snap(p_base + p_rail_y)
+            self.draw_tier(canvas, p_plan, "pmos", p_rail, p_base, rail_y, drawing.terminals, "p")
+            drawing.rails.append([p_rail, rail_y, snap(x - 0.3), snap(p_end - DEVICE_GAP + 0.3)])
+            top = max(top, rail_y + 0.15 + 0.3)
+        drawing.top = snap(top)
+        drawing.width = snap(max(n_end, p_end, std_end or 0.0) - DEVICE_GAP + 0.6 + 0.6)
+        drawing.mims = mims
+        return drawing
+
+    def crossings(self, columns, p_terminals):
+        """Pairs (lower net, upper net) whose stubs share a column, and the lowest
+        track of each upper net: the PMOS net's track must lie a track above both
+        the NMOS net's track and its via."""
+        edges = set()
+        lowest = {}
+        for column, net, y in columns:
+            for position, other, other_y in p_terminals:
+                if abs(position - column) < 0.001 and net != other:
+                    edges.add((net, other))
+                    level = int(math.ceil((y - (N_BASE + Y_GATE)) / TRACK_PITCH - 0.001))
+                    lowest[other] = max(lowest.get(other, 0), level + 1)
+        return sorted(edges), lowest
+
+    def draw_tier(self, canvas, plan, kind, rail, base, rail_y, terminals, tier):
+        tap = None if kind == "pmos" else self.tap_cell("ptap1")
+        down = kind == "nmos"
+
+        def strap(column, y):
+            # Metal1 from a contact straight to the tier's rail
+            if down:
+                canvas.box("Metal1", column - 0.08, rail_y, column + 0.08, y)
+            else:
+                canvas.box("Metal1", column - 0.08, y, column + 0.08, rail_y)
+
+        first = None
+        segments = []
+        tallest = TAP
+        x_end = None
+        for what, device, x in plan:
+            if what == "tap":
+                if first is not None:
+                    segments.append((first, x - TAP_CLEAR))
+                    first = None
+                if tap is None:
+                    # the well tap is drawn here: the kit's ntap1 adds a buried layer that
+                    # notches the one the DRC deck generates under a wide well
+                    canvas.box("Activ", x, base, x + TAP, base + TAP)
+                    canvas.via("Cont", x + TAP / 2, base + TAP / 2, 0.16)
+                    canvas.box("Metal1", x + TAP / 2 - 0.08, base + 0.1, x + TAP / 2 + 0.08, base + TAP - 0.1)
+                else:
+                    canvas.place(tap, x, base)
+                strap(snap(x + TAP / 2), snap(base + TAP / 2))
+                continue
+            cell, active, poly, contacts = self.geometry(device)
             tallest = max(tallest, active[3])
-            canvas.place(cell, x, BASE)
+            canvas.place(cell, x, base)
             if first is None:
                 first = x - GATE_BACK - 0.15
-            left = x + 0.15
-            right = x + active[2] - 0.15
-            y_contact = snap(BASE + (contacts[1] + contacts[3]) / 2)
-            for name, column in (("S", left), ("D", right)):
-                stub_pad(canvas, column, y_contact)
-                terminals.append(Terminal(device.nets[name], column, y_contact))
+            # vias on the lowest contact, which keeps the NMOS stubs short of the PMOS ones
+            y_contact = snap(base + contacts[1] + 0.08)
+            for name, offset in self.offsets(device)[1:]:
+                column = snap(x + offset)
+                if device.nets[name] == rail:
+                    strap(column, y_contact)
+                else:
+                    stub_pad(canvas, column, y_contact)
+                    terminals.append(Terminal(device.nets[name], column, y_contact, tier))
 
             # gate: poly down past the diffusion, then back to a contact before the source
-            gate = snap(left - GATE_BACK)
-            y_gate = snap(BASE + Y_GATE)
-            canvas.box("GatPoly", x + poly[0], y_gate - 0.15, x + poly[2], BASE + poly[1] + 0.01)
+            gate = snap(x + self.offsets(device)[0][1])
+            y_gate = snap(base + Y_GATE)
+            canvas.box("GatPoly", x + poly[0], y_gate - 0.15, x + poly[2], base + poly[1] + 0.01)
             canvas.box("GatPoly", gate - 0.15, y_gate - 0.15, x + poly[2], y_gate + 0.15)
             canvas.via("Cont", gate, y_gate, 0.16)
             canvas.box("Metal1", gate - 0.15, y_gate - 0.19, gate + 0.15, y_gate + 0.15)
-            terminals.append(Terminal(device.nets["G"], gate, y_gate))
-            x = snap(x + active[2] + DEVICE_GAP)
+            if device.nets["G"] == rail:
+                strap(gate, y_gate)
+            else:
+                terminals.append(Terminal(device.nets["G"], gate, y_gate, tier))
+            x_end = x + active[2]
+        if not plan:
+            return
+        x_start = plan[0][2]
         if first is not None:
-            segments.append((first, x - DEVICE_GAP))
+            segments.append((first, x_end))
+        left = min(x_start, plan[0][2] - GATE_BACK - 0.15)
+        canvas.box("Metal1", left - 0.3, rail_y - 0.15, (x_end or x_start + TAP) + 0.3, rail_y + 0.15)
         if kind == "pmos":
             # one implant over each run of devices, gate contacts included
             for left_edge, right_edge in segments:
-                canvas.box("pSD", left_edge - 0.05, BASE + Y_GATE - 0.25, right_edge + 0.18,
-                           BASE + tallest + 0.3)
-            canvas.box("NWell", start - 0.31, BASE + Y_GATE - 0.31, x + 0.1, BASE + tallest + 0.31)
-        return x
+                canvas.box("pSD", left_edge - 0.05, base + Y_GATE - 0.25, right_edge + 0.18,
+                           base + tallest + 0.3)
+            canvas.box("NWell", x_start - 0.31, base + Y_GATE - 0.31, (x_end or x_start + TAP) + 0.65,
+                       base + tallest + 0.31)
 
     def draw_std_group(self, canvas, devices, x, terminals):
         # rails run through the group; the first micron holds the rail stubs
         start = x
         supply = devices[0].nets["VDD"]
         ground = devices[0].nets["VSS"]
-        terminals.append(Terminal(ground, x + 0.25, STD_BASE))
-        terminals.append(Terminal(supply, x + 0.75, STD_BASE + 3.78))
+        terminals.append(Terminal(supply, x + 0.75, STD_BASE + 3.78, "s"))
         x = x + 1.0
-        taken = [x - 0.75, x - 0.25]
+        taken = [x - 0.25]
         for device in devices:
             cell = self.std_cell(device.model)
             canvas.place(cell, x, STD_BASE)
@@ -388,7 +539,7 @@ class Drawer:
                 raise SystemExit("layout: no free via spots on the pins of %s" % device.name)
             for (pin, net), spot in zip(wanted, spots):
                 taken.append(spot[0])
-                terminals.append(Terminal(net, spot[0], snap(STD_BASE + spot[1])))
+                terminals.append(Terminal(net, spot[0], snap(STD_BASE + spot[1]), "s"))
             x = x + self.lef[device.model]["width"]
         end = x + 0.24
         canvas.box("Metal1", start, STD_BASE - 0.22, end, STD_BASE + 0.22)
@@ -472,12 +623,25 @@ class Row:
         self.y = 0.0
         self.shared = False
         self.mim_spots = []
+        self.rails = []
+        self.edges = []
+        self.p_lowest = 0.0
+
+    def take(self, drawing):
+        self.terminals = drawing.terminals
+        self.top = drawing.top
+        self.width = drawing.width
+        self.mims = drawing.mims
+        self.rails = drawing.rails
+        self.edges = drawing.edges
+        self.lowest = drawing.lowest
+        self.p_lowest = drawing.p_lowest
 
 
 def row_width(drawer, devices):
     scratch = drawer.layout.create_cell("scratch")
     canvas = Canvas(drawer.layout, scratch)
-    terminals, top, width, mims = drawer.draw_row(canvas, devices)
+    width = drawer.draw_row(canvas, devices).width
     drawer.layout.delete_cell(scratch.cell_index())
     return width
 
@@ -488,16 +652,21 @@ def pack_rows(drawer, name, sections, limit):
     whole and is short; a longer one fills the rest of the row device by device."""
     rows = []
     current = []
+
+    def fits(devices):
+        # one MIM capacitor a row, over the row's free slot positions
+        return row_width(drawer, devices) <= limit and sum(d.kind == "mim" for d in devices) <= 1
+
     for title, devices in sections:
-        if row_width(drawer, current + devices) <= limit:
+        if fits(current + devices):
             current = current + devices
             continue
-        if current and len(devices) <= SHORT_SECTION and row_width(drawer, devices) <= limit:
+        if current and len(devices) <= SHORT_SECTION and fits(devices):
             rows.append(current)
             current = list(devices)
             continue
         for device in devices:
-            if current and row_width(drawer, current + [device]) > limit:
+            if current and not fits(current + [device]):
                 rows.append(current)
                 current = []
             current.append(device)
@@ -522,17 +691,18 @@ def across(net):
 
 def row_nets(row):
     nets = set(terminal.net for terminal in row.terminals)
+    nets.update(rail[0] for rail in row.rails)
     for mim in row.mims:
         nets.update(mim.nets.values())
     return nets
 
 
 def slot_x(index):
-    return snap(0.6 + index * STUB_PITCH)
+    return snap(0.6 + index * SLOT_PITCH)
 
 
 def slot_index(x):
-    return max(0, int(round((x - 0.6) / STUB_PITCH)))
+    return max(0, int(round((x - 0.6) / SLOT_PITCH)))
 
 
 def overlaps(a, b):
@@ -587,51 +757,63 @@ def assign_slots(rows, preferred, ports):
 NEAR = {"BL", "BLB", "MBL", "MBLB"}
 
 
-def pack_tracks(spans):
-    """Left-edge packing of {net: (left, right)} into track indices."""
+def pack_tracks(spans, edges, lowest):
+    """Left-edge packing of {net: (left, right)} into track indices, each net of an
+    edge (lower, upper) on a lower track than its upper net."""
+    below = {net: set() for net in spans}
+    for lower, upper in edges:
+        if lower in spans and upper in spans:
+            below[upper].add(lower)
     order = sorted(spans.items(), key=lambda item: (item[0] not in NEAR, item[1][0], item[1][1], item[0]))
-    ends = []
     tracks = {}
-    for net, (left, right) in order:
-        for index, end in enumerate(ends):
-            if end + TRACK_GAP <= left:
-                ends[index] = right
+    index = 0
+    while len(tracks) < len(spans):
+        end = None
+        for net, (left, right) in order:
+            if net in tracks or index < lowest.get(net, 0) or \
+                    any(tracks.get(other, index) >= index for other in below[net]):
+                continue
+            if end is None or end + TRACK_GAP <= left:
                 tracks[net] = index
-                break
-        else:
-            ends.append(right)
-            tracks[net] = len(ends) - 1
+                end = right
+        index += 1
+        if index > 4 * len(spans) + 4:
+            raise SystemExit("layout: the tracks of a row cannot be ordered")
     return tracks
 
 
 def place_mims(row, position, slots):
-    """Slot grid positions of a row's MIM capacitors: [(mim, ground slot, plus slot)]."""
-    busy = set(index for index, low, high in slots.values() if low <= position <= high)
+    """Positions of a row's MIM capacitors: [(mim, ground x, plus x)]. Their Metal4
+    pieces may sit halfway between two slots."""
+    busy = [slot_x(index) for index, low, high in slots.values() if low <= position <= high]
+
+    def free(x):
+        return all(abs(x - other) > 0.4 for other in busy)
+
     placed = []
-    start = 0
+    x = 0.6
     for mim in row.mims:
-        index = start
-        while index in busy or index + 9 in busy:
-            index += 1
-        placed.append((mim, index, index + 9))
-        start = index + 11
+        while not (free(x) and free(x + MIM_REACH)):
+            x = snap(x + SLOT_PITCH / 2)
+        placed.append((mim, x, snap(x + MIM_REACH)))
+        x = snap(x + MIM_REACH + SLOT_PITCH)
     return placed
 
 
 def track_y(row, index):
     # the tracks run over the devices, from the gate contacts' level up
-    return snap(BASE + Y_GATE + index * TRACK_PITCH)
+    return snap(N_BASE + Y_GATE + index * TRACK_PITCH)
 
 
-def route_row(row, slots, width, buses):
-    """Draws a row's channel: Metal3 tracks, stubs, vias to the slots and MIM wiring."""
-    canvas = Canvas(row.cell.layout(), row.cell)
+def route_row(drawer, row, slots, width, buses):
+    """Routes a row: Metal3 tracks between the tiers, stubs, the PMOS tier placed
+    over the top track, the rails' vias to their slots and the MIM wiring."""
     points = {}
     for terminal in row.terminals:
         points.setdefault(terminal.net, []).append(terminal.x)
     for mim, ground, plus in row.mim_spots:
-        points.setdefault(mim.nets["MINUS"], []).append(slot_x(ground))
-        points.setdefault(mim.nets["PLUS"], []).append(slot_x(plus))
+        points.setdefault(mim.nets["MINUS"], []).append(ground)
+        points.setdefault(mim.nets["PLUS"], []).append(plus)
     spans = {}
     for net, xs in points.items():
         xs = list(xs)
@@ -645,8 +827,14 @@ def route_row(row, slots, width, buses):
         left, right = min(xs) - 0.145, max(xs) + 0.145
         right = max(right, left + 0.8)
         spans[net] = (snap(left), snap(right))
-    row.tracks = pack_tracks(spans)
+    row.tracks = pack_tracks(spans, row.edges, row.lowest)
     count = max(row.tracks.values()) + 1 if row.tracks else 0
+
+    # the PMOS gate contacts sit on or above the top track, then the row is drawn again there
+    p_base = max(row.p_lowest, snap(track_y(row, count - 1) - Y_GATE) if count else 0.0)
+    row.cell.clear()
+    row.take(drawer.draw_row(Canvas(row.cell.layout(), row.cell), row.devices, p_base))
+    canvas = Canvas(row.cell.layout(), row.cell)
     row.height = snap(max(track_y(row, count - 1) + 0.3 if count else 0.0, row.top))
     if row.mims:
         row.height = max(row.height, 4.4)
@@ -656,28 +844,45 @@ def route_row(row, slots, width, buses):
         y = track_y(row, row.tracks[net])
         canvas.box("Metal3", left, y - WIRE / 2, right, y + WIRE / 2)
 
-    # stubs
+    # stubs, one a column and net
+    stubs = {}
     for terminal in row.terminals:
-        if terminal.net not in row.tracks:
-            continue
-        y = track_y(row, row.tracks[terminal.net])
-        canvas.via("Via1", terminal.x, terminal.y)
-        low, high = min(terminal.y, y) - 0.145, max(terminal.y, y) + 0.145
+        if terminal.net in row.tracks:
+            stubs.setdefault((terminal.x, terminal.net), []).append(terminal)
+    for (x, net), terminals in stubs.items():
+        y = track_y(row, row.tracks[net])
+        ys = [terminal.y for terminal in terminals] + [y]
+        low, high = min(ys) - 0.145, max(ys) + 0.145
         if high - low < MIN_STUB:
-            middle = (low + high) / 2
-            low, high = snap(middle - MIN_STUB / 2), snap(middle + MIN_STUB / 2)
-        canvas.box("Metal2", terminal.x - WIRE / 2, low, terminal.x + WIRE / 2, high)
-        canvas.via("Via2", terminal.x, y)
+            # lengthened away from the other tier
+            if terminals[0].tier == "p":
+                high = snap(low + MIN_STUB)
+            else:
+                low = snap(high - MIN_STUB)
+        for terminal in terminals:
+            canvas.via("Via1", x, terminal.y)
+        canvas.box("Metal2", x - WIRE / 2, low, x + WIRE / 2, high)
+        canvas.via("Via2", x, y)
 
     # onto the slots
     for net in row.tracks:
         if net in slots:
             canvas.via("Via3", slot_x(slots[net][0]), track_y(row, row.tracks[net]))
+    for net, y, left, right in row.rails:
+        if net not in slots:
+            continue
+        x = slot_x(slots[net][0])
+        canvas.box("Metal1", min(left, x - 0.3), y - 0.15, max(right, x + 0.3), y + 0.15)
+        canvas.via("Via1", x, y)
+        canvas.box("Metal2", x - 0.36, y - 0.1, x + 0.36, y + 0.1)
+        canvas.via("Via2", x, y)
+        canvas.box("Metal3", x - 0.36, y - 0.1, x + 0.36, y + 0.1)
+        canvas.via("Via3", x, y)
 
     # MIM capacitors over the row, wired down to their nets' tracks
     centre = snap(row.height / 2)
     for mim, ground_slot, plus_slot in row.mim_spots:
-        ground, plus = slot_x(ground_slot), slot_x(plus_slot)
+        ground, plus = ground_slot, plus_slot
         plate = ground + 1.2
         cap = mim_cell(row.cell.layout(), mim)
         size = layer_box(row.cell.layout(), cap, "TopMetal1")
@@ -896,8 +1101,7 @@ def main():
         ordered = rows + inputs[::-1] if near_side == "below" else inputs + rows
         for row in ordered:
             row.cell = layout.create_cell("gourd_" + row.name)
-            row.terminals, row.top, row.width, row.mims = drawer.draw_row(
-                Canvas(layout, row.cell), row.devices)
+            row.take(drawer.draw_row(Canvas(layout, row.cell), row.devices))
         return ordered
 
     below = build(BELOW, "below")
@@ -914,7 +1118,7 @@ def main():
         row.mim_spots = place_mims(row, position, slots) if row.mims else []
     nslots = 1 + max(index for index, low, high in slots.values())
     width = max([row.width for row in all_rows] + [slot_x(nslots), 2 * CELL_CENTRE + 0.6] +
-                [slot_x(plus) + 0.65 for row in all_rows for mim, ground, plus in row.mim_spots])
+                [plus + 0.65 for row in all_rows for mim, ground, plus in row.mim_spots])
     width = snap(width + 0.6)
     bitcell, x_bl, x_blb = draw_bitcell(layout, drawer, bit_devices, width)
     for net, x in (("BL", x_bl), ("BLB", x_blb)):
@@ -928,7 +1132,7 @@ def main():
             if across(net) and net not in buses:
                 buses[net] = position
     for row in all_rows:
-        route_row(row, slots, width, {net for net, first in buses.items() if all_rows[first] is row})
+        route_row(drawer, row, slots, width, {net for net, first in buses.items() if all_rows[first] is row})
 
     # stack the rows, with the array between the periphery and the monitors
     top = layout.create_cell("column")
@@ -951,8 +1155,12 @@ def main():
     # slots and the ports at the edges; VDD and VSS reach each cell's rails
     labelled = set()
     for net, (index, low, high) in slots.items():
-        ys = [all_rows[r].y + track_y(all_rows[r], all_rows[r].tracks[net])
-              for r in range(max(low, 0), min(high, len(all_rows) - 1) + 1) if net in all_rows[r].tracks]
+        ys = []
+        for r in range(max(low, 0), min(high, len(all_rows) - 1) + 1):
+            row = all_rows[r]
+            if net in row.tracks:
+                ys.append(row.y + track_y(row, row.tracks[net]))
+            ys.extend(row.y + rail[1] for rail in row.rails if rail[0] == net)
         if not ys:
             raise SystemExit("layout: net %s has a slot and no track" % net)
         bottom = 0.0 if low < 0 else min(ys) - 0.145
