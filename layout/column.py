@@ -48,7 +48,7 @@ GROUP_GAP = 0.5            # between an NMOS group and a PMOS well
 STD_GAP = 1.4              # either side of a standard-cell group
 DEVICE_GAP = 0.55          # drain column to the next gate column, one terminal pitch past the diffusion
 SHORT_SECTION = 4          # devices of a section kept in one row
-ROW_MIN = 18.0             # rows may be as wide as the bitcell, and at least this
+ROW_MIN = 17.4             # rows may be as wide as the bitcell, and at least this
 TAP_EVERY = 12.0           # latch-up: a tap at least this often in a group
 
 CELLS = ["bitcell", "precharge", "sense_amp", "write_driver", "transition_detector",
@@ -518,12 +518,12 @@ class Drawer:
                        base + tallest + 0.31)
 
     def draw_std_group(self, canvas, devices, x, terminals):
-        # rails run through the group; the first micron holds the rail stubs
+        # rails run through the group; its first half micron holds the supply's stub
         start = x
         supply = devices[0].nets["VDD"]
         ground = devices[0].nets["VSS"]
-        terminals.append(Terminal(supply, x + 0.75, STD_BASE + 3.78, "s"))
-        x = x + 1.0
+        terminals.append(Terminal(supply, x + 0.25, STD_BASE + 3.78, "s"))
+        x = x + 0.5
         taken = [x - 0.25]
         for device in devices:
             cell = self.std_cell(device.model)
