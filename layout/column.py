@@ -508,7 +508,7 @@ class Drawer:
         if first is not None:
             segments.append((first, x_end))
         left = min(x_start, plan[0][2] - GATE_BACK - 0.15)
-        canvas.box("Metal1", left - 0.3, rail_y - 0.15, (x_end or x_start + TAP) + 0.3, rail_y + 0.15)
+        canvas.box("Metal1", max(0.0, left - 0.3), rail_y - 0.15, (x_end or x_start + TAP) + 0.3, rail_y + 0.15)
         if kind == "pmos":
             # one implant over each run of devices, gate contacts included
             for left_edge, right_edge in segments:
