@@ -66,16 +66,16 @@ Notes on the figures:
 
 The plot shows the checkerboard at tt on the schematic of commit 4d44dc9, before the first writes were made to flip their cells (`benches/checkerboard.sp`, drawn by `tcl/plot.tcl`): writes of rows 15 and 14, reads of both, an idle cycle, then the inverse. Q changes only in the reads that toggle it, and ERR stays low.
 
-The drawn column has its own configuration, `signoff/column.toml` (`signoff run signoff/column.toml`, extracted layout):
+The drawn column has its own configuration, `signoff/column.toml` (`signoff run signoff/column.toml` on commit 8b11c0d, extracted layout):
 
 | Row or check | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | pass | | | | |
-| LVS, Magic and netgen | match | 566 devices, 34 ports | | | | |
-| Area | | 11,275 um2 (18.0 x 625.7 um) | | | | |
-| Bitline capacitance, worse bitline with its monitor input (own row) | at most 25 fF | **41.0** | **39.4** | **42.6** | **40.9** | **40.8** |
+| LVS, Magic and netgen | match | 524 devices, 34 ports | | | | |
+| Area | | 6,411 um2 (18.0 x 356.2 um) | | | | |
+| Bitline capacitance, worse bitline with its monitor input (own row) | at most 25 fF | **34.3** | **33.1** | **35.9** | **34.4** | **34.1** |
 
-The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier and fails LVS. The schematic's bitline is 17.0 fF at tt on the same bench (`signoff sim signoff/column.toml bitline --corner tt --schematic`), 23 fF with the slice's wire estimate.
+The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier and fails LVS. The schematic's bitline is 17.0 fF at tt on the same bench (`signoff sim signoff/column.toml bitline --corner tt --schematic`), 23 fF with the slice's wire estimate. The cells alone put about 26 fF on a drawn bitline, so the row is out of reach with the present cell, and a trial of the slice on the extraction at tt flagged healthy reads and drew 43.0 uW per bitline of monitor power (note Drawn column heavier than its schematic). The figures in the first table therefore all come from the schematic.
 
 ## CI time
 

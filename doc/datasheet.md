@@ -83,14 +83,14 @@ Hold leakage is 15.1 nA per bit at ff_hot (leakage), against the 2 nA stretch ro
 
 ## Area
 
-The drawn column is 18.0 by 625.7 um, 11,275 um2 (`column.area_um2`, `signoff run signoff/column.toml`, extracted layout of this commit). Its strobes and word lines cross it on full-width tracks, so columns abut at an 18.0 um pitch; the macro's 16 columns then take about 0.18 mm2 before the control and the row decoder, which are not drawn. The column passes the kit's DRC deck and matches its schematic (note Drawn column).
+The drawn column is 18.0 by 356.2 um, 6,411 um2 (`column.area_um2`, `signoff run signoff/column.toml` on commit 8b11c0d, extracted layout). Its strobes and word lines cross it on full-width tracks, so columns abut at an 18.0 um pitch; the macro's 16 columns then take about 0.10 mm2 before the control and the row decoder, which are not drawn. The column passes the kit's DRC deck and matches its schematic (note Drawn column).
 
 ![Drawn column](plots/column_layout.png)
 
-The drawn bitlines carry 39 to 43 fF over the five corners against the 23 fF that the monitor was sized for, so no figure of this datasheet is taken on the extraction yet (note Drawn column heavier than its schematic).
+The drawn bitlines carry 33 to 36 fF over the five corners against the 23 fF that the monitor was sized for, and the monitor's switching nets carry tens of fF of wire. A trial of the slice on the extraction at tt flagged healthy reads and drew 43.0 uW per bitline of monitor power, so no figure of this datasheet is taken on the extraction yet (note Drawn column heavier than its schematic).
 
 ## Limitations
 
-- Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is drawn but carries almost twice the bitline capacitance that the monitor was sized for, so it is not simulated in the slice yet.
+- Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is drawn but carries about 1.5 times the bitline capacitance that the monitor was sized for and tens of fF on the monitor's own nets, so it is not simulated in the slice yet.
 - The crossings of process, supply and temperature outside the five corners have not been run on the present design.
 - The monitor power meets its limit at tt by 0.4 %. The trip ratio's spread under mismatch takes 7 of 30 samples outside 1.5 to 2.7 at ss_cold, one of them below 1.

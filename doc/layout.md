@@ -4,15 +4,15 @@
 
 ## Floorplan
 
-The column is 18.0 um wide and 625.7 um tall, 11,275 um2 (`column.area_um2`, LVS of `signoff run signoff/column.toml`). From the bottom:
+The column is 18.0 um wide and 356.2 um tall, 6,411 um2 (`column.area_um2`, LVS of `signoff run signoff/column.toml`). From the bottom:
 
 | Rows | Blocks | Ports at the edge |
 |---|---|---|
-| 14 | write driver, sense amplifier, then two rows of every device on BL or BLB (precharge, the amplifier's input pair, the write pull-downs) | D and Q at the bottom |
+| 7 | write driver, sense amplifier, then one row of every device on BL or BLB (precharge, the amplifier's input pair, the write pull-downs) | D and Q at the bottom |
 | 16 | the bitcell, drawn once and placed 16 times | WL0 to WL15 at the left |
-| 70 | first three rows of every device on a monitor input, then both transition detectors, both pulse detectors and the error register | ERR and VDDM at the top |
+| 30 | two rows of every device on a monitor input, then both transition detectors, both pulse detectors and the error register | ERR and VDDM at the top |
 
-VDD and VSS run the full height. The strobes (PCHB, SAE, WEN, LCLK, ARM, CLR, RD, ECLK) and the word lines each have one Metal3 track over the full width, in the first row that uses them, so that columns abut into the macro's buses. The periphery rows are packed to 18 um, which sets the pitch.
+VDD and VSS run the full height. The strobes (PCHB, SAE, WEN, LCLK, ARM, CLR, RD, ECLK) and the word lines each have one Metal3 track over the full width, in the first row that uses them, so that columns abut into the macro's buses. The periphery rows are packed to 17.4 um, and the error register's flip-flop row, the widest, sets the 18.0 um pitch.
 
 ## Bitcell
 
@@ -20,19 +20,21 @@ The bitcell is drawn by hand from the kit's PCells, 7.1 um of diffusion on a 4.5
 
 ## Rows
 
-Every device with a terminal on BL, BLB or a monitor input is pulled into rows of its own next to the array. The rest of each section of a cell's netlist (the devices under one capitals comment) goes into a row in netlist order, packed with the sections that follow it while the row stays within the pitch. Inside a row the devices are grouped by kind and well: the PMOS of one body net share an NWell with a drawn well tap, the NMOS share a `ptap1`, and the kit's standard cells of the error register sit on their own rails. Devices keep their netlist order inside a group, so the matched pairs (the amplifier's input pair and latch, the two paths of each detector, each replica stack beside the copy it tracks) are side by side in the same orientation.
+Every device with a terminal on BL, BLB or a monitor input is pulled into rows of its own next to the array. The rest of a cell's netlist is packed into rows in netlist order: a section (the devices under one capitals comment) that fits in the rest of a row joins it, a short one (up to four devices) that does not starts the next row, and a longer one fills the row device by device. A row holds at most one MIM capacitor.
 
-Every transistor is one PCell with one gate. Its gate poly runs up past the diffusion and across to a contact half a micron beyond the drain, so source, drain and gate reach the channel on three Metal2 stubs at least 0.5 um apart. The well tap is drawn by the script and not with `ntap1`, whose buried layer notches the one that the DRC deck generates under a wide well.
+Each row has two tiers. The NMOS and the error register's standard cells sit in the lower tier on a Metal1 VSS rail, and the PMOS of one well sit in the upper tier under a Metal1 rail of their well's supply. Devices keep their netlist order in each tier, so the matched pairs (the amplifier's input pair and latch, the two paths of each detector, each replica stack beside the copy it tracks) are side by side in the same orientation. A PMOS is placed over the latest NMOS that shares its gate or drain net, so both halves of an inverter share their gate and drain columns.
+
+Every transistor is one PCell with one gate. Its gate poly runs down past the diffusion and back to a contact 0.42 um before the source, so a device takes 1.35 um and its gate, source and drain columns are 0.42 um apart. A source, drain or gate on its tier's supply goes straight to the rail on Metal1, and so do the taps (a `ptap1` under the NMOS, a well tap drawn by the script in the PMOS well, at least every 12 um). The well tap is not the kit's `ntap1`, whose buried layer notches the one that the DRC deck generates under a wide well.
 
 ## Wiring
 
-Above each row lies a channel of Metal3 tracks, one a net, packed by their extents. Metal2 stubs rise from every terminal to its net's track. The bitlines and monitor inputs take the lowest track of their rows. A net that joins rows, or leaves at an edge, has a Metal4 slot on a 0.5 um grid over the rows it spans; the slots are given out bottom-up, after BL and BLB, which sit under the cells' bitlines with the slots beside them kept empty. The MIM capacitors of the replicas lie over their rows on Metal5 and TopMetal1 and come down to their tracks on short Metal4 pieces at free slot positions. The placement and the tracks are fixed by the script for this column; no router is used.
+Between the tiers lies a channel of Metal3 tracks, one a net, packed by their extents on a 0.5 um pitch. Every other terminal has a Metal2 stub from its contact to its net's track, the NMOS stubs from below and the PMOS stubs from above. Where an NMOS and a PMOS stub share a column they are one stub if they are one net, and otherwise the PMOS net's track lies above both the NMOS net's track and its contact, so the two stubs never meet; the upper tier is placed just over the top track. The bitlines and monitor inputs take the lowest tracks they can. A net that joins rows, or leaves at an edge, has a Metal4 slot on a 1 um grid over the rows it spans, because the slots run side by side over many rows; the slots are given out bottom-up, after BL and BLB, which sit under the cells' bitlines with the slots beside them kept empty. The rails reach their slots through a via stack at the slot. The MIM capacitors of the replicas lie over their rows on Metal5 and TopMetal1 and come down to their tracks on short Metal4 pieces, which may sit halfway between two slots. The placement and the tracks are fixed by the script for this column; no router is used.
 
 ## Checks
 
-`signoff run signoff/column.toml` checks the whole column in the kit's KLayout DRC deck (no violation, density and antenna rules not run), matches it in Magic and netgen against `netlists/column.spice` (566 devices and 34 ports), extracts its capacitance and runs the bitline bench at the five corners. The planted fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier's boundary and must fail LVS.
+`signoff run signoff/column.toml` checks the whole column in the kit's KLayout DRC deck (no violation, density and antenna rules not run), matches it in Magic and netgen against `netlists/column.spice` (524 devices and 34 ports), extracts its capacitance and runs the bitline bench at the five corners. The planted fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier's boundary and must fail LVS.
 
-The drawn bitlines carry 39 to 43 fF against the 23 fF that the monitor was sized for (note Drawn column heavier than its schematic), so the slice still simulates the column's schematic with estimated wire loads, and no row of `signoff/gourd.toml` is judged on the extraction yet.
+The drawn bitlines carry 33 to 36 fF against the 23 fF that the monitor was sized for, and the monitor's switching nets tens of fF. A trial of the slice on the extraction flagged healthy reads and drew 43.0 uW per bitline of monitor power at tt (note Drawn column heavier than its schematic), so the slice still simulates the column's schematic with estimated wire loads, and no row of `signoff/gourd.toml` is judged on the extraction yet.
 
 ![Drawn column](plots/column_layout.png)
 
