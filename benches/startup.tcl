@@ -32,7 +32,7 @@ proc startup_deck {ops scale tclk vectors data} {
     lappend lines "power-up of the slice with a degraded critical cell, scale $scale"
     lappend lines ".include [dict get $env header]"
     lappend lines ".include [dict get $env netlist]"
-    foreach file {netlists/column.spice netlists/slice.spice benches/degraded_cell.spice} {
+    foreach file [::gourd::slicerun::column_files [dict get $env netlist]] {
         lappend lines ".include [file join $root $file]"
     }
     lappend lines ".param tclk=$tclk tramp=$::rampTime tshift=$shift"

@@ -59,3 +59,25 @@ test contents-opposite "the slow-clock contents start the critical cell at 1 and
 test contents-bad-bit "a start value other than 0 or 1 fails" -body {
     ::gourd::slicerun::checkerboard_ic xs xcritical 2
 } -returnCodes error -match glob -result {*not 0 or 1*}
+
+# SCHEMATIC OR EXTRACTED COLUMN
+
+test column-schematic "a netlist without the column keeps its schematic and hierarchical names" -body {
+    set files [::gourd::slicerun::column_files [file join $casesDir netlist_schematic.spice]]
+    list [lindex $files 0] [::gourd::slicerun::column_net xs xsense.hold] \
+        [string match {*v(xs.xcolumn.xcell0.q)=*} [::gourd::slicerun::checkerboard_ic xs xcritical]]
+} -result {netlists/column.spice xs.xcolumn.xsense.hold 1}
+
+test column-extracted "a netlist that holds the column drops its schematic and takes the flat names" -body {
+    set files [::gourd::slicerun::column_files [file join $casesDir netlist_extracted.spice]]
+    set text [::gourd::slicerun::checkerboard_ic xs xcritical]
+    list [expr {"netlists/column.spice" in $files}] [::gourd::slicerun::column_net xs xerr.xff.net5] \
+        [regexp -all {v\(xs\.xcolumn\.xcell[0-9]+_q\)} $text] [string match {*xcolumn.xcell0.q*} $text] \
+        [string match {*v(xcritical.q)=0*} $text]
+} -cleanup {
+    ::gourd::slicerun::column_files [file join $casesDir netlist_schematic.spice]
+} -result {0 xs.xcolumn.xerr_xff_net5 16 0 1}
+
+test column-missing-netlist "a netlist that cannot be read fails" -body {
+    ::gourd::slicerun::column_files [file join $casesDir no_such.spice]
+} -returnCodes error -match glob -result {*cannot read the netlist*}

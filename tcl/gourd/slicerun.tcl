@@ -5,6 +5,7 @@ package require gourd::score
 
 namespace eval ::gourd::slicerun {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable extracted 0
 }
 
 # ENVIRONMENT
@@ -57,7 +58,7 @@ proc ::gourd::slicerun::spiceinit {dir} {
 proc ::gourd::slicerun::checkerboard_ic {prefix critical {criticalBit 0}} {
     set lines {}
     for {set row 0} {$row < 16} {incr row} {
-        lappend lines [state_ic [column_net $prefix xcell$row] [expr {($row + 15) % 2}]]
+        lappend lines [cell_ic [column_net $prefix xcell$row.q] [column_net $prefix xcell$row.qb] [expr {($row + 15) % 2}]]
     }
     for {set column 0} {$column < 15} {incr column} {
         lappend lines [state_ic $prefix.xrow$column [expr {(15 + $column) % 2}]]
@@ -74,7 +75,7 @@ proc ::gourd::slicerun::checkerboard_ic {prefix critical {criticalBit 0}} {
 proc ::gourd::slicerun::opposite_ic {prefix critical {criticalBit 1}} {
     set lines {}
     for {set row 0} {$row < 16} {incr row} {
-        lappend lines [state_ic [column_net $prefix xcell$row] 1]
+        lappend lines [cell_ic [column_net $prefix xcell$row.q] [column_net $prefix xcell$row.qb] 1]
     }
     for {set column 0} {$column < 15} {incr column} {
         lappend lines [state_ic $prefix.xrow$column [expr {(15 + $column) % 2}]]
@@ -85,20 +86,47 @@ proc ::gourd::slicerun::opposite_ic {prefix critical {criticalBit 1}} {
 }
 
 proc ::gourd::slicerun::state_ic {cell bit} {
+    return [cell_ic $cell.q $cell.qb $bit]
+}
+
+proc ::gourd::slicerun::cell_ic {q qb bit} {
     if {$bit ni {0 1}} {
         error "slicerun: cell state '$bit' is not 0 or 1"
     }
     set high "{vdd}"
     if {$bit} {
-        return "+ v($cell.q)=$high v($cell.qb)=0"
+        return "+ v($q)=$high v($qb)=0"
     }
-    return "+ v($cell.q)=0 v($cell.qb)=$high"
+    return "+ v($q)=0 v($qb)=$high"
 }
 
-# A net inside the column. The slice simulates the column's schematic; its
-# extraction is flat and would name xsense.hold as xsense_hold.
+# A net inside the column. The column's extraction is flat and names
+# xsense.hold as xsense_hold.
 proc ::gourd::slicerun::column_net {prefix path} {
+    variable extracted
+    if {$extracted} {
+        return "$prefix.xcolumn.[string map {. _} $path]"
+    }
     return "$prefix.xcolumn.$path"
+}
+
+# The files that a slice deck includes after the signoff netlist. Where that
+# netlist already holds the column (its extraction, once the column is listed
+# with its layout), the column's schematic is left out and the column's inner
+# nets take the extraction's flat names.
+proc ::gourd::slicerun::column_files {netlist} {
+    variable extracted
+    if {[catch {open $netlist} handle]} {
+        error "slicerun: cannot read the netlist $netlist"
+    }
+    set text [read $handle]
+    close $handle
+    set extracted [regexp -nocase -line {^\.subckt\s+column\s} $text]
+    set files {netlists/slice.spice benches/degraded_cell.spice}
+    if {!$extracted} {
+        set files [linsert $files 0 netlists/column.spice]
+    }
+    return $files
 }
 
 # LATCH STATES
@@ -161,7 +189,7 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop 
     lappend lines "degraded-cell slice run, scale $scale"
     lappend lines ".include [dict get $env header]"
     lappend lines ".include [dict get $env netlist]"
-    foreach file {netlists/column.spice netlists/slice.spice benches/degraded_cell.spice} {
+    foreach file [column_files [dict get $env netlist]] {
         lappend lines ".include [file join $root $file]"
     }
     lappend lines ".param tclk=$tclk"
@@ -185,7 +213,11 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop 
     # where gmin stepping fails before source stepping finds it. A nodeset
     # taken from one solved trial lets Newton converge in a few iterations,
     # and the solution itself does not change.
-    lappend lines ".include [file join $root benches/nodeset_trial.spice]"
+    # The nodeset names the schematic's nodes, so an extracted column runs without it.
+    variable extracted
+    if {!$extracted} {
+        lappend lines ".include [file join $root benches/nodeset_trial.spice]"
+    }
     lappend lines ""
     if {$stop eq {}} {
         set stop [expr {([llength $ops] + 0.5) * $tclk + 0.3e-9}]

@@ -33,10 +33,12 @@ A trial switched the slice to the extraction of drawing 5 (commit 8b11c0d) at tt
 | Run | Figure on the extraction | On the schematic |
 |---|---|---|
 | `trip` at tt | healthy 80% to 30% fall 0.634 ns, and ERR already high on the healthy read (scale 1.0), so the search has no trip point | fall 0.369 ns, trip ratio 1.90 |
-| `monpower` at tt | 43.0 uW per bitline (823 fJ of the column's VDDM and 605 fJ of its share of the strobes a read) | 14.94 uW |
+| `monpower` at tt | 43.0 uW per bitline: 823 fJ a read from the column's VDDM, and 605 fJ from the ARM, CLR and ECLK drivers, of which the column is charged a sixteenth | 14.94 uW: 268 fJ and 490 fJ |
 
-So on the drawn column the monitor flags healthy reads and draws three times its power limit. The heavier bitline slows the healthy fall by 1.7 times while the replicas' delay grows less, and the wire on the monitor's switching nets costs most of the energy.
+So on the drawn column the monitor flags healthy reads and draws three times its power limit. The heavier bitline slows the healthy fall by 1.7 times while the replicas' delay grows less, and the wire on the monitor's own switching nets triples the column's VDDM energy.
 
 ## Fix
 
 Not made yet, and the slice keeps simulating the schematic. `bitline_capacitance` and `column_layout` stand in `signoff/pending` with these figures. Two things are needed. First, a drawing of the monitor and its strobes that is dense by hand rather than by the generic rows (shared diffusion, the replicas and their copies in one cluster, CLR and ARM over a few rows), because the monitor power cannot be met with tens of fF on its switching nets. Second, the cell and the monitor centred on the bitline that a drawing of this cell can reach (about 30 fF), either with a shorter cell or by resizing the replicas against the extraction, after which every monitor row is run again on the extraction.
+
+The command benches of the slice (trip, detect, silent and start-up) now read the netlist that signoff hands them: when it holds the column, they leave out the column's schematic, give the column's inner nets their flat extracted names and run without the nodeset, which names the schematic's nodes (`::gourd::slicerun::column_files`, tested in `tests/slicerun.test`). The deck benches' generated initial conditions (`benches/stimulus/contents_*.spice`) and nodesets still name the schematic's nodes, and the slice's 6 fF bitline wire estimate would have to go, before the column can be listed with its layout.
