@@ -99,7 +99,7 @@ At every corner the monitor bench left ERR low for the healthy read and set it f
 ## Open items
 
 - The detector, delay and monitor benches have not been rerun on the current design, so k, s, D, the 3x lead and the block energy above are from the previous cut.
-- The copies' first stages are still at the detector's sizes. Widening them moved the trip point (note Widened replica copies moved the trip point), so the mismatch of the trip ratio is as the design review estimated.
+- The copies' first stages are still at the detector's sizes. Widening them moved the trip point (note Widened replica copies moved the trip point), and two parallel copies of each held the switching points but cost 14 to 20 fJ per column read at tt, over the monitor power (note Matched replica copies broke the monitor power). The low-point copy on the first replica moves the trip ratio at ss_cold most, ahead of the detector's own first stages.
 - The monitor power is 14.95 uW per bitline at tt (`signoff sim signoff/gourd.toml monpower --corner tt` on commit fc9da8e, schematic), against 15. The energy split and the steps that brought it down from 22.6 uW are in the note Monitor power.
 - At 200 MHz (2.5 ns high phase) the checkerboard now gives ERR in all four reads at tt and at ss_cold (`signoff sim signoff/gourd.toml checkerboard --corner tt`, the tclk = 5 ns run), against none before these changes (the same run on the previous cells). The LOW path ends after the capture of a healthy read when the high phase is that short. At 100 MHz the checkerboard gives no flags at tt and ss_cold, and the slow-clock check none at ff_hot. The monitor's timing is budgeted for a high phase of at least 4.75 ns, so ERR is not valid at 200 MHz.
 - The LOW margin is smallest at fs_cold, where gates are fast. It is a margin of gate delays on matched replicas, not a timing budget of its own.

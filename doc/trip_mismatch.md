@@ -1,6 +1,6 @@
 # Trip ratio under mismatch
 
-The block trip search (`benches/blocks/trip_blocks.sp`, a degraded cell in row 15 of the slice's own column with both monitors and the error register, strobes from sources at the slice's timing) was run under 30 fixed-seed mismatch samples at each corner below. The figures come from the schematic, on commit 7eab494, by
+The block trip search (`benches/blocks/trip_blocks.sp`, a degraded cell in row 15 of the slice's own column with both monitors and the error register, strobes from sources at the slice's timing) was run under 30 fixed-seed mismatch samples at each corner below. The figures come from the schematic, on commit 5343094, by
 
     make trip-mismatch
 

@@ -11,3 +11,5 @@ Most of the replica's charge sits in gates that are in inversion at the 0.7 VDDM
 ## Status
 
 The copies are back at the detector's sizes. A widened copy has to be matched to the detector's switching points on `benches/blocks/detector.sp` first (two parallel copies of the drawn stack rather than wider devices), and the replica load and rest level set again on the delay bench, before the trip ratio is centred. Until then the trip ratio's mismatch stays as the design review estimated.
+
+The parallel copies were tried later and hold the switching points, but they cost 14 to 20 fJ per column read that the monitor power does not have (note Matched replica copies broke the monitor power).
