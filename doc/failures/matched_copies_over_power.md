@@ -31,7 +31,7 @@ Each attempt keeps the copies' switching points equal to the detector's by drawi
 
 | Step | Pulse detector | D tt / ss_cold (ps) | Rest tt / ss_cold (V) | Block trip tt / ss_cold | Column VDDM at tt (fJ) | uW per bitline |
 |---|---|---|---|---|---|---|
-| 0 | as drawn (0.7/0.7 um gate capacitors, six skew inverters) | 331 / 361 | 0.825 / 0.715 | 2.13 / 2.30 | 268.2 | 14.94 |
+| 0 | as drawn (0.7/0.7 um gate capacitors, six skew inverters), ss_cold trip from the muted decks above | 331 / 361 | 0.825 / 0.715 | 2.13 / 2.30 | 268.2 | 14.94 |
 | 1a | all four first stages doubled, gate capacitors 0.58/0.58 um | 383 / 420 | 0.855 / 0.739 | | | |
 | 1b | the same, gate capacitors 0.45/0.45 um | 360 / 409 | 0.820 / 0.710 | | | |
 | 1 | the same, gate capacitors 0.5/0.5 um, eight skew inverters | 324 / 340 | 0.833 / 0.721 | 2.06 / 2.12 | 287.9 | 15.93 |
