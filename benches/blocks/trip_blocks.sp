@@ -94,10 +94,17 @@ while $n_s < 7
   set n_s = $&nn
 end
 
+* A search that flagged at every scale, or at none, has no trip point, so it
+* prints no ratio and the row fails
 let ratio = ($rlo + $rhi)/2
+let found = $rlo * $rhi
 let th_ps = $th_s*1e12
 echo "th_ps = $&th_ps"
-echo "trip_ratio = $&ratio"
+if found > 0
+  echo "trip_ratio = $&ratio"
+else
+  echo "trip: no trip point between scales 1.3 and 3.9"
+end
 echo "trip_scale = $hi"
 
 * LOW PATH MARGIN
