@@ -74,3 +74,36 @@ TRIP_MISMATCH_OUT := build/signoff/trip_mismatch
 trip-mismatch:
 	-$(SIGNOFF) sim benches/blocks/trip_mismatch.toml trip_blocks --corner tt,ss_cold --samples 30 -j $(JOBS) --out $(TRIP_MISMATCH_OUT)
 	tclsh tcl/trip_mismatch.tcl $(TRIP_MISMATCH_OUT)/spec doc/trip_mismatch.md "make trip-mismatch"
+
+# ERROR REGISTER CASES, outside CI (note Error register cases)
+.PHONY: err-cases err-eclk-fall err-history err-supplies err-precharge-lead err-dead-cell err-strobes err-strobes-check
+ERR_OUT := build/signoff/err_cases
+FAST_ENDS := ff_cold,ff_hot
+MONITOR_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold,ff_cold,ss_hot
+
+err-cases: err-eclk-fall err-history err-supplies err-precharge-lead err-dead-cell
+
+err-eclk-fall:
+	$(SIGNOFF) sim $(BLOCKS) err_eclk_fall err_flop_hold --corner $(FAST_ENDS) -j $(JOBS) --out $(ERR_OUT)/eclk_fall
+
+err-history: err-strobes-check
+	$(SIGNOFF) sim $(BLOCKS) err_history --corner ff_hot,sf_hot,ss_hot -j $(JOBS) --out $(ERR_OUT)/history
+	$(SIGNOFF) sim $(BLOCKS) err_powerup --corner ss_cold,fs_cold,ff_cold -j $(JOBS) --out $(ERR_OUT)/powerup
+
+err-supplies:
+	$(SIGNOFF) sim $(BLOCKS) err_supplies --corner ff_low_hot,ss_cold,sf_hot,ff_hot,fs_cold,ff_cold -j $(JOBS) --out $(ERR_OUT)/supplies
+
+err-precharge-lead:
+	$(SIGNOFF) sim $(BLOCKS) err_precharge_lead --corner $(MONITOR_CORNERS) -j $(JOBS) --out $(ERR_OUT)/precharge_lead
+
+err-dead-cell:
+	$(SIGNOFF) sim $(BLOCKS) err_dead_cell --corner ff_cold,ss_cold,ff_hot,sf_hot -j $(JOBS) --out $(ERR_OUT)/dead_cell
+
+# Strobe sources of the history benches, generated
+err-strobes:
+	for schedule in history powerup; do tclsh benches/blocks/err_strobes.tcl $$schedule benches/blocks/err_strobes_$$schedule.spice || exit 1; done
+
+err-strobes-check:
+	rm -rf build/err_strobes && mkdir -p build/err_strobes
+	for schedule in history powerup; do tclsh benches/blocks/err_strobes.tcl $$schedule build/err_strobes/err_strobes_$$schedule.spice || exit 1; done
+	for schedule in history powerup; do diff build/err_strobes/err_strobes_$$schedule.spice benches/blocks/err_strobes_$$schedule.spice || exit 1; done
