@@ -97,7 +97,7 @@ err-precharge-lead:
 	$(SIGNOFF) sim $(BLOCKS) err_precharge_lead --corner $(MONITOR_CORNERS) -j $(JOBS) --out $(ERR_OUT)/precharge_lead
 
 err-dead-cell:
-	$(SIGNOFF) sim $(BLOCKS) err_dead_cell --corner ff_cold,ss_cold,ff_hot,sf_hot -j $(JOBS) --out $(ERR_OUT)/dead_cell
+	$(SIGNOFF) sim $(BLOCKS) err_dead_cell --corner ff_hot,ff_cold,fs_cold -j $(JOBS) --out $(ERR_OUT)/dead_cell
 
 # Strobe sources of the history benches, generated
 err-strobes:

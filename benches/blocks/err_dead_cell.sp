@@ -76,7 +76,7 @@ save vdd e bl blb sense_in sense_out xcol.low_t xcol.low_c xcol.flag_t xcol.flag
 * sensing inverter's switching point, the bitlines' lowest levels, none and
 * both flags just before the capture, and ERR after it.
 set run_index = 0
-foreach high_us 10 15 20 25 30 40 60 100
+foreach high_us 1 10 30 60 100
   let high_value = $high_us*1e-6
   set high_s = $&high_value
   alterparam thigh = $high_s

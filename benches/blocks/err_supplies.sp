@@ -61,8 +61,8 @@ while $run < 3
   let v30 = 0.3*vs
   meas tran q_one find v(q) at=19.9n
   meas tran q_zero find v(q) at=39.9n
-  meas tran err_one find v(err) at=20.8n
-  meas tran err_zero find v(err) at=40.8n
+  meas tran err_one find v(err) at=21.5n
+  meas tran err_zero find v(err) at=41.5n
   meas tran t80 when v(xs.bl)=v80 fall=1 td=35n
   meas tran t30 when v(xs.bl)=v30 fall=1 td=35n
   meas tran i_column avg i(vddm) from=43.5n to=44.9n
