@@ -244,9 +244,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R24
      - The error register's replica is precharged by ECLK itself while the capture flip-flop is clocked one inverter later, and the replica's small node reaches the low switching point within tens of ps, so a healthy read with RD still high could raise D of the flip-flop inside its hold window (fast corner, 1.32 V, slow ECLK fall).
      - serious
-     - Not changed. The proposed fix precharges the replica from a clock delayed past the capture.
-     - The checkerboard at the five corners gives no false flag on the changed register (run on commit fc9da8e). An ECLK fall swept from 50 to 400 ps at ff 1.32 V, -40 and 105 C, is not built.
-     - open
+     - Not changed, because the race is not there. The precharge device and the register's clock inverter follow the same ECLK edge, and ``none`` sits two gates behind the replica, so D of the flip-flop rises 123 ps or more after its clock, while the flip-flop's hold window closes 49 to 67 ps before its clock (note Error register cases).
+     - ``make err-eclk-fall`` (``err_eclk_fall`` and ``err_flop_hold``): ECLK's fall from 52 to 595 ps through the control block's driver scaled, ff 1.32 V at -40 and 105 C, D rises 123 to 200 ps after the clock and ERR stays 0 (commit 69e7933, schematic).
+     - fixed
    * - R25
      - The LOW path's delay grew (five stages of three stacked minimum devices, and a replica that swings from the supply to its switching point through a 0.15/1.5 um stack), so at ss 1.08 V the path may not end before the capture and a healthy read would be flagged.
      - serious
@@ -262,9 +262,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R27
      - The inner nodes of the chain's stacked stages are never reset, so the LOW path's delay depends on history (the first read after power-up at -40 C, or after a long low phase at 105 C).
      - medium
-     - Not changed.
-     - The start-up bench gives 2 cycles at the five corners on commit fc9da8e. A long clock-low hold at 105 C is not run.
-     - open
+     - Not changed. A 1 us clock-low hold, or the operating point, slows the LOW path by 7 ps (ff_hot), 39 ps (sf_hot) and 78 ps (ss_hot), which moves ``none`` away from the latest flag, and the healthy read's ``none`` still falls before the capture. After power-up at -40 C the path is within 2 ps of its steady value from the first cycle (note Error register cases).
+     - ``make err-history`` (``err_history`` at ff_hot, sf_hot and ss_hot, ``err_powerup`` at ss_cold, fs_cold and ff_cold), healthy and 3.6x-narrowed cells read in turn, ERR right in every read (commit 69e7933, schematic).
+     - bounded
    * - R28
      - At 200 MHz the 2.5 ns high phase is shorter than the LOW path plus the healthy low crossing, so ERR rises on every read.
      - minor
@@ -274,18 +274,18 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R29
      - ECLK and RD come from the VDD domain into PMOS gates on VDDM, so with VDDM above VDD the replica's precharge device and two others are not fully off and leak.
      - minor
-     - Not changed. The specification names one supply range for both; VDDM is tied to VDD in every bench.
-     - A run with VDDM at 1.32 V and VDD at 1.08 V is not built.
-     - open
+     - Not changed. ERR is right in healthy and 3.6x-narrowed reads of both values with VDDM at 1.32 V and VDD at 1.08 V and the opposite. At ff 105 C the column's static VDDM current is 1.58 uA with VDD at 1.08 V against 0.39 uA with both at 1.32 V, about 1.2 uA from PMOS gates driven from VDD, and under 0.01 uA more at -40 C. VDDM stays tied to VDD in use (note Error register cases).
+     - ``make err-supplies`` (``err_supplies`` on the slice) at ff 1.08 V 105 C, ss_cold and sf_hot (VDDM 1.32 V) and ff_hot, fs_cold and ff 1.32 V -40 C (VDDM 1.08 V) (commit 69e7933, schematic).
+     - bounded
    * - R30
      - The replica pull-down now stops when LOW recovers, so a precharge that starts before the capture could let the replica recover and flag a healthy read.
      - minor
-     - Not changed. CLK's falling edge starts both the precharge and the capture.
-     - Checkerboard at the five corners, no false flag. An ECLK sweep against PCHB is not built.
-     - open
+     - Not changed, because the replica is at 0 V for more than a nanosecond before an early precharge stops its pull-down, and only the off precharge device can lift it (1.8 mV at most before ECLK falls, ss_hot). No healthy read is flagged with PCHB's start from 300 ps before to 300 ps after ECLK's (note Error register cases).
+     - ``make err-precharge-lead`` (``err_precharge_lead``) at tt, ss_cold, ff_hot, sf_hot, fs_cold, ff_cold and ss_hot, nine shifts each, ERR 0 in every read (commit 69e7933, schematic).
+     - fixed
    * - R31
      - With a dead cell and a very long high phase at -40 C, gate leakage of the replica's gate capacitor could take the replica below its switching point, so the dead cell goes unreported. The old register had the same exposure.
      - minor
-     - Not changed.
-     - The slow-clock bench holds a 100 ns high phase at ff_hot with healthy cells only. A dead cell at 10 us to 1 ms is not run.
+     - Not changed in the circuit. The replica does leak, 0.40 V in 10 us and to its switching point near 60 us at ff 1.32 V -40 C, but the dead cell is lost first by the floating bitlines, which pass V_L at 76 us after the pulse detectors' resting replicas have passed V_H (33 us), so no flag sets and the LOW path runs. ERR is 1 up to 60 us at ff_cold, fs_cold and ff_hot and 0 at 100 us at ff_cold (note Dead cell unreported in a 100 us high phase). A fix lies outside the error register. The datasheet's high phase is at most 100 ns.
+     - ``make err-dead-cell`` (``err_dead_cell``, 1 to 100 us) at ff_hot, ff_cold and fs_cold (commit 69e7933, schematic).
      - open

@@ -17,7 +17,7 @@ Every figure below comes from the schematic with estimated wire loads, not from 
 | Input setup to CLK rising | 0.2 | | | ns |
 | Input hold after CLK rising | 0.25 | | | ns |
 
-The high phase must be at least 4.75 ns at any duty cycle, because the monitor's capture of a 3x slow read is budgeted inside it. During a long high phase the bitline that a read leaves high is held by the selected cell at about 0.8 VDD while the other cells of the column leak from it, which stays above the monitor's high switching point. This was simulated with a 100 ns high phase at ff_hot (`benches/slowclock.sp`), which is therefore the longest high phase stated.
+The high phase must be at least 4.75 ns at any duty cycle, because the monitor's capture of a 3x slow read is budgeted inside it. During a long high phase the bitline that a read leaves high is held by the selected cell at about 0.8 VDD while the other cells of the column leak from it, which stays above the monitor's high switching point. This was simulated with a 100 ns high phase at ff_hot (`benches/slowclock.sp`), which is therefore the longest high phase stated. With a dead cell nothing holds either bitline, and ERR = 1 was found with high phases of up to 60 us at ff_hot, fs_cold and ff 1.32 V -40 C, but not at 100 us at ff 1.32 V -40 C, where gate leakage takes both bitlines and the monitors' resting replicas past their switching points (note Dead cell unreported in a 100 us high phase).
 
 ## Ports
 
