@@ -286,6 +286,6 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R31
      - With a dead cell and a very long high phase at -40 C, gate leakage of the replica's gate capacitor could take the replica below its switching point, so the dead cell goes unreported. The old register had the same exposure.
      - minor
-     - Not changed in the circuit. The replica does leak, 0.40 V in 10 us and to its switching point near 60 us at ff 1.32 V -40 C, but the dead cell is lost first by the floating bitlines, which pass V_L at 76 us after the pulse detectors' resting replicas have passed V_H (33 us), so no flag sets and the LOW path runs. ERR is 1 up to 60 us at ff_cold, fs_cold and ff_hot and 0 at 100 us at ff_cold (note Dead cell unreported in a 100 us high phase). A fix lies outside the error register. The datasheet's high phase is at most 100 ns.
+     - Not changed in the circuit. The replica does leak, 0.40 V in 10 us and to its switching point near 60 us at ff 1.32 V -40 C, but the dead cell is lost first by the floating bitlines, which pass V_L at 76 us after the pulse detectors' resting replicas have passed V_H (33 us), so no flag sets and the LOW path runs. ERR is 1 up to 60 us at ff_cold, fs_cold and ff_hot and 0 at 100 us at ff_cold, where with the drawn column's bitline wire the register's own replica is the first to fail (note Dead cell unreported in a 100 us high phase). A fix lies outside the error register. The datasheet's high phase is at most 100 ns.
      - ``make err-dead-cell`` (``err_dead_cell``, 1 to 100 us) at ff_hot, ff_cold and fs_cold (commit 69e7933, schematic).
      - open

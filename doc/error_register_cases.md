@@ -117,10 +117,12 @@ At 105 C the floating bitlines leak into the unselected cells and fall within th
 
 R31 therefore shows a failure at ff_cold with a 100 us high phase, while a 60 us high phase still gives ERR = 1 at the three corners, with `none` already down to 0.70 VDD at ff_cold. A change of the error register alone cannot mend it, because the bitlines themselves pass V_L and the pulse detectors go blind first. The datasheet's high phase is at most 100 ns, three orders of magnitude inside the bound, and the case stays in `signoff/pending`.
 
+With the drawn column's bitline wire in place of the slice's estimate (`signoff sim benches/blocks/blocks.toml err_dead_cell --corner C --at wire=26f`, same commit) the bitlines droop more slowly, and the register's own replica loses the read instead. At ff_cold with a 100 us high phase BL is still at 0.61 V and LOW has not fallen, but `rep` is at 0.577 V against 0.638 V, `none` is low, no flag is set and ERR is 0. At fs_cold it stays 1 up to 100 us (`rep` 0.609 V against 0.596 V). A weak PMOS from VDDM to `rep` gated by `gor` would hold the replica until the chain ends, and would stay off through an early precharge because `gor` trails `go` by the chain's delay. It is an added device whose charge counts against the monitor power's 0.4 % margin, and it was not built or run.
+
 An earlier run of the same circuit with high phases of 10, 15, 20, 25, 30, 40, 60 and 100 us (the deck before the wire parameter and the shorter list) gave the same figures at 10, 30, 60 and 100 us at ff_cold and fs_cold. At ff_cold it gave ERR = 1 at 40 us, with the bitlines at 0.73 V. At ss_cold it was stopped after 40 us, with ERR = 1 and `rep` at 0.96 V against a switching point of 0.52 V.
 
 ## Not run
 
 - The crossings of R25 and R26 are covered by their own runs and are not repeated here.
-- The dead-cell bench was not run with the drawn column's heavier bitline wire (`wire`, 26 fF), which slows the bitlines' droop against the replicas', nor at sf_hot, and at ss_cold only up to 40 us.
+- The dead-cell bench was not run at sf_hot, and at ss_cold only up to 40 us.
 - No case was run under mismatch.
