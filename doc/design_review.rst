@@ -246,7 +246,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Not changed, because the race is not there. The precharge device and the register's clock inverter follow the same ECLK edge, and ``none`` sits two gates behind the replica, so D of the flip-flop rises 123 ps or more after its clock, while the flip-flop's hold window closes 49 to 67 ps before its clock (note Error register cases).
      - ``make err-eclk-fall`` (``err_eclk_fall`` and ``err_flop_hold``): ECLK's fall from 52 to 595 ps through the control block's driver scaled, ff 1.32 V at -40 and 105 C, D rises 123 to 200 ps after the clock and ERR stays 0 (commit 69e7933, schematic).
-     - fixed
+     - bounded
    * - R25
      - The LOW path's delay grew (five stages of three stacked minimum devices, and a replica that swings from the supply to its switching point through a 0.15/1.5 um stack), so at ss 1.08 V the path may not end before the capture and a healthy read would be flagged.
      - serious
@@ -282,7 +282,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - Not changed, because the replica is at 0 V for more than a nanosecond before an early precharge stops its pull-down, and only the off precharge device can lift it (1.8 mV at most before ECLK falls, ss_hot). No healthy read is flagged with PCHB's start from 300 ps before to 300 ps after ECLK's (note Error register cases).
      - ``make err-precharge-lead`` (``err_precharge_lead``) at tt, ss_cold, ff_hot, sf_hot, fs_cold, ff_cold and ss_hot, nine shifts each, ERR 0 in every read (commit 69e7933, schematic).
-     - fixed
+     - bounded
    * - R31
      - With a dead cell and a very long high phase at -40 C, gate leakage of the replica's gate capacitor could take the replica below its switching point, so the dead cell goes unreported. The old register had the same exposure.
      - minor
