@@ -251,13 +251,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The LOW path's delay grew (five stages of three stacked minimum devices, and a replica that swings from the supply to its switching point through a 0.15/1.5 um stack), so at ss 1.08 V the path may not end before the capture and a healthy read would be flagged.
      - serious
      - Not changed; the healthy read's LOW path ends at least 1.77 ns before the capture at the five corners on the block bench (note Monitor power).
-     - Checkerboard and detect at the five corners (commit fc9da8e), no false flag. ss at 105 C and 1.08 V is a crossing and was not run on the changed register.
+     - Checkerboard and detect at the five corners (commit fc9da8e), no false flag. At the ss 1.08 V 105 C crossing (commit 43ab0f5) the checkerboard has no false flag either, but in a 3x read the flag sets 54 ps after the capture and ERR comes from the LOW path alone (note Corner crossings).
      - open
    * - R26
      - The LOW path no longer copies the pulse detector's second replica, so its margin over the latest flag does not track; a cell just above the trip point whose flag sets late could see the LOW path end first and go unreported at a corner where the stacks are fast against the flag (fs or ff, -40 C, 1.32 V), or under mismatch.
      - medium
      - Not changed; the margin is 146 to 418 ps at the five corners on the block bench, from a cut-down deck that is not kept (note Monitor power).
-     - trip, detect and silent at the five corners pass on commit fc9da8e. The margin under mismatch and at the fast cold crossings is not measured.
+     - trip, detect and silent at the five corners pass on commit fc9da8e. At the seven crossings (commit 43ab0f5) the block search's LOW margin is 113 to 333 ps where the flag sets first (113 ps at ff 1.32 V -40 C), and at ss 1.08 V 105 C the LOW path ends first but flags the read itself (note Corner crossings). The margin under mismatch is 94 ps at least at ss_cold (note Trip ratio under mismatch) and is not measured at the crossings.
      - open
    * - R27
      - The inner nodes of the chain's stacked stages are never reset, so the LOW path's delay depends on history (the first read after power-up at -40 C, or after a long low phase at 105 C).

@@ -57,7 +57,11 @@ The figures above use `--at` overrides of the five corners. The block configurat
 | fs_low | fs | 1.08 | -40 | typical |
 | sf_high | sf | 1.32 | 105 | typical |
 
-The same configuration lists the macro's checkerboard, trip and detect, so one command runs them there, for example `signoff sim benches/blocks/blocks.toml trip --corner ff_low_hot,ss_cold_bcs,ff_hot_wcs`. ## Checkerboard at the crossing corners
+The same configuration lists the macro's checkerboard, trip and detect, so one command runs them there, for example `signoff sim benches/blocks/blocks.toml trip --corner ff_low_hot,ss_cold_bcs,ff_hot_wcs`.
+
+## Checkerboard at the crossing corners
+
+These two sections are from the monitor before its energy cut. The next section repeats them on the present monitor.
 
 Schematic, commit 4fb34e1, run as `signoff sim benches/blocks/blocks.toml checkerboard --corner ff_low_hot,ss_cold_bcs,ff_hot_wcs,ss_hot,ff_cold,fs_low,sf_high -j 2`:
 
@@ -84,3 +88,33 @@ Schematic, commit 4fb34e1, run as `signoff sim benches/blocks/blocks.toml detect
 The trip ratio stays inside the 1.7 to 2.4 aim at all three. With the passives at bcs the MIM capacitors are smaller, so the replicas' delay is shorter, and the ratio falls from 2.24 at ss_cold to 1.92.
 
 At ff 1.08 V 105 C the detect search could not make a 3x cell. The degraded cell narrowed 4x, the model's floor of 0.15 um, falls only 2.92 times as slowly as a healthy one there, because the hot, fast pull-down and access devices lose less current to narrowing than at the other corners. This is a limit of the bench's means of slowing the cell, not of the monitor, whose trip ratio there is 1.97. It stays a listed miss until the cell is slowed by a means that reaches 3x at every corner.
+
+## The present monitor at the seven crossings
+
+Schematic, commit 43ab0f5 (the monitor after its energy cut and the error register's new LOW path), run as
+
+    signoff sim benches/blocks/blocks.toml monitor trip_blocks checkerboard trip detect --corner ff_low_hot,ss_cold_bcs,ff_hot_wcs,ss_hot,ff_cold,fs_low,sf_high -j 3
+
+The deck `benches/blocks/trip_blocks.sp` gained its check for a search without a trip point while this run was under way; the figures below are all from searches that found one.
+
+| Figure | ff_low_hot | ss_cold_bcs | ff_hot_wcs | ss_hot | ff_cold | fs_low | sf_high |
+|---|---|---|---|---|---|---|---|
+| Checkerboard bits correct, % | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
+| Checkerboard ERR cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Access, CLK to Q, ns | 1.44 | 1.98 | 1.07 | 2.15 | 0.90 | 1.63 | 1.23 |
+| Healthy 80% to 30% fall, ns | 0.505 | 0.358 | 0.407 | 0.623 | 0.238 | 0.303 | 0.453 |
+| Trip ratio, slice, worse of BL and BLB (`trip`) | 1.85 | 1.76 | 1.95 | 1.77 | 1.86 | 1.98 | 1.87 |
+| Trip ratio, slice, BL / BLB | 1.89 / 1.85 | 1.76 / 1.91 | 1.95 / 1.95 | 1.80 / 1.77 | 1.86 / 1.96 | 1.98 / 2.09 | 1.90 / 1.87 |
+| 3x reads flagged, % (`detect`) | no figure | 100 | 100 | 100 | 100 | 100 | 100 |
+| Flag set before the capture, 3x read, ns (`detect`) | no figure | 0.94 | 2.36 | **-0.05** | 3.07 | 1.72 | 2.08 |
+| Trip ratio, block search (`trip_blocks`) | 1.91 | 2.12 | 2.12 | 1.90 | 1.92 | 2.29 | 2.01 |
+| LOW margin, ps (`trip_blocks`) | 293 | 175 | 296 | no figure | 113 | 153 | 333 |
+| Monitor block bench: healthy, 3x and dead-cell reads right, flag cleared (`monitor`) | yes | yes | yes | yes | yes | yes | yes |
+| Monitor block bench: flag set before the capture, 3x read, ps | 1025 | 525 | 1717 | no figure | 2506 | 1292 | 1439 |
+| Monitor block bench: energy per bitline and read, fJ | 90 | 67 | 172 | 69 | 115 | 71 | 137 |
+
+The checkerboard holds at every crossing, with no false flag, and the slice's trip ratio stays inside the 1.5 to 2.7 window at all seven (1.76 to 1.98), and inside the 1.7 to 2.4 aim.
+
+At ss 1.08 V 105 C the pulse detector's flag comes too late. In the 3x read of `detect` it sets 54 ps after CLK's falling edge, and on the monitor block bench and in the read just above the block search's trip point it does not set before the end of the run. ERR is still raised in every 3x read, by the error register's LOW path: the degraded bitline has not passed V_L when that path ends, so the register flags the read as a dead cell. The trip point there (1.90 on the block search, 1.77 on the slice) is the LOW path's and not the flag's, and the LOW margin has no figure because FLAG never rises first. This is the case that design review R25 and R26 feared from the other side: the LOW path ends later than the flag at this crossing instead of earlier, so no read goes unreported, but the monitor's own comparison has no margin there. It stays listed under `crossings`.
+
+At ff 1.08 V 105 C the detect search again has no 3x cell to read: the degraded cell narrowed 3.6 times falls 2.94 times as slowly as a healthy one, below the 3.0 target, the same limit of the bench as on the earlier monitor.

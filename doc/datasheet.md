@@ -92,5 +92,5 @@ The drawn bitlines carry 33 to 36 fF over the five corners against the 23 fF tha
 ## Limitations
 
 - Every row is met on the schematic only. The specification holds the access, false-flag, detection and loading rows on the extracted column, which is drawn but carries about 1.5 times the bitline capacitance that the monitor was sized for and tens of fF on the monitor's own nets, so it is not simulated in the slice yet.
-- The crossings of process, supply and temperature outside the five corners have not been run on the present design.
+- At the seven crossings of process, supply and temperature outside the five corners (schematic, commit 43ab0f5) every bit reads right with no false flag and the trip ratio is 1.76 to 1.98, but at ss 1.08 V 105 C a 3x read is flagged only through the error register's dead-cell term, because the pulse detector's flag sets just after the capture (note Corner crossings).
 - The monitor power meets its limit at tt by 0.4 %. The trip ratio's spread under mismatch takes 7 of 30 samples outside 1.5 to 2.7 at ss_cold, one of them below 1.
