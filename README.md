@@ -28,7 +28,7 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels abo
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from the whole `.ci/run` on a clean clone of commit a2790f4 (`signoff run signoff/gourd.toml`). The column is drawn, but its extraction is not simulated in the slice yet, so there is no extracted column in this table. A figure in bold misses its limit and stands in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads, from the whole `.ci/run` on a clean clone of commit 43ab0f5 (`signoff run signoff/gourd.toml`), the same figures as on commit a2790f4. The column is drawn, but its extraction is not simulated in the slice yet, so there is no extracted column in this table. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -79,15 +79,16 @@ The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BL
 
 ## CI time
 
-Three whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0:
+Four whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0:
 
 | Commit | Wall time | Core-seconds (user and system) | Other jobs on the machine |
 |---|---|---|---|
 | 1aefdc1 | 1,368 s | 9,353 | about two cores |
 | ee49b14 | 1,993 s | 10,129 | four cores |
 | a2790f4 | 991 s | 7,433 | none |
+| 43ab0f5 | 1,295 s | 8,523 | three cores for the first 16 minutes |
 
-The last run holds the drawn column (`make gds` and `signoff run signoff/column.toml`, about 100 core-seconds) and the operating-point guesses of the slice decks (note CI time), against the 9,000 core-second budget. The slice still simulates the column's schematic, and the model and the sequencer's flow are not built yet; both will add to the figure.
+The last two runs hold the drawn column (`make gds` and `signoff run signoff/column.toml`, about 100 core-seconds) and the operating-point guesses of the slice decks (note CI time), against the 9,000 core-second budget. The circuits and benches of 43ab0f5 run the same slice simulations as a2790f4, so most of its 1,090 core-seconds more are taken to come from the three cores of block benches that ran beside it for its first 16 minutes; that is an estimate, not a measurement. The slice still simulates the column's schematic, and the model and the sequencer's flow are not built yet; both will add to the figure.
 
 ## Commands
 

@@ -67,7 +67,7 @@ Each column has a transition detector and a pulse detector on each bitline and o
 | 3x reads flagged, % | 100 | 100 | 100 | 100 | 100 | detect |
 | Flag set before the capture, 3x read, ns | 2.01 | 0.98 | 2.34 | 1.02 | 2.73 | detect |
 
-All from the whole `.ci/run` on commit a2790f4, schematic. Under 30 fixed-seed mismatch samples the block trip search on the present monitor gave a mean of 2.12 and a sigma of 0.26 at tt (1.56 to 2.53), and a mean of 2.30 and a sigma of 0.51 at ss_cold with 7 of 30 samples outside 1.5 to 2.7 (0.67 to 3.23), so at ss_cold a monitor can miss a 3x cell or flag healthy reads under mismatch (`make trip-mismatch JOBS=7` on commit 7eab494, schematic, note Trip ratio under mismatch). The copies of the detector's first stages are not yet sized for matching.
+All from the whole `.ci/run` on commit 43ab0f5, schematic, with the same figures as on commit a2790f4. Under 30 fixed-seed mismatch samples the block trip search on the present monitor gave a mean of 2.12 and a sigma of 0.26 at tt (1.56 to 2.53), and a mean of 2.30 and a sigma of 0.51 at ss_cold with 7 of 30 samples outside 1.5 to 2.7 (0.67 to 3.23), so at ss_cold a monitor can miss a 3x cell or flag healthy reads under mismatch (`make trip-mismatch JOBS=7` on commit 7eab494, schematic, note Trip ratio under mismatch). The replicas' copies of the detector's first stages, whose mismatch moves the ratio most, could not be sized for matching within the monitor power in three recorded attempts (note Matched replica copies broke the monitor power).
 
 A plain buffer chain sized for a trip ratio of 2 at tt tracks the healthy fall much worse than the replica element: its delay over the healthy fall runs from 0.69 to 1.29 over the five corners against 0.89 to 1.06 for the replica (note Plain buffer beside the replica delay element, block benches).
 
