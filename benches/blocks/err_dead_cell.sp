@@ -24,8 +24,9 @@ veclk eclk0 0 pwl(0 0 5.05n 0 5.15n {vdd} {tfall+0.19n} {vdd} {tfall+0.29n} 0)
 reclk eclk0 eclk 200
 vrd rd0 0 pwl(0 0 0.5n 0 0.6n {vdd})
 rrd rd0 rd 1k
-vwen wen 0 0
-vd d 0 0
+vidle idle 0 0
+rwen idle wen 1k
+rdata idle d 1k
 
 * COLUMN
 * The selected cell's access devices never turn on, so both bitlines float

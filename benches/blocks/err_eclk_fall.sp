@@ -35,8 +35,9 @@ vsae sae0 0 pwl(0 0 6.25n 0 6.35n {vdd} 10.1n {vdd} 10.2n 0 16.25n 0 16.35n {vdd
 rsae sae0 sae 200
 vrd rd0 0 pwl(0 0 4.7n 0 4.8n {vdd})
 rrd rd0 rd 1k
-vwen wen 0 0
-vd d 0 0
+vidle idle 0 0
+rwen idle wen 1k
+rdata idle d 1k
 
 * COLUMN
 * The slice's column with a healthy critical cell in row 15 beside the

@@ -77,7 +77,13 @@ foreach slope_ps 50 400
   let hold_ps = (t_d - t_clock)*1e12
   let q_bit = q_after/vs
   echo "eclk_fall_ps_$slope_index = $slope_ps"
-  echo "hold_ps_$slope_index = $&hold_ps"
+  * A search that never left one end of its range found no hold, so it prints none
+  let moved = ($lo + 400)*(400 - $hi)
+  if moved > 0
+    echo "hold_ps_$slope_index = $&hold_ps"
+  else
+    echo "err_flop_hold: no hold between -400 and 400 ps at an ECLK fall of $slope_ps ps"
+  end
   echo "err_at_hold_$slope_index = $&q_bit"
   let next_index = $slope_index + 1
   set slope_index = $&next_index

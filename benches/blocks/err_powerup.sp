@@ -20,7 +20,8 @@ cwire_bl bl 0 6f
 cwire_blb blb 0 6f
 xa bl blb wla VDD 0 bitcell_degraded scale={scale_a}
 xb bl blb wlb VDD 0 bitcell_degraded scale={scale_b}
-vd d 0 0
+vdata data0 0 0
+rdata data0 d 1k
 
 * STROBE AND OUTPUT LOADS
 * The slice's lumped loads for the other 15 columns

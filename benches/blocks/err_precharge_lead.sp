@@ -26,8 +26,9 @@ veclk eclk0 0 pwl(0 0 5.05n 0 5.15n {vdd} 10.19n {vdd} 10.29n 0 15.05n 0 15.15n 
 reclk eclk0 eclk 200
 vrd rd0 0 pwl(0 0 4.7n 0 4.8n {vdd})
 rrd rd0 rd 1k
-vwen wen 0 0
-vd d 0 0
+vidle idle 0 0
+rwen idle wen 1k
+rdata idle d 1k
 
 * COLUMN
 * The slice's column with a healthy critical cell in row 15 beside the

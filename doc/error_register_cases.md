@@ -126,3 +126,5 @@ An earlier run of the same circuit with high phases of 10, 15, 20, 25, 30, 40, 6
 - The crossings of R25 and R26 are covered by their own runs and are not repeated here.
 - The dead-cell bench was not run at sf_hot, and at ss_cold only up to 40 us.
 - No case was run under mismatch.
+
+The figures above come from runs in which WEN and D were tied to ground by sources with no resistance. They now reach the column through 1 kOhm, which moves no DC level, and `err_flop_hold` prints no hold when its search never leaves one end of its range. After that change `err_flop_hold` at ff_cold gave a hold of -59 and -49 ps at ECLK falls of 50 and 400 ps, and `err_precharge_lead` at tt flagged no healthy read, as before; the other corners were not run again.
