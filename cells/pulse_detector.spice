@@ -1,5 +1,5 @@
 * Pulse detector with replica-bitline delay element
-.subckt pulse_detector PULSE ARM CLR FLAG VDDM VSS
+.subckt pulse_detector PULSE LOW ARM CLR FLAG DONE VDDM VSS
 
 * CLEAR BUFFER
 xc1p clrb CLR VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
@@ -130,8 +130,6 @@ xet2n ex e3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xet2p ex e4 VSS VDDM sg13_lv_pmos w=0.3u l=0.13u
 xeop passed ex VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
 xeon passed ex VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xedp doneb passed VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xedn doneb passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SECOND REPLICA LOW-POINT LOAD
 xelp1 el repf els1 VDDM sg13_lv_pmos w=0.15u l=0.13u
@@ -158,5 +156,18 @@ xf2pa f2s set VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
 xf2pb flagb FLAG f2s VDDM sg13_lv_pmos w=0.6u l=0.13u
 xf2na flagb set VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xf2nb flagb FLAG VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* COMPLETION
+* DONE = passed and not LOW. Once the second replica is past V_H the overlap
+* can no longer open, and LOW low shows that the bitline itself passed V_L,
+* so an idle-bitline pulse that recovers never raises DONE. The inverter and
+* the NOR add about the delay of the set-clear latch, so FLAG has settled
+* when DONE rises.
+xedp doneb passed VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xedn doneb passed VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xdnp1 dns LOW VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u  ; minimum, DONE drives one gate pair
+xdnp2 DONE doneb dns VDDM sg13_lv_pmos w=0.3u l=0.13u
+xdnn1 DONE LOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xdnn2 DONE doneb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 .ends pulse_detector

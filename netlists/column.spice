@@ -30,8 +30,8 @@ xwrite D LCLK WEN BL BLB VDD VSS write_driver
 * MONITORS
 xdetect_t MBL pulse_t low_t VDDM VSS transition_detector
 xdetect_c MBLB pulse_c low_c VDDM VSS transition_detector
-xpulse_t pulse_t ARM CLR flag_t VDDM VSS pulse_detector
-xpulse_c pulse_c ARM CLR flag_c VDDM VSS pulse_detector
-xerr flag_t flag_c low_t low_c RD ECLK ERR VDDM VSS err_register
+xpulse_t pulse_t low_t ARM CLR flag_t done_t VDDM VSS pulse_detector
+xpulse_c pulse_c low_c ARM CLR flag_c done_c VDDM VSS pulse_detector
+xerr flag_t flag_c done_t done_c RD ECLK ERR VDDM VSS err_register
 
 .ends column

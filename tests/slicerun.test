@@ -46,7 +46,7 @@ test contents-critical-one "a critical cell that starts at 1 gives Q at 1 and a 
 test contents-latches "both monitor latches clear, ERR low, the row 15 write latched" -body {
     set text [::gourd::slicerun::checkerboard_ic xs xcritical]
     list [regexp -all {v\(xs\.xcolumn\.flag_[tc]\)=0} $text] \
-        [string match {*v(xs.xcolumn.xerr.xff.net5)=0*} $text] \
+        [string match {*v(xs.xcolumn.xerr.s)={vdd} v(xs.xcolumn.xerr.sb)=0*} $text] \
         [regexp -all {v\(xs\.al[0-3]\)=\{vdd\}} $text] \
         [string match "*v(xs.xcontrol.wex)=0 v(xs.xcontrol.wel)={vdd}*" $text]
 } -result {2 1 4 1}
@@ -71,12 +71,12 @@ test column-schematic "a netlist without the column keeps its schematic and hier
 test column-extracted "a netlist that holds the column drops its schematic and takes the flat names" -body {
     set files [::gourd::slicerun::column_files [file join $casesDir netlist_extracted.spice]]
     set text [::gourd::slicerun::checkerboard_ic xs xcritical]
-    list [expr {"netlists/column.spice" in $files}] [::gourd::slicerun::column_net xs xerr.xff.net5] \
+    list [expr {"netlists/column.spice" in $files}] [::gourd::slicerun::column_net xs xerr.sb] \
         [regexp -all {v\(xs\.xcolumn\.xcell[0-9]+_q\)} $text] [string match {*xcolumn.xcell0.q*} $text] \
         [string match {*v(xcritical.q)=0*} $text]
 } -cleanup {
     ::gourd::slicerun::column_files [file join $casesDir netlist_schematic.spice]
-} -result {0 xs.xcolumn.xerr_xff_net5 16 0 1}
+} -result {0 xs.xcolumn.xerr_sb 16 0 1}
 
 test column-missing-netlist "a netlist that cannot be read fails" -body {
     ::gourd::slicerun::column_files [file join $casesDir no_such.spice]

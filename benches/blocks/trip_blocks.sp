@@ -47,7 +47,7 @@ xbe e_buf e VDD 0 sg13g2_buf_1
 .ic v(xcol.xdetect_c.l1s1)={vdd} v(xcol.xdetect_c.l1s2)={vdd}
 .control
 set num_threads=1
-save vdd bl e xcol.flag_t xcol.xerr.none
+save vdd bl e xcol.flag_t xcol.done_t
 alterparam sc = 1
 reset
 tran 5p 11.2n uic
@@ -107,17 +107,22 @@ else
 end
 echo "trip_scale = $hi"
 
-* LOW PATH MARGIN
+* FLAG AHEAD OF DONE
 * Just above the trip point FLAG sets at the end of the overlap, which is the
-* latest set for a read, so the register's LOW path must fall after it
+* latest set for a read, and DONE must still come after it. Both are
+* measured against the capture, 0.24 ns after the clock falls at 10 ns.
 alterparam sc = $hi
 reset
 tran 5p 11.2n uic
 meas tran vs find v(vdd) at=1n
 let half = 0.5*vs
 meas tran t_flag when v(xcol.flag_t)=half rise=1 td=5n
-meas tran t_none when v(xcol.xerr.none)=half fall=1 td=5n
-let low_margin_ps = (t_none - t_flag)*1e12
-echo "low_margin_ps = $&low_margin_ps"
+meas tran t_done when v(xcol.done_t)=half rise=1 td=5n
+let done_after_flag_ps = (t_done - t_flag)*1e12
+let done_lead_ns = (10.24e-9 - t_done)*1e9
+let flag_lead_ns = (10.24e-9 - t_flag)*1e9
+echo "done_after_flag_ps = $&done_after_flag_ps"
+echo "done_lead_ns = $&done_lead_ns"
+echo "flag_lead_ns = $&flag_lead_ns"
 .endc
 .end

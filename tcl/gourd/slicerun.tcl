@@ -170,10 +170,12 @@ proc ::gourd::slicerun::latch_ic {prefix criticalBit} {
     }
 
     # ERR FLIP-FLOP
-    # Internal nets of the kit's sg13g2_dfrbp_1: net6 and net4 hold the
-    # master, net5 the slave (Q follows it) and net1 and net2 its inverses
-    set flop xerr.xff
-    lappend lines "+ v([column_net $prefix $flop.net6])=$high v([column_net $prefix $flop.net4])=0 v([column_net $prefix $flop.net5])=0 v([column_net $prefix $flop.net2])=$high v([column_net $prefix $flop.net1])=$high"
+    # Master and slave of the error register both hold ERR = 0
+    set master [column_net $prefix xerr.m]
+    set masterb [column_net $prefix xerr.mb]
+    set slave [column_net $prefix xerr.s]
+    set slaveb [column_net $prefix xerr.sb]
+    lappend lines "+ v($master)=$high v($masterb)=0 v($slave)=$high v($slaveb)=0"
     return $lines
 }
 
