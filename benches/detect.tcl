@@ -32,7 +32,8 @@ if {[catch {
     # The critical cell starts with 1, so the first write flips it.
     set ops [concat [lrepeat $::gourd::slicerun::warmup {I}] $::gourd::sequences::detect]
     set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) \
-        eclk v(xs.eclk) flag_t v(xs.xcolumn.flag_t) flag_c v(xs.xcolumn.flag_c)]
+        eclk v(xs.eclk) flag_t v(xs.xcolumn.flag_t) flag_c v(xs.xcolumn.flag_c) \
+        done_t v(xs.xcolumn.done_t) done_c v(xs.xcolumn.done_c)]
     set table [::gourd::slicerun::run detect [::gourd::slicerun::deck $ops $scale 10e-9 $vectors detect.data 1] detect.data]
     set vdd $::env(SIGNOFF_VDD)
     set windows [::gourd::score::windows $table $ops $vdd]
@@ -45,6 +46,8 @@ if {[catch {
     set others 0
     set wrong 0
     set leads {}
+    set doneLeads {}
+    set undone 0
     set times [::gourd::measure::column $table time]
     set n 0
     foreach op $ops window $windows level $err bit $want qLevel $q {
@@ -54,11 +57,17 @@ if {[catch {
             if {$row == 15} {
                 lappend degraded $n
                 lassign $window rise fall end
-                set flag [expr {$bit ? "flag_c" : "flag_t"}]
-                set set [::gourd::measure::crossing $times [::gourd::measure::column $table $flag] [expr {0.5 * $vdd}] rise $rise $end]
+                set side [expr {$bit ? "c" : "t"}]
+                set set [::gourd::measure::crossing $times [::gourd::measure::column $table flag_$side] [expr {0.5 * $vdd}] rise $rise $end]
+                set done [::gourd::measure::crossing $times [::gourd::measure::column $table done_$side] [expr {0.5 * $vdd}] rise $rise $end]
                 set capture [::gourd::measure::crossing $times [::gourd::measure::column $table eclk] [expr {0.5 * $vdd}] fall $rise $end]
                 if {$capture eq {}} { error "detect: no capture edge in cycle $n" }
                 if {$set ne {}} { lappend leads [expr {$capture - $set}] }
+                if {$done ne {} && $done < $capture} {
+                    lappend doneLeads [expr {$capture - $done}]
+                } else {
+                    incr undone
+                }
             } else {
                 lappend healthyReads $n
             }
@@ -83,3 +92,9 @@ if {[llength $leads]} {
     puts [format "lead_ns = %.4f" [expr {1e9 * [::gourd::measure::worst $leads min]}]]
 }
 puts [format "flag_set_reads = %d" [llength $leads]]
+# A degraded read whose DONE has not risen by the capture has no lead, and is
+# counted apart, so the smallest lead is never taken from the finished reads alone
+if {[llength $doneLeads]} {
+    puts [format "done_lead_ns = %.4f" [expr {1e9 * [::gourd::measure::worst $doneLeads min]}]]
+}
+puts [format "done_late_reads = %d" $undone]

@@ -23,8 +23,8 @@ proc flagged {data scale} {
             error "trip: the cell at scale [format %.4f $scale] did not read back the $data written to it"
         }
         dict set ::trials $key $result
-        puts stderr [format "trip: data %d scale %.4f fall %.4f ns err %d" $data $scale \
-            [expr {1e9 * [dict get $result fall]}] [dict get $result err]]
+        puts stderr [format "trip: data %d scale %.4f fall %.4f ns err %d term %s" $data $scale \
+            [expr {1e9 * [dict get $result fall]}] [dict get $result err] [dict get $result term]]
     }
     return [dict get $::trials $key err]
 }
@@ -48,6 +48,7 @@ if {[catch {
         set below($data) [fall $data [dict get $found low]]
         set above($data) [fall $data [dict get $found high]]
         set scaleAt($data) [dict get $found high]
+        set termAt($data) [dict get $::trials [format "%d %.4f" $data $scaleAt($data)] term]
         dict set ratios ratio_$data [::gourd::measure::trip_ratio $below($data) $above($data) $healthy($data)]
     }
     lassign [::gourd::search::worse_ratio $ratios] worst ratio
@@ -62,6 +63,9 @@ foreach data {0 1} {
     puts [format "th_%d_ns = %.4f" $data [expr {1e9 * $healthy($data)}]]
     puts [format "trip_fall_%d_ns = %.4f" $data [expr {0.5e9 * ($below($data) + $above($data))}]]
     puts [format "trip_scale_%d = %.4f" $data $scaleAt($data)]
+    # 1 when FLAG raised ERR at the first flagged scale, 0 when only the
+    # completion term did, so the deadline never stands in for the threshold
+    puts [format "trip_by_flag_%d = %d" $data [expr {$termAt($data) eq "flag"}]]
 }
 puts [format "worse_data = %s" [string index $worst end]]
 puts [format "trials = %d" [dict size $trials]]

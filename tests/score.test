@@ -148,6 +148,22 @@ test wordline-peaks "unselected peaks skip the addressed row's own cycles" -body
 
 # DETECTION
 
+test term-flag "a set flag on either side is the flag term, whatever DONE says" -body {
+    list [::gourd::score::err_term 1 0 1 0] [::gourd::score::err_term 0 1 0 0] [::gourd::score::err_term 0 1 1 1]
+} -result {flag flag flag}
+
+test term-done "no DONE or two DONEs without a flag is the completion term" -body {
+    list [::gourd::score::err_term 0 0 0 0] [::gourd::score::err_term 0 0 1 1]
+} -result {done done}
+
+test term-none "exactly one DONE and no flag raises no term, on either side" -body {
+    list [::gourd::score::err_term 0 0 1 0] [::gourd::score::err_term 0 0 0 1]
+} -result {none none}
+
+test term-garbled "a level other than 0 or 1 fails" -body {
+    ::gourd::score::err_term 0 0 1 0.6
+} -returnCodes error -match glob -result {*'0.6' is not 0 or 1*}
+
 test flagged-all "every degraded read high and every healthy read after it low" -body {
     ::gourd::score::flagged {1 0 1 0} {0 2} {1 3}
 } -result 100.0

@@ -3,7 +3,7 @@ package require gourd::measure
 package require gourd::cycles
 
 namespace eval ::gourd::score {
-    namespace export windows levels access falls wordline_peaks checkerboard flagged
+    namespace export windows levels access falls wordline_peaks checkerboard flagged err_term
     namespace export sense_differential reads
 }
 
@@ -203,6 +203,27 @@ proc ::gourd::score::flagged {err degraded healthy} {
         }
     }
     return [expr {100.0 * $count / [llength $degraded]}]
+}
+
+# ERROR TERM
+
+# Which term of the error condition holds at the capture, from the levels of
+# FLAG_T, FLAG_C, DONE_T and DONE_C there (each 0 or 1): flag when either
+# flag is set, done when the two DONEs agree (no monitor or both finished),
+# and none when neither term holds.
+proc ::gourd::score::err_term {flagT flagC doneT doneC} {
+    foreach level [list $flagT $flagC $doneT $doneC] {
+        if {$level ni {0 1}} {
+            error "score: monitor level '$level' is not 0 or 1"
+        }
+    }
+    if {$flagT || $flagC} {
+        return flag
+    }
+    if {$doneT == $doneC} {
+        return done
+    }
+    return none
 }
 
 # SENSING

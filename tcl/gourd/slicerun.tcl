@@ -322,8 +322,9 @@ set ::gourd::slicerun::warmup 0
 # run stops 1 ns after the read's falling edge, once ERR has been captured.
 # Returns a dict: correct (the read returned data), err (ERR after the
 # read's falling edge), fall (80% to 30% fall of the bitline that
-# discharged, in seconds) and lead (capture minus the set of the flag of
-# that bitline's monitor, in seconds, empty when the flag did not set).
+# discharged, in seconds), lead and done_lead (capture minus the rise of the
+# flag or DONE of that bitline's monitor, in seconds, empty when it did not
+# rise) and term (the error term at the capture, as score::err_term).
 proc ::gourd::slicerun::trial {scale data {tclk 10e-9} {warmup {}}} {
     if {$warmup eq {}} {
         set warmup $::gourd::slicerun::warmup
@@ -332,9 +333,10 @@ proc ::gourd::slicerun::trial {scale data {tclk 10e-9} {warmup {}}} {
         error "slicerun: trial data '$data' is not 0 or 1"
     }
     set ops [concat [lrepeat $warmup {I}] [list [list W 15 $data] {R 15}]]
-    set flag [expr {$data ? "flag_c" : "flag_t"}]
-    set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) \
-        eclk v(xs.eclk) flag v(xs.xcolumn.$flag)]
+    set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) eclk v(xs.eclk)]
+    foreach net {flag_t flag_c done_t done_c} {
+        dict set vectors $net v(xs.xcolumn.$net)
+    }
     set name [format "trial_%s_%.4f" $data $scale]
     set stop [expr {[llength $ops] * $tclk + 1.1e-9}]
     set text [deck $ops $scale $tclk $vectors $name.data [expr {1 - $data}] $stop]
@@ -360,15 +362,28 @@ proc ::gourd::slicerun::trial {scale data {tclk 10e-9} {warmup {}}} {
     set err [::gourd::score::levels $table err $windows $vdd]
     set fall [lindex [::gourd::score::falls $table $ops $windows $vdd] 0 1]
 
-    # LATCH LEAD
+    # LEADS OVER THE CAPTURE
+    # The flag and DONE of the monitor on the bitline that fell
     lassign [lindex $windows $read] rise - end
     set half [expr {0.5 * $vdd}]
-    set set [::gourd::measure::crossing $times [::gourd::measure::column $table flag] $half rise $rise $end]
+    set side [expr {$data ? "c" : "t"}]
     set capture [::gourd::measure::crossing $times [::gourd::measure::column $table eclk] $half fall $rise $end]
     if {$capture eq {}} {
         error "slicerun: no capture edge in the read of $name"
     }
-    set lead [expr {$set eq {} ? {} : $capture - $set}]
+    set leads [dict create]
+    foreach signal {flag done} {
+        set edge [::gourd::measure::crossing $times [::gourd::measure::column $table ${signal}_$side] $half rise $rise $end]
+        dict set leads $signal [expr {$edge eq {} ? {} : $capture - $edge}]
+    }
+
+    # ERROR TERM AT THE CAPTURE
+    set levels {}
+    foreach net {flag_t flag_c done_t done_c} {
+        set value [::gourd::measure::value_at $times [::gourd::measure::column $table $net] $capture]
+        lappend levels [expr {$value > $half ? 1 : 0}]
+    }
+    set term [::gourd::score::err_term {*}$levels]
     return [dict create correct [expr {[lindex $q $read] == $data}] err [lindex $err $read] \
-        fall $fall lead $lead]
+        fall $fall lead [dict get $leads flag] done_lead [dict get $leads done] term $term]
 }
