@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 SEQUENCES := checkerboard readboth monpower slowclock
 SLICES := xs xwith xwithout
 
-.PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean setup-hold trip-mismatch plain-buffer gds
+.PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean setup-hold trip-mismatch plain-buffer gds silent-mismatch
 
 all: stimulus-check test
 
@@ -74,6 +74,14 @@ TRIP_MISMATCH_OUT := build/signoff/trip_mismatch
 trip-mismatch:
 	-$(SIGNOFF) sim benches/blocks/trip_mismatch.toml trip_blocks --corner tt,ss_cold --samples 30 -j $(JOBS) --out $(TRIP_MISMATCH_OUT)
 	tclsh tcl/trip_mismatch.tcl $(TRIP_MISMATCH_OUT)/spec doc/trip_mismatch.md "make trip-mismatch"
+
+# Silent reads under 30 fixed-seed mismatch samples at the slow-cold and
+# slow-fast hot corners, with cells up to the worst sample's trip ratio.
+# No row judges the bench here, so a silent read is printed and listed, and
+# only a run that fails stops the target.
+SILENT_OUT := build/signoff/silent_mismatch
+silent-mismatch:
+	$(SIGNOFF) sim $(BLOCKS) silent_worst --corner ss_cold,sf_hot --samples 30 -j $(JOBS) --out $(SILENT_OUT)
 
 # ERROR REGISTER CASES, outside CI (note Error register cases)
 .PHONY: err-cases err-eclk-fall err-history err-supplies err-precharge-lead err-dead-cell err-strobes err-strobes-check

@@ -19,6 +19,23 @@ set scales {
 }
 set tclk 10e-9
 
+# SLOWEST UNFLAGGED CELLS
+# With the argument 'worst' a mismatch sample reads one of three scales, about
+# 2.7, 3.0 and 3.3 times the corner's healthy fall, the last near the worst
+# trip ratio of the 30-sample block search at ss_cold. Run outside CI.
+set worstScales {
+    ss_cold {2.5 2.86 3.15}
+    sf_hot  {2.95 3.37 3.75}
+}
+set worst [expr {[lindex $argv 0] eq "worst"}]
+if {[llength $argv] > 1 || ([llength $argv] == 1 && !$worst)} {
+    puts stderr "silent: usage: tclsh benches/silent.tcl ?worst?"
+    exit 2
+}
+if {$worst} {
+    set scales $worstScales
+}
+
 if {[catch {
     set run [::gourd::slicerun::environment]
     set corner [dict get $run corner]
@@ -39,8 +56,11 @@ if {[catch {
         }
         set seed $::env(SIGNOFF_SEED)
         set data [expr {$seed % 2}]
-        set scale [lindex [dict get $scales $corner] [expr {($seed / 2) % 2}]]
+        set choices [dict get $scales $corner]
+        set scale [lindex $choices [expr {($seed / 2) % [llength $choices]}]]
         set ops [list [list W 15 $data] {R 15}]
+    } elseif {$worst} {
+        error "the 'worst' reads are for mismatch samples only"
     } else {
         set data 1
         set scale [lindex [dict get $scales $corner] 0]
@@ -101,4 +121,7 @@ if {[llength $unflagged]} {
 puts [format "fall_ns = %.4f" [expr {1e9 * [::gourd::measure::worst $falls max]}]]
 if {!$mismatch} {
     puts [format "fall_ratio = %.3f" [expr {[::gourd::measure::worst $falls max] / $healthy}]]
+}
+if {$mismatch} {
+    puts [format "read_data = %d" $data]
 }
