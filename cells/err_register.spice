@@ -7,26 +7,32 @@ xdtn donetb DONET VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xdcp donecb DONEC VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xdcn donecb DONEC VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
+* DONE AGREEMENT
+* same = DONET xnor DONEC, high when no monitor or both monitors finished
+xsn1 same DONET sn1 VSS sg13_lv_nmos w=0.3u l=0.13u
+xsn2 sn1 donecb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsn3 same donetb sn3 VSS sg13_lv_nmos w=0.3u l=0.13u
+xsn4 sn3 DONEC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsp1 sp1 DONET VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xsp2 sp1 donecb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xsp3 same donetb sp1 VDD sg13_lv_pmos w=0.3u l=0.13u
+xsp4 same DONEC sp1 VDD sg13_lv_pmos w=0.3u l=0.13u
+
 * ERROR CONDITION
-* errb = not (RD and (FLAGT or FLAGC or DONET xnor DONEC)). Exactly one
-* monitor must have finished, so a dead cell, a cell too slow to finish by
-* the capture and two falling bitlines all read as errors. The condition is
-* true at the start of every read, so only the capture may look at it.
-* Minimum devices, because the gate toggles in every read.
+* errb = not (RD and (FLAGT or FLAGC or same)). Exactly one monitor must have
+* finished, so a dead cell, a cell too slow to finish by the capture and two
+* falling bitlines all read as errors. The condition is true at the start of
+* every read, so only the capture may look at it. In a healthy read errb
+* rises when same falls, so same's PMOS sits next to the output, where the
+* stack above it is already charged.
 xen1 errb RD en1 VSS sg13_lv_nmos w=0.3u l=0.13u
 xen2 en1 FLAGT VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xen3 en1 FLAGC VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xen4 en1 DONET en4 VSS sg13_lv_nmos w=0.3u l=0.13u
-xen5 en4 DONEC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xen6 en1 donetb en6 VSS sg13_lv_nmos w=0.3u l=0.13u
-xen7 en6 donecb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xen4 en1 same VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xep1 errb RD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xep2 ep2 FLAGT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xep3 ep3 FLAGC ep2 VDD sg13_lv_pmos w=0.3u l=0.13u
-xep4 ep4 DONET ep3 VDD sg13_lv_pmos w=0.3u l=0.13u
-xep5 ep4 DONEC ep3 VDD sg13_lv_pmos w=0.3u l=0.13u
-xep6 errb donetb ep4 VDD sg13_lv_pmos w=0.3u l=0.13u
-xep7 errb donecb ep4 VDD sg13_lv_pmos w=0.3u l=0.13u
+xep2 ep2 FLAGT VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; three in series
+xep3 ep3 FLAGC ep2 VDD sg13_lv_pmos w=0.45u l=0.13u
+xep4 errb same ep3 VDD sg13_lv_pmos w=0.45u l=0.13u
 
 * CLOCK
 xckp clkb CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -319,7 +319,7 @@ set ::gourd::slicerun::warmup 0
 
 # One search trial: warmup idle cycles, a write of data to the degraded
 # critical cell, which starts with the opposite value, and a read of it. The
-# run stops 1 ns after the read's falling edge, once ERR has been captured.
+# run stops 2.1 ns after the read's falling edge, once ERR has been captured.
 # Returns a dict: correct (the read returned data), err (ERR after the
 # read's falling edge), fall (80% to 30% fall of the bitline that
 # discharged, in seconds), lead and done_lead (capture minus the rise of the
@@ -338,14 +338,16 @@ proc ::gourd::slicerun::trial {scale data {tclk 10e-9} {warmup {}}} {
         dict set vectors $net v(xs.xcolumn.$net)
     }
     set name [format "trial_%s_%.4f" $data $scale]
-    set stop [expr {[llength $ops] * $tclk + 1.1e-9}]
+    set stop [expr {[llength $ops] * $tclk + 2.1e-9}]
     set text [deck $ops $scale $tclk $vectors $name.data [expr {1 - $data}] $stop]
     set table [run $name $text $name.data]
     set vdd [dict get [environment] vdd]
 
     # CYCLE WINDOWS
     # The last window ends where the run stops, so ERR is sampled 50 ps
-    # before that, about 0.9 ns after the capture.
+    # before that. The capture follows the replica wordline's fall, up to
+    # 1.2 ns after CLK falls (ss 1.08 V 105 C), so ERR is sampled 0.8 ns or
+    # more after it.
     set times [::gourd::measure::column $table time]
     set pairs [::gourd::cycles::edges $times [::gourd::measure::column $table clk] $vdd]
     if {[llength $pairs] != [llength $ops]} {
