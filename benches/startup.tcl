@@ -39,7 +39,7 @@ proc startup_deck {ops scale tclk vectors data} {
     lappend lines ".options method=gear reltol=1e-4 rshunt=1e12"
     lappend lines ""
     lappend lines "* SLICE"
-    lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM VDDM 0 slice_core"
+    lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM VDDM 0 slice_core[::gourd::slicerun::core_parameters]"
     lappend lines "xcritical bl blb wlc VDD 0 bitcell_degraded scale=$scale"
     lappend lines ""
     lappend lines "* SUPPLY RAMP"

@@ -4,7 +4,7 @@
 * and is placed by the level above on BL, BLB and WLC. It stands in for the
 * drawn column's row-15 cell, which is held unselected with its word line on
 * VSS and loads the bitlines as a seventeenth cell.
-.subckt slice_core CLK EN WE A0 A1 A2 A3 D Q ERR BL BLB MBL MBLB WLC VDD VDDM VDDMS VSS
+.subckt slice_core CLK EN WE A0 A1 A2 A3 D Q ERR BL BLB MBL MBLB WLC VDD VDDM VDDMS VSS bitline_wire=6f
 
 * CONTROL AND DECODER
 xcontrol CLK EN WE A0 A1 A2 A3 al0 al1 al2 al3 lclk wlen pchb sae wen rd arm clr eclk VDD VSS VDDMS control
@@ -17,9 +17,11 @@ xcolumn BL BLB MBL MBLB wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 w
 * About 40 um of Metal2 at 0.15 fF/um on each bitline, the schematic's
 * estimate. The drawn column carries about 26 fF of wire on each bitline and
 * its monitor input, so this estimate is optimistic until the slice runs on
-* the extraction (note Drawn column heavier than its schematic).
-cwire_bl BL VSS 6f
-cwire_blb BLB VSS 6f
+* the extraction (note Drawn column heavier than its schematic). A slice on
+* the extracted column sets bitline_wire=0, because the extraction already
+* holds the drawn wire.
+cwire_bl BL VSS {bitline_wire}
+cwire_blb BLB VSS {bitline_wire}
 
 * CRITICAL ROW WIRE
 * About 40 um of Metal1 wordline in four pieces, 2 fF and 10 Ohm each

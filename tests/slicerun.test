@@ -78,6 +78,18 @@ test column-extracted "a netlist that holds the column drops its schematic and t
     ::gourd::slicerun::column_files [file join $casesDir netlist_schematic.spice]
 } -result {0 xs.xcolumn.xerr_xff_net5 16 0 1}
 
+test wire-schematic "the slice keeps its bitline wire estimate on the column's schematic" -body {
+    ::gourd::slicerun::column_files [file join $casesDir netlist_schematic.spice]
+    ::gourd::slicerun::core_parameters
+} -result {}
+
+test wire-extracted "the slice drops its bitline wire estimate on the extracted column" -body {
+    ::gourd::slicerun::column_files [file join $casesDir netlist_extracted.spice]
+    ::gourd::slicerun::core_parameters
+} -cleanup {
+    ::gourd::slicerun::column_files [file join $casesDir netlist_schematic.spice]
+} -result { bitline_wire=0}
+
 test column-missing-netlist "a netlist that cannot be read fails" -body {
     ::gourd::slicerun::column_files [file join $casesDir no_such.spice]
 } -returnCodes error -match glob -result {*cannot read the netlist*}

@@ -129,6 +129,13 @@ proc ::gourd::slicerun::column_files {netlist} {
     return $files
 }
 
+# The slice's own instance parameters. The extraction holds the drawn
+# bitline wire, so the slice's estimate is dropped there.
+proc ::gourd::slicerun::core_parameters {} {
+    variable extracted
+    return [expr {$extracted ? " bitline_wire=0" : ""}]
+}
+
 # LATCH STATES
 # Every bench opens in the low phase with a write of the opposite of
 # criticalBit to row 15. The input latches are transparent then and already
@@ -196,7 +203,7 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop 
     lappend lines ".options method=gear reltol=1e-4 rshunt=1e12"
     lappend lines ""
     lappend lines "* SLICE"
-    lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM VDDM 0 slice_core"
+    lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM VDDM 0 slice_core[core_parameters]"
     lappend lines "xcritical bl blb wlc VDD 0 bitcell_degraded scale=$scale"
     lappend lines "vdd VDD 0 {vdd}"
     lappend lines "vddm VDDM 0 {vdd}"
