@@ -9,6 +9,7 @@ SEQUENCES := checkerboard readboth monpower slowclock
 SLICES := xs xwith xwithout
 
 .PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean setup-hold trip-mismatch plain-buffer gds
+.PHONY: extracted-reads wire-scale wire-report
 
 all: stimulus-check test
 
@@ -46,6 +47,24 @@ gds:
 
 clean:
 	rm -rf build/signoff build/stimulus build/gds
+
+# SLICE ON THE EXTRACTED COLUMN, outside CI
+# make wire-scale F=0.5 scales the extracted wire of the monitor's own nets
+# by F and reruns the reads and the trip search on that copy.
+EXTRACTED := benches/extracted/extracted.toml
+EXTRACTED_CORNERS := tt,ss_cold
+F ?= 1
+WIRE_BENCHES ?= wire_reads wire_trip
+
+extracted-reads: gds
+	$(SIGNOFF) sim $(EXTRACTED) reads --corner $(EXTRACTED_CORNERS) -j $(JOBS) --out build/signoff/extracted_reads
+
+wire-scale: gds
+	$(SIGNOFF) sim $(EXTRACTED) $(WIRE_BENCHES) --corner $(EXTRACTED_CORNERS) --at wire_scale=$(F) -j $(JOBS) --out build/signoff/wire_scale_$(F)
+
+wire-report: gds
+	$(SIGNOFF) extract $(EXTRACTED) column
+	tclsh tcl/wire_report.tcl build/extracted/column.spice
 
 # BLOCK BENCHES, outside CI
 BLOCKS := benches/blocks/blocks.toml

@@ -6,3 +6,4 @@ package ifneeded gourd::sequences 1.0 [list source [file join $dir sequences.tcl
 package ifneeded gourd::slicerun 1.0 [list source [file join $dir slicerun.tcl]]
 package ifneeded gourd::post 1.0 [list source [file join $dir post.tcl]]
 package ifneeded gourd::nodeset 1.0 [list source [file join $dir nodeset.tcl]]
+package ifneeded gourd::wire 1.0 [list source [file join $dir wire.tcl]]
