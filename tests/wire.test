@@ -78,3 +78,11 @@ test nets-known "ports and device nodes are nets, models and parameters are not"
     list [expr {"xdetect_t_xn" in $nets}] [expr {"xpulse_t_sider" in $nets}] [expr {"ARM" in $nets}] \
         [expr {"sg13_lv_pmos" in $nets}] [expr {"done_t" in $nets}]
 } -result {1 1 1 0 0}
+
+test nets-present "probed nets that the column holds pass" -body {
+    ::gourd::wire::require_nets [read_case wire_column.spice] {pulse_t xpulse_t_repr}
+} -result {}
+
+test nets-absent "a probed net that the column lacks fails by name" -body {
+    ::gourd::wire::require_nets [read_case wire_column.spice] {pulse_t done_t}
+} -returnCodes error -match glob -result {*net done_t is not in the extracted column*}

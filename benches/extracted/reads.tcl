@@ -48,12 +48,7 @@ proc check_nets {netlist} {
     if {!$::gourd::slicerun::extracted} {
         error "the netlist $netlist holds no extracted column"
     }
-    set nets [::gourd::wire::nets $text column]
-    foreach net [probed_nets] {
-        if {$net ni $nets} {
-            error "net $net is not in the extracted column"
-        }
-    }
+    ::gourd::wire::require_nets $text [probed_nets]
 }
 
 # First crossing of 50% in direction inside from to to, relative to at,

@@ -224,3 +224,13 @@ proc ::gourd::wire::nets {text {name column}} {
     }
     return [lsort [dict keys $result]]
 }
+
+# An error naming the first of names that is no net of subcircuit name.
+proc ::gourd::wire::require_nets {text names {name column}} {
+    set nets [nets $text $name]
+    foreach net $names {
+        if {$net ni $nets} {
+            error "wire: net $net is not in the extracted $name"
+        }
+    }
+}
