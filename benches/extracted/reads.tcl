@@ -71,7 +71,7 @@ proc reads {scale} {
         return [dict get $::runs $key]
     }
     set vdd $::env(SIGNOFF_VDD)
-    set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) eclk v(xs.eclk)]
+    set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) eclk v(xs.eclk) sae v(xs.sae)]
     foreach net [probed_nets] {
         dict set vectors $net "v([::gourd::slicerun::column_net xs $net])"
     }
@@ -96,9 +96,10 @@ proc reads {scale} {
     set q [::gourd::score::levels $table q $windows $vdd]
     set err [::gourd::score::levels $table err $windows $vdd]
     set falls [::gourd::score::falls $table $ops $windows $vdd]
+    set sensed [::gourd::score::sense_differential $table $ops $windows $vdd]
 
     set result [dict create]
-    foreach read {1 3} fall $falls {
+    foreach read {1 3} fall $falls sense $sensed {
         set data [lindex $ops [expr {$read - 1}] 2]
         lassign [lindex $windows $read] rise - end
         set capture [::gourd::measure::crossing $times [::gourd::measure::column $table eclk] [expr {0.5 * $vdd}] fall $rise $end]
@@ -120,7 +121,7 @@ proc reads {scale} {
             }
         }
         dict set result $data [dict create q [lindex $q $read] err [lindex $err $read] \
-            fall [lindex $fall 1] edges $edges traces $traced]
+            fall [lindex $fall 1] dv_sae [lindex $sense 1] edges $edges traces $traced]
     }
     dict set ::runs $key $result
     return $result
@@ -141,8 +142,9 @@ proc report {tag result} {
         puts [format "%s_q = %d" $name [dict get $read q]]
         puts [format "%s_err = %d" $name [dict get $read err]]
         puts [format "%s_fall_ns = %.4f" $name [expr {1e9 * [dict get $read fall]}]]
-        set line [format "reads: %-9s Q %d ERR %d fall %.3f ns" $name [dict get $read q] [dict get $read err] \
-            [expr {1e9 * [dict get $read fall]}]]
+        puts [format "%s_dv_sae_mv = %.1f" $name [expr {1e3 * [dict get $read dv_sae]}]]
+        set line [format "reads: %-9s Q %d ERR %d fall %.3f ns dv_sae %.0f mV" $name [dict get $read q] [dict get $read err] \
+            [expr {1e9 * [dict get $read fall]}] [expr {1e3 * [dict get $read dv_sae]}]]
         dict for {net time} [dict get $read edges] {
             puts [format "%s_%s_seen = %d" $name $net [expr {$time ne {}}]]
             if {$time ne {}} {
