@@ -1,0 +1,52 @@
+# Slice on the extracted column
+
+The slice can run on the drawn column's extraction instead of its schematic. `benches/extracted/extracted.toml` lists the column as one cell with its layout (`build/gds/column.gds`) beside the leaf cells, so signoff extracts it and hands its flat netlist to the command benches in `$SIGNOFF_NETLIST`. The configuration lives outside `signoff/` because it is a working tool, not a sign-off. When the netlist holds the column, `gourd::slicerun` leaves out the column's schematic and the nodeset, gives the column's inner nets their flat names and instantiates `slice_core` with `bitline_wire=0`. The slice's 6 fF bitline estimate is therefore not added on top of the drawn wire. Every deck bench instantiates the slice without the parameter and keeps the 6 fF. `monpower` at tt gives a byte-identical ngspice log before and after that change.
+
+| Target | What it runs |
+|---|---|
+| `make extracted-reads` | the reads bench at tt and ss_cold on the extraction |
+| `make wire-scale F=f` | the reads bench and the trip search at tt and ss_cold on a copy whose monitor wire is scaled by f (`WIRE_BENCHES=wire_trip` runs the search alone) |
+| `make wire-report` | the toggling wire of one column, the scale that brings it to the budget, and the heaviest monitor nets |
+
+All three draw the column first (`make gds`). Each slice run on the extraction takes 1.5 to 2.5 minutes of one core.
+
+## Reads bench
+
+`benches/extracted/reads.tcl` writes 0 into the critical cell, reads it, writes 1 and reads it, and stops 1.1 ns after the last capture. It runs this at scale 1.0 (healthy reads) and searches the degraded cell's scale for a 0-read fall of 3.0 times the healthy fall (regula falsi from 1.0 to 4.0, 3 % tolerance). For every read it prints Q, ERR, the 80 % to 30 % fall, the differential at SAE and, measured from the capture (the falling edge of ECLK, negative before it), the rise of FLAG_T and FLAG_C and the deadline edge. The deadline nets are one list at the top of the bench. On the present design it is the error register's `none` (flat name `xerr_none`), which must fall before the capture. Once the pulse detectors carry DONE outputs, the list becomes `{done_t rise} {done_c rise}`. A probed net that the extracted column does not hold stops the bench with an error naming it. The bench also prints the first rise and fall of the detectors' outputs, the error register's LOW path and both pulse detectors' replicas and overlap nets, for diagnosis.
+
+## Results on the present drawing
+
+Extracted layout, `make extracted-reads` on commit 6bf9a56, repeated by `make wire-scale F=1` on commit f46cca0 with the same figures and the differential at SAE. Times are from the capture, and "never" means that the edge did not come before the run ended, 1.1 ns after the capture.
+
+| Corner | Read | Scale | Fall (ns) | Fall ratio | dV at SAE (mV) | Q | ERR | FLAG_T | FLAG_C | `none` falls |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | healthy 0 | 1.0 | 0.544 | 1 | 310 | 0 | 1 | never | never | never |
+| tt | healthy 1 | 1.0 | 0.560 | 1 | 302 | 1 | 1 | never | never | never |
+| tt | slow 0 | 3.19 | 1.661 | 3.05 | 99 | **1** | 1 | never | never | never |
+| tt | slow 1 | 3.19 | 1.726 | 3.08 | 98 | 1 | 1 | never | never | never |
+| ss_cold | healthy 0 | 1.0 | 0.559 | 1 | 333 | 0 | 1 | never | never | never |
+| ss_cold | healthy 1 | 1.0 | 0.573 | 1 | 322 | 1 | 1 | never | never | never |
+| ss_cold | slow 0 | 2.98 | 1.664 | 2.98 | 103 | 0 | 1 | never | never | never |
+| ss_cold | slow 1 | 2.98 | 1.724 | 3.01 | 101 | 1 | 1 | never | never | never |
+
+On the extraction the monitor reports nothing but its deadline. Every read, healthy or slow, raises ERR, because `none` never falls: the error register's LOW path does not end before the capture (note Error register's LOW path late on the extraction). Neither flag sets in any read, including the 3x reads (note Flag path late on the extraction). The 3x read of a 0 at tt returns 1 with 99 mV of correctly signed differential at SAE (note Wrong 3x read on the extraction). The healthy fall is 0.544 ns at tt against 0.369 ns on the schematic with its 6 fF estimate, because the drawn bitline carries 34.3 fF (note Drawn column heavier than its schematic).
+
+The trip search on the same extraction stops at its first trial at both corners (`make wire-scale F=1 WIRE_BENCHES=wire_trip`, part of the run above): the healthy cell already raises ERR, so there is no trip ratio.
+
+## Monitor wire
+
+The monitor's own nets are every net inside the two transition detectors, the two pulse detectors and the error register (flat names starting `xdetect_t_`, `xdetect_c_`, `xpulse_t_`, `xpulse_c_` and `xerr_`), and the nets between them: `pulse_t`, `pulse_c`, `low_t`, `low_c`, `flag_t` and `flag_c` (and `done_t`, `done_c` once drawn). ERR, the strobes and the supplies are not the monitor's own. BL, BLB, MBL and MBLB are held.
+
+`gourd::wire` scales the column's extracted capacitors for `make wire-scale`. A capacitor is multiplied by f when it touches a monitor net and no held net, so a coupling capacitor between a monitor net and a strobe or a supply scales, and one between a monitor net and a bitline keeps its value, because the trip ratio moves as 1/C_BL and the bitline has its own budget. The bench writes the scaled copy into its run folder and hands it to the slice in place of signoff's netlist. signoff's own `extracted = "path"` key would take the copy as the column's netlist, but it refuses a netlist with less than half of Magic's capacitance, and the budget case is far below that.
+
+The toggling wire of one column is the sum of the total capacitance of every monitor net and of ARM, CLR and ECLK. A coupling capacitor counts once for each counted net it touches, as each of them charges it. On the present drawing (`make wire-report`, and printed again by every `make wire-scale` run, commit f46cca0):
+
+| Quantity | Value |
+|---|---|
+| Monitor and strobe nets counted | 192 |
+| Toggling wire | 962.1 fF |
+| Of it, on capacitors that the scaling holds (strobes to strobes, supplies and other nets) | 33.3 fF |
+| Budget | 55 fF |
+| Scale that brings the toggling wire to the budget | 0.0234 |
+
+## Scaled wire
