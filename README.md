@@ -100,7 +100,7 @@ The measurement code's tests:
 
     make test
 
-`make bench BENCH=detect CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make gds` draws the column into `build/gds/column.gds`, which `signoff run signoff/column.toml` checks. The block benches and the recorded runs outside CI are `make blocks`, `make setup-hold`, `make plain-buffer` and `make trip-mismatch`.
+`make bench BENCH=detect CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make gds` draws the column into `build/gds/column.gds`, which `signoff run signoff/column.toml` checks. The block benches and the recorded runs outside CI are `make blocks`, `make setup-hold`, `make plain-buffer` and `make trip-mismatch`. `make extracted-reads` runs the slice's reads on the drawn column's extraction, and `make wire-scale F=0.5` runs them and the trip search with the monitor's extracted wire scaled by F (note Slice on the extracted column).
 
 ## Requirements
 

@@ -41,4 +41,4 @@ So on the drawn column the monitor flags healthy reads and draws three times its
 
 Not made yet, and the slice keeps simulating the schematic. `bitline_capacitance` and `column_layout` stand in `signoff/pending` with these figures. Two things are needed. First, a drawing of the monitor and its strobes that is dense by hand rather than by the generic rows (shared diffusion, the replicas and their copies in one cluster, CLR and ARM over a few rows), because the monitor power cannot be met with tens of fF on its switching nets. Second, the cell and the monitor centred on the bitline that a drawing of this cell can reach (about 30 fF), either with a shorter cell or by resizing the replicas against the extraction, after which every monitor row is run again on the extraction.
 
-The command benches of the slice (trip, detect, silent and start-up) now read the netlist that signoff hands them: when it holds the column, they leave out the column's schematic, give the column's inner nets their flat extracted names and run without the nodeset, which names the schematic's nodes (`::gourd::slicerun::column_files`, tested in `tests/slicerun.test`). The deck benches' generated initial conditions (`benches/stimulus/contents_*.spice`) and nodesets still name the schematic's nodes, and the slice's 6 fF bitline wire estimate would have to go, before the column can be listed with its layout.
+The command benches of the slice (trip, detect, silent and start-up) now read the netlist that signoff hands them: when it holds the column, they leave out the column's schematic, give the column's inner nets their flat extracted names and run without the nodeset, which names the schematic's nodes (`::gourd::slicerun::column_files`, tested in `tests/slicerun.test`). They also set the slice's bitline wire estimate to zero there, so the drawn wire is not counted twice, and `make extracted-reads` runs them on the present drawing (note Slice on the extracted column). The deck benches' generated initial conditions (`benches/stimulus/contents_*.spice`) and nodesets still name the schematic's nodes, so the deck benches cannot run on the extraction yet.
