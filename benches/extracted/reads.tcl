@@ -16,10 +16,12 @@ set flags {flag_t flag_c}
 
 # Nets whose first rise and fall in each read are printed as well, for the
 # present monitor's diagnosis: both detectors' outputs, the error
-# register's LOW path and the first pulse detector's replicas and overlap.
+# register's LOW path, both pulse detectors' replicas and overlap, and the
+# sense amplifier's latch and set and clear outputs.
 set traces {pulse_t pulse_c low_t low_c xerr_go xerr_gor xerr_rep
             xpulse_t_repr xpulse_t_repf xpulse_t_dlyb xpulse_t_passed xpulse_t_set
-            xpulse_c_repr xpulse_c_repf xpulse_c_dlyb xpulse_c_passed xpulse_c_set}
+            xpulse_c_repr xpulse_c_repf xpulse_c_dlyb xpulse_c_passed xpulse_c_set
+            xsense_outa xsense_outb xsense_setq xsense_clrq xsense_hold}
 
 # The critical cell starts at 1, so both writes flip it.
 set ops {{W 15 0} {R 15} {W 15 1} {R 15}}
