@@ -50,3 +50,19 @@ The toggling wire of one column is the sum of the total capacitance of every mon
 | Scale that brings the toggling wire to the budget | 0.0234 |
 
 ## Scaled wire
+The same reads with the monitor's own wire scaled to the budget case, f = 0.0234, which leaves 55.0 fF of toggling wire (`make wire-scale F=0.0234` on commit f46cca0, extracted layout with scaled monitor wire):
+
+| Corner | Read | Scale | Fall (ns) | Fall ratio | dV at SAE (mV) | Q | ERR | FLAG_T | FLAG_C | `none` falls |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | healthy 0 | 1.0 | 0.551 | 1 | 310 | 0 | 0 | never | never | -2.41 |
+| tt | healthy 1 | 1.0 | 0.556 | 1 | 305 | 1 | **1** | never | -2.70 | -2.31 |
+| tt | slow 0 | 3.25 | 1.672 | 3.03 | 98 | **1** | 1 | -1.65 | never | -0.89 |
+| tt | slow 1 | 3.25 | 1.725 | 3.11 | 98 | 1 | 1 | never | -1.69 | -0.76 |
+| ss_cold | healthy 0 | 1.0 | 0.561 | 1 | 333 | 0 | **1** | -1.77 | never | -1.36 |
+| ss_cold | healthy 1 | 1.0 | 0.570 | 1 | 325 | 1 | **1** | never | -1.80 | -1.19 |
+| ss_cold | slow 0 | 2.99 | 1.684 | 3.00 | 103 | 0 | 1 | -0.32 | never | never |
+| ss_cold | slow 1 | 2.99 | 1.706 | 2.99 | 102 | 1 | 1 | never | -0.38 | never |
+
+With its wire near the budget, the error register's LOW path ends before the capture in every healthy read, and the flags set in every 3x read, 1.65 to 1.69 ns before the capture at tt and 0.32 to 0.38 ns before it at ss_cold (the budget asks for 0.5 ns). The monitor is now too eager, not too late. It flags the healthy read of 1 at tt and both healthy reads at ss_cold, because the healthy fall on the drawn bitline (34.3 fF) is 0.551 ns at tt, 1.49 times the schematic's 0.369 ns on which the replicas were sized, and the bitline's wire is held in the scaling. The read of a 0 at 3x still returns 1 at tt, so that failure does not come from the monitor's wire.
+
+The trip search at f = 0.0234 (same run) gives no ratio. At ss_cold the healthy cell already raises ERR. At tt the read of 0 first raises ERR between scale 1.00 (fall 0.551 ns) and 1.15 (fall 0.634 ns), which is a ratio of about 1.08 by the search's own formula, and the search then stops, because its check of the highest scale, 4.0, reads the 0 back as 1.
