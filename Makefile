@@ -55,12 +55,15 @@ EXTRACTED := benches/extracted/extracted.toml
 EXTRACTED_CORNERS := tt,ss_cold
 F ?= 1
 WIRE_BENCHES ?= wire_reads wire_trip
+empty :=
+space := $(empty) $(empty)
+WIRE_OUT = build/signoff/wire_scale_$(F)_$(subst $(space),_,$(strip $(WIRE_BENCHES)))
 
 extracted-reads: gds
 	$(SIGNOFF) sim $(EXTRACTED) reads --corner $(EXTRACTED_CORNERS) -j $(JOBS) --out build/signoff/extracted_reads
 
 wire-scale: gds
-	$(SIGNOFF) sim $(EXTRACTED) $(WIRE_BENCHES) --corner $(EXTRACTED_CORNERS) --at wire_scale=$(F) -j $(JOBS) --out build/signoff/wire_scale_$(F)
+	$(SIGNOFF) sim $(EXTRACTED) $(WIRE_BENCHES) --corner $(EXTRACTED_CORNERS) --at wire_scale=$(F) -j $(JOBS) --out $(WIRE_OUT)
 
 wire-report: gds
 	$(SIGNOFF) extract $(EXTRACTED) column

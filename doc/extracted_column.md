@@ -12,7 +12,7 @@ All three draw the column first (`make gds`). Each slice run on the extraction t
 
 ## Reads bench
 
-`benches/extracted/reads.tcl` writes 0 into the critical cell, reads it, writes 1 and reads it, and stops 1.1 ns after the last capture. It runs this at scale 1.0 (healthy reads) and searches the degraded cell's scale for a 0-read fall of 3.0 times the healthy fall (regula falsi from 1.0 to 4.0, 3 % tolerance). For every read it prints Q, ERR, the 80 % to 30 % fall, the differential at SAE and, measured from the capture (the falling edge of ECLK, negative before it), the rise of FLAG_T and FLAG_C and the deadline edge. The deadline nets are one list at the top of the bench. On the present design it is the error register's `none` (flat name `xerr_none`), which must fall before the capture. Once the pulse detectors carry DONE outputs, the list becomes `{done_t rise} {done_c rise}`. A probed net that the extracted column does not hold stops the bench with an error naming it. The bench also prints the first rise and fall of the detectors' outputs, the error register's LOW path and both pulse detectors' replicas and overlap nets, for diagnosis.
+`benches/extracted/reads.tcl` writes 0 into the critical cell, reads it, writes 1 and reads it, and stops 1.1 ns after the last capture. It runs this at scale 1.0 (healthy reads) and searches the degraded cell's scale for a 0-read fall of 3.0 times the healthy fall (regula falsi from 1.0 to 4.0, 3 % tolerance). For every read it prints Q, ERR, the 80 % to 30 % fall, the differential at SAE and, measured from the capture (the falling edge of ECLK, negative before it), the rise of FLAG_T and FLAG_C and the deadline edge. The deadline nets are one list at the top of the bench. On the present design it is the error register's `none` (flat name `xerr_none`), which must fall before the capture. Once the pulse detectors carry DONE outputs, the list becomes `{done_t rise} {done_c rise}`. A probed net that the extracted column does not hold stops the bench with an error naming it. The bench also prints the first rise and fall of the detectors' outputs, the error register's LOW path, both pulse detectors' replicas and overlap nets and the sense amplifier's latch, for diagnosis. That trace list names the present design's inner nets and must follow a redesign, as the deadline list does.
 
 ## Results on the present drawing
 
