@@ -66,3 +66,16 @@ The same reads with the monitor's own wire scaled to the budget case, f = 0.0234
 With its wire near the budget, the error register's LOW path ends before the capture in every healthy read, and the flags set in every 3x read, 1.65 to 1.69 ns before the capture at tt and 0.32 to 0.38 ns before it at ss_cold (the budget asks for 0.5 ns). The monitor is now too eager, not too late. It flags the healthy read of 1 at tt and both healthy reads at ss_cold, because the healthy fall on the drawn bitline (34.3 fF) is 0.551 ns at tt, 1.49 times the schematic's 0.369 ns on which the replicas were sized, and the bitline's wire is held in the scaling. The read of a 0 at 3x still returns 1 at tt, so that failure does not come from the monitor's wire.
 
 The trip search at f = 0.0234 (same run) gives no ratio. At ss_cold the healthy cell already raises ERR. At tt the read of 0 first raises ERR between scale 1.00 (fall 0.551 ns) and 1.15 (fall 0.634 ns), which is a ratio of about 1.08 by the search's own formula, and the search then stops, because its check of the highest scale, 4.0, reads the 0 back as 1.
+
+The trip search was also run with the monitor's wire at twice the budget case, f = 0.0468 (`make wire-scale F=0.0468 WIRE_BENCHES=wire_trip` on commit 5abf84c). The search prints no ratio in any of the runs, so the table gives the bracket of its trials for the read of 0 and the ratio that the search's own formula (the mean of the bracket's falls over the healthy fall) gives for it. The read of 1 was never reached.
+
+| f | Corner | Last unflagged scale (fall) | First flagged scale (fall) | Ratio of the bracket | Why the search stopped |
+|---|---|---|---|---|---|
+| 1 | tt | | 1.00 (0.544 ns) | | healthy cell flagged |
+| 1 | ss_cold | | 1.00 (0.559 ns) | | healthy cell flagged |
+| 0.0234 | tt | 1.00 (0.551 ns) | 1.15 (0.634 ns) | 1.08 | scale 4.0 reads the 0 back as 1 |
+| 0.0234 | ss_cold | | 1.00 (0.560 ns) | | healthy cell flagged |
+| 0.0468 | tt | 1.15 (0.634 ns) | 1.225 (0.675 ns) | 1.19 | scale 4.0 reads the 0 back as 1 |
+| 0.0468 | ss_cold | 1.00 (0.560 ns) | 1.15 (0.651 ns) | 1.08 | scale 4.0 reads the 0 back as 1 |
+
+Doubling the monitor's wire from the budget case raises the trip ratio of the read of 0 at tt from about 1.08 to about 1.19, and the two brackets do not overlap. At ss_cold it lifts the healthy cell just clear of the flag. Both ratios sit far below the 1.5 to 2.7 window because the replicas were sized for the schematic's bitline, so this drawing cannot show whether the monitor meets the 0.15 limit on wire sensitivity. That needs a monitor whose trip ratio is inside the window on the extraction.
