@@ -78,4 +78,19 @@ The trip search was also run with the monitor's wire at twice the budget case, f
 | 0.0468 | tt | 1.15 (0.634 ns) | 1.225 (0.675 ns) | 1.19 | scale 4.0 reads the 0 back as 1 |
 | 0.0468 | ss_cold | 1.00 (0.560 ns) | 1.15 (0.651 ns) | 1.08 | scale 4.0 reads the 0 back as 1 |
 
-Doubling the monitor's wire from the budget case raises the trip ratio of the read of 0 at tt from about 1.08 to about 1.19, and the two brackets do not overlap. At ss_cold it lifts the healthy cell just clear of the flag. Both ratios sit far below the 1.5 to 2.7 window because the replicas were sized for the schematic's bitline, so this drawing cannot show whether the monitor meets the 0.15 limit on wire sensitivity. That needs a monitor whose trip ratio is inside the window on the extraction.
+The reads at f = 0.0468 (`signoff sim benches/extracted/extracted.toml wire_reads --corner tt,ss_cold --at wire_scale=0.0468 -j 1` on commit 6b3ffbc) give the same pattern as the budget case. The slow reads scale to 3.25 at tt and 2.98 at ss_cold.
+
+| Corner | Read | Q | ERR | FLAG (ns) | `none` falls (ns) |
+|---|---|---|---|---|---|
+| tt | healthy 0 | 0 | 0 | never | -2.29 |
+| tt | healthy 1 | 1 | **1** | -2.61 | -2.19 |
+| tt | slow 0 | **1** | 1 | -1.56 | -0.78 |
+| tt | slow 1 | 1 | 1 | -1.58 | -0.63 |
+| ss_cold | healthy 0 | 0 | **1** | -1.64 | -1.17 |
+| ss_cold | healthy 1 | 1 | **1** | -1.67 | -1.00 |
+| ss_cold | slow 0 | 0 | 1 | -0.20 | never |
+| ss_cold | slow 1 | 1 | 1 | -0.24 | never |
+
+The healthy read of 0 at ss_cold is flagged here but not in the trip search's trial at the same scale. The two decks differ in that the reads bench changes WE and D for its next write 0.25 ns into the read's high phase, and the trial has no next cycle. We have not checked that this is what tips a monitor that sits at its trip point for a healthy cell.
+
+Doubling the monitor's wire from the budget case raises the trip ratio of the read of 0 at tt from about 1.08 to about 1.19, and the two brackets do not overlap. At ss_cold it lifts the healthy cell just clear of the flag in the trial. Both ratios sit far below the 1.5 to 2.7 window because the replicas were sized for the schematic's bitline, so this drawing cannot show whether the monitor meets the 0.15 limit on wire sensitivity. That needs a monitor whose trip ratio is inside the window on the extraction.
