@@ -119,6 +119,7 @@ The measurement code's tests:
 | `benches/` | the macro benches that sign-off runs, their Tcl scoring and searches, and the bench-side degraded cell |
 | `benches/stimulus/` | generated PWL stimuli and cell contents (by `tcl/stimulus.tcl`, `make stimulus`) |
 | `benches/blocks/` | block benches run outside CI |
+| `benches/extracted/` | the slice's configuration and benches on the drawn column's extraction, outside CI |
 | `tcl/gourd/` | measurement code: waveform reading, cycle scoring, searches |
 | `tests/` | tcltest cases of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configuration, locked limits and corners, and `pending` |

@@ -80,7 +80,7 @@ The trip search was also run with the monitor's wire at twice the budget case, f
 
 The reads at f = 0.0468 (`signoff sim benches/extracted/extracted.toml wire_reads --corner tt,ss_cold --at wire_scale=0.0468 -j 1` on commit 6b3ffbc) give the same pattern as the budget case. The slow reads scale to 3.25 at tt and 2.98 at ss_cold.
 
-| Corner | Read | Q | ERR | FLAG (ns) | `none` falls (ns) |
+| Corner | Read | Q | ERR | FLAG of the side that fell (ns) | `none` falls (ns) |
 |---|---|---|---|---|---|
 | tt | healthy 0 | 0 | 0 | never | -2.29 |
 | tt | healthy 1 | 1 | **1** | -2.61 | -2.19 |
