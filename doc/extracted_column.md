@@ -1,6 +1,6 @@
 # Slice on the extracted column
 
-The slice can run on the drawn column's extraction instead of its schematic. `benches/extracted/extracted.toml` lists the column as one cell with its layout (`build/gds/column.gds`) beside the leaf cells, so signoff extracts it and hands its flat netlist to the command benches in `$SIGNOFF_NETLIST`. The configuration lives outside `signoff/` because it is a working tool, not a sign-off. When the netlist holds the column, `gourd::slicerun` leaves out the column's schematic and the nodeset, gives the column's inner nets their flat names and instantiates `slice_core` with `bitline_wire=0`. The slice's 6 fF bitline estimate is therefore not added on top of the drawn wire. Every deck bench instantiates the slice without the parameter and keeps the 6 fF. `monpower` and `loading` at tt (`signoff sim signoff/gourd.toml BENCH --corner tt`) give byte-identical ngspice logs on commit 3682c9e and after the change.
+The slice can run on the drawn column's extraction instead of its schematic. `benches/extracted/extracted.toml` lists the column as one cell with its layout (`build/gds/column.gds`) beside the leaf cells, so signoff extracts it and hands its flat netlist to the command benches in `$SIGNOFF_NETLIST`. The configuration lives outside `signoff/` because CI runs every configuration there. When the netlist holds the column, `gourd::slicerun` leaves out the column's schematic and the nodeset, gives the column's inner nets their flat names and instantiates `slice_core` with `bitline_wire=0`. The slice's 6 fF bitline estimate is therefore not added on top of the drawn wire. Every deck bench instantiates the slice without the parameter and keeps the 6 fF. `monpower` and `loading` at tt (`signoff sim signoff/gourd.toml BENCH --corner tt`) give byte-identical ngspice logs on commit 3682c9e and after the change.
 
 | Target | What it runs |
 |---|---|
@@ -8,7 +8,7 @@ The slice can run on the drawn column's extraction instead of its schematic. `be
 | `make wire-scale F=f` | the reads bench and the trip search at tt and ss_cold on a copy whose monitor wire is scaled by f (`WIRE_BENCHES=wire_trip` runs the search alone) |
 | `make wire-report` | the toggling wire of one column, the scale that brings it to the budget, and the heaviest monitor nets |
 
-All three draw the column first (`make gds`). Each slice run on the extraction takes 1.5 to 2.5 minutes of one core.
+All three draw the column first (`make gds`). On the extraction a trip trial (two cycles) takes about 1 minute of one core at tt and a reads run (four cycles) about 1.7 minutes, so `make extracted-reads` takes about 5 minutes on two cores and `make wire-scale` about 12.
 
 ## Reads bench
 
@@ -50,6 +50,7 @@ The toggling wire of one column is the sum of the total capacitance of every mon
 | Scale that brings the toggling wire to the budget | 0.0234 |
 
 ## Scaled wire
+
 The same reads with the monitor's own wire scaled to the budget case, f = 0.0234, which leaves 55.0 fF of toggling wire (`make wire-scale F=0.0234` on commit f46cca0, extracted layout with scaled monitor wire):
 
 | Corner | Read | Scale | Fall (ns) | Fall ratio | dV at SAE (mV) | Q | ERR | FLAG_T | FLAG_C | `none` falls |
