@@ -1,6 +1,6 @@
 # Slice on the extracted column
 
-The slice can run on the drawn column's extraction instead of its schematic. `benches/extracted/extracted.toml` lists the column as one cell with its layout (`build/gds/column.gds`) beside the leaf cells, so signoff extracts it and hands its flat netlist to the command benches in `$SIGNOFF_NETLIST`. The configuration lives outside `signoff/` because CI runs every configuration there. When the netlist holds the column, `gourd::slicerun` leaves out the column's schematic and the nodeset, gives the column's inner nets their flat names and instantiates `slice_core` with `bitline_wire=0`. The slice's 6 fF bitline estimate is therefore not added on top of the drawn wire. Every deck bench instantiates the slice without the parameter and keeps the 6 fF. `monpower` and `loading` at tt (`signoff sim signoff/gourd.toml BENCH --corner tt`) give byte-identical ngspice logs on commit 3682c9e and after the change.
+The slice can run on the drawn column's extraction instead of its schematic. `benches/extracted/extracted.toml` lists the column as one cell with its layout (`build/gds/column.gds`) beside the leaf cells, so signoff extracts it and hands its flat netlist to the command benches in `$SIGNOFF_NETLIST`. The configuration lives outside `signoff/` because CI runs every configuration there. When the netlist holds the column, `gourd::slicerun` leaves out the column's schematic and the nodeset, gives the column's inner nets their flat names and instantiates `slice_core` with `bitline_wire=0`. The slice's 6 fF bitline estimate is therefore not added on top of the drawn wire. Every deck bench instantiates the slice without the parameter and keeps the 6 fF. `checkerboard` (both of its runs), `monpower` and `loading` at tt (`signoff sim signoff/gourd.toml BENCH --corner tt`) give byte-identical ngspice logs on commit 3682c9e and after the change.
 
 | Target | What it runs |
 |---|---|
