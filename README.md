@@ -100,7 +100,7 @@ The measurement code's tests:
 
     make test
 
-`make bench BENCH=detect CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make gds` draws the column into `build/gds/column.gds`, which `signoff run signoff/column.toml` checks. The block benches and the recorded runs outside CI are `make blocks`, `make setup-hold`, `make plain-buffer` and `make trip-mismatch`.
+`make bench BENCH=detect CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make gds` draws the column into `build/gds/column.gds`, which `signoff run signoff/column.toml` checks. The block benches and the recorded runs outside CI are `make blocks`, `make setup-hold`, `make plain-buffer` and `make trip-mismatch`. `make extracted-reads` runs the slice's reads on the drawn column's extraction, and `make wire-scale F=0.5` runs them and the trip search with the monitor's extracted wire scaled by F (note Slice on the extracted column).
 
 ## Requirements
 
@@ -119,6 +119,7 @@ The measurement code's tests:
 | `benches/` | the macro benches that sign-off runs, their Tcl scoring and searches, and the bench-side degraded cell |
 | `benches/stimulus/` | generated PWL stimuli and cell contents (by `tcl/stimulus.tcl`, `make stimulus`) |
 | `benches/blocks/` | block benches run outside CI |
+| `benches/extracted/` | the slice's configuration and benches on the drawn column's extraction, outside CI |
 | `tcl/gourd/` | measurement code: waveform reading, cycle scoring, searches |
 | `tests/` | tcltest cases of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configuration, locked limits and corners, and `pending` |

@@ -1,0 +1,97 @@
+# Slice on the extracted column
+
+The slice can run on the drawn column's extraction instead of its schematic. `benches/extracted/extracted.toml` lists the column as one cell with its layout (`build/gds/column.gds`) beside the leaf cells, so signoff extracts it and hands its flat netlist to the command benches in `$SIGNOFF_NETLIST`. The configuration lives outside `signoff/` because CI runs every configuration there. When the netlist holds the column, `gourd::slicerun` leaves out the column's schematic and the nodeset, gives the column's inner nets their flat names and instantiates `slice_core` with `bitline_wire=0`. The slice's 6 fF bitline estimate is therefore not added on top of the drawn wire. Every deck bench instantiates the slice without the parameter and keeps the 6 fF. `checkerboard` (both of its runs), `monpower` and `loading` at tt (`signoff sim signoff/gourd.toml BENCH --corner tt`) give byte-identical ngspice logs on commit 3682c9e and after the change.
+
+| Target | What it runs |
+|---|---|
+| `make extracted-reads` | the reads bench at tt and ss_cold on the extraction |
+| `make wire-scale F=f` | the reads bench and the trip search at tt and ss_cold on a copy whose monitor wire is scaled by f (`WIRE_BENCHES=wire_trip` runs the search alone) |
+| `make wire-report` | the toggling wire of one column, the scale that brings it to the budget, and the heaviest monitor nets |
+
+All three draw the column first (`make gds`). On the extraction a trip trial (two cycles) takes about 1 minute of one core at tt and a reads run (four cycles) about 1.7 minutes, so `make extracted-reads` takes about 5 minutes on two cores and `make wire-scale` about 12.
+
+## Reads bench
+
+`benches/extracted/reads.tcl` writes 0 into the critical cell, reads it, writes 1 and reads it, and stops 1.1 ns after the last capture. It runs this at scale 1.0 (healthy reads) and searches the degraded cell's scale for a 0-read fall of 3.0 times the healthy fall (regula falsi from 1.0 to 4.0, 3 % tolerance). For every read it prints Q, ERR, the 80 % to 30 % fall, the differential at SAE and, measured from the capture (the falling edge of ECLK, negative before it), the rise of FLAG_T and FLAG_C and the deadline edge. The deadline nets are one list at the top of the bench. On the present design it is the error register's `none` (flat name `xerr_none`), which must fall before the capture. Once the pulse detectors carry DONE outputs, the list becomes `{done_t rise} {done_c rise}`. A probed net that the extracted column does not hold stops the bench with an error naming it. The bench also prints the first rise and fall of the detectors' outputs, the error register's LOW path, both pulse detectors' replicas and overlap nets and the sense amplifier's latch, for diagnosis. That trace list names the present design's inner nets and must follow a redesign, as the deadline list does.
+
+## Results on the present drawing
+
+Extracted layout, `make extracted-reads` on commit 6bf9a56, repeated by `make wire-scale F=1` on commit f46cca0 with the same figures and the differential at SAE. Times are from the capture, and "never" means that the edge did not come before the run ended, 1.1 ns after the capture.
+
+| Corner | Read | Scale | Fall (ns) | Fall ratio | dV at SAE (mV) | Q | ERR | FLAG_T | FLAG_C | `none` falls |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | healthy 0 | 1.0 | 0.544 | 1 | 310 | 0 | 1 | never | never | never |
+| tt | healthy 1 | 1.0 | 0.560 | 1 | 302 | 1 | 1 | never | never | never |
+| tt | slow 0 | 3.19 | 1.661 | 3.05 | 99 | **1** | 1 | never | never | never |
+| tt | slow 1 | 3.19 | 1.726 | 3.08 | 98 | 1 | 1 | never | never | never |
+| ss_cold | healthy 0 | 1.0 | 0.559 | 1 | 333 | 0 | 1 | never | never | never |
+| ss_cold | healthy 1 | 1.0 | 0.573 | 1 | 322 | 1 | 1 | never | never | never |
+| ss_cold | slow 0 | 2.98 | 1.664 | 2.98 | 103 | 0 | 1 | never | never | never |
+| ss_cold | slow 1 | 2.98 | 1.724 | 3.01 | 101 | 1 | 1 | never | never | never |
+
+On the extraction the monitor reports nothing but its deadline. Every read, healthy or slow, raises ERR, because `none` never falls: the error register's LOW path does not end before the capture (note Error register's LOW path late on the extraction). Neither flag sets in any read, including the 3x reads (note Flag path late on the extraction). The 3x read of a 0 at tt returns 1 with 99 mV of correctly signed differential at SAE (note Wrong 3x read on the extraction). The healthy fall is 0.544 ns at tt against 0.369 ns on the schematic with its 6 fF estimate, because the drawn bitline carries 34.3 fF (note Drawn column heavier than its schematic).
+
+The trip search on the same extraction stops at its first trial at both corners (`make wire-scale F=1 WIRE_BENCHES=wire_trip`, part of the run above): the healthy cell already raises ERR, so there is no trip ratio.
+
+## Monitor wire
+
+The monitor's own nets are every net inside the two transition detectors, the two pulse detectors and the error register (flat names starting `xdetect_t_`, `xdetect_c_`, `xpulse_t_`, `xpulse_c_` and `xerr_`), and the nets between them: `pulse_t`, `pulse_c`, `low_t`, `low_c`, `flag_t` and `flag_c` (and `done_t`, `done_c` once drawn). ERR, the strobes and the supplies are not the monitor's own. BL, BLB, MBL and MBLB are held.
+
+`gourd::wire` scales the column's extracted capacitors for `make wire-scale`. A capacitor is multiplied by f when it touches a monitor net and no held net, so a coupling capacitor between a monitor net and a strobe or a supply scales, and one between a monitor net and a bitline keeps its value, because the trip ratio moves as 1/C_BL and the bitline has its own budget. The bench writes the scaled copy into its run folder and hands it to the slice in place of signoff's netlist. signoff's own `extracted = "path"` key would take the copy as the column's netlist, but it refuses a netlist with less than half of Magic's capacitance, and the budget case is far below that.
+
+The toggling wire of one column is the sum of the total capacitance of every monitor net and of ARM, CLR and ECLK. A coupling capacitor counts once for each counted net it touches, as each of them charges it. On the present drawing (`make wire-report`, and printed again by every `make wire-scale` run, commit f46cca0):
+
+| Quantity | Value |
+|---|---|
+| Monitor and strobe nets counted | 192 |
+| Toggling wire | 962.1 fF |
+| Of it, on capacitors that the scaling holds (strobes to strobes, supplies and other nets) | 33.3 fF |
+| Budget | 55 fF |
+| Scale that brings the toggling wire to the budget | 0.0234 |
+
+## Scaled wire
+
+The same reads with the monitor's own wire scaled to the budget case, f = 0.0234, which leaves 55.0 fF of toggling wire (`make wire-scale F=0.0234` on commit f46cca0, extracted layout with scaled monitor wire):
+
+| Corner | Read | Scale | Fall (ns) | Fall ratio | dV at SAE (mV) | Q | ERR | FLAG_T | FLAG_C | `none` falls |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | healthy 0 | 1.0 | 0.551 | 1 | 310 | 0 | 0 | never | never | -2.41 |
+| tt | healthy 1 | 1.0 | 0.556 | 1 | 305 | 1 | **1** | never | -2.70 | -2.31 |
+| tt | slow 0 | 3.25 | 1.672 | 3.03 | 98 | **1** | 1 | -1.65 | never | -0.89 |
+| tt | slow 1 | 3.25 | 1.725 | 3.11 | 98 | 1 | 1 | never | -1.69 | -0.76 |
+| ss_cold | healthy 0 | 1.0 | 0.561 | 1 | 333 | 0 | **1** | -1.77 | never | -1.36 |
+| ss_cold | healthy 1 | 1.0 | 0.570 | 1 | 325 | 1 | **1** | never | -1.80 | -1.19 |
+| ss_cold | slow 0 | 2.99 | 1.684 | 3.00 | 103 | 0 | 1 | -0.32 | never | never |
+| ss_cold | slow 1 | 2.99 | 1.706 | 2.99 | 102 | 1 | 1 | never | -0.38 | never |
+
+With its wire near the budget, the error register's LOW path ends before the capture in every healthy read, and the flags set in every 3x read, 1.65 to 1.69 ns before the capture at tt and 0.32 to 0.38 ns before it at ss_cold (the budget asks for 0.5 ns). The monitor is now too eager, not too late. It flags the healthy read of 1 at tt and both healthy reads at ss_cold, because the healthy fall on the drawn bitline (34.3 fF) is 0.551 ns at tt, 1.49 times the schematic's 0.369 ns on which the replicas were sized, and the bitline's wire is held in the scaling. The read of a 0 at 3x still returns 1 at tt, so that failure does not come from the monitor's wire.
+
+The trip search at f = 0.0234 (same run) gives no ratio. At ss_cold the healthy cell already raises ERR. At tt the read of 0 first raises ERR between scale 1.00 (fall 0.551 ns) and 1.15 (fall 0.634 ns), which is a ratio of about 1.08 by the search's own formula, and the search then stops, because its check of the highest scale, 4.0, reads the 0 back as 1.
+
+The trip search was also run with the monitor's wire at twice the budget case, f = 0.0468 (`make wire-scale F=0.0468 WIRE_BENCHES=wire_trip` on commit 5abf84c). The search prints no ratio in any of the runs, so the table gives the bracket of its trials for the read of 0 and the ratio that the search's own formula (the mean of the bracket's falls over the healthy fall) gives for it. The read of 1 was never reached.
+
+| f | Corner | Last unflagged scale (fall) | First flagged scale (fall) | Ratio of the bracket | Why the search stopped |
+|---|---|---|---|---|---|
+| 1 | tt | | 1.00 (0.544 ns) | | healthy cell flagged |
+| 1 | ss_cold | | 1.00 (0.559 ns) | | healthy cell flagged |
+| 0.0234 | tt | 1.00 (0.551 ns) | 1.15 (0.634 ns) | 1.08 | scale 4.0 reads the 0 back as 1 |
+| 0.0234 | ss_cold | | 1.00 (0.560 ns) | | healthy cell flagged |
+| 0.0468 | tt | 1.15 (0.634 ns) | 1.225 (0.675 ns) | 1.19 | scale 4.0 reads the 0 back as 1 |
+| 0.0468 | ss_cold | 1.00 (0.560 ns) | 1.15 (0.651 ns) | 1.08 | scale 4.0 reads the 0 back as 1 |
+
+The reads at f = 0.0468 (`signoff sim benches/extracted/extracted.toml wire_reads --corner tt,ss_cold --at wire_scale=0.0468 -j 1` on commit 6b3ffbc) give the same pattern as the budget case. The slow reads scale to 3.25 at tt and 2.98 at ss_cold.
+
+| Corner | Read | Q | ERR | FLAG of the side that fell (ns) | `none` falls (ns) |
+|---|---|---|---|---|---|
+| tt | healthy 0 | 0 | 0 | never | -2.29 |
+| tt | healthy 1 | 1 | **1** | -2.61 | -2.19 |
+| tt | slow 0 | **1** | 1 | -1.56 | -0.78 |
+| tt | slow 1 | 1 | 1 | -1.58 | -0.63 |
+| ss_cold | healthy 0 | 0 | **1** | -1.64 | -1.17 |
+| ss_cold | healthy 1 | 1 | **1** | -1.67 | -1.00 |
+| ss_cold | slow 0 | 0 | 1 | -0.20 | never |
+| ss_cold | slow 1 | 1 | 1 | -0.24 | never |
+
+The healthy read of 0 at ss_cold is flagged here but not in the trip search's trial at the same scale. The two decks differ in that the reads bench changes WE and D for its next write 0.25 ns into the read's high phase, and the trial has no next cycle. We have not checked that this is what tips a monitor that sits at its trip point for a healthy cell.
+
+Doubling the monitor's wire from the budget case raises the trip ratio of the read of 0 at tt from about 1.08 to about 1.19, and the two brackets do not overlap. At ss_cold it lifts the healthy cell just clear of the flag in the trial. Both ratios sit far below the 1.5 to 2.7 window because the replicas were sized for the schematic's bitline, so this drawing cannot show whether the monitor meets the 0.15 limit on wire sensitivity. That needs a monitor whose trip ratio is inside the window on the extraction.
