@@ -8,17 +8,17 @@ package require gourd::score
 package require gourd::wire
 
 # PROBED NETS
-# Each deadline net with the edge that ends its deadline. The error
-# register's none falls once its LOW path has run; a pulse detector's DONE
-# rises once its comparison is decided.
-set deadlines {{xerr_none fall}}
+# Each deadline net with the edge that ends its deadline. A pulse
+# detector's DONE rises once its comparison is decided and its bitline has
+# passed V_L.
+set deadlines {{done_t rise} {done_c rise}}
 set flags {flag_t flag_c}
 
 # Nets whose first rise and fall in each read are printed as well, for the
 # present monitor's diagnosis: both detectors' outputs, the error
-# register's LOW path, both pulse detectors' replicas and overlap, and the
-# sense amplifier's latch and set and clear outputs.
-set traces {pulse_t pulse_c low_t low_c xerr_go xerr_gor xerr_rep
+# register's DONE agreement, both pulse detectors' replicas and overlap, and
+# the sense amplifier's latch and set and clear outputs.
+set traces {pulse_t pulse_c low_t low_c xerr_same xerr_errb
             xpulse_t_repr xpulse_t_repf xpulse_t_dlyb xpulse_t_passed xpulse_t_set
             xpulse_c_repr xpulse_c_repf xpulse_c_dlyb xpulse_c_passed xpulse_c_set
             xsense_outa xsense_outb xsense_setq xsense_clrq xsense_hold}
