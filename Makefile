@@ -54,16 +54,17 @@ clean:
 EXTRACTED := benches/extracted/extracted.toml
 EXTRACTED_CORNERS := tt,ss_cold
 F ?= 1
+BITLINE ?= 1
 WIRE_BENCHES ?= wire_reads wire_trip
 empty :=
 space := $(empty) $(empty)
-WIRE_OUT = build/signoff/wire_scale_$(F)_$(subst $(space),_,$(strip $(WIRE_BENCHES)))
+WIRE_OUT = build/signoff/wire_scale_$(F)_bitline_$(BITLINE)_$(subst $(space),_,$(strip $(WIRE_BENCHES)))
 
 extracted-reads: gds
 	$(SIGNOFF) sim $(EXTRACTED) reads --corner $(EXTRACTED_CORNERS) -j $(JOBS) --out build/signoff/extracted_reads
 
 wire-scale: gds
-	$(SIGNOFF) sim $(EXTRACTED) $(WIRE_BENCHES) --corner $(EXTRACTED_CORNERS) --at wire_scale=$(F) -j $(JOBS) --out $(WIRE_OUT)
+	$(SIGNOFF) sim $(EXTRACTED) $(WIRE_BENCHES) --corner $(EXTRACTED_CORNERS) --at wire_scale=$(F) --at bitline_scale=$(BITLINE) -j $(JOBS) --out $(WIRE_OUT)
 
 wire-report: gds
 	$(SIGNOFF) extract $(EXTRACTED) column

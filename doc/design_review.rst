@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added five cases (R1 to R5 below). The first cut was then read against the specification and its benches, with a few diagnostic runs of the slice, which gave R6 to R21. The later changes of principle (the reset devices in the replicas' copies, the monitor circuits on VDDM, the amplifier's local enable and the strobe loads) were read by a reviewer who had no part in them and got only the specification and the design, and its cases follow from R22. The error register's LOW path, redesigned to cut the monitor's energy, was read the same way by another reviewer, by reading the netlists only, and its cases follow from R24. This table keeps each finding, what was done about it and where it is checked now. Status words: *fixed* (in the circuit and shown by the named run), *built* (the part or bench exists and runs, its figures are in ``signoff/pending`` or the datasheet), *bounded* (the effect stays and a note bounds it at every corner), *open* (listed in ``signoff/pending``).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added five cases (R1 to R5 below). The first cut was then read against the specification and its benches, with a few diagnostic runs of the slice, which gave R6 to R21. The later changes of principle (the reset devices in the replicas' copies, the monitor circuits on VDDM, the amplifier's local enable and the strobe loads) were read by a reviewer who had no part in them and got only the specification and the design, and its cases follow from R22. The error register's LOW path, redesigned to cut the monitor's energy, was read the same way by another reviewer, by reading the netlists only, and its cases follow from R24. The drawn column's extraction was then put into the slice and its failures, with a reading of the revised plan, gave R32 to R44. The LOW path was replaced by the monitors' own completion (DONE), a change of principle that a reviewer with no part in it read from the specification and the design alone, with its own schematic runs, and its cases follow from R45. R24 to R31 concern the LOW path and are kept as a record. This table keeps each finding, what was done about it and where it is checked now. Status words: *fixed* (in the circuit and shown by the named run), *built* (the part or bench exists and runs, its figures are in ``signoff/pending`` or the datasheet), *bounded* (the effect stays and a note bounds it at every corner), *open* (listed in ``signoff/pending``), *removed* (the circuit that the case concerned no longer exists).
 
 .. list-table::
    :header-rows: 1
@@ -244,33 +244,33 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R24
      - The error register's replica is precharged by ECLK itself while the capture flip-flop is clocked one inverter later, and the replica's small node reaches the low switching point within tens of ps, so a healthy read with RD still high could raise D of the flip-flop inside its hold window (fast corner, 1.32 V, slow ECLK fall).
      - serious
-     - Not changed, because the race is not there. The precharge device and the register's clock inverter follow the same ECLK edge, and ``none`` sits two gates behind the replica, so D of the flip-flop rises 123 ps or more after its clock, while the flip-flop's hold window closes 49 to 67 ps before its clock (note Error register cases).
+     - Not changed, because the race is not there. The precharge device and the register's clock inverter follow the same ECLK edge, and ``none`` sits two gates behind the replica, so D of the flip-flop rises 123 ps or more after its clock, while the flip-flop's hold window closes 49 to 67 ps before its clock (note Error register cases). The LOW path was removed when ERR took the monitors' own completion (R32).
      - ``make err-eclk-fall`` (``err_eclk_fall`` and ``err_flop_hold``): ECLK's fall from 52 to 595 ps through the control block's driver scaled, ff 1.32 V at -40 and 105 C, D rises 123 to 200 ps after the clock and ERR stays 0 (commit 69e7933, schematic).
-     - bounded
+     - removed
    * - R25
      - The LOW path's delay grew (five stages of three stacked minimum devices, and a replica that swings from the supply to its switching point through a 0.15/1.5 um stack), so at ss 1.08 V the path may not end before the capture and a healthy read would be flagged.
      - serious
-     - Not changed; the healthy read's LOW path ends at least 1.77 ns before the capture at the five corners on the block bench (note Monitor power).
+     - Not changed; the healthy read's LOW path ends at least 1.77 ns before the capture at the five corners on the block bench (note Monitor power). The LOW path was removed when ERR took the monitors' own completion (R32).
      - Checkerboard and detect at the five corners (commit fc9da8e), no false flag. At the ss 1.08 V 105 C crossing (commit 43ab0f5) the checkerboard has no false flag either, but in a 3x read the flag sets 54 ps after the capture and ERR comes from the LOW path alone (note Corner crossings).
-     - open
+     - removed
    * - R26
      - The LOW path no longer copies the pulse detector's second replica, so its margin over the latest flag does not track; a cell just above the trip point whose flag sets late could see the LOW path end first and go unreported at a corner where the stacks are fast against the flag (fs or ff, -40 C, 1.32 V), or under mismatch.
      - medium
-     - Not changed; the margin is 146 to 418 ps at the five corners on the block bench, from a cut-down deck that is not kept (note Monitor power).
+     - Not changed; the margin is 146 to 418 ps at the five corners on the block bench, from a cut-down deck that is not kept (note Monitor power). The LOW path was removed when ERR took the monitors' own completion (R32).
      - trip, detect and silent at the five corners pass on commit fc9da8e. At the seven crossings (commit 43ab0f5) the block search's LOW margin is 113 to 333 ps where the flag sets first (113 ps at ff 1.32 V -40 C), and at ss 1.08 V 105 C the LOW path ends first but flags the read itself (note Corner crossings). The margin under mismatch is 94 ps at least at ss_cold (note Trip ratio under mismatch) and is not measured at the crossings.
-     - open
+     - removed
    * - R27
      - The inner nodes of the chain's stacked stages are never reset, so the LOW path's delay depends on history (the first read after power-up at -40 C, or after a long low phase at 105 C).
      - medium
-     - Not changed. A 1 us clock-low hold, or the operating point, slows the LOW path by 7 ps (ff_hot), 39 ps (sf_hot) and 78 ps (ss_hot), which moves ``none`` away from the latest flag, and the healthy read's ``none`` still falls before the capture. After power-up at -40 C the path is within 2 ps of its steady value from the first cycle (note Error register cases).
+     - Not changed. A 1 us clock-low hold, or the operating point, slows the LOW path by 7 ps (ff_hot), 39 ps (sf_hot) and 78 ps (ss_hot), which moves ``none`` away from the latest flag, and the healthy read's ``none`` still falls before the capture. After power-up at -40 C the path is within 2 ps of its steady value from the first cycle (note Error register cases). The LOW path was removed when ERR took the monitors' own completion (R32).
      - ``make err-history`` (``err_history`` at ff_hot, sf_hot and ss_hot, ``err_powerup`` at ss_cold, fs_cold and ff_cold), healthy and 3.6x-narrowed cells read in turn, ERR right in every read (commit 69e7933, schematic).
-     - bounded
+     - removed
    * - R28
      - At 200 MHz the 2.5 ns high phase is shorter than the LOW path plus the healthy low crossing, so ERR rises on every read.
      - minor
-     - Stated: ERR is valid only with a high phase of at least 4.75 ns; the 200 MHz row is a stretch row on access alone.
+     - Stated: ERR is valid only with a high phase of at least 4.75 ns; the 200 MHz row is a stretch row on access alone. With ERR from the monitors' own completion (R32) the 200 MHz checkerboard at tt gives no false flag (``signoff sim signoff/gourd.toml checkerboard --corner tt`` on commit f218335, schematic).
      - checkerboard at tclk = 5 ns flags every read at tt, ss_cold and sf_hot (commit fc9da8e).
-     - bounded
+     - fixed
    * - R29
      - ECLK and RD come from the VDD domain into PMOS gates on VDDM, so with VDDM above VDD the replica's precharge device and two others are not fully off and leak.
      - minor
@@ -280,12 +280,114 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R30
      - The replica pull-down now stops when LOW recovers, so a precharge that starts before the capture could let the replica recover and flag a healthy read.
      - minor
-     - Not changed, because the replica is at 0 V for more than a nanosecond before an early precharge stops its pull-down, and only the off precharge device can lift it (1.8 mV at most before ECLK falls, ss_hot). No healthy read is flagged with PCHB's start from 300 ps before to 300 ps after ECLK's (note Error register cases).
+     - Not changed, because the replica is at 0 V for more than a nanosecond before an early precharge stops its pull-down, and only the off precharge device can lift it (1.8 mV at most before ECLK falls, ss_hot). No healthy read is flagged with PCHB's start from 300 ps before to 300 ps after ECLK's (note Error register cases). The LOW path was removed when ERR took the monitors' own completion (R32).
      - ``make err-precharge-lead`` (``err_precharge_lead``) at tt, ss_cold, ff_hot, sf_hot, fs_cold, ff_cold and ss_hot, nine shifts each, ERR 0 in every read (commit 69e7933, schematic).
-     - bounded
+     - removed
    * - R31
      - With a dead cell and a very long high phase at -40 C, gate leakage of the replica's gate capacitor could take the replica below its switching point, so the dead cell goes unreported. The old register had the same exposure.
      - minor
      - Not changed in the circuit. The replica does leak, 0.40 V in 10 us and to its switching point near 60 us at ff 1.32 V -40 C, but the dead cell is lost first by the floating bitlines, which pass V_L at 76 us after the pulse detectors' resting replicas have passed V_H (33 us), so no flag sets and the LOW path runs. ERR is 1 up to 60 us at ff_cold, fs_cold and ff_hot and 0 at 100 us at ff_cold, where with the drawn column's bitline wire the register's own replica is the first to fail (note Dead cell unreported in a 100 us high phase). A fix lies outside the error register. The datasheet's high phase is at most 100 ns.
      - ``make err-dead-cell`` (``err_dead_cell``, 1 to 100 us) at ff_hot, ff_cold and fs_cold (commit 69e7933, schematic).
      - open
+   * - R32
+     - On the drawn column's extraction the error register's LOW path (a chain of stacked minimum stages and a replica matched to the pulse detector) ends after the capture, so every healthy read raises ERR.
+     - serious
+     - The matched chain and its replica are removed. Each pulse detector raises DONE once its second replica is past V_H and its own bitline past V_L, and the error register captures RD and (FLAG_T or FLAG_C or not (DONE_T xor DONE_C)) in a flip-flop. No delay is matched to the pulse detector.
+     - trip, detect, startup and the checkerboard on the schematic; ``make extracted-reads`` and ``make wire-scale`` on the present drawing's extraction (note Slice on the extracted column).
+     - fixed
+   * - R33
+     - On the extraction the flag path never fires for a 3.6x cell, because the replica nodes and the low-point copy carry wire that the detector's own path does not see.
+     - serious
+     - Each threshold-setting stage drives only the gate beside it, and each copy sees the gate load of the path it copies. What a drawing adds is held by the wire budgets, which the present drawing misses about seventeen times over (922 fF of toggling monitor wire a column against 55 fF).
+     - ``make wire-report`` and ``make wire-scale`` (monitor wire scaled to the budget and to twice it) on the present drawing's extraction.
+     - open
+   * - R34
+     - The monitor's energy has no room for wire: the schematic met the power row by 0.05 uW and the first drawing drew 43 uW per bitline.
+     - serious
+     - The error register's chain, replica and kit flip-flop are replaced by DONE and a minimum-device flip-flop (90 to 16 fJ a column read at tt). The energy target is 100 fJ per bitline on the schematic (note Monitor power).
+     - ``monpower`` on the schematic, and on the extraction once the deck benches take it.
+     - open
+   * - R35
+     - The layout is a netlist-driven placer and track router, so its wire is everywhere (53 stack nodes without shared diffusion, the replicas 100 um from the cell they copy, MBL and MBLB 7 to 10 fF, a 280 um bitline).
+     - serious
+     - A drawing by hand, each block one function with fixed coordinates, is the next step of the column's layout.
+     - ``make wire-report`` lists the heaviest monitor nets of the present drawing.
+     - open
+   * - R36
+     - The slice kept its 6 fF bitline estimate on the extraction, and its strobe loads for the other 15 columns are about five times lighter than the drawing's.
+     - serious
+     - The slice's command benches drop the bitline estimate when the netlist holds the extracted column (``bitline_wire=0``). The other columns' strobe loads are not yet taken from the extraction.
+     - ``make extracted-reads``; the deck benches and the strobe loads stay on the schematic.
+     - open
+   * - R37
+     - Mismatch takes the trip ratio out of its window at ss_cold (sigma 0.51, 7 of 30 samples outside 1.5 to 2.7), and a 3.05x to 3.16x cell went unflagged in 2 of 60 reads.
+     - serious
+     - Larger first stages and copies, within 6 fF of monitor input per bitline (note Trip ratio under mismatch).
+     - ``make trip-mismatch`` at tt and ss_cold; ``make silent-mismatch`` at ss_cold and sf_hot.
+     - open
+   * - R38
+     - The trip ratio scales as 1/C_BL, and the drawn bitline carries 33 to 36 fF against the 23 fF the replica was sized for.
+     - serious
+     - The replica is to be sized on the drawn bitline's extraction, and the bitline held within 5 % of it, when the column is drawn again.
+     - ``signoff run signoff/column.toml`` (bitline_capacitance).
+     - open
+   * - R39
+     - The energy plan did not add up: the named levers give about 100 fJ per bitline, not 80, and the per-node wire limits added to about 100 fF a column.
+     - minor
+     - The budgets are 100 fJ per bitline on the schematic and 55 fF of toggling wire a column, with per-node limits that add up to it.
+     - ``monpower``; ``make wire-report``.
+     - open
+   * - R40
+     - DONE from either monitor could report a decision never made: an idle-bitline pulse that recovers, two falling bitlines, a shared delay element started by the idle side, or a second replica resting below V_H.
+     - serious
+     - DONE needs the bitline past V_L (LOW low) as well as the decision, ERR uses not (DONE_T xor DONE_C), and each monitor keeps its own delay element.
+     - ``make err-cases`` (idle-bitline pulse with a dead cell, both bitlines falling) at the five corners and seven crossings (note Error register cases).
+     - built
+   * - R41
+     - The offset budget named a differential that the built amplifier does not give, and the silent-read bench applied mismatch only at tt, while the slowest unflagged cell reaches about 3.2x at ss_cold.
+     - minor
+     - The budget names the built differential and the slowest unflagged cell under mismatch.
+     - ``make silent-mismatch``: 30 samples at ss_cold and sf_hot with cells at about 2.7x, 3.0x and 3.3x.
+     - built
+   * - R42
+     - DONE is the monitor's longest path, and on the first drawing a healthy DONE would have come about 0.5 ns after the capture.
+     - minor
+     - The capture follows the replica wordline's fall, and the first drawn monitor is checked on its extraction at ss_cold.
+     - ``make extracted-reads`` prints DONE against the capture at tt and ss_cold.
+     - open
+   * - R43
+     - A 1 ns DONE lead for a healthy read lets the deadline trip near 2.5 and tie the trip point to the clock.
+     - minor
+     - detect prints the DONE lead of the 3x reads (at least 0.3 ns is the budget) and the reads whose DONE is late, and trip prints which term raised ERR at its first flagged scale.
+     - ``detect`` (``done_lead_ns``, ``done_late_reads``) and ``trip`` (``trip_by_flag_0``, ``trip_by_flag_1``) at the five corners.
+     - fixed
+   * - R44
+     - A level latch cannot capture ERR, because the condition is true at the start of every read.
+     - minor
+     - A static master-slave flip-flop of minimum devices captures the condition at the falling edge of ECLK.
+     - The checkerboard's false flags and detect at the five corners.
+     - fixed
+   * - R45
+     - At ss 1.08 V 105 C with a 30 fF bitline, a cell only 1.44 times slow raised ERR through the completion term: its DONE came about 0.3 ns before the capture on CLK, and the error condition's four-high PMOS stack took another 0.3 ns, so the trip point fell below 1.5 and was set by the clock.
+     - serious
+     - ECLK now follows LCLK, so the capture comes once the replica wordline has fallen (about 1 ns later at ss 1.08 V 105 C), and CLR rises only after a delayed copy of its input. DONE agreement has its own gate, and the error condition's pull-up is three devices with the switching one next to the output.
+     - ``signoff sim benches/blocks/blocks.toml detect trip --corner ss_hot`` (commit 925971f, schematic): trip ratio 1.91 raised by FLAG, flag 0.84 ns and DONE 0.47 ns before the capture in the 3x reads (before the change the flag came 50 ps after the capture).
+     - fixed
+   * - R46
+     - With VDD at 1.08 V and VDDM at 1.32 V a nominal cell sets FLAG in every read (30 fF bitline, ss and ff at 105 C), because the replicas and switching points follow VDDM while the cell current follows VDD.
+     - serious
+     - VDDM must be tied to VDD in use, as the datasheet states. The largest difference that keeps every read right is measured by the supplies bench.
+     - ``make err-cases`` (supplies apart) at ss_hot, ff_hot and ss_cold.
+     - open
+   * - R47
+     - Two selected cells of unequal strength on both bitlines (one at a third of its widths) can leave the weak cell's bitline above V_H, flip it, and give ERR 0, so "two falling bitlines raise ERR" does not hold for every pair.
+     - minor
+     - Double selection is a decoder fault, not a bitline fault, and the datasheet does not claim that ERR reports it.
+     - ``make err-cases`` (two cells of equal and unequal strength).
+     - bounded
+   * - R48
+     - After power-up with the clock high the replicas start at 0 V and the bitlines low, so both DONEs may be high and the first capture takes ERR = RD from a latch that never opened.
+     - minor
+     - ERR is stated valid once one whole low phase has passed after power-up, and every later cycle is right.
+     - ``startup`` at the five corners (ERR valid from the first read, ``startup_cycles`` 2).
+     - bounded

@@ -31,6 +31,14 @@ test scale-held-coupling "a coupling between a monitor net and a held bitline ke
     list [regexp -line {^Cw2 low_t MBL 3e-15$} $text] [::gourd::wire::scaled low_t MBL] [::gourd::wire::scaled MBLB xpulse_c_repr]
 } -result {1 0 0}
 
+test scale-bitlines "a bitline factor scales the held nets' capacitors alone, the monitor's by their own factor" -body {
+    capacitor_values [::gourd::wire::scale [read_case wire_column.spice] 0.2 column 0.5]
+} -result {Cw0 0.4 Cw1 0.2 Cw2 1.5 Cw3 2 Cw4 0.5 Cw5 1.5 Cw6 0.05}
+
+test scale-bad-bitline-factor "a bitline factor that is not a number fails" -body {
+    ::gourd::wire::scale [read_case wire_column.spice] 0.2 column -1
+} -returnCodes error -match glob -result {*'-1' is not a number*}
+
 test scale-outside-column "a capacitor outside the column's subcircuit is left alone" -body {
     regexp -line {^c1 BL VSS 1f$} [::gourd::wire::scale [read_case wire_column.spice] 0.1]
 } -result 1

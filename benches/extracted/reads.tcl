@@ -78,12 +78,13 @@ proc reads {scale} {
         dict set vectors $net "v([::gourd::slicerun::column_net xs $net])"
     }
     set name reads_$key
-    set stop [expr {[llength $ops] * $tclk + 1.1e-9}]
+    set stop [expr {[llength $ops] * $tclk + 2.1e-9}]
     set text [::gourd::slicerun::deck $ops $scale $tclk $vectors $name.data 1 $stop]
     set table [::gourd::slicerun::run $name $text $name.data]
 
     # CYCLE WINDOWS
-    # The run stops 1.1 ns after the last capture, so the last window ends there.
+    # The run stops 2.1 ns after the last falling edge, at least 0.8 ns after
+    # the last capture, so the last window ends there.
     set times [::gourd::measure::column $table time]
     set pairs [::gourd::cycles::edges $times [::gourd::measure::column $table clk] $vdd]
     if {[llength $pairs] != [llength $ops]} {

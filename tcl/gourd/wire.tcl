@@ -120,16 +120,21 @@ proc ::gourd::wire::scaled {a b} {
 # SCALING
 
 # text with every capacitor of subcircuit name that touches a monitor net
-# and no held net multiplied by factor. Other lines are kept as they are.
-proc ::gourd::wire::scale {text factor {name column}} {
-    if {![string is double -strict $factor] || $factor < 0} {
-        error "wire: scale factor '$factor' is not a number of at least 0"
+# and no held net multiplied by factor, and every capacitor that touches a
+# held net multiplied by heldFactor. Other lines are kept as they are.
+proc ::gourd::wire::scale {text factor {name column} {heldFactor 1}} {
+    foreach value [list $factor $heldFactor] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "wire: scale factor '$value' is not a number of at least 0"
+        }
     }
     set lines [split $text \n]
     foreach entry [capacitors $text $name] {
         lassign $entry number device a b farads
         if {[scaled $a $b]} {
             lset lines $number [format "%s %s %s %.6g" $device $a $b [expr {$farads * $factor}]]
+        } elseif {$heldFactor != 1 && ([held_net $a] || [held_net $b])} {
+            lset lines $number [format "%s %s %s %.6g" $device $a $b [expr {$farads * $heldFactor}]]
         }
     }
     return [join $lines \n]
