@@ -9,7 +9,7 @@ SEQUENCES := checkerboard readboth monpower slowclock
 SLICES := xs xwith xwithout
 
 .PHONY: all test checkerboard stimulus stimulus-check signoff blocks bench clean setup-hold trip-mismatch plain-buffer gds silent-mismatch
-.PHONY: extracted-reads wire-scale wire-report
+.PHONY: extracted-reads extracted-monpower wire-scale wire-report
 
 all: stimulus-check test
 
@@ -62,6 +62,9 @@ WIRE_OUT = build/signoff/wire_scale_$(F)_bitline_$(BITLINE)_$(subst $(space),_,$
 
 extracted-reads: gds
 	$(SIGNOFF) sim $(EXTRACTED) reads --corner $(EXTRACTED_CORNERS) -j $(JOBS) --out build/signoff/extracted_reads
+
+extracted-monpower: gds
+	$(SIGNOFF) sim $(EXTRACTED) monpower --corner tt --out build/signoff/extracted_monpower
 
 wire-scale: gds
 	$(SIGNOFF) sim $(EXTRACTED) $(WIRE_BENCHES) --corner $(EXTRACTED_CORNERS) --at wire_scale=$(F) --at bitline_scale=$(BITLINE) -j $(JOBS) --out $(WIRE_OUT)
