@@ -48,11 +48,13 @@ if {[dict size $ratios] == 0} {
     fail "$path holds no trip_ratio_mismatch figure"
 }
 
-# TRIP SCALES AND LOW MARGINS
-# Each sample's own log gives the scale at which FLAG first set, and the
-# margin of the error register's LOW path over the latest flag set.
+# TRIP SCALES AND COMPLETION TIMES
+# Each sample's own log gives the scale at which FLAG first set, and from the
+# read just above it the rise of DONE after FLAG and the leads of both over
+# the capture.
 set scales [dict create]
-set margins [dict create]
+set timing [dict create]
+set timingFigures {done_after_flag_ps done_lead_ns flag_lead_ns}
 dict for {corner bySample} $ratios {
     if {[dict size $bySample] != $samples} {
         fail "$corner has [dict size $bySample] samples, $samples expected"
@@ -68,17 +70,19 @@ dict for {corner bySample} $ratios {
         if {![regexp {trip_scale = (\S+)} $text - scale] || ![::gourd::measure::finite $scale]} {
             fail "no trip scale in $log"
         }
-        if {![regexp {low_margin_ps = (\S+)} $text - margin] || ![::gourd::measure::finite $margin]} {
-            fail "no LOW margin in $log"
-        }
         dict set scales $corner $sample $scale
-        dict set margins $corner $sample $margin
+        foreach figure $timingFigures {
+            if {![regexp "$figure = (\\S+)" $text - value] || ![::gourd::measure::finite $value]} {
+                fail "no $figure in $log"
+            }
+            dict set timing $corner $figure $sample $value
+        }
     }
 }
 
 # STATISTICS
 set rows {}
-set marginRows {}
+set timingRows {}
 set outside {}
 dict for {corner bySample} $ratios {
     set values [dict values $bySample]
@@ -106,15 +110,20 @@ dict for {corner bySample} $ratios {
     lappend rows [format "| %s | %d | %.3f | %.3f | %.3f | %.3f (sample %s) | %.3f (sample %s) | %d |" \
         $corner $count $mean $sigma [expr {$mean + 3 * $sigma}] $highest $highSample $lowest $lowSample $misses]
 
-    set marginValues [dict values [dict get $margins $corner]]
-    set smallest [::gourd::measure::worst $marginValues min]
-    set negative 0
-    set smallSample {}
-    dict for {sample margin} [dict get $margins $corner] {
-        if {$margin < 0} { incr negative }
-        if {$margin == $smallest && $smallSample eq {}} { set smallSample $sample }
+    set cells [list $corner]
+    foreach figure $timingFigures {
+        set bySampleFigure [dict get $timing $corner $figure]
+        set smallest [::gourd::measure::worst [dict values $bySampleFigure] min]
+        set smallSample {}
+        set negative 0
+        dict for {sample value} $bySampleFigure {
+            if {$value < 0} { incr negative }
+            if {$value == $smallest && $smallSample eq {}} { set smallSample $sample }
+        }
+        set digits [expr {[string match *_ps $figure] ? 1 : 3}]
+        lappend cells [format "%.*f (sample %s)" $digits $smallest $smallSample] $negative
     }
-    lappend marginRows [format "| %s | %.1f (sample %s) | %d |" $corner $smallest $smallSample $negative]
+    lappend timingRows "| [join $cells { | }] |"
 }
 
 # NOTE
@@ -132,11 +141,11 @@ Each sample's ratio is the fall time at which FLAG first sets over that sample's
 |---|---|---|---|---|---|---|---|
 [join $rows \n]
 
-The same runs give the LOW margin, the fall of the error register's `none` minus the rise of FLAG in a read just above the trip point. It must be positive, or a cell that passes V_L just before the capture can go unreported.
+The same runs read a cell just above each sample's trip point, where FLAG sets at the end of the overlap, which is the latest set for a read. DONE must rise after FLAG, or the capture can see a decided read with no flag, and both must lead the capture at the falling edge.
 
-| Corner | Smallest LOW margin (ps) | Samples below 0 |
-|---|---|---|
-[join $marginRows \n]
+| Corner | Smallest DONE after FLAG (ps) | Below 0 | Smallest DONE lead (ns) | Below 0 | Smallest FLAG lead (ns) | Below 0 |
+|---|---|---|---|---|---|---|
+[join $timingRows \n]
 
 This note is written by `tcl/trip_mismatch.tcl` from the run's `values.csv` and logs.
 "

@@ -4,8 +4,9 @@ set script [file join [file dirname [file dirname [file normalize [info script]]
 
 # A spec folder as signoff sim leaves it: values.csv and one run.log a
 # sample. ratios is a dict corner -> list of 30 ratios, scales likewise or
-# empty for 2.5 throughout.
-proc mismatch_folder {name ratios {scales {}} {margins {}}} {
+# empty for 2.5 throughout, and timing a dict figure -> list of 30 values
+# for tt, in place of the fixed ones below.
+proc mismatch_folder {name ratios {scales {}} {timing {}}} {
     set folder [file join [::tcltest::temporaryDirectory] mismatch_$name]
     file delete -force $folder
     file mkdir $folder
@@ -17,11 +18,16 @@ proc mismatch_folder {name ratios {scales {}} {margins {}}} {
             lappend lines "trip_ratio_mismatch,$corner sample $sample,$value,,schematic"
             set scale 2.5
             if {[dict exists $scales $corner]} { set scale [lindex [dict get $scales $corner] [expr {$sample - 1}]] }
-            set margin 120.5
-            if {[dict exists $margins $corner]} { set margin [lindex [dict get $margins $corner] [expr {$sample - 1}]] }
+            set figures [dict create done_after_flag_ps 120.5 done_lead_ns 1.25 flag_lead_ns 1.37]
+            if {$corner eq "tt"} {
+                dict for {figure list} $timing { dict set figures $figure [lindex $list [expr {$sample - 1}]] }
+            }
             file mkdir [file join $folder trip_blocks ${corner}_sample_$sample]
             set handle [open [file join $folder trip_blocks ${corner}_sample_$sample run.log] w]
-            puts $handle "th_ps = 371.2\ntrip_ratio = $value\ntrip_scale = $scale\nlow_margin_ps = $margin"
+            puts $handle "th_ps = 371.2\ntrip_ratio = $value\ntrip_scale = $scale"
+            dict for {figure figureValue} $figures {
+                if {$figureValue ne "absent"} { puts $handle "$figure = $figureValue" }
+            }
             close $handle
         }
     }
@@ -78,17 +84,34 @@ test mismatch-missing "a missing values file fails" -body {
     list $status [string match "*no *values.csv*" $output]
 } -result {1 1}
 
-test mismatch-low-margin "the smallest LOW margin and the negative ones are reported, wherever they stand" -body {
-    set margins [lrepeat 30 100.0]
-    lset margins 0 -20.0
-    lset margins 29 -35.5
-    lassign [run_mismatch [mismatch_folder margin [dict create tt [alternating 1.9 2.1]] {} [dict create tt $margins]]] status output
-    list $status [regexp {\| tt \| -35.5 \(sample 30\) \| 2 \|} $output]
+test mismatch-done-order "the smallest DONE after FLAG and the negative ones are found wherever they stand" -body {
+    set after [lrepeat 30 100.0]
+    lset after 0 -20.0
+    lset after 29 -35.5
+    set lead [lrepeat 30 1.5]
+    lset lead 0 0.25
+    lset lead 29 0.75
+    lassign [run_mismatch [mismatch_folder done_order [dict create tt [alternating 1.9 2.1]] {} [dict create done_after_flag_ps $after done_lead_ns $lead]]] status output
+    list $status [regexp {\| tt \| -35.5 \(sample 30\) \| 2 \| 0.250 \(sample 1\) \| 0 \| 1.370 \(sample 1\) \| 0 \|} $output]
 } -result {0 1}
 
-test mismatch-low-margin-garbled "a LOW margin of nan fails" -body {
-    set margins [lrepeat 30 100.0]
-    lset margins 3 nan
-    lassign [run_mismatch [mismatch_folder margin_nan [dict create tt [alternating 1.9 2.1]] {} [dict create tt $margins]]] status output
-    list $status [string match "*no LOW margin*" $output]
+test mismatch-flag-late "a FLAG after the capture counts below 0 and stays apart from the DONE lead" -body {
+    set flag [lrepeat 30 1.0]
+    lset flag 11 -0.125
+    lassign [run_mismatch [mismatch_folder flag_late [dict create tt [alternating 1.9 2.1]] {} [dict create flag_lead_ns $flag]]] status output
+    list $status [regexp {\| tt \| 120.5 \(sample 1\) \| 0 \| 1.250 \(sample 1\) \| 0 \| -0.125 \(sample 12\) \| 1 \|} $output]
+} -result {0 1}
+
+test mismatch-done-garbled "a DONE lead of nan fails" -body {
+    set lead [lrepeat 30 1.0]
+    lset lead 3 nan
+    lassign [run_mismatch [mismatch_folder done_nan [dict create tt [alternating 1.9 2.1]] {} [dict create done_lead_ns $lead]]] status output
+    list $status [string match "*no done_lead_ns*sample_4*" $output]
+} -result {1 1}
+
+test mismatch-done-missing "a log without DONE after FLAG fails" -body {
+    set after [lrepeat 30 50.0]
+    lset after 6 absent
+    lassign [run_mismatch [mismatch_folder done_missing [dict create tt [alternating 1.9 2.1]] {} [dict create done_after_flag_ps $after]]] status output
+    list $status [string match "*no done_after_flag_ps*sample_7*" $output]
 } -result {1 1}
