@@ -34,11 +34,11 @@ xt3p fall qa VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt3n fall qa VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SET-TIME SKEW
-* Six inverters hold back the second replica's start. The latch needs an
+* Eight inverters hold back the second replica's start. The latch needs an
 * overlap of a few gate delays to set, and this skew takes the same gate
 * delays out of D, so the trip ratio no longer rises where gates are slow
-* against the fall (ss_cold). Four left the slice at 2.6 there against 1.8
-* at ff_hot.
+* against the fall (ss_cold). Six were enough while a gate capacitor on each
+* replica shortened D at ss_cold.
 xt4p fall1 fall VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt4n fall1 fall VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xt5p fall2 fall1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
@@ -49,45 +49,51 @@ xt7p fall4 fall3 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt7n fall4 fall3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xt8p fall5 fall4 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt8n fall5 fall4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt9p fallr fall5 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt9n fallr fall5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt9p fall6 fall5 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt9n fall6 fall5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt10p fall7 fall6 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt10n fall7 fall6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt11p fallr fall7 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
+xt11n fallr fall7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * REPLICA BITLINES
-* Each is the cell's read stack at about a third of its widths, which with
-* the six-inverter skew centres the trip ratio near 2. The stack, the NMOS
-* gate capacitor and the MIM capacitor are scaled together, so a smaller
-* replica keeps D and draws less charge. Its load is the first stages it
-* drives, the gate capacitor and the MIM capacitor behind a
-* transmission gate. While CLR is high the replica is precharged to VDDM and
-* the MIM capacitor is emptied. When CLR falls the two share charge, so the
-* replica rests near 0.7 VDDM, just above V_H, and no static current flows.
-* The gate capacitor loses charge below Vtn as a bitline does not, which
-* shortens D where Vtn is high (ss_cold) and lengthens it where Vtn is low
-* (ff_hot).
+* Each is the cell's read stack at about a third of its widths. Its load is
+* the doubled first stages of the copies it drives and the MIM capacitor
+* behind a transmission gate. While CLR is high the replica is precharged to
+* VDDM and the MIM capacitor is emptied. When CLR falls the two share charge,
+* so the replica rests above V_H.
+* The access device is held on and only the pull-down switches, so run and
+* fallr carry no long gate.
 xrpr repr clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xrar repr run rmidr VSS sg13_lv_nmos w=0.19u l=1.5u
+xrar repr VDDM rmidr VSS sg13_lv_nmos w=0.19u l=1.75u  ; length sets D, held on so its gate costs no charge
 xrdr rmidr run VSS VSS sg13_lv_nmos w=0.21u l=0.13u
-xrgr VSS repr VSS VSS sg13_lv_nmos w=0.7u l=0.7u
 xrsnr repr clrb sider VSS sg13_lv_nmos w=0.3u l=0.13u
 xrspr repr CLR sider VDDM sg13_lv_pmos w=0.3u l=0.13u
 xrzr sider CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrcr sider VSS cap_cmim w=1.75u l=1.75u
+xrcr sider VSS cap_cmim w=1.45u l=1.45u  ; rest near 0.74 VDDM, where the high-point stages leak little
 
 xrpf repf clrb VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xraf repf fallr rmidf VSS sg13_lv_nmos w=0.19u l=1.5u
+xraf repf VDDM rmidf VSS sg13_lv_nmos w=0.19u l=1.75u
 xrdf rmidf fallr VSS VSS sg13_lv_nmos w=0.21u l=0.13u
-xrgf VSS repf VSS VSS sg13_lv_nmos w=0.7u l=0.7u
 xrsnf repf clrb sidef VSS sg13_lv_nmos w=0.3u l=0.13u
 xrspf repf CLR sidef VDDM sg13_lv_pmos w=0.3u l=0.13u
 xrzf sidef CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrcf sidef VSS cap_cmim w=1.75u l=1.75u
+xrcf sidef VSS cap_cmim w=1.45u l=1.45u
 
 * FIRST REPLICA LOW-POINT PATH
-* Copy of the detector's path from the bitline to the falling edge of PULSE
-xd1n d1 repr VSS VSS sg13_lv_nmos w=0.3u l=0.3u
-xd1p1 d1 repr d1s1 VDDM sg13_lv_pmos w=0.15u l=0.13u
-xd1p2 d1s1 repr d1s2 VDDM sg13_lv_pmos w=0.15u l=0.13u
-xd1p3 d1s2 repr VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
+* Copy of the detector's path from the bitline to the falling edge of PULSE.
+* Its first stage is drawn twice at the detector's sizes, sharing the stack
+* nodes, to halve its mismatch area without moving its switching point. The
+* second half's second stage is a load only, so d1 sees the detector's load
+* per half.
+xd1n d1 repr VSS VSS sg13_lv_nmos w=0.3u l=0.4u
+xd1nb d1 repr VSS VSS sg13_lv_nmos w=0.3u l=0.4u
+xd1p1 d1 repr d1s1 VDDM sg13_lv_pmos w=0.2u l=0.13u
+xd1p1b d1 repr d1s1 VDDM sg13_lv_pmos w=0.2u l=0.13u
+xd1p2 d1s1 repr d1s2 VDDM sg13_lv_pmos w=0.2u l=0.13u
+xd1p2b d1s1 repr d1s2 VDDM sg13_lv_pmos w=0.2u l=0.13u
+xd1p3 d1s2 repr VDDM VDDM sg13_lv_pmos w=0.2u l=0.13u
+xd1p3b d1s2 repr VDDM VDDM sg13_lv_pmos w=0.2u l=0.13u
 * The stack's inner nodes are charged only when the replica falls, and at
 * -40 C they hold that charge for many cycles, so the first read after
 * power-up ran 100 ps late. They are set to VDDM in every clear instead.
@@ -95,6 +101,8 @@ xd1r1 d1s1 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd1r2 d1s2 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd2p d2 d1 VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd2n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xd2pb d2x d1 VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u  ; load of the second half
+xd2nb d2x d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xd3p d3 d2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xd3n d3 d2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd4p d4 d3 VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
@@ -107,19 +115,32 @@ xdop dlyb dx VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
 xdon dlyb dx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * FIRST REPLICA HIGH-POINT LOAD
-xdhp dh repr VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u
-xdhn1 dh repr dhs1 VSS sg13_lv_nmos w=0.15u l=0.13u
-xdhn2 dhs1 repr dhs2 VSS sg13_lv_nmos w=0.15u l=0.13u
-xdhn3 dhs2 repr VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* Doubled as the copy on the second replica, so both replicas carry the same
+* gates
+xdhp dh repr VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u
+xdhpb dh repr VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u
+xdhn1 dh repr dhs1 VSS sg13_lv_nmos w=0.2u l=0.13u
+xdhn1b dh repr dhs1 VSS sg13_lv_nmos w=0.2u l=0.13u
+xdhn2 dhs1 repr dhs2 VSS sg13_lv_nmos w=0.2u l=0.13u
+xdhn2b dhs1 repr dhs2 VSS sg13_lv_nmos w=0.2u l=0.13u
+xdhn3 dhs2 repr VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+xdhn3b dhs2 repr VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
 * SECOND REPLICA HIGH-POINT PATH
-* Copy of the detector's path from the bitline to the rising edge of PULSE
-xe1p e1 repf VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u
-xe1n1 e1 repf e1s1 VSS sg13_lv_nmos w=0.15u l=0.13u
-xe1n2 e1s1 repf e1s2 VSS sg13_lv_nmos w=0.15u l=0.13u
-xe1n3 e1s2 repf VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* Copy of the detector's path from the bitline to the rising edge of PULSE,
+* its first stage doubled as in the low-point copy
+xe1p e1 repf VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u
+xe1pb e1 repf VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u
+xe1n1 e1 repf e1s1 VSS sg13_lv_nmos w=0.2u l=0.13u
+xe1n1b e1 repf e1s1 VSS sg13_lv_nmos w=0.2u l=0.13u
+xe1n2 e1s1 repf e1s2 VSS sg13_lv_nmos w=0.2u l=0.13u
+xe1n2b e1s1 repf e1s2 VSS sg13_lv_nmos w=0.2u l=0.13u
+xe1n3 e1s2 repf VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+xe1n3b e1s2 repf VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 xe2p e2 e1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xe2n e2 e1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xe2pb e2x e1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u  ; load of the second half
+xe2nb e2x e1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xe3p e3 e2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xe3n e3 e2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xe4p e4 e3 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
@@ -132,12 +153,16 @@ xeop passed ex VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
 xeon passed ex VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * SECOND REPLICA LOW-POINT LOAD
-xelp1 el repf els1 VDDM sg13_lv_pmos w=0.15u l=0.13u
-xelp2 els1 repf els2 VDDM sg13_lv_pmos w=0.15u l=0.13u
-xelp3 els2 repf VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
+xelp1 el repf els1 VDDM sg13_lv_pmos w=0.2u l=0.13u
+xelp1b el repf els1 VDDM sg13_lv_pmos w=0.2u l=0.13u
+xelp2 els1 repf els2 VDDM sg13_lv_pmos w=0.2u l=0.13u
+xelp2b els1 repf els2 VDDM sg13_lv_pmos w=0.2u l=0.13u
+xelp3 els2 repf VDDM VDDM sg13_lv_pmos w=0.2u l=0.13u
+xelp3b els2 repf VDDM VDDM sg13_lv_pmos w=0.2u l=0.13u
 xelr1 els1 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u  ; inner nodes set in every clear, as in the first stage
 xelr2 els2 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
-xeln el repf VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+xeln el repf VSS VSS sg13_lv_nmos w=0.3u l=0.4u
+xelnb el repf VSS VSS sg13_lv_nmos w=0.3u l=0.4u
 
 * OVERLAP
 * set while the first replica is past V_L and the second not yet past V_H
