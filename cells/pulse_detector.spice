@@ -86,7 +86,7 @@ xrcf sidef VSS cap_cmim w=1.45u l=1.45u
 * nodes, to halve its mismatch area without moving its switching point. The
 * second half's second stage is a load only, so d1 sees the detector's load
 * per half.
-xd1n d1 repr VSS VSS sg13_lv_nmos w=0.3u l=0.4u
+xd1n d1 repr VSS VSS sg13_lv_nmos w=0.3u l=0.4u  ; detector's size, twice
 xd1nb d1 repr VSS VSS sg13_lv_nmos w=0.3u l=0.4u
 xd1p1 d1 repr d1s1 VDDM sg13_lv_pmos w=0.2u l=0.13u
 xd1p1b d1 repr d1s1 VDDM sg13_lv_pmos w=0.2u l=0.13u
@@ -101,7 +101,7 @@ xd1r1 d1s1 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd1r2 d1s2 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd2p d2 d1 VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
 xd2n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xd2pb d2x d1 VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u  ; load of the second half
+xd2pb d2x d1 VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u  ; load of the second half, as d2
 xd2nb d2x d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xd3p d3 d2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xd3n d3 d2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -117,7 +117,7 @@ xdon dlyb dx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * FIRST REPLICA HIGH-POINT LOAD
 * Doubled as the copy on the second replica, so both replicas carry the same
 * gates
-xdhp dh repr VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u
+xdhp dh repr VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u  ; detector's size, twice
 xdhpb dh repr VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u
 xdhn1 dh repr dhs1 VSS sg13_lv_nmos w=0.2u l=0.13u
 xdhn1b dh repr dhs1 VSS sg13_lv_nmos w=0.2u l=0.13u
@@ -129,7 +129,7 @@ xdhn3b dhs2 repr VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 * SECOND REPLICA HIGH-POINT PATH
 * Copy of the detector's path from the bitline to the rising edge of PULSE,
 * its first stage doubled as in the low-point copy
-xe1p e1 repf VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u
+xe1p e1 repf VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u  ; detector's size, twice
 xe1pb e1 repf VDDM VDDM sg13_lv_pmos w=0.35u l=0.3u
 xe1n1 e1 repf e1s1 VSS sg13_lv_nmos w=0.2u l=0.13u
 xe1n1b e1 repf e1s1 VSS sg13_lv_nmos w=0.2u l=0.13u
@@ -139,7 +139,7 @@ xe1n3 e1s2 repf VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 xe1n3b e1s2 repf VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 xe2p e2 e1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xe2n e2 e1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xe2pb e2x e1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u  ; load of the second half
+xe2pb e2x e1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u  ; load of the second half, as e2
 xe2nb e2x e1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xe3p e3 e2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xe3n e3 e2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -153,6 +153,7 @@ xeop passed ex VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
 xeon passed ex VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * SECOND REPLICA LOW-POINT LOAD
+* Doubled as the copy on the first replica
 xelp1 el repf els1 VDDM sg13_lv_pmos w=0.2u l=0.13u
 xelp1b el repf els1 VDDM sg13_lv_pmos w=0.2u l=0.13u
 xelp2 els1 repf els2 VDDM sg13_lv_pmos w=0.2u l=0.13u
@@ -161,7 +162,7 @@ xelp3 els2 repf VDDM VDDM sg13_lv_pmos w=0.2u l=0.13u
 xelp3b els2 repf VDDM VDDM sg13_lv_pmos w=0.2u l=0.13u
 xelr1 els1 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u  ; inner nodes set in every clear, as in the first stage
 xelr2 els2 clrb VDDM VDDM sg13_lv_pmos w=0.15u l=0.13u
-xeln el repf VSS VSS sg13_lv_nmos w=0.3u l=0.4u
+xeln el repf VSS VSS sg13_lv_nmos w=0.3u l=0.4u  ; detector's size, twice
 xelnb el repf VSS VSS sg13_lv_nmos w=0.3u l=0.4u
 
 * OVERLAP

@@ -4,17 +4,17 @@
 
 Each bitline has a transition detector and a pulse detector, and each column has one error register.
 
-The transition detector has two four-inverter paths on the bitline. The high-point path starts with a 0.5 um PMOS against three stacked minimum NMOS, and the low-point path with a 0.3/0.3 um NMOS against three stacked minimum PMOS. A transmission-gate XNOR and an output inverter make PULSE, which is high while the bitline is between V_H and V_L, so its width is W = k T + s. LOW is the output of the low-point path.
+The transition detector has two four-inverter paths on the bitline. The high-point path starts with a 0.35/0.3 um PMOS against three stacked 0.2/0.13 um NMOS, and the low-point path with a 0.3/0.4 um NMOS against three stacked 0.2/0.13 um PMOS. Both first stages switch in weak inversion at ss_cold, so their mismatch over the narrow window between V_H and V_L sets most of the trip ratio's spread. They carry 0.38 um2 of gate per bitline, as much as the 4 % loading budget allows (note Larger detector first stages broke the loading row). A transmission-gate XNOR and an output inverter make PULSE, which is high while the bitline is between V_H and V_L, so its width is W = k T + s. LOW is the output of the low-point path.
 
-The pulse detector's delay element is a pair of replica bitlines. Each is the cell's read stack at about a third of its widths (access 0.19/1.5 um, pull-down 0.21/0.13 um). Its load is the copies of the detector's first stages that it drives, a 0.7/0.7 um NMOS gate capacitor and a 1.75 x 1.75 um MIM capacitor behind a transmission gate. The stack and both capacitors were scaled together from 0.45 of the cell's widths to cut the charge of each discharge, which left the trip ratio within 0.06 at every corner (note Monitor power).
+The pulse detector's delay element is a pair of replica bitlines. Each is a read stack (access 0.19/1.75 um, held on, and pull-down 0.21/0.13 um, switched). Its load is the copies of the detector's first stages that it drives, each drawn twice in parallel at the detector's sizes, and a 1.45 x 1.45 um MIM capacitor behind a transmission gate. The doubled copies halve the copies' mismatch area without moving their switching points, and their gates take the place of the NMOS gate capacitor that the replica had before (note Parallel copies in place of the gate capacitor raised the trip ratio at ss_cold).
 
-- While CLR is high the replica is precharged to VDDM and the MIM capacitor is emptied. When CLR falls the two share charge, so the replica rests at about 0.7 VDDM, a little above V_H at every corner, and no static current flows.
+- While CLR is high the replica is precharged to VDDM and the MIM capacitor is emptied. When CLR falls the two share charge, so the replica rests at about 0.74 VDDM, above V_H at every corner, where the copies' high-point stages leak little.
 - The first replica starts on the armed rising edge of PULSE (held by a latch) and drives a copy of the detector's low-point path up to its output inverter.
-- The second starts on the falling edge of PULSE, six inverters later, and drives a copy of the high-point path, the XNOR and the output inverter.
+- The second starts on the falling edge of PULSE, eight inverters later, and drives a copy of the high-point path, the XNOR and the output inverter.
 - The inner nodes of the PMOS stacks in the copies are tied to VDDM while CLR is high. They would otherwise keep the charge of the last discharge for many cycles at -40 C, and the first read after start-up would see a slower copy (note First read after start-up missed at ss_cold).
 - The latch is set while the first replica has passed V_L and the second has not yet passed V_H, so the flag sets when W exceeds the first replica's pulse width. Once the second replica passes V_H, both replicas stop. CLR dominates the latch.
 
-Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The six inverters take a few gate delays out of D, which cancels the overlap that the latch needs to set. That overlap is a gate-delay term, worth about 0.45 of trip ratio per gate at ss_cold and under 0.1 at ff_hot. With four inverters the slice tripped at 2.63 at ss_cold against 2.03 at tt. Six bring ss_cold down to the other corners, and the narrower replica stack then lifts every corner by about 10% to centre the window. The NMOS gate capacitor loses charge below Vtn, which a bitline does not, so D shortens where Vtn is high (ss_cold) and lengthens where it is low (ff_hot).
+Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The eight inverters take a few gate delays out of D, which cancels the overlap that the latch needs to set. That overlap is a gate-delay term, worth most of the trip ratio's spread over the corners, because it weighs most where gates are slow against the fall (ss_cold). With four inverters the slice tripped at 2.63 at ss_cold against 2.03 at tt, and six were enough while an NMOS gate capacitor on each replica, depleted below Vtn, shortened D at ss_cold.
 
 The error register flags a read in which neither bitline has passed V_L. Its LOW path must never beat the latest flag set, and must end well before the capture in a healthy read. A gate of minimum devices starts it when either LOW falls while CLK is high. Five inverters of three stacked minimum devices and a plain one stand in for the pulse detector's start, skew, overlap gate and latch plus some margin, and then start a minimum read stack on a 0.6/0.6 um gate capacitor that was precharged to VDD while CLK was low. An inverter with a low switching point senses that replica, and a second one gives `none`. The replica runs from VDD rather than from a shared rest level, so its longer run replaces the copy of the high-point path, and the LOW path trails the latest flag set by 146 ps or more at the five corners. The register captures RD and (FLAGT or FLAGC or none), made by a gate of minimum devices, in a kit flip-flop on the falling edge of ECLK. The stack's pull-down is driven by the start gate, which falls one gate after CLK, so the replica never fights its own precharge after the capture. The register runs on VDDM with the monitors, and so do the last stages of the ARM, CLR and ECLK drivers in the control block.
 
@@ -45,6 +45,20 @@ On one thread a detector run takes about 32 s, a delay run about 8 s and a monit
 ## Results
 
 ### Present monitor
+
+Schematic, on commit eb4b79c, from the block search `signoff sim benches/blocks/blocks.toml trip_blocks --corner C` run one or two corners at a time. The trip ratio is nominal; the same search under mismatch is in the note Trip ratio under mismatch. The DONE and FLAG figures come from the read just above the trip point and are measured against the capture.
+
+| corner | T_h (ps) | trip ratio, blocks | DONE after FLAG (ps) | DONE lead (ns) | FLAG lead (ns) |
+|---|---|---|---|---|---|
+| tt | 361 | 2.06 | 10.9 | 1.97 | 1.98 |
+| ss_cold | 355 | 2.26 | -5.1 | 1.08 | 1.07 |
+| ff_hot | 443 | 1.94 | 19.2 | 2.07 | 2.09 |
+| sf_hot | 608 | 1.89 | 11.1 | 1.06 | 1.07 |
+| fs_cold | 238 | 1.80 | -5.3 | 2.70 | 2.70 |
+
+At ss_cold and fs_cold DONE rises about 5 ps before FLAG in that read, because the overlap just above the trip point is a runt that the latch resolves slowly. Both still lead the capture by more than a nanosecond there.
+
+### Before the matching work
 
 Schematic, on commit fc9da8e. The block search (`signoff sim benches/blocks/blocks.toml trip_blocks --corner C`) was run with the present pulse detector, and the slice's trip search (`signoff sim signoff/gourd.toml trip --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2`) with the whole present design. The LOW margins of the present error register are from the note Monitor power.
 
