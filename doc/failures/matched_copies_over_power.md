@@ -54,3 +54,7 @@ The step-1 mean, sigma and extremes leave out sample 6, which set no flag at any
 ## Status
 
 The pulse detector is back at its drawn sizes, so the trip ratio's spread stays as in the note Trip ratio under mismatch. Matching the copies needs about 15 fJ per column read at tt that the present monitor does not have, and the window at ss_cold also needs less spread from the detector's own first stages and the later stages, which copy sizing does not reach. The item stays in the pending list.
+
+## Later
+
+The copies and loads are now drawn twice in parallel at the enlarged detector's sizes, in place of the replicas' NMOS gate capacitors, with eight skew inverters (note Parallel copies in place of the gate capacitor raised the trip ratio at ss_cold). They cost about 9 fJ a column read at tt, which the error register's redesign left room for under the specification's 15 uW but not under the energy budget of 10 uW (note Monitor power).
