@@ -84,34 +84,34 @@ silent-mismatch:
 	$(SIGNOFF) sim $(BLOCKS) silent_worst --corner ss_cold,sf_hot --samples 30 -j $(JOBS) --out $(SILENT_OUT)
 
 # ERROR REGISTER CASES, outside CI (note Error register cases)
-.PHONY: err-cases err-eclk-fall err-history err-supplies err-precharge-lead err-dead-cell err-strobes err-strobes-check
+# The slice's start-up and detect benches run at the crossings beside them.
+.PHONY: err-cases err-capture err-reads err-long-high err-supplies err-crossings err-strobes err-strobes-check
 ERR_OUT := build/signoff/err_cases
-FAST_ENDS := ff_cold,ff_hot
-MONITOR_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold,ff_cold,ss_hot
+CROSSINGS := ff_low_hot,ss_cold_bcs,ff_hot_wcs,ss_hot,ff_cold,fs_low,sf_high
+CASE_CORNERS := $(ALL_CORNERS),$(CROSSINGS)
 
-err-cases: err-eclk-fall err-history err-supplies err-precharge-lead err-dead-cell
+err-cases: err-strobes-check err-capture err-reads err-long-high err-supplies err-crossings
 
-err-eclk-fall:
-	$(SIGNOFF) sim $(BLOCKS) err_eclk_fall err_flop_hold --corner $(FAST_ENDS) -j $(JOBS) --out $(ERR_OUT)/eclk_fall
+err-capture:
+	$(SIGNOFF) sim $(BLOCKS) err_capture --corner $(CASE_CORNERS) -j $(JOBS) --out $(ERR_OUT)/capture
 
-err-history: err-strobes-check
-	$(SIGNOFF) sim $(BLOCKS) err_history --corner ff_hot,sf_hot,ss_hot -j $(JOBS) --out $(ERR_OUT)/history
-	$(SIGNOFF) sim $(BLOCKS) err_powerup --corner ss_cold,fs_cold,ff_cold -j $(JOBS) --out $(ERR_OUT)/powerup
+err-reads:
+	$(SIGNOFF) sim $(BLOCKS) err_cases --corner $(CASE_CORNERS) -j $(JOBS) --out $(ERR_OUT)/reads
+
+err-long-high:
+	$(SIGNOFF) sim $(BLOCKS) err_long_high --corner ff_hot,ff_cold -j $(JOBS) --out $(ERR_OUT)/long_high
 
 err-supplies:
-	$(SIGNOFF) sim $(BLOCKS) err_supplies --corner ff_low_hot,ss_cold,sf_hot,ff_hot,fs_cold,ff_cold -j $(JOBS) --out $(ERR_OUT)/supplies
+	$(SIGNOFF) sim $(BLOCKS) err_supplies --corner ss_hot,ff_hot,ss_cold -j $(JOBS) --out $(ERR_OUT)/supplies
 
-err-precharge-lead:
-	$(SIGNOFF) sim $(BLOCKS) err_precharge_lead --corner $(MONITOR_CORNERS) -j $(JOBS) --out $(ERR_OUT)/precharge_lead
+err-crossings:
+	$(SIGNOFF) sim $(BLOCKS) startup detect --corner $(CROSSINGS) -j $(JOBS) --out $(ERR_OUT)/crossings
 
-err-dead-cell:
-	$(SIGNOFF) sim $(BLOCKS) err_dead_cell --corner ff_hot,ff_cold,fs_cold -j $(JOBS) --out $(ERR_OUT)/dead_cell
-
-# Strobe sources of the history benches, generated
+# Strobe sources of the case benches, generated
 err-strobes:
-	for schedule in history powerup; do tclsh benches/blocks/err_strobes.tcl $$schedule benches/blocks/err_strobes_$$schedule.spice || exit 1; done
+	tclsh benches/blocks/err_strobes.tcl benches/blocks/err_strobes.spice
 
 err-strobes-check:
 	rm -rf build/err_strobes && mkdir -p build/err_strobes
-	for schedule in history powerup; do tclsh benches/blocks/err_strobes.tcl $$schedule build/err_strobes/err_strobes_$$schedule.spice || exit 1; done
-	for schedule in history powerup; do diff build/err_strobes/err_strobes_$$schedule.spice benches/blocks/err_strobes_$$schedule.spice || exit 1; done
+	tclsh benches/blocks/err_strobes.tcl build/err_strobes/err_strobes.spice
+	diff build/err_strobes/err_strobes.spice benches/blocks/err_strobes.spice

@@ -1,144 +1,87 @@
 #!/usr/bin/env tclsh
-# Writes the strobe sources of the error register's history benches:
-# tclsh benches/blocks/err_strobes.tcl history|powerup FILE
+# Writes the strobe sources of the error register case benches:
+# tclsh benches/blocks/err_strobes.tcl FILE
 
-# STROBE TIMES
-# Edges after the rising and the falling clock at the slice's ss_cold times,
-# as in the block trip search: {start of the edge, its length} in ns.
-set rising {
-    clk {-0.05 0.1} eclk {0.05 0.1} arm {0.13 0.1} pchb {0.2 0.1}
-    clr {0.29 0.1} wl {0.66 0.15} sae {1.25 0.1} wen {0.2 0.1}
-}
-set falling {
-    clk {-0.05 0.1} eclk {0.19 0.1} arm {0.1 0.1} pchb {0.3 0.1}
-    clr {0.5 0.1} wl {0.1 0.15} sae {0.1 0.1} wen {0.1 0.1}
-}
+# The sources follow four clock cycles whose rising edges are at 5 ns and
+# then every period, each high for thigh. Every strobe edge is a 100 ps ramp
+# centred at the time that the deck measured on the strobe timing copy
+# (at_rise_NAME after the clock's rising edge, at_fall_NAME after its
+# falling one), and reaches the column through 200 Ohm. The pulsed strobes
+# take a level a cycle (read_K, write_K, row_a_K, row_b_K), and RD and D
+# change at_fall_rd after the previous falling edge.
+set cycles 4
 
-# RD follows the input latches, which open in the low phase
-set rdChange 0.5
-
-# SCHEDULES
-# A cycle is {kind rise fall}, times in ns. R reads a row and W writes it
-# (the row is A or B). The power-up schedule ramps the supply over 10 ns
-# with the clock high and holds it high until 12 ns.
-proc history {} {
-    set cycles {}
-    foreach index {0 1 2 3 4 5} row {A B A B A B} {
-        set rise [expr {5 + 10 * $index}]
-        lappend cycles [list R$row $rise [expr {$rise + 5}]]
-    }
-    foreach index {0 1} row {A B} {
-        set rise [expr {1060 + 10 * $index}]
-        lappend cycles [list R$row $rise [expr {$rise + 5}]]
-    }
-    return [dict create ramp 0 first_fall {} cycles $cycles]
+# STROBES
+# name, node, supply, kind
+set strobes {
+    lclk lclk vdd clock
+    arm arm vddm clock
+    pchb pchb vdd clock
+    eclk eclk vddm clock
+    clr clr vddm clear
+    sae sae vdd {pulse read}
+    wen wen vdd {pulse write}
+    wl wla vdd {pulse row_a}
+    wl wlb vdd {pulse row_b}
+    rd rd vdd {level read}
+    rd d vdd {level data}
 }
 
-proc powerup {} {
-    set cycles {}
-    foreach index {0 1 2 3 4 5 6 7} kind {WA WB RA RB RA RB RA RB} {
-        set rise [expr {17 + 10 * $index}]
-        lappend cycles [list $kind $rise [expr {$rise + 5}]]
-    }
-    return [dict create ramp 10 first_fall 12 cycles $cycles]
+proc rise {k} { return "5n+[expr {$k - 1}]*period" }
+proc fall {k} { return "5n+[expr {$k - 1}]*period+thigh" }
+
+# one ramp: {time level} {time level}, centred at the expression
+proc ramp {at from to} {
+    return [list "{$at-50p}" $from "{$at+50p}" $to]
 }
 
-# PWL TEXT
-
-proc level {bit} {
-    return [expr {$bit ? "{vdd}" : 0}]
-}
-
-proc time_ns {value} {
-    return [format %gn $value]
-}
-
-# A source starts at its rest level, or ramps to it with the supply, and
-# then takes each edge in turn.
-proc pwl {start ramp edges} {
-    if {$ramp > 0} {
-        set points [list 0 0 [time_ns $ramp] [level $start]]
-    } else {
-        set points [list 0 [level $start]]
-    }
-    set now $start
-    foreach edge $edges {
-        lassign $edge at length to
-        if {$to == $now} { continue }
-        lappend points [time_ns $at] [level $now] [time_ns [expr {$at + $length}]] [level $to]
-        set now $to
-    }
-    return "pwl([join $points { }])"
-}
-
-proc sources {schedule} {
-    set ramp [dict get $schedule ramp]
-    set cycles [dict get $schedule cycles]
-    set firstFall [dict get $schedule first_fall]
-
-    # levels in the high phase (1) and in the low phase (0), and at the start
-    set high {clk 1 eclk 1 arm 1 pchb 1 clr 0}
-    set low {clk 0 eclk 0 arm 0 pchb 0 clr 1}
-    set start [expr {$ramp > 0 ? $high : $low}]
-    foreach name {wla wlb sae wen rd} { dict set start $name 0 }
-
-    foreach name [dict keys $start] { set edges($name) {} }
-    if {$firstFall ne {}} {
-        foreach name {clk eclk arm pchb clr} {
-            lassign [dict get $::falling $name] offset length
-            lappend edges($name) [list [expr {$firstFall + $offset}] $length [dict get $low $name]]
+proc source {name node supply kind} {
+    set points {}
+    lassign $kind type flag
+    switch $type {
+        clock {
+            lappend points 0 0
+            for {set k 1} {$k <= $::cycles} {incr k} {
+                lappend points {*}[ramp "[rise $k]+at_rise_$name" 0 "{$supply}"]
+                set shift [expr {$name eq "pchb" ? "+pchb_shift" : ""}]
+                lappend points {*}[ramp "[fall $k]+at_fall_$name$shift" "{$supply}" 0]
+            }
+        }
+        clear {
+            lappend points 0 "{$supply}"
+            for {set k 1} {$k <= $::cycles} {incr k} {
+                lappend points {*}[ramp "[rise $k]+at_rise_$name" "{$supply}" 0]
+                lappend points {*}[ramp "[fall $k]+at_fall_$name" 0 "{$supply}"]
+            }
+        }
+        pulse {
+            lappend points 0 0
+            for {set k 1} {$k <= $::cycles} {incr k} {
+                set level "{$supply*${flag}_$k}"
+                lappend points {*}[ramp "[rise $k]+at_rise_$name" 0 $level]
+                lappend points {*}[ramp "[fall $k]+at_fall_$name" $level 0]
+            }
+        }
+        level {
+            lappend points 0 "{$supply*${flag}_1}"
+            for {set k 2} {$k <= $::cycles} {incr k} {
+                set before "{$supply*${flag}_[expr {$k - 1}]}"
+                lappend points {*}[ramp "[fall [expr {$k - 1}]]+at_fall_$name" $before "{$supply*${flag}_$k}"]
+            }
         }
     }
-    foreach cycle $cycles {
-        lassign $cycle kind rise fall
-        set operation [string index $kind 0]
-        set row [string tolower [string index $kind 1]]
-        foreach name {clk eclk arm pchb clr} {
-            lassign [dict get $::rising $name] offset length
-            lappend edges($name) [list [expr {$rise + $offset}] $length [dict get $high $name]]
-        }
-        set pulsed [list wl$row]
-        lappend pulsed [expr {$operation eq "R" ? "sae" : "wen"}]
-        foreach name $pulsed {
-            set base [string range $name 0 1]
-            if {$base ne "wl"} { set base $name }
-            lassign [dict get $::rising $base] offset length
-            lappend edges($name) [list [expr {$rise + $offset}] $length 1]
-        }
-        lappend edges(rd) [list [expr {$rise - 5 + $::rdChange}] 0.1 [expr {$operation eq "R"}]]
-        foreach name {clk eclk arm pchb clr} {
-            lassign [dict get $::falling $name] offset length
-            lappend edges($name) [list [expr {$fall + $offset}] $length [dict get $low $name]]
-        }
-        foreach name $pulsed {
-            set base [string range $name 0 1]
-            if {$base ne "wl"} { set base $name }
-            lassign [dict get $::falling $base] offset length
-            lappend edges($name) [list [expr {$fall + $offset}] $length 0]
-        }
-    }
-
-    # the clock drives the write driver's latch as LCLK
-    set nodes {clk lclk eclk eclk arm arm pchb pchb clr clr wla wla wlb wlb sae sae wen wen rd rd}
-    set lines {}
-    foreach {name node} $nodes {
-        set resistance [expr {$name eq "rd" ? "1k" : 200}]
-        lappend lines "v$name ${name}_source 0 [pwl [dict get $start $name] $ramp $edges($name)]"
-        lappend lines "r$name ${name}_source $node $resistance"
-    }
-    return [join $lines \n]
+    return "v$node ${node}_source 0 pwl([join $points { }])\nr$node ${node}_source $node 200"
 }
 
-# OUTPUT
-
-lassign $argv name path
-if {$name ni {history powerup} || $path eq {}} {
-    puts stderr "usage: tclsh benches/blocks/err_strobes.tcl history|powerup FILE"
+lassign $argv path
+if {$path eq {}} {
+    puts stderr "usage: tclsh benches/blocks/err_strobes.tcl FILE"
     exit 2
 }
-set schedule [$name]
 set handle [open $path w]
-puts $handle "* $name strobes, [llength [dict get $schedule cycles]] cycles"
+puts $handle "* Error register case strobes, $cycles cycles"
 puts $handle "* Generated by benches/blocks/err_strobes.tcl; do not edit."
-puts $handle [sources $schedule]
+foreach {name node supply kind} $strobes {
+    puts $handle [source $name $node $supply $kind]
+}
 close $handle
