@@ -148,16 +148,17 @@ set low_scale = 1.6
 set high_scale = 3.6
 foreach step 1 2 3 4
   let middle = ($low_scale + $high_scale)/2
-  alterparam scale_a = $&middle
+  set middle_s = $&middle
+  alterparam scale_a = $middle_s
   reset
   tran 50p 13n uic
   meas tran supply_m find v(vddm) at=1n
   meas tran err_end find v(e) at=12.9n
   let err_bit = err_end/supply_m
   if err_bit > 0.5
-    set high_scale = $&middle
+    set high_scale = $middle_s
   else
-    set low_scale = $&middle
+    set low_scale = $middle_s
   end
 end
 echo "near_trip_scale = $high_scale"
