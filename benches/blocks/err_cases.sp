@@ -142,8 +142,13 @@ alterparam timing = 0
 
 
 * CELL JUST ABOVE THE TRIP POINT
-* Four bisection reads of BL between scales 1.6 and 3.6 find the first
-* flagged scale, and that cell is then read three times in a row.
+* Four bisection trials on BL between scales 1.6 and 3.6 find the first
+* flagged scale. A trial reads the cell twice and is judged on the second
+* read, because the first read after the start flagged a cell that later
+* reads did not. The flagged cell is then read four times in a row.
+alterparam read_2 = 1
+alterparam read_3 = 1
+alterparam row_a_2 = 1
 set low_scale = 1.6
 set high_scale = 3.6
 foreach step 1 2 3 4
@@ -151,10 +156,15 @@ foreach step 1 2 3 4
   set middle_s = $&middle
   alterparam scale_a = $middle_s
   reset
-  tran 50p 13n uic
+  tran 50p 23n uic
   meas tran supply_m find v(vddm) at=1n
-  meas tran err_end find v(e) at=12.9n
+  meas tran err_first find v(e) at=12.9n
+  meas tran err_end find v(e) at=22.9n
+  let first_bit = err_first/supply_m
   let err_bit = err_end/supply_m
+  echo "trip_trial_scale_$step = $middle_s"
+  echo "trip_trial_err_first_$step = $&first_bit"
+  echo "trip_trial_err_$step = $&err_bit"
   if err_bit > 0.5
     set high_scale = $middle_s
   else
@@ -164,29 +174,27 @@ end
 echo "near_trip_scale = $high_scale"
 echo "near_trip_unflagged_scale = $low_scale"
 alterparam scale_a = $high_scale
-alterparam read_2 = 1
-alterparam read_3 = 1
 alterparam read_4 = 1
-alterparam row_a_2 = 1
 alterparam row_a_3 = 1
+alterparam row_a_4 = 1
 reset
-tran 50p 33n uic
+tran 50p 43n uic
 meas tran supply find v(vdd) at=1n
 meas tran supply_m find v(vddm) at=1n
 let half_m = supply_m/2
 let level_80 = 0.8*supply
 let level_30 = 0.3*supply
 let fall_80 = -1
-meas tran fall_80 when v(bl)=level_80 fall=1
+meas tran fall_80 when v(bl)=level_80 fall=2
 let fall_30 = -1
-meas tran fall_30 when v(bl)=level_30 fall=1
+meas tran fall_30 when v(bl)=level_30 fall=2
 let fall_ns = (fall_30 - fall_80)*1e9
 if fall_30 > 0
   echo "near_trip_fall_ns = $&fall_ns"
 else
   echo "near_trip: the bitline does not reach 30 percent"
 end
-foreach read 1 2 3
+foreach read 1 2 3 4
   let start = 5e-9 + ($read - 1)*10e-9
   let sample = start + 7.9e-9
   set start_s = $&start
@@ -202,26 +210,25 @@ foreach read 1 2 3
   let done_lead_ps = (capture - done_up)*1e12
   let done_after_flag_ps = (done_up - flag_up)*1e12
   echo "near_trip_err_$read = $&err_bit"
-  if flag_up > 0
+  if flag_up > 0 & flag_up < capture
     echo "near_trip_flag_lead_ps_$read = $&flag_lead_ps"
   else
-    echo "near_trip read $read: FLAG never rises"
+    echo "near_trip read $read: FLAG does not rise before the capture"
   end
-  if done_up > 0
+  if done_up > 0 & done_up < capture
     echo "near_trip_done_lead_ps_$read = $&done_lead_ps"
   else
-    echo "near_trip read $read: DONE never rises"
+    echo "near_trip read $read: DONE does not rise before the capture"
   end
-  if done_up > 0 & flag_up > 0
+  if done_up > 0 & flag_up > 0 & flag_up < capture
     echo "near_trip_done_after_flag_ps_$read = $&done_after_flag_ps"
-  else
-    echo "near_trip read $read: no DONE after FLAG"
   end
 end
 alterparam read_3 = 0
 alterparam read_4 = 0
 alterparam row_a_2 = 0
 alterparam row_a_3 = 0
+alterparam row_a_4 = 0
 alterparam scale_a = 1
 
 * UNFINISHED READS
@@ -252,14 +259,14 @@ foreach run 1 2 3 4 5 6 7
     alterparam extra = 300e-15
   end
   if $run > 3
-    set kind = glitch_150ps
+    set kind = glitch_70ps
     alterparam row_a_1 = 0
     alterparam glitch_on = 1
-    alterparam glitch_width = 150e-12
+    alterparam glitch_width = 70e-12
   end
   if $run = 5
-    set kind = glitch_300ps
-    alterparam glitch_width = 300e-12
+    set kind = glitch_150ps
+    alterparam glitch_width = 150e-12
   end
   if $run > 5
     set kind = both
