@@ -113,7 +113,6 @@ foreach pair 1 2 3 4 5 6 7
   alterparam wire = $wire_s
   alterparam timing = 1
   alterparam pchb_shift = 0
-  * STROBE TIMES AT THIS CORNER
   reset
   tran 20p 21n
   meas tran supply find v(vdd) at=1n
