@@ -111,6 +111,8 @@ xdt1n dx VSS d4 VSS sg13_lv_nmos w=0.15u l=0.13u  ; off half, load only
 xdt1p dx VDDM d4 VDDM sg13_lv_pmos w=0.3u l=0.13u
 xdt2n dx VDDM d3 VSS sg13_lv_nmos w=0.15u l=0.13u
 xdt2p dx VSS d3 VDDM sg13_lv_pmos w=0.3u l=0.13u
+xdlp dlx d4 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u  ; load only, as the DONE gate on LOW
+xdln dlx d4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xdop dlyb dx VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
 xdon dlyb dx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 

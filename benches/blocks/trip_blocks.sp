@@ -8,7 +8,9 @@ vdd VDD 0 {vdd}
 * CONTROLS
 * Edges at the slice's ss_cold times after a rising clock at 5 ns: ARM 0.18 ns,
 * PCHB 0.25 ns, CLR 0.34 ns, the far-end wordline 0.73 ns, SAE 1.3 ns, and
-* the capture 0.24 ns after the falling clock at 10 ns
+* the capture 0.24 ns after the falling clock at 10 ns. The control block now
+* captures once the replica wordline has fallen, later than this, so the
+* leads that this bench prints are the smaller ones.
 vclk clk0 0 pwl(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0)
 rclk clk0 lclk 200
 varm arm0 0 pwl(0 0 5.13n 0 5.23n {vdd} 10.1n {vdd} 10.2n 0)
