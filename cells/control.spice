@@ -22,9 +22,10 @@ xlclkn LCLK lclkn VSS VSS sg13_lv_nmos w=3u l=0.13u
 * CAPTURE CLOCK
 * ECLK follows LCLK, so ERR is captured once the replica wordline has fallen
 * and no cell drives the bitlines any more. The monitors keep deciding until
-* then, about 1 ns longer at ss 1.08 V 105 C than with a capture on CLK. The
-* precharge has started by then, and DONE is held by the LOW path's recovery
-* from the rising bitline, at least 0.3 ns at ss 1.08 V 105 C.
+* then. The precharge starts two gates ahead of the capture, and DONE falls
+* only once the rising bitline has lifted LOW, which holds it past the
+* capture by tens of picoseconds at the fast corners (note Error register
+* cases).
 xec1p ec1 lclkn VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u    ; small, lclkn also times the latches
 xec1n ec1 lclkn VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xec2p eclkn ec1 VDDM VDDM sg13_lv_pmos w=2.2u l=0.13u
@@ -86,8 +87,34 @@ xrload VSS rwl VSS VSS sg13_lv_nmos w=20.4u l=1.5u ng=34 ; 32 bitcell access gat
 * rises only once the replica is near the bottom of its swing.
 xdetp quiet rwl VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 xdetn quiet rwl VSS VSS sg13_lv_nmos w=3u l=0.13u
-xq1p quietn quiet VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xq1n quietn quiet VSS VSS sg13_lv_nmos w=3u l=0.13u     ; LCLK gate and quietb
+
+* LOW-PHASE DELAY
+* Ten inverters hold back everything that follows the replica's fall: the
+* latches' opening, the precharge, the capture and the clear. A 3x read at
+* ss 1.08 V 105 C finishes its comparison about 1.1 ns after CLK falls, and
+* the precharge, which ends DONE, must still come after the capture.
+xqd1p qd1 quiet VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xqd1n qd1 quiet VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xqd2p qd2 qd1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xqd2n qd2 qd1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xqd3p qd3 qd2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xqd3n qd3 qd2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xqd4p qd4 qd3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xqd4n qd4 qd3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xqd5p qd5 qd4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xqd5n qd5 qd4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xqd6p qd6 qd5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xqd6n qd6 qd5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xqd7p qd7 qd6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xqd7n qd7 qd6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xqd8p qd8 qd7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xqd8n qd8 qd7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xqd9p qd9 qd8 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xqd9n qd9 qd8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xqd10p quietd qd9 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xqd10n quietd qd9 VSS VSS sg13_lv_nmos w=0.8u l=0.13u   ; drives the 4.5 um quietn inverter
+xq1p quietn quietd VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xq1n quietn quietd VSS VSS sg13_lv_nmos w=3u l=0.13u     ; LCLK gate and quietb
 xq2p quietb quietn VDD VDD sg13_lv_pmos w=6u l=0.13u
 xq2n quietb quietn VSS VSS sg13_lv_nmos w=2u l=0.13u
 

@@ -2,7 +2,7 @@
 
 GOURD is a 16 x 16 SRAM macro for IHP SG13G2 in which every column carries two bitline slow-transition monitors. A read whose bitline falls about twice as slowly as a healthy one raises that column's ERR in the same cycle, while read access stays within 4 ns at 100 MHz. It is meant for safety-critical chips whose memory must report ageing or a marginal cell before it returns wrong data.
 
-Each monitor is a transition detector (two skewed four-inverter paths into a transmission-gate XOR) whose pulse is as wide as the bitline's fall between its two switching points, followed by a pulse detector whose delay element is a replica bitline discharged through copies of the cell's own read stack. Any overlap of the pulse and its delayed copy sets a latch, and the column's ERR register captures it on the falling edge of CLK. The register also flags a read in which neither bitline passed its low switching point, so very slow and dead cells are reported too.
+Each monitor is a transition detector (two skewed four-inverter paths into a transmission-gate XOR) whose pulse is as wide as the bitline's fall between its two switching points, followed by a pulse detector whose delay element is a replica bitline discharged through copies of the cell's own read stack. Any overlap of the pulse and its delayed copy sets a latch. Each pulse detector also raises DONE once its comparison is decided and its own bitline has passed the low switching point. The column's error register captures RD and (FLAGT or FLAGC or not (DONET xor DONEC)) once the replica wordline has fallen after CLK's falling edge, so a read in which neither bitline has finished its fall (a very slow or dead cell), or in which both have, raises ERR too. No delay in the error condition is matched to the pulse detector.
 
 ## Block diagram
 
@@ -15,12 +15,12 @@ Each monitor is a transition detector (two skewed four-inverter paths into a tra
         | LCLK PCHB SAE WEN RD ARM CLR ECLK
         v
    one column (x16)                                                D
-   +--------------------------------------------------------------|---+
-   |  16 x bitcell on BL / BLB        precharge      write_driver <+   |
+   +---------------------------------------------------------------|--+
+   |  16 x bitcell on BL / BLB        precharge      write_driver <+  |
    |                                  sense_amp ----------------------->  Q
-   |  BL  -> transition_detector -> pulse_detector -> FLAGT --+        |
-   |  BLB -> transition_detector -> pulse_detector -> FLAGC --+        |
-   |        (LOWT, LOWC) ------------------------------> err_register ---> ERR
+   |  BL  -> transition_detector -> pulse_detector -> FLAGT, DONET --+ |
+   |  BLB -> transition_detector -> pulse_detector -> FLAGC, DONEC --+ |
+   |                                                  err_register <-+---> ERR
    +-------------------------------------------------------------------+
 ```
 
