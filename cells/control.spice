@@ -2,10 +2,10 @@
 .subckt control CLK EN WE A0 A1 A2 A3 AL0 AL1 AL2 AL3 LCLK WLEN PCHB SAE WEN RD ARM CLR ECLK VDD VSS VDDM
 
 * CLOCK BUFFERS
-xclknp clkn CLK VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u     ; ARM driver
-xclknn clkn CLK VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xarmp ARM clkn VDDM VDDM sg13_lv_pmos w=3u l=0.13u         ; 32 pulse_detector inputs and wire
-xarmn ARM clkn VSS VSS sg13_lv_nmos w=2u l=0.13u
+xclknp clkn CLK VDDM VDDM sg13_lv_pmos w=0.8u l=0.13u     ; ARM driver
+xclknn clkn CLK VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+xarmp ARM clkn VDDM VDDM sg13_lv_pmos w=2u l=0.13u         ; 32 pulse_detector inputs and wire, 39 fF, high well before the row rises
+xarmn ARM clkn VSS VSS sg13_lv_nmos w=1.4u l=0.13u
 
 * LATCH CLOCK
 * LCLK is high while CLK is high or the replica wordline has not yet fallen.
@@ -25,12 +25,12 @@ xlclkn LCLK lclkn VSS VSS sg13_lv_nmos w=3u l=0.13u
 * then, about 1 ns longer at ss 1.08 V 105 C than with a capture on CLK. The
 * precharge has started by then, and DONE is held by the LOW path's recovery
 * from the rising bitline, at least 0.3 ns at ss 1.08 V 105 C.
-xec1p ec1 lclkn VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u    ; small, lclkn also times the latches
-xec1n ec1 lclkn VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xec2p eclkn ec1 VDDM VDDM sg13_lv_pmos w=2.2u l=0.13u
-xec2n eclkn ec1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xeclkp ECLK eclkn VDDM VDDM sg13_lv_pmos w=5u l=0.13u     ; 16 err_register clocks and wire
-xeclkn ECLK eclkn VSS VSS sg13_lv_nmos w=3.5u l=0.13u
+xec1p ec1 lclkn VDDM VDDM sg13_lv_pmos w=0.45u l=0.13u   ; small, lclkn also times the latches
+xec1n ec1 lclkn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xec2p eclkn ec1 VDDM VDDM sg13_lv_pmos w=1.1u l=0.13u
+xec2n eclkn ec1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+xeclkp ECLK eclkn VDDM VDDM sg13_lv_pmos w=2.5u l=0.13u   ; 16 err_register clocks and wire, 37 fF
+xeclkn ECLK eclkn VSS VSS sg13_lv_nmos w=1.75u l=0.13u
 
 * MONITOR CLEAR
 * CLR = NOR(lclki, lclki six inverters later). It falls with lclki as before,
@@ -45,14 +45,14 @@ xcd3p cd3 cd2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xcd3n cd3 cd2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xcd4p cd4 cd3 VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
 xcd4n cd4 cd3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xcd5p cd5 cd4 VDDM VDDM sg13_lv_pmos w=1.5u l=0.13u
-xcd5n cd5 cd4 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xcd6p clrd cd5 VDDM VDDM sg13_lv_pmos w=4u l=0.13u       ; drives the NOR's 12 um
-xcd6n clrd cd5 VSS VSS sg13_lv_nmos w=3u l=0.13u
+xcd5p cd5 cd4 VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u
+xcd5n cd5 cd4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xcd6p clrd cd5 VDDM VDDM sg13_lv_pmos w=1.5u l=0.13u     ; drives the NOR's 5 um
+xcd6n clrd cd5 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xclrp1 clrs lclki VDDM VDDM sg13_lv_pmos w=8u l=0.13u      ; keeps lclki's load near the old inverter's
-xclrp2 CLR clrd clrs VDDM sg13_lv_pmos w=12u l=0.13u      ; 32 monitor latch clears and wire
+xclrp2 CLR clrd clrs VDDM sg13_lv_pmos w=4u l=0.13u       ; the rise has the low phase to finish, so the stack is weak
 xclrn1 CLR lclki VSS VSS sg13_lv_nmos w=6u l=0.13u         ; the release ahead of the row, as before
-xclrn2 CLR clrd VSS VSS sg13_lv_nmos w=3u l=0.13u
+xclrn2 CLR clrd VSS VSS sg13_lv_nmos w=1u l=0.13u          ; only holds CLR low until clrd falls
 
 * REPLICA ENABLE
 * A copy of the WLEN gate without EN, so the replica fires in every cycle and

@@ -121,14 +121,16 @@ cwl14 wl14 VSS 150f
 * 15 times one column's largest gate load over the five corners
 * (benches/blocks/strobe_loads.sp), plus 7 fF for about 40 um of wire across
 * the columns. PCHB already carries the 15 precharge blocks of the critical
-* row, so it gets the wire alone.
+* row, so it gets the wire alone. ARM, CLR and ECLK were measured again once
+* the error register took DONE in place of LOW. The other strobes keep their
+* earlier values.
 csae sae VSS 59f
 cwen wen VSS 31f
 clclk lclk VSS 40f
-carm arm VSS 38f
-cclr clr VSS 152f
+carm arm VSS 37f
+cclr clr VSS 127f
 crd rd VSS 54f
-ceclk eclk VSS 73f
+ceclk eclk VSS 35f
 cpchb pchb VSS 6f
 
 .ends slice_core
