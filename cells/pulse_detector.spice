@@ -34,27 +34,31 @@ xt3p fall qa VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
 xt3n fall qa VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SET-TIME SKEW
-* Eight inverters hold back the second replica's start. The latch needs an
+* Four inverters, each with a held-on series device at either rail, hold back
+* the second replica's start by about eight gate delays. The latch needs an
 * overlap of a few gate delays to set, and this skew takes the same gate
 * delays out of D, so the trip ratio no longer rises where gates are slow
-* against the fall (ss_cold). Six were enough while a gate capacitor on each
-* replica shortened D at ss_cold.
-xt4p fall1 fall VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt4n fall1 fall VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt5p fall2 fall1 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt5n fall2 fall1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt6p fall3 fall2 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt6n fall3 fall2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt7p fall4 fall3 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt7n fall4 fall3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt8p fall5 fall4 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt8n fall5 fall4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt9p fall6 fall5 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt9n fall6 fall5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt10p fall7 fall6 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt10n fall7 fall6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xt11p fallr fall7 VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u
-xt11n fallr fall7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* against the fall (ss_cold). Six plain inverters were enough while a gate
+* capacitor on each replica shortened D at ss_cold. A held-on stage switches
+* about the charge of one plain inverter for the delay of two, because the
+* held device's gate never swings and the node between the two devices stays
+* near its rail.
+xk1ph k1p VSS VDDM VDDM sg13_lv_pmos w=0.3u l=0.21u  ; held on, length sets the skew
+xk1p skew1 fall k1p VDDM sg13_lv_pmos w=0.3u l=0.13u
+xk1n skew1 fall k1n VSS sg13_lv_nmos w=0.15u l=0.13u
+xk1nh k1n VDDM VSS VSS sg13_lv_nmos w=0.15u l=0.21u  ; held on
+xk2ph k2p VSS VDDM VDDM sg13_lv_pmos w=0.3u l=0.21u
+xk2p skew2 skew1 k2p VDDM sg13_lv_pmos w=0.3u l=0.13u
+xk2n skew2 skew1 k2n VSS sg13_lv_nmos w=0.15u l=0.13u
+xk2nh k2n VDDM VSS VSS sg13_lv_nmos w=0.15u l=0.21u
+xk3ph k3p VSS VDDM VDDM sg13_lv_pmos w=0.3u l=0.21u
+xk3p skew3 skew2 k3p VDDM sg13_lv_pmos w=0.3u l=0.13u
+xk3n skew3 skew2 k3n VSS sg13_lv_nmos w=0.15u l=0.13u
+xk3nh k3n VDDM VSS VSS sg13_lv_nmos w=0.15u l=0.21u
+xk4ph k4p VSS VDDM VDDM sg13_lv_pmos w=0.3u l=0.21u
+xk4p fallr skew3 k4p VDDM sg13_lv_pmos w=0.3u l=0.13u
+xk4n fallr skew3 k4n VSS sg13_lv_nmos w=0.15u l=0.13u
+xk4nh k4n VDDM VSS VSS sg13_lv_nmos w=0.15u l=0.21u
 
 * REPLICA BITLINES
 * Each is the cell's read stack at about a third of its widths. Its load is
