@@ -10,11 +10,11 @@ The pulse detector's delay element is a pair of replica bitlines. Each is a read
 
 - While CLR is high the replica is precharged to VDDM and the MIM capacitor is emptied. When CLR falls the two share charge, so the replica rests at about 0.74 VDDM, above V_H at every corner, where the copies' high-point stages leak little.
 - The first replica starts on the armed rising edge of PULSE (held by a latch) and drives a copy of the detector's low-point path up to its output inverter.
-- The second starts on the falling edge of PULSE, eight inverters later, and drives a copy of the high-point path, the XNOR and the output inverter.
+- The second starts on the falling edge of PULSE, about eight gate delays later, and drives a copy of the high-point path, the XNOR and the output inverter.
 - The inner nodes of the PMOS stacks in the copies are tied to VDDM while CLR is high. They would otherwise keep the charge of the last discharge for many cycles at -40 C, and the first read after start-up would see a slower copy (note First read after start-up missed at ss_cold).
 - The latch is set while the first replica has passed V_L and the second has not yet passed V_H, so the flag sets when W exceeds the first replica's pulse width. Once the second replica passes V_H, both replicas stop. CLR dominates the latch.
 
-Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The eight inverters take a few gate delays out of D, which cancels the overlap that the latch needs to set. That overlap is a gate-delay term, worth most of the trip ratio's spread over the corners, because it weighs most where gates are slow against the fall (ss_cold). With four inverters the slice tripped at 2.63 at ss_cold against 2.03 at tt, and six were enough while an NMOS gate capacitor on each replica, depleted below Vtn, shortened D at ss_cold.
+Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The skew takes a few gate delays out of D, which cancels the overlap that the latch needs to set. It is four inverters, each with a held-on series device at either rail, which switch about half the charge of the eight plain inverters they replace (note Monitor power). That overlap is a gate-delay term, worth most of the trip ratio's spread over the corners, because it weighs most where gates are slow against the fall (ss_cold). With four inverters the slice tripped at 2.63 at ss_cold against 2.03 at tt, and six were enough while an NMOS gate capacitor on each replica, depleted below Vtn, shortened D at ss_cold.
 
 The error register flags a read in which neither bitline has passed V_L. Its LOW path must never beat the latest flag set, and must end well before the capture in a healthy read. A gate of minimum devices starts it when either LOW falls while CLK is high. Five inverters of three stacked minimum devices and a plain one stand in for the pulse detector's start, skew, overlap gate and latch plus some margin, and then start a minimum read stack on a 0.6/0.6 um gate capacitor that was precharged to VDD while CLK was low. An inverter with a low switching point senses that replica, and a second one gives `none`. The replica runs from VDD rather than from a shared rest level, so its longer run replaces the copy of the high-point path, and the LOW path trails the latest flag set by 146 ps or more at the five corners. The register captures RD and (FLAGT or FLAGC or none), made by a gate of minimum devices, in a kit flip-flop on the falling edge of ECLK. The stack's pull-down is driven by the start gate, which falls one gate after CLK, so the replica never fights its own precharge after the capture. The register runs on VDDM with the monitors, and so do the last stages of the ARM, CLR and ECLK drivers in the control block.
 
@@ -114,6 +114,6 @@ At every corner the monitor bench left ERR low for the healthy read and set it f
 
 - The detector, delay and monitor benches have not been rerun on the current design, so k, s, D, the 3x lead and the block energy above are from the previous cut.
 - The copies' first stages are still at the detector's sizes. Widening them moved the trip point (note Widened replica copies moved the trip point), and two parallel copies of each held the switching points but cost 14 to 20 fJ per column read at tt, over the monitor power (note Matched replica copies broke the monitor power). The low-point copy on the first replica moves the trip ratio at ss_cold most, ahead of the detector's own first stages.
-- The monitor power is 14.95 uW per bitline at tt (`signoff sim signoff/gourd.toml monpower --corner tt` on commit fc9da8e, schematic), against 15. The energy split and the steps that brought it down from 22.6 uW are in the note Monitor power.
+- The monitor power is 11.65 uW per bitline at tt (`signoff sim signoff/gourd.toml monpower --corner tt` on commit e2dcffa, schematic), against the specification's 15 and an energy budget of 10. The energy split and the steps that brought it down from 22.6 uW are in the note Monitor power.
 - At 200 MHz (2.5 ns high phase) the checkerboard now gives ERR in all four reads at tt and at ss_cold (`signoff sim signoff/gourd.toml checkerboard --corner tt`, the tclk = 5 ns run), against none before these changes (the same run on the previous cells). The LOW path ends after the capture of a healthy read when the high phase is that short. At 100 MHz the checkerboard gives no flags at tt and ss_cold, and the slow-clock check none at ff_hot. The monitor's timing is budgeted for a high phase of at least 4.75 ns, so ERR is not valid at 200 MHz.
 - The LOW margin is smallest at fs_cold, where gates are fast. It is a margin of gate delays on matched replicas, not a timing budget of its own.
