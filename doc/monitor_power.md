@@ -185,7 +185,7 @@ The eight minimum inverters that hold back the second replica's start were repla
 
 With 0.2 um the block search gave 2.04 at tt and 2.26 at ss_cold, but at ss_cold DONE rose 15.2 ps before FLAG in the read just above the trip point. That read lies in the same bisection step as before, only about 0.003 in scale closer to the trip point, where the latch resolves a runt overlap slowly. Reads at fixed scales showed the same curve shifted: DONE after FLAG was -15.5 ps at scale 2.1734 and 25.5 ps at 2.19, against 5.0 and 32.0 ps with the eight inverters. The 0.21 um hold puts D a few ps below the old skew at both corners, and the search then ends one step lower with DONE 18.6 ps after FLAG.
 
-The slice's operating-point guesses (`benches/nodeset_slice.spice`, `benches/nodeset_trial.spice`) name the old skew's nodes, and ngspice stops on them with a `.nodeset` syntax error. The checkerboard, readmc and the slice trials (trip, detect, startup, silent) were therefore not run on step 2, and the guesses were not made again here.
+The slice's operating-point guesses (`benches/nodeset_slice.spice`, `benches/nodeset_trial.spice`) name the old skew's nodes, and ngspice stops on them with a `.nodeset` syntax error. The checkerboard, readmc and the slice trials (trip, detect, startup, silent) were therefore not run on step 2, and the guesses were not made again here. The slow-clock check, which takes no guess, gave no false flag and no wrong read at ff_hot on e2dcffa (`signoff sim signoff/gourd.toml slowclock --corner ff_hot`).
 
 ### What stands between 11.65 and 10 uW
 
