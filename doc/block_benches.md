@@ -10,11 +10,11 @@ The pulse detector's delay element is a pair of replica bitlines. Each is a read
 
 - While CLR is high the replica is precharged to VDDM and the MIM capacitor is emptied. When CLR falls the two share charge, so the replica rests at about 0.74 VDDM, above V_H at every corner, where the copies' high-point stages leak little.
 - The first replica starts on the armed rising edge of PULSE (held by a latch) and drives a copy of the detector's low-point path up to its output inverter.
-- The second starts on the falling edge of PULSE, eight inverters later, and drives a copy of the high-point path, the XNOR and the output inverter.
+- The second starts on the falling edge of PULSE, about eight gate delays later, and drives a copy of the high-point path, the XNOR and the output inverter.
 - The inner nodes of the PMOS stacks in the copies are tied to VDDM while CLR is high. They would otherwise keep the charge of the last discharge for many cycles at -40 C, and the first read after start-up would see a slower copy (note First read after start-up missed at ss_cold).
 - The latch is set while the first replica has passed V_L and the second has not yet passed V_H, so the flag sets when W exceeds the first replica's pulse width. Once the second replica passes V_H, both replicas stop. CLR dominates the latch.
 
-Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The eight inverters take a few gate delays out of D, which cancels the overlap that the latch needs to set. That overlap is a gate-delay term, worth most of the trip ratio's spread over the corners, because it weighs most where gates are slow against the fall (ss_cold). With four inverters the slice tripped at 2.63 at ss_cold against 2.03 at tt, and six were enough while an NMOS gate capacitor on each replica, depleted below Vtn, shortened D at ss_cold.
+Both replicas start from the same rest level and fall at the bitline's slope at the trip point, so the head start above V_H and the first stages' lags cancel in D. The skew takes a few gate delays out of D, which cancels the overlap that the latch needs to set. It is four inverters, each with a held-on series device at either rail, which switch about half the charge of the eight plain inverters they replace (note Monitor power). That overlap is a gate-delay term, worth most of the trip ratio's spread over the corners, because it weighs most where gates are slow against the fall (ss_cold). With four inverters the slice tripped at 2.63 at ss_cold against 2.03 at tt, and six were enough while an NMOS gate capacitor on each replica, depleted below Vtn, shortened D at ss_cold.
 
 Each pulse detector also reports when its comparison is over. DONE = passed and not LOW, so it rises once the second replica is past V_H, after which the overlap can no longer open, and the detector's own bitline is past V_L. An idle bitline whose pulse recovers never raises it. DONE comes one inverter and a NOR after `passed`, about the delay of the set-clear latch, so FLAG has settled when it rises. The low-point copy's output carries a dummy of that NOR, as LOW does.
 
