@@ -15,10 +15,10 @@ xdecoder al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 
 csae SAE VSS 62f
 cwen WEN VSS 33f
 clclk LCLK VSS 42f
-carm ARM VSS 40f
-cclr CLR VSS 162f
+carm ARM VSS 39f
+cclr CLR VSS 134f
 crd RD VSS 57f
-ceclk ECLK VSS 77f
+ceclk ECLK VSS 37f
 cpchb PCHB VSS 6f
 xprecharge bl bl PCHB VDD precharge  ; the critical column's precharge
 
