@@ -44,6 +44,37 @@ foreach line [lrange $lines 1 end] {
     }
     dict set ratios $corner $sample $value
 }
+
+# SAMPLES WITHOUT A RATIO
+# signoff records no row at all when one sample printed no ratio, so each
+# sample folder's log is read as well. A sample whose search flagged even
+# its lowest scale, or never flagged, says so in its log and is listed apart.
+set noTrip [dict create]
+foreach sampleFolder [lsort -dictionary [glob -nocomplain -directory [file join $folder trip_blocks] -type d *_sample_*]] {
+    if {![regexp {^(.+)_sample_([0-9]+)$} [file tail $sampleFolder] - corner sample]} {
+        fail "unparsed sample folder $sampleFolder"
+    }
+    if {[dict exists $ratios $corner $sample]} { continue }
+    set log [file join $sampleFolder run.log]
+    if {![file exists $log]} {
+        fail "no log $log"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^trip_ratio = (\S+)$} $text - value]} {
+        if {![::gourd::measure::finite $value]} {
+            fail "sample $sample at $corner holds '$value', not a number"
+        }
+        dict set ratios $corner $sample $value
+        continue
+    }
+    if {![regexp {no trip point between scales (\S+) and (\S+)} $text - low high]} {
+        fail "$corner sample $sample has no trip ratio and no reason in $log"
+    }
+    dict set noTrip $corner $sample "$low to $high"
+    if {![dict exists $ratios $corner]} { dict set ratios $corner [dict create] }
+}
 if {[dict size $ratios] == 0} {
     fail "$path holds no trip_ratio_mismatch figure"
 }
@@ -56,8 +87,9 @@ set scales [dict create]
 set timing [dict create]
 set timingFigures {done_after_flag_ps done_lead_ns flag_lead_ns}
 dict for {corner bySample} $ratios {
-    if {[dict size $bySample] != $samples} {
-        fail "$corner has [dict size $bySample] samples, $samples expected"
+    set missing [expr {[dict exists $noTrip $corner] ? [dict size [dict get $noTrip $corner]] : 0}]
+    if {[dict size $bySample] + $missing != $samples} {
+        fail "$corner has [expr {[dict size $bySample] + $missing}] samples, $samples expected"
     }
     dict for {sample ratio} $bySample {
         set log [file join $folder trip_blocks ${corner}_sample_$sample run.log]
@@ -87,6 +119,9 @@ set outside {}
 dict for {corner bySample} $ratios {
     set values [dict values $bySample]
     set count [llength $values]
+    if {$count < 2} {
+        fail "$corner has $count samples with a trip ratio"
+    }
     set sum 0.0
     foreach value $values { set sum [expr {$sum + $value}] }
     set mean [expr {$sum / $count}]
@@ -106,6 +141,12 @@ dict for {corner bySample} $ratios {
             lappend outside "$corner sample $sample (trip scale $scale)"
         }
         if {$value < 1.5 || $value > 2.7} { incr misses }
+    }
+    if {[dict exists $noTrip $corner]} {
+        dict for {sample range} [dict get $noTrip $corner] {
+            incr misses
+            lappend outside "$corner sample $sample (no trip point between scales $range)"
+        }
     }
     lappend rows [format "| %s | %d | %.3f | %.3f | %.3f | %.3f (sample %s) | %.3f (sample %s) | %d |" \
         $corner $count $mean $sigma [expr {$mean + 3 * $sigma}] $highest $highSample $lowest $lowSample $misses]
@@ -151,7 +192,7 @@ This note is written by `tcl/trip_mismatch.tcl` from the run's `values.csv` and 
 "
 if {[llength $outside]} {
     append text "
-The search found no trip point inside its scale range of $lowestScale to $highestScale for [join $outside {, }], so that sample's ratio is not a measured trip point and the statistics above are not valid.
+The search found no trip point inside its scale range of $lowestScale to $highestScale for [join $outside {, }]. Such a sample counts as outside 1.5 to 2.7, and the other columns of its corner hold only the samples with a measured trip point.
 "
 }
 set handle [open $note w]

@@ -3,7 +3,8 @@ source [file join [file dirname [info script]] common.tcl]
 set script [file join [file dirname [file dirname [file normalize [info script]]]] tcl trip_mismatch.tcl]
 
 # A spec folder as signoff sim leaves it: values.csv and one run.log a
-# sample. ratios is a dict corner -> list of 30 ratios, scales likewise or
+# sample. ratios is a dict corner -> list of 30 ratios (none for a search
+# that found no trip point, silent for a log with neither), scales likewise or
 # empty for 2.5 throughout, and timing a dict figure -> list of 30 values
 # for tt, in place of the fixed ones below.
 proc mismatch_folder {name ratios {scales {}} {timing {}}} {
@@ -15,7 +16,9 @@ proc mismatch_folder {name ratios {scales {}} {timing {}}} {
         set sample 0
         foreach value $values {
             incr sample
-            lappend lines "trip_ratio_mismatch,$corner sample $sample,$value,,schematic"
+            if {$value ni {none silent}} {
+                lappend lines "trip_ratio_mismatch,$corner sample $sample,$value,,schematic"
+            }
             set scale 2.5
             if {[dict exists $scales $corner]} { set scale [lindex [dict get $scales $corner] [expr {$sample - 1}]] }
             set figures [dict create done_after_flag_ps 120.5 done_lead_ns 1.25 flag_lead_ns 1.37]
@@ -24,7 +27,13 @@ proc mismatch_folder {name ratios {scales {}} {timing {}}} {
             }
             file mkdir [file join $folder trip_blocks ${corner}_sample_$sample]
             set handle [open [file join $folder trip_blocks ${corner}_sample_$sample run.log] w]
-            puts $handle "th_ps = 371.2\ntrip_ratio = $value\ntrip_scale = $scale"
+            if {$value eq "none"} {
+                puts $handle "th_ps = 371.2\ntrip: no trip point between scales 1.3 and 3.9\ntrip_scale = 1.32"
+            } elseif {$value eq "silent"} {
+                puts $handle "th_ps = 371.2\ntrip_scale = 1.32"
+            } else {
+                puts $handle "th_ps = 371.2\ntrip_ratio = $value\ntrip_scale = $scale"
+            }
             dict for {figure figureValue} $figures {
                 if {$figureValue ne "absent"} { puts $handle "$figure = $figureValue" }
             }
@@ -115,3 +124,27 @@ test mismatch-done-missing "a log without DONE after FLAG fails" -body {
     lassign [run_mismatch [mismatch_folder done_missing [dict create tt [alternating 1.9 2.1]] {} [dict create done_after_flag_ps $after]]] status output
     list $status [string match "*no done_after_flag_ps*sample_7*" $output]
 } -result {1 1}
+
+test mismatch-no-trip "a sample without a trip point is listed and counted outside, and the rest keep their statistics" -body {
+    set values [alternating 1.9 2.1]
+    lset values 29 none
+    lassign [run_mismatch [mismatch_folder no_trip [dict create ss_cold $values]]] status output
+    list $status [regexp {\| ss_cold \| 29 \| 1.997 \| [0-9.]+ \| [0-9.]+ \| 2.100 \(sample 2\) \| 1.900 \(sample 1\) \| 1 \|} $output] \
+        [string match "*ss_cold sample 30 (no trip point between scales 1.3 to 3.9)*" $output]
+} -result {1 1 1}
+
+test mismatch-no-reason "a sample with neither a ratio nor a reason fails" -body {
+    set values [alternating 1.9 2.1]
+    lset values 3 silent
+    lassign [run_mismatch [mismatch_folder no_reason [dict create tt $values]]] status output
+    list $status [string match "*tt sample 4 has no trip ratio and no reason*" $output]
+} -result {1 1}
+
+test mismatch-logs-only "with no rows in the values file the ratios come from the samples' logs" -body {
+    set folder [mismatch_folder logs_only [dict create tt [alternating 1.9 2.1]]]
+    set handle [open [file join $folder values.csv] w]
+    puts $handle row,where,value,unit,netlist
+    close $handle
+    lassign [run_mismatch $folder] status output
+    list $status [regexp {\| tt \| 30 \| 2.000 \| 0.102 \| 2.305 \| 2.100 \(sample 2\) \| 1.900 \(sample 1\) \| 0 \|} $output]
+} -result {0 1}
