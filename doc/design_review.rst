@@ -304,7 +304,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R34
      - The monitor's energy has no room for wire: the schematic met the power row by 0.05 uW and the first drawing drew 43 uW per bitline.
      - serious
-     - The error register's chain, replica and kit flip-flop are replaced by DONE and a minimum-device flip-flop (90 to 16 fJ a column read at tt). The energy target is 100 fJ per bitline on the schematic (note Monitor power).
+     - The error register's chain, replica and kit flip-flop are replaced by DONE and a minimum-device flip-flop (90 to 16 fJ a column read at tt). The strobe drivers are sized for the column's measured loads and the set-time skew uses held-on stages, which brought the schematic to 11.65 uW per bitline at tt against the 10 uW budget; the rest of the energy sets the threshold and its matching (note Monitor power).
      - ``monpower`` on the schematic, and on the extraction once the deck benches take it.
      - open
    * - R35
@@ -316,13 +316,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R36
      - The slice kept its 6 fF bitline estimate on the extraction, and its strobe loads for the other 15 columns are about five times lighter than the drawing's.
      - serious
-     - The slice's command benches drop the bitline estimate when the netlist holds the extracted column (``bitline_wire=0``). The other columns' strobe loads are not yet taken from the extraction.
+     - The slice's command benches drop the bitline estimate when the netlist holds the extracted column (``bitline_wire=0``). The other columns' strobe loads are now measured from the column's schematic at five corners (note Monitor power), not yet from an extraction.
      - ``make extracted-reads``; the deck benches and the strobe loads stay on the schematic.
      - open
    * - R37
      - Mismatch takes the trip ratio out of its window at ss_cold (sigma 0.51, 7 of 30 samples outside 1.5 to 2.7), and a 3.05x to 3.16x cell went unflagged in 2 of 60 reads.
      - serious
-     - Larger first stages and copies, within 6 fF of monitor input per bitline (note Trip ratio under mismatch).
+     - Larger first stages within the loading budget, and the replicas' copies and loads drawn twice in parallel (note Trip ratio under mismatch). Samples still fall outside 1.5 to 2.7 at tt and ss_cold (note Matching attempts).
      - ``make trip-mismatch`` at tt and ss_cold; ``make silent-mismatch`` at ss_cold and sf_hot.
      - open
    * - R38
@@ -371,7 +371,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At ss 1.08 V 105 C with a 30 fF bitline, a cell only 1.44 times slow raised ERR through the completion term: its DONE came about 0.3 ns before the capture on CLK, and the error condition's four-high PMOS stack took another 0.3 ns, so the trip point fell below 1.5 and was set by the clock.
      - serious
      - ECLK now follows LCLK, so the capture comes once the replica wordline has fallen (about 1 ns later at ss 1.08 V 105 C), and CLR rises only after a delayed copy of its input. DONE agreement has its own gate, and the error condition's pull-up is three devices with the switching one next to the output.
-     - ``signoff sim benches/blocks/blocks.toml detect trip --corner ss_hot`` (commit 925971f, schematic): trip ratio 1.91 raised by FLAG, flag 0.84 ns and DONE 0.47 ns before the capture in the 3x reads (before the change the flag came 50 ps after the capture).
+     - ``signoff sim benches/blocks/blocks.toml detect trip --corner ss_hot`` (commit 925971f, schematic): trip ratio 1.91 raised by FLAG, flag 0.84 ns and DONE 0.47 ns before the capture in the 3x reads (before the change the flag came 50 ps after the capture). The larger first stages for matching took those leads to 0.39 and 0.02 ns, and ten inverters ahead of the low phase's strobes now give 0.80 and 0.42 ns with the trip ratio at 1.87, raised by FLAG (commit cf9b8f1, note DONE of a 3x read at the capture at ss 1.08 V 105 C).
      - fixed
    * - R46
      - With VDD at 1.08 V and VDDM at 1.32 V a nominal cell sets FLAG in every read (30 fF bitline, ss and ff at 105 C), because the replicas and switching points follow VDDM while the cell current follows VDD.

@@ -118,3 +118,31 @@ The checkerboard holds at every crossing, with no false flag, and the slice's tr
 At ss 1.08 V 105 C the pulse detector's flag comes too late. In the 3x read of `detect` it sets 54 ps after CLK's falling edge, and on the monitor block bench and in the read just above the block search's trip point it does not set before the end of the run. ERR is still raised in every 3x read, by the error register's LOW path: the degraded bitline has not passed V_L when that path ends, so the register flags the read as a dead cell. The trip point there (1.90 on the block search, 1.77 on the slice) is the LOW path's and not the flag's, and the LOW margin has no figure because FLAG never rises first. This is the case that design review R25 and R26 feared from the other side: the LOW path ends later than the flag at this crossing instead of earlier, so no read goes unreported, but the monitor's own comparison has no margin there. It stays listed under `crossings`.
 
 At ff 1.08 V 105 C the detect search again has no 3x cell to read: the degraded cell narrowed 3.6 times falls 2.94 times as slowly as a healthy one, below the 3.0 target, the same limit of the bench as on the earlier monitor.
+
+## The monitor with DONE at the seven crossings
+
+The sections above are from monitors with the error register's LOW path. The present monitor takes ERR from each pulse detector's DONE, has the larger first stages, the doubled copies, the held-on set-time skew and the ten-inverter low-phase delay. Schematic, commit cf9b8f1, each bench run one corner at a time as
+
+    signoff sim benches/blocks/blocks.toml BENCH --corner CORNER -j 1
+
+| Figure | ff_low_hot | ss_cold_bcs | ff_hot_wcs | ss_hot | ff_cold | fs_low | sf_high |
+|---|---|---|---|---|---|---|---|
+| Checkerboard bits correct, % | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
+| Checkerboard ERR cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Access, CLK to Q, ns | 1.45 | 1.98 | 1.07 | 2.17 | 0.90 | 1.64 | 1.23 |
+| Healthy 80% to 30% fall, ns | 0.520 | 0.367 | 0.429 | 0.637 | 0.245 | 0.311 | 0.475 |
+| Trip ratio, worse of BL and BLB (`trip`) | 1.76 | 1.90 | no figure | 1.87 | 1.79 | 1.81 | 1.80 |
+| Trip ratio, BL / BLB | 1.80 / 1.76 | 1.94 / 1.90 | see below | 1.90 / 1.87 | 1.82 / 1.79 | 1.84 / 1.81 | 1.84 / 1.80 |
+| Term that raised ERR at the trip point | FLAG | FLAG | FLAG | FLAG | FLAG | FLAG | FLAG |
+| 3x reads flagged, % (`detect`) | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
+| Fall of the 3x cell over the healthy fall | 3.01 | 3.02 | 3.00 | 3.01 | 3.01 | 3.06 | 2.99 |
+| FLAG before the capture, 3x read, ns | 1.90 | 1.95 | 2.53 | 0.80 | 3.41 | 2.51 | 2.35 |
+| DONE before the capture, 3x read, ns | 1.58 | 1.75 | 2.30 | 0.42 | 3.26 | 2.32 | 2.11 |
+| Wrong reads in `detect` | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Cycles after power-up until ERR is valid (`startup`) | STARTUP_ff_low_hot | STARTUP_ss_cold_bcs | STARTUP_ff_hot_wcs | STARTUP_ss_hot | STARTUP_ff_cold | STARTUP_fs_low | STARTUP_sf_high |
+
+Every bit reads right with no false flag at all seven crossings, every 3x read is flagged, and the trip ratio that was found lies between 1.76 and 1.90, raised by FLAG in every search. FLAG leads the capture by at least 0.80 ns and DONE by at least 0.42 ns, both at ss 1.08 V 105 C, against the budgets of 0.5 and 0.3 ns. Before the low-phase delay they were 0.39 and 0.02 ns there (note DONE of a 3x read at the capture at ss 1.08 V 105 C). At ff 1.08 V 105 C the degraded cell now reaches 3x at scale 3.6, so detect has a figure there.
+
+At ff 1.32 V 105 C with wcs passives (`ff_hot_wcs`) the trip search stopped without a ratio, because two of its trials fell in the wrong order: scale 1.975 fell in 0.8044 ns and was not flagged, and scale 2.05 fell in 0.8022 ns and was flagged. The bench's degraded cell does not slow monotonically with its scale there at the 2 ps level, most likely because the sense amplifier fires during the slow part of the fall and its kickback moves the 30 % point. The trip point lies between the falls of 0.7813 ns (unflagged) and 0.8022 ns (flagged) over a healthy fall of 0.4285 ns, a ratio of 1.82 to 1.87. The search's check is kept, and the corner stays a listed miss under `crossings`.
+
+The silent-read bench has fixed scales for the five corners only, so it was not run at the crossings.

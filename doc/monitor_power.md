@@ -2,7 +2,15 @@
 
 The monitor power is the column's VDDM energy over a read cycle plus one sixteenth of the energy that the ARM, CLR and ECLK drivers draw from their own supply, over the column's two bitlines at 100 MHz. `benches/monpower.sp` reads a 0 in four cycles, so BL and its monitor swing in every one, and prints `uw_per_bitline`. The specification's limit is 15 uW at tt, which is 300 fJ a cycle for the column with its share of the drivers.
 
-## Result
+## Present design
+
+The present monitor takes ERR from the monitors' own completion (DONE), so the error register's LOW path, its replica and the kit flip-flop are gone. With the strobe drivers sized for the column's measured loads and the held-on set-time skew, the schematic gives 11.65 uW per bitline at tt (232.7 fJ a column read with its share of the drivers), against the specification's 15 uW and the energy budget of 10 uW (section Attempts toward 10 uW). The budget is not met after three recorded attempts, and it stays in `signoff/pending` with this figure. The figure of the final design in CI is in the README. The toggling nodes that will carry wire are counted on the present drawing by `make wire-report` (note Slice on the extracted column): 174 monitor and strobe nets a column.
+
+On the present drawing's extraction, with its wire as drawn, the same bench is run by `make extracted-monpower` (note Slice on the extracted column).
+
+The sections below, down to Attempts toward 10 uW, describe the first energy cut, made on the monitor with the LOW path, and are kept for their history.
+
+## Result of the first energy cut
 
 Schematic, `signoff sim signoff/gourd.toml monpower --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2` on commit fc9da8e. The row is judged at tt only, and the other corners are given for scale.
 
