@@ -139,9 +139,9 @@ The sections above are from monitors with the error register's LOW path. The pre
 | FLAG before the capture, 3x read, ns | 1.90 | 1.95 | 2.53 | 0.80 | 3.41 | 2.51 | 2.35 |
 | DONE before the capture, 3x read, ns | 1.58 | 1.75 | 2.30 | 0.42 | 3.26 | 2.32 | 2.11 |
 | Wrong reads in `detect` | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Cycles after power-up until ERR is valid (`startup`) | STARTUP_ff_low_hot | STARTUP_ss_cold_bcs | STARTUP_ff_hot_wcs | STARTUP_ss_hot | STARTUP_ff_cold | STARTUP_fs_low | STARTUP_sf_high |
+| Cycles after power-up until ERR is valid (`startup`) | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
 
-Every bit reads right with no false flag at all seven crossings, every 3x read is flagged, and the trip ratio that was found lies between 1.76 and 1.90, raised by FLAG in every search. FLAG leads the capture by at least 0.80 ns and DONE by at least 0.42 ns, both at ss 1.08 V 105 C, against the budgets of 0.5 and 0.3 ns. Before the low-phase delay they were 0.39 and 0.02 ns there (note DONE of a 3x read at the capture at ss 1.08 V 105 C). At ff 1.08 V 105 C the degraded cell now reaches 3x at scale 3.6, so detect has a figure there.
+Every bit reads right with no false flag at all seven crossings, every 3x read is flagged, ERR is valid from the second cycle after power-up at all seven, and the trip ratio that was found lies between 1.76 and 1.90, raised by FLAG in every search. FLAG leads the capture by at least 0.80 ns and DONE by at least 0.42 ns, both at ss 1.08 V 105 C, against the budgets of 0.5 and 0.3 ns. Before the low-phase delay they were 0.39 and 0.02 ns there (note DONE of a 3x read at the capture at ss 1.08 V 105 C). At ff 1.08 V 105 C the degraded cell now reaches 3x at scale 3.6, so detect has a figure there.
 
 At ff 1.32 V 105 C with wcs passives (`ff_hot_wcs`) the trip search stopped without a ratio, because two of its trials fell in the wrong order: scale 1.975 fell in 0.8044 ns and was not flagged, and scale 2.05 fell in 0.8022 ns and was flagged. The bench's degraded cell does not slow monotonically with its scale there at the 2 ps level, most likely because the sense amplifier fires during the slow part of the fall and its kickback moves the 30 % point. The trip point lies between the falls of 0.7813 ns (unflagged) and 0.8022 ns (flagged) over a healthy fall of 0.4285 ns, a ratio of 1.82 to 1.87. The search's check is kept, and the corner stays a listed miss under `crossings`.
 
