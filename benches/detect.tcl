@@ -34,7 +34,9 @@ if {[catch {
     set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) \
         eclk v(xs.eclk) flag_t v(xs.xcolumn.flag_t) flag_c v(xs.xcolumn.flag_c) \
         done_t v(xs.xcolumn.done_t) done_c v(xs.xcolumn.done_c)]
-    set table [::gourd::slicerun::run detect [::gourd::slicerun::deck $ops $scale 10e-9 $vectors detect.data 1] detect.data]
+    # The reads are 3x and healthy, far from the trip point's race, so the
+    # looser tolerance serves
+    set table [::gourd::slicerun::run detect [::gourd::slicerun::deck $ops $scale 10e-9 $vectors detect.data 1 {} 3e-4] detect.data]
     set vdd $::env(SIGNOFF_VDD)
     set windows [::gourd::score::windows $table $ops $vdd]
     set err [::gourd::score::levels $table err $windows $vdd]

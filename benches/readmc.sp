@@ -6,7 +6,7 @@ readmc: both values of the critical cell under mismatch
 .include benches/stimulus/readboth.spice
 .include benches/stimulus/contents_xs.spice
 .include benches/nodeset_slice.spice
-.options method=gear reltol=3e-4 rshunt=1e12
+.options method=gear reltol=5e-4 rshunt=1e12
 
 * MACRO SLICE
 xs CLK EN WE A0 A1 A2 A3 D Q ERR VDD VDDM 0 slice

@@ -71,7 +71,9 @@ if {[catch {
     # The contents of the trial deck are replaced by contents that start the
     # critical cell at the opposite of the first write, so every write flips it
     set vectors [dict create clk v(clk) q v(q) err v(err) bl v(bl) blb v(blb) sae v(xs.sae)]
-    set text [::gourd::slicerun::deck $ops $scale $tclk $vectors silent.data]
+    # A read is judged on Q and ERR together, so a flag race near the trip
+    # point only chooses between two right answers, and reltol 3e-4 serves
+    set text [::gourd::slicerun::deck $ops $scale $tclk $vectors silent.data 0 {} 3e-4]
     set found 0
     foreach bit {0 1} {
         set plain [::gourd::slicerun::checkerboard_ic xs xcritical $bit]

@@ -36,7 +36,7 @@ proc startup_deck {ops scale tclk vectors data} {
         lappend lines ".include [file join $root $file]"
     }
     lappend lines ".param tclk=$tclk tramp=$::rampTime tshift=$shift"
-    lappend lines ".options method=gear reltol=1e-4 rshunt=1e12"
+    lappend lines ".options method=gear reltol=3e-4 rshunt=1e12"  ;# a 3.6x cell and a healthy one, far from the trip point
     lappend lines ""
     lappend lines "* SLICE"
     lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM VDDM 0 slice_core[::gourd::slicerun::core_parameters]"

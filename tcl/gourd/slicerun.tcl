@@ -190,8 +190,9 @@ proc ::gourd::slicerun::latch_ic {prefix criticalBit} {
 # through ops at period tclk. vectors is a dict of data-file name -> ngspice
 # expression. The critical cell starts with criticalBit. The run stops at
 # stop seconds, or half a cycle after the last cycle when stop is empty.
+# reltol stays at 1e-4 wherever a flag's set is a race near the trip point.
 # Returns the deck's text.
-proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop {}}} {
+proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop {}} {reltol 1e-4}} {
     variable root
     set env [environment]
     set lines {}
@@ -202,7 +203,10 @@ proc ::gourd::slicerun::deck {ops scale tclk vectors data {criticalBit 0} {stop 
         lappend lines ".include [file join $root $file]"
     }
     lappend lines ".param tclk=$tclk"
-    lappend lines ".options method=gear reltol=1e-4 rshunt=1e12"
+    if {![string is double -strict $reltol] || $reltol <= 0 || $reltol > 1e-3} {
+        error "slicerun: reltol '$reltol' is not between 0 and 1e-3"
+    }
+    lappend lines ".options method=gear reltol=$reltol rshunt=1e12"
     lappend lines ""
     lappend lines "* SLICE"
     lappend lines "xs CLK EN WE A0 A1 A2 A3 D Q ERR bl blb bl blb wlc VDD VDDM VDDM 0 slice_core[core_parameters]"
