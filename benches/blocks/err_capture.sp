@@ -7,7 +7,7 @@ vddm VDDM 0 {vddm}
 .include netlists/column.spice
 .include benches/blocks/err_timing.spice
 .include benches/blocks/err_strobes.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 rshunt=1e12
 
 * SCHEDULE
 * One read of the critical cell from a register that holds start_err
@@ -189,8 +189,11 @@ foreach run 1 2 3 4 5
     meas tran clear_up when v(clr)=half_m rise=1 td=9n
     let done_down = -1
     meas tran done_down when v(xcol.done_$side)=half_m fall=1 td=9n
+    let done_up = -1
+    meas tran done_up when v(xcol.done_$side)=half_m rise=1 td=5n
     meas tran err_end find v(e) at=12.9n
     let err_bit = err_end/supply_m
+    let done_lead_ps = (capture - done_up)*1e12
     let clr_hold_ps = (clear_up - capture)*1e12
     let done_hold_ps = (done_down - capture)*1e12
     let ratio = fall_ns/$healthy_ns
@@ -206,6 +209,11 @@ foreach run 1 2 3 4 5
     end
     echo "{$kind}_err = $&err_bit"
     echo "{$kind}_clr_hold_ps = $&clr_hold_ps"
+    if done_up > 0 & done_up < capture
+      echo "{$kind}_done_lead_ps = $&done_lead_ps"
+    else
+      echo "{$kind}: DONE does not rise before the capture"
+    end
     if done_down > 0
       echo "{$kind}_done_hold_ps = $&done_hold_ps"
     else
@@ -228,6 +236,14 @@ foreach run 1 2 3 4 5
     echo "{$kind}_capture_after_clock_ns = $&capture_after_clock_ns"
   end
   if $run > 3
+    let flag_up = -1
+    meas tran flag_up when v(xcol.flag_$side)=half_m rise=1 td=5n
+    let flag_lead_ps = (capture - flag_up)*1e12
+    if flag_up > 0 & flag_up < capture
+      echo "{$kind}_flag_lead_ps = $&flag_lead_ps"
+    else
+      echo "{$kind}: FLAG does not rise before the capture"
+    end
     let flag_down = -1
     meas tran flag_down when v(xcol.flag_$side)=half_m fall=1 td=9n
     let flag_hold_ps = (flag_down - capture)*1e12

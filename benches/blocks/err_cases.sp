@@ -7,7 +7,7 @@ vddm VDDM 0 {vddm}
 .include netlists/column.spice
 .include benches/blocks/err_timing.spice
 .include benches/blocks/err_strobes.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 rshunt=1e12
 
 * SCHEDULE
 * Reads of the critical cell (row a) or of row 14 (row b), from a register

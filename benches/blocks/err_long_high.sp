@@ -7,7 +7,7 @@ vddm VDDM 0 {vddm}
 .include netlists/column.spice
 .include benches/blocks/err_timing.spice
 .include benches/blocks/err_strobes.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 rshunt=1e12
 
 * SCHEDULE
 * One read of the critical cell whose high phase lasts 100 ns, from a
