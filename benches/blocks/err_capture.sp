@@ -128,12 +128,12 @@ echo "copy_clr_after_eclk_ps = $&copy_clr_after_eclk_ps"
 alterparam timing = 0
 
 * HEALTHY AND 3X READS
-* Runs: healthy reads of BL and BLB, a trial at scale 3 that sets the 3x
-* scale (the fall taken as a power of the scale), and 3x reads of BL and
-* BLB. Each read starts from the opposite
-* ERR. The capture is the register's clock inverter rising, and each hold
-* is the later edge minus it.
-foreach run 1 2 3 4 5
+* Runs: healthy reads of BL and BLB, two trials that set the 3x scale (the
+* fall taken as a power of the scale, first at scale 3 and then through
+* both trials), and 3x reads of BL and BLB. Each read starts from the
+* opposite ERR. The capture is the register's clock inverter rising, and
+* each hold is the later edge minus it.
+foreach run 1 2 3 4 5 6
   set kind = healthy_t
   set side = t
   set bitline = bl
@@ -150,12 +150,16 @@ foreach run 1 2 3 4 5
     set kind = trial
     alterparam scale_a = 3
   end
-  if $run > 3
+  if $run = 4
+    set kind = trial
+    alterparam scale_a = $scale_3x
+  end
+  if $run > 4
     set kind = slow_t
     alterparam scale_a = $scale_3x
     alterparam start_err = 0
   end
-  if $run = 5
+  if $run = 6
     set kind = slow_c
     set side = c
     set bitline = blb
@@ -178,13 +182,26 @@ foreach run 1 2 3 4 5
     set healthy_ns = $&fall_ns
   end
   if $run = 3
-    let scale_3x = exp(ln(3)*ln(3)/ln(fall_ns/$healthy_ns))
+    let trial_ratio = fall_ns/$healthy_ns
+    set trial_ratio = $&trial_ratio
+    let scale_3x = exp(ln(3)*ln(3)/ln(trial_ratio))
     if scale_3x > 4
       let scale_3x = 4
     end
     set scale_3x = $&scale_3x
+    echo "scale_3x_first = $scale_3x"
+  end
+  if $run = 4
+    let second_ratio = fall_ns/$healthy_ns
+    let scale_3x = $scale_3x*exp(ln(3/second_ratio)*ln($scale_3x/3)/ln(second_ratio/$trial_ratio))
+    if scale_3x > 4
+      let scale_3x = 4
+    end
+    set scale_3x = $&scale_3x
+    echo "scale_3x_first_fall_ratio = $&second_ratio"
     echo "scale_3x = $scale_3x"
-  else
+  end
+  if $run < 3 | $run > 4
     meas tran capture when v(xcol.xerr.clkb)=half_m rise=1 td=9n
     meas tran clear_up when v(clr)=half_m rise=1 td=9n
     let done_down = -1
@@ -235,7 +252,7 @@ foreach run 1 2 3 4 5
     echo "{$kind}_capture_after_pchb_ps = $&capture_after_pchb_ps"
     echo "{$kind}_capture_after_clock_ns = $&capture_after_clock_ns"
   end
-  if $run > 3
+  if $run > 4
     let flag_up = -1
     meas tran flag_up when v(xcol.flag_$side)=half_m rise=1 td=5n
     let flag_lead_ps = (capture - flag_up)*1e12
