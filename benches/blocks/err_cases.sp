@@ -141,14 +141,29 @@ echo "copy_clr_after_eclk_ps = $&copy_clr_after_eclk_ps"
 alterparam timing = 0
 
 
+* HEALTHY FALL
+reset
+tran 50p 13n uic
+meas tran supply find v(vdd) at=1n
+let level_80 = 0.8*supply
+let level_30 = 0.3*supply
+meas tran fall_80 when v(bl)=level_80 fall=1
+meas tran fall_30 when v(bl)=level_30 fall=1
+let healthy_fall = (fall_30 - fall_80)*1e9
+set healthy_ns = $&healthy_fall
+echo "healthy_fall_ns = $healthy_ns"
+
 * CELL JUST ABOVE THE TRIP POINT
 * Four bisection trials on BL between scales 1.6 and 3.6 find the first
-* flagged scale. A trial reads the cell twice and is judged on the second
-* read, because the first read after the start flagged a cell that later
-* reads did not. The flagged cell is then read four times in a row.
+* flagged scale. A trial reads the cell three times and is judged on the
+* third read. The first two reads after the start differ from later ones
+* by a few picoseconds of D at ss_cold, enough to flag a cell that the
+* settled reads leave unflagged. The flagged cell is then read four times
+* in a row.
 alterparam read_2 = 1
 alterparam read_3 = 1
 alterparam row_a_2 = 1
+alterparam row_a_3 = 1
 set low_scale = 1.6
 set high_scale = 3.6
 foreach step 1 2 3 4
@@ -156,14 +171,17 @@ foreach step 1 2 3 4
   set middle_s = $&middle
   alterparam scale_a = $middle_s
   reset
-  tran 50p 23n uic
+  tran 50p 33n uic
   meas tran supply_m find v(vddm) at=1n
   meas tran err_first find v(e) at=12.9n
-  meas tran err_end find v(e) at=22.9n
+  meas tran err_second find v(e) at=22.9n
+  meas tran err_end find v(e) at=32.9n
   let first_bit = err_first/supply_m
+  let second_bit = err_second/supply_m
   let err_bit = err_end/supply_m
   echo "trip_trial_scale_$step = $middle_s"
   echo "trip_trial_err_first_$step = $&first_bit"
+  echo "trip_trial_err_second_$step = $&second_bit"
   echo "trip_trial_err_$step = $&err_bit"
   if err_bit > 0.5
     set high_scale = $middle_s
@@ -175,7 +193,6 @@ echo "near_trip_scale = $high_scale"
 echo "near_trip_unflagged_scale = $low_scale"
 alterparam scale_a = $high_scale
 alterparam read_4 = 1
-alterparam row_a_3 = 1
 alterparam row_a_4 = 1
 reset
 tran 50p 43n uic
@@ -189,8 +206,10 @@ meas tran fall_80 when v(bl)=level_80 fall=2
 let fall_30 = -1
 meas tran fall_30 when v(bl)=level_30 fall=2
 let fall_ns = (fall_30 - fall_80)*1e9
+let fall_ratio = fall_ns/$healthy_ns
 if fall_30 > 0
   echo "near_trip_fall_ns = $&fall_ns"
+  echo "near_trip_fall_ratio = $&fall_ratio"
 else
   echo "near_trip: the bitline does not reach 30 percent"
 end
