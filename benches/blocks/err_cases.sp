@@ -355,6 +355,68 @@ foreach run 1 2 3 4 5 6 7
   echo "{$kind}_cell_b_q = $&cell_b_bit"
 end
 
+* CELL BETWEEN V_H AND V_L AT THE CAPTURE
+* The 4x cell's extra bitline is bisected between 0 and 300 fF until its
+* PULSE has risen before the capture and its LOW is still high at it, which
+* fixed loads give at some corners only.
+alterparam row_a_1 = 1
+alterparam row_b_1 = 0
+alterparam scale_a = 4
+alterparam glitch_on = 0
+alterparam glitch_width = 0
+set low_extra = 0
+set high_extra = 300
+set between = 0
+foreach step 1 2 3 4 5 6
+  if $between = 0
+    let middle = ($low_extra + $high_extra)/2
+    set middle_s = $&middle
+    let extra_value = middle*1e-15
+    alterparam extra = $&extra_value
+    reset
+    tran 50p 13n uic
+    meas tran supply_m find v(vddm) at=1n
+    let half_m = supply_m/2
+    meas tran capture when v(xcol.xerr.clkb)=half_m rise=1 td=9n
+    set capture_s = $&capture
+    meas tran pulse_t_top max v(xcol.pulse_t) from=5n to=$capture_s
+    meas tran low_t_at find v(xcol.low_t) at=$capture_s
+    echo "between_trial_extra_ff_$step = $middle_s"
+    if low_t_at < half_m
+      set low_extra = $middle_s
+    else
+      if pulse_t_top < half_m
+        set high_extra = $middle_s
+      else
+        set between = 1
+      end
+    end
+  end
+end
+if $between = 1
+  meas tran bl_at find v(bl) at=$capture_s
+  meas tran flag_t_at find v(xcol.flag_t) at=$capture_s
+  meas tran done_t_at find v(xcol.done_t) at=$capture_s
+  meas tran err_end find v(e) at=12.9n
+  let bl_v = bl_at
+  let flag_t_bit = flag_t_at/supply_m
+  let done_t_bit = done_t_at/supply_m
+  let pulse_t_bit = pulse_t_top/supply_m
+  let low_t_bit = low_t_at/supply_m
+  let err_bit = err_end/supply_m
+  echo "between_extra_ff = $middle_s"
+  echo "between_bl_v = $&bl_v"
+  echo "between_pulse_t_peak = $&pulse_t_bit"
+  echo "between_low_t = $&low_t_bit"
+  echo "between_flag_t = $&flag_t_bit"
+  echo "between_done_t = $&done_t_bit"
+  echo "between_err = $&err_bit"
+else
+  echo "between: no extra bitline in six trials leaves BL between V_H and V_L at the capture"
+end
+alterparam extra = 1e-18
+alterparam scale_a = 1
+
 * WRITE, READ, IDLE, READ
 * The critical cell holds 0, is written with 1 and read, and is read again
 * after an idle cycle. The register starts at 1.
