@@ -159,7 +159,9 @@ echo "healthy_fall_ns = $healthy_ns"
 * third read. The first two reads after the start differ from later ones
 * by a few picoseconds of D at ss_cold, enough to flag a cell that the
 * settled reads leave unflagged. The flagged cell is then read four times
-* in a row.
+* in a row. These runs take reltol 1e-4, because at 1e-3 the overlap
+* window near the trip point came out 25 to 40 ps wider at ss_cold and
+* jumped by 15 ps between neighbouring scales.
 alterparam read_2 = 1
 alterparam read_3 = 1
 alterparam row_a_2 = 1
@@ -171,6 +173,7 @@ foreach step 1 2 3 4
   set middle_s = $&middle
   alterparam scale_a = $middle_s
   reset
+  option reltol=1e-4
   tran 50p 33n uic
   meas tran supply_m find v(vddm) at=1n
   meas tran err_first find v(e) at=12.9n
@@ -195,6 +198,7 @@ alterparam scale_a = $high_scale
 alterparam read_4 = 1
 alterparam row_a_4 = 1
 reset
+option reltol=1e-4
 tran 50p 43n uic
 meas tran supply find v(vdd) at=1n
 meas tran supply_m find v(vddm) at=1n
@@ -249,6 +253,8 @@ alterparam row_a_2 = 0
 alterparam row_a_3 = 0
 alterparam row_a_4 = 0
 alterparam scale_a = 1
+
+option reltol=1e-3
 
 * UNFINISHED READS
 * Runs: a dead cell, the 4x cell on 60 and 300 fF more bitline, an
@@ -437,6 +443,7 @@ alterparam row_a_3 = 0
 alterparam read_4 = 1
 alterparam row_a_4 = 1
 reset
+option reltol=1e-4
 tran 50p 43n uic
 meas tran supply find v(vdd) at=1n
 meas tran supply_m find v(vddm) at=1n
