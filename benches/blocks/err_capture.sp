@@ -7,7 +7,7 @@ vddm VDDM 0 {vddm}
 .include netlists/column.spice
 .include benches/blocks/err_timing.spice
 .include benches/blocks/err_strobes.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 rshunt=1e12
 
 * SCHEDULE
 * One read of the critical cell from a register that holds start_err
@@ -128,12 +128,12 @@ echo "copy_clr_after_eclk_ps = $&copy_clr_after_eclk_ps"
 alterparam timing = 0
 
 * HEALTHY AND 3X READS
-* Runs: healthy reads of BL and BLB, a trial at scale 3 that sets the 3x
-* scale (the fall taken as a power of the scale), and 3x reads of BL and
-* BLB. Each read starts from the opposite
-* ERR. The capture is the register's clock inverter rising, and each hold
-* is the later edge minus it.
-foreach run 1 2 3 4 5
+* Runs: healthy reads of BL and BLB, two trials that set the 3x scale (the
+* fall taken as a power of the scale, first at scale 3 and then through
+* both trials), and 3x reads of BL and BLB. Each read starts from the
+* opposite ERR. The capture is the register's clock inverter rising, and
+* each hold is the later edge minus it.
+foreach run 1 2 3 4 5 6
   set kind = healthy_t
   set side = t
   set bitline = bl
@@ -150,12 +150,16 @@ foreach run 1 2 3 4 5
     set kind = trial
     alterparam scale_a = 3
   end
-  if $run > 3
+  if $run = 4
+    set kind = trial
+    alterparam scale_a = $scale_3x
+  end
+  if $run > 4
     set kind = slow_t
     alterparam scale_a = $scale_3x
     alterparam start_err = 0
   end
-  if $run = 5
+  if $run = 6
     set kind = slow_c
     set side = c
     set bitline = blb
@@ -178,19 +182,35 @@ foreach run 1 2 3 4 5
     set healthy_ns = $&fall_ns
   end
   if $run = 3
-    let scale_3x = exp(ln(3)*ln(3)/ln(fall_ns/$healthy_ns))
+    let trial_ratio = fall_ns/$healthy_ns
+    set trial_ratio = $&trial_ratio
+    let scale_3x = exp(ln(3)*ln(3)/ln(trial_ratio))
     if scale_3x > 4
       let scale_3x = 4
     end
     set scale_3x = $&scale_3x
+    echo "scale_3x_first = $scale_3x"
+  end
+  if $run = 4
+    let second_ratio = fall_ns/$healthy_ns
+    let scale_3x = $scale_3x*exp(ln(3/second_ratio)*ln($scale_3x/3)/ln(second_ratio/$trial_ratio))
+    if scale_3x > 4
+      let scale_3x = 4
+    end
+    set scale_3x = $&scale_3x
+    echo "scale_3x_first_fall_ratio = $&second_ratio"
     echo "scale_3x = $scale_3x"
-  else
+  end
+  if $run < 3 | $run > 4
     meas tran capture when v(xcol.xerr.clkb)=half_m rise=1 td=9n
     meas tran clear_up when v(clr)=half_m rise=1 td=9n
     let done_down = -1
     meas tran done_down when v(xcol.done_$side)=half_m fall=1 td=9n
+    let done_up = -1
+    meas tran done_up when v(xcol.done_$side)=half_m rise=1 td=5n
     meas tran err_end find v(e) at=12.9n
     let err_bit = err_end/supply_m
+    let done_lead_ps = (capture - done_up)*1e12
     let clr_hold_ps = (clear_up - capture)*1e12
     let done_hold_ps = (done_down - capture)*1e12
     let ratio = fall_ns/$healthy_ns
@@ -206,6 +226,11 @@ foreach run 1 2 3 4 5
     end
     echo "{$kind}_err = $&err_bit"
     echo "{$kind}_clr_hold_ps = $&clr_hold_ps"
+    if done_up > 0 & done_up < capture
+      echo "{$kind}_done_lead_ps = $&done_lead_ps"
+    else
+      echo "{$kind}: DONE does not rise before the capture"
+    end
     if done_down > 0
       echo "{$kind}_done_hold_ps = $&done_hold_ps"
     else
@@ -227,7 +252,15 @@ foreach run 1 2 3 4 5
     echo "{$kind}_capture_after_pchb_ps = $&capture_after_pchb_ps"
     echo "{$kind}_capture_after_clock_ns = $&capture_after_clock_ns"
   end
-  if $run > 3
+  if $run > 4
+    let flag_up = -1
+    meas tran flag_up when v(xcol.flag_$side)=half_m rise=1 td=5n
+    let flag_lead_ps = (capture - flag_up)*1e12
+    if flag_up > 0 & flag_up < capture
+      echo "{$kind}_flag_lead_ps = $&flag_lead_ps"
+    else
+      echo "{$kind}: FLAG does not rise before the capture"
+    end
     let flag_down = -1
     meas tran flag_down when v(xcol.flag_$side)=half_m fall=1 td=9n
     let flag_hold_ps = (flag_down - capture)*1e12

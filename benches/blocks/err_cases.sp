@@ -7,7 +7,7 @@ vddm VDDM 0 {vddm}
 .include netlists/column.spice
 .include benches/blocks/err_timing.spice
 .include benches/blocks/err_strobes.spice
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 rshunt=1e12
 
 * SCHEDULE
 * Reads of the critical cell (row a) or of row 14 (row b), from a register
@@ -141,14 +141,31 @@ echo "copy_clr_after_eclk_ps = $&copy_clr_after_eclk_ps"
 alterparam timing = 0
 
 
+* HEALTHY FALL
+reset
+tran 50p 13n uic
+meas tran supply find v(vdd) at=1n
+let level_80 = 0.8*supply
+let level_30 = 0.3*supply
+meas tran fall_80 when v(bl)=level_80 fall=1
+meas tran fall_30 when v(bl)=level_30 fall=1
+let healthy_fall = (fall_30 - fall_80)*1e9
+set healthy_ns = $&healthy_fall
+echo "healthy_fall_ns = $healthy_ns"
+
 * CELL JUST ABOVE THE TRIP POINT
 * Four bisection trials on BL between scales 1.6 and 3.6 find the first
-* flagged scale. A trial reads the cell twice and is judged on the second
-* read, because the first read after the start flagged a cell that later
-* reads did not. The flagged cell is then read four times in a row.
+* flagged scale. A trial reads the cell three times and is judged on the
+* third read. The first two reads after the start differ from later ones
+* by a few picoseconds of D at ss_cold, enough to flag a cell that the
+* settled reads leave unflagged. The flagged cell is then read four times
+* in a row. These runs take reltol 1e-4, because at 1e-3 the overlap
+* window near the trip point came out 25 to 40 ps wider at ss_cold and
+* jumped by 15 ps between neighbouring scales.
 alterparam read_2 = 1
 alterparam read_3 = 1
 alterparam row_a_2 = 1
+alterparam row_a_3 = 1
 set low_scale = 1.6
 set high_scale = 3.6
 foreach step 1 2 3 4
@@ -156,14 +173,18 @@ foreach step 1 2 3 4
   set middle_s = $&middle
   alterparam scale_a = $middle_s
   reset
-  tran 50p 23n uic
+  option reltol=1e-4
+  tran 50p 33n uic
   meas tran supply_m find v(vddm) at=1n
   meas tran err_first find v(e) at=12.9n
-  meas tran err_end find v(e) at=22.9n
+  meas tran err_second find v(e) at=22.9n
+  meas tran err_end find v(e) at=32.9n
   let first_bit = err_first/supply_m
+  let second_bit = err_second/supply_m
   let err_bit = err_end/supply_m
   echo "trip_trial_scale_$step = $middle_s"
   echo "trip_trial_err_first_$step = $&first_bit"
+  echo "trip_trial_err_second_$step = $&second_bit"
   echo "trip_trial_err_$step = $&err_bit"
   if err_bit > 0.5
     set high_scale = $middle_s
@@ -175,9 +196,9 @@ echo "near_trip_scale = $high_scale"
 echo "near_trip_unflagged_scale = $low_scale"
 alterparam scale_a = $high_scale
 alterparam read_4 = 1
-alterparam row_a_3 = 1
 alterparam row_a_4 = 1
 reset
+option reltol=1e-4
 tran 50p 43n uic
 meas tran supply find v(vdd) at=1n
 meas tran supply_m find v(vddm) at=1n
@@ -189,8 +210,10 @@ meas tran fall_80 when v(bl)=level_80 fall=2
 let fall_30 = -1
 meas tran fall_30 when v(bl)=level_30 fall=2
 let fall_ns = (fall_30 - fall_80)*1e9
+let fall_ratio = fall_ns/$healthy_ns
 if fall_30 > 0
   echo "near_trip_fall_ns = $&fall_ns"
+  echo "near_trip_fall_ratio = $&fall_ratio"
 else
   echo "near_trip: the bitline does not reach 30 percent"
 end
@@ -230,6 +253,8 @@ alterparam row_a_2 = 0
 alterparam row_a_3 = 0
 alterparam row_a_4 = 0
 alterparam scale_a = 1
+
+option reltol=1e-3
 
 * UNFINISHED READS
 * Runs: a dead cell, the 4x cell on 60 and 300 fF more bitline, an
@@ -336,6 +361,68 @@ foreach run 1 2 3 4 5 6 7
   echo "{$kind}_cell_b_q = $&cell_b_bit"
 end
 
+* CELL BETWEEN V_H AND V_L AT THE CAPTURE
+* The 4x cell's extra bitline is bisected between 0 and 300 fF until its
+* PULSE has risen before the capture and its LOW is still high at it, which
+* fixed loads give at some corners only.
+alterparam row_a_1 = 1
+alterparam row_b_1 = 0
+alterparam scale_a = 4
+alterparam glitch_on = 0
+alterparam glitch_width = 0
+set low_extra = 0
+set high_extra = 300
+set between = 0
+foreach step 1 2 3 4 5 6
+  if $between = 0
+    let middle = ($low_extra + $high_extra)/2
+    set middle_s = $&middle
+    let extra_value = middle*1e-15
+    alterparam extra = $&extra_value
+    reset
+    tran 50p 13n uic
+    meas tran supply_m find v(vddm) at=1n
+    let half_m = supply_m/2
+    meas tran capture when v(xcol.xerr.clkb)=half_m rise=1 td=9n
+    set capture_s = $&capture
+    meas tran pulse_t_top max v(xcol.pulse_t) from=5n to=$capture_s
+    meas tran low_t_at find v(xcol.low_t) at=$capture_s
+    echo "between_trial_extra_ff_$step = $middle_s"
+    if low_t_at < half_m
+      set low_extra = $middle_s
+    else
+      if pulse_t_top < half_m
+        set high_extra = $middle_s
+      else
+        set between = 1
+      end
+    end
+  end
+end
+if $between = 1
+  meas tran bl_at find v(bl) at=$capture_s
+  meas tran flag_t_at find v(xcol.flag_t) at=$capture_s
+  meas tran done_t_at find v(xcol.done_t) at=$capture_s
+  meas tran err_end find v(e) at=12.9n
+  let bl_v = bl_at
+  let flag_t_bit = flag_t_at/supply_m
+  let done_t_bit = done_t_at/supply_m
+  let pulse_t_bit = pulse_t_top/supply_m
+  let low_t_bit = low_t_at/supply_m
+  let err_bit = err_end/supply_m
+  echo "between_extra_ff = $middle_s"
+  echo "between_bl_v = $&bl_v"
+  echo "between_pulse_t_peak = $&pulse_t_bit"
+  echo "between_low_t = $&low_t_bit"
+  echo "between_flag_t = $&flag_t_bit"
+  echo "between_done_t = $&done_t_bit"
+  echo "between_err = $&err_bit"
+else
+  echo "between: no extra bitline in six trials leaves BL between V_H and V_L at the capture"
+end
+alterparam extra = 1e-18
+alterparam scale_a = 1
+
 * WRITE, READ, IDLE, READ
 * The critical cell holds 0, is written with 1 and read, and is read again
 * after an idle cycle. The register starts at 1.
@@ -356,6 +443,7 @@ alterparam row_a_3 = 0
 alterparam read_4 = 1
 alterparam row_a_4 = 1
 reset
+option reltol=1e-4
 tran 50p 43n uic
 meas tran supply find v(vdd) at=1n
 meas tran supply_m find v(vddm) at=1n
