@@ -154,7 +154,9 @@ foreach run 1 2 3 4
     alterparam q_b = 0
   end
   reset
-  tran 100p 108n uic
+  * A 100 ps step stopped the dead reads at ff_hot 1.4 ns into the run with
+  * 'timestep too small' (note Long high-phase bench stopped at ff_hot)
+  tran 50p 108n uic
   meas tran supply find v(vdd) at=1n
   meas tran supply_m find v(vddm) at=1n
   let half_m = supply_m/2

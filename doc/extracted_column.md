@@ -12,9 +12,111 @@ All three draw the column first (`make gds`). On the extraction a trip trial (tw
 
 ## Reads bench
 
-`benches/extracted/reads.tcl` writes 0 into the critical cell, reads it, writes 1 and reads it, and stops 1.1 ns after the last capture. It runs this at scale 1.0 (healthy reads) and searches the degraded cell's scale for a 0-read fall of 3.0 times the healthy fall (regula falsi from 1.0 to 4.0, 3 % tolerance). For every read it prints Q, ERR, the 80 % to 30 % fall, the differential at SAE and, measured from the capture (the falling edge of ECLK, negative before it), the rise of FLAG_T and FLAG_C and the deadline edge. The deadline nets are one list at the top of the bench. On the present design it is the error register's `none` (flat name `xerr_none`), which must fall before the capture. Once the pulse detectors carry DONE outputs, the list becomes `{done_t rise} {done_c rise}`. A probed net that the extracted column does not hold stops the bench with an error naming it. The bench also prints the first rise and fall of the detectors' outputs, the error register's LOW path, both pulse detectors' replicas and overlap nets and the sense amplifier's latch, for diagnosis. That trace list names the present design's inner nets and must follow a redesign, as the deadline list does.
+`benches/extracted/reads.tcl` writes 0 into the critical cell, reads it, writes 1 and reads it, and stops 1.1 ns after the last capture. It runs this at scale 1.0 (healthy reads) and searches the degraded cell's scale for a 0-read fall of 3.0 times the healthy fall (regula falsi from 1.0 to 4.0, 3 % tolerance). For every read it prints Q, ERR, the 80 % to 30 % fall, the differential at SAE and, measured from the capture (the falling edge of ECLK, negative before it), the rise of FLAG_T and FLAG_C and of the deadline nets. The deadline nets are one list at the top of the bench; on the present design they are DONE_T and DONE_C, one of which must rise before the capture. A probed net that the extracted column does not hold stops the bench with an error naming it. The bench also prints the first rise and fall of the detectors' outputs, LOW, the error register's `same` and `errb`, both pulse detectors' replicas, low-point copies and `passed`, and the sense amplifier's latch, for diagnosis. That trace list names the present design's inner nets and must follow a redesign, as the deadline list does.
+
+## Monitor wire
+
+The monitor's own nets are every net inside the two transition detectors, the two pulse detectors and the error register (flat names starting `xdetect_t_`, `xdetect_c_`, `xpulse_t_`, `xpulse_c_` and `xerr_`), and the nets between them: `pulse_t`, `pulse_c`, `low_t`, `low_c`, `flag_t` and `flag_c` and `done_t`, `done_c`. ERR, the strobes and the supplies are not the monitor's own. BL, BLB, MBL and MBLB are held.
+
+`gourd::wire` scales the column's extracted capacitors for `make wire-scale`. A capacitor is multiplied by f when it touches a monitor net and no held net, so a coupling capacitor between a monitor net and a strobe or a supply scales, and one between a monitor net and a bitline keeps its value, because the trip ratio moves as 1/C_BL and the bitline has its own budget. The bench writes the scaled copy into its run folder and hands it to the slice in place of signoff's netlist. signoff's own `extracted = "path"` key would take the copy as the column's netlist, but it refuses a netlist with less than half of Magic's capacitance, and the budget case is far below that.
+
+The toggling wire of one column is the sum of the total capacitance of every monitor net and of ARM, CLR and ECLK. A coupling capacitor counts once for each counted net it touches, as each of them charges it. On the present drawing of the monitor with DONE (`make wire-report`, and printed again by every `make wire-scale` run, commit 0b092fa, extracted layout):
+
+| Quantity | Value |
+|---|---|
+| Monitor and strobe nets counted | 182 |
+| Toggling wire | 1,211.8 fF |
+| Of it, on capacitors that the scaling holds (strobes to strobes, supplies and other nets) | 39.1 fF |
+| Budget | 55 fF |
+| Scale f that brings the toggling wire to the budget | 0.0136 |
+
+The heaviest nets are CLR (50.2 fF), LOW_C (34.6), the two first replicas (32.1 and 29.6), the second replicas (26.6 and 25.3), the pulse detectors' clear buffers (26.1 and 25.7), ARM (23.4), FLAG_T (23.0), LOW_T (22.8) and PULSE_C (21.9). On the monitor with the error register's LOW path the drawing carried 962.1 fF with 33.3 fF held (commit f46cca0, f = 0.0234); the doubled copies, DONE gates and held-on skew added rows and wire.
+
+## Bitline wire
+
+The drawn bitlines carry 21.2 fF (BL with MBL) and 21.4 fF (BLB with MBLB) of wire over the schematic's devices, so a bitline is about 35 fF against the 23 fF (17 fF of devices and the slice's 6 fF estimate) on which the replicas were sized, and the trip ratio scales as 1/C_BL (note Drawn column heavier than its schematic, `bitline_capacitance` in `signoff/pending`). The scaling therefore takes a second factor for the bitlines' own wire (`--at bitline_scale=`, `BITLINE=` in `make wire-scale`). A factor of 0.28 leaves 5.94 fF on BL and 6.00 fF on BLB, the slice's estimate, which separates the monitor's wire from the bitline's. The budget case below is run that way, and once with the bitlines as drawn.
 
 ## Results on the present drawing
+
+All runs on commit 0b092fa (the monitor with DONE, whose cells are those of commit cf9b8f1), extracted layout, with at most eight ngspice runs at a time on the machine. Times are from the capture (the falling edge of ECLK), negative before it, and "never" means that the edge did not come before the run ended, 1.1 ns after the capture.
+
+### Budget case
+
+The wire report's scale, 0.0136, brings the toggling wire to 55 fF with the bitlines as drawn. With the bitlines' wire at 0.28, the monitor nets' coupling to the bitlines shrinks with it, and the same f leaves 47.6 fF, so the budget case with the bitlines at the slice's estimate is f = 0.0199, which leaves 55.0 fF (printed by the bench as `toggling_wire_scaled_ff`). Both were run, the second as
+
+    signoff sim benches/extracted/extracted.toml wire_reads wire_trip --corner tt,ss_cold --at wire_scale=0.0199 --at bitline_scale=0.28 -j 2
+
+and the first with `--at wire_scale=0.0136`. The reads at f = 0.0199:
+
+| Corner | Read | Scale | Fall (ns) | Fall ratio | dV at SAE (mV) | Q | ERR | FLAG of the side that fell | DONE_T | DONE_C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | healthy 0 | 1.0 | 0.344 | 1 | 532 | 0 | 0 | never | -3.63 | never |
+| tt | healthy 1 | 1.0 | 0.345 | 1 | 534 | 1 | 0 | never | never | -3.62 |
+| tt | slow 0 | 3.44 | 1.051 | 3.05 | 165 | 0 | 1 | -2.81 | -2.58 | never |
+| tt | slow 1 | 3.44 | 1.052 | 3.05 | 166 | 1 | 1 | -2.82 | never | -2.58 |
+| ss_cold | healthy 0 | 1.0 | 0.326 | 1 | 576 | 0 | 0 | never | -3.23 | never |
+| ss_cold | healthy 1 | 1.0 | 0.326 | 1 | 575 | 1 | 0 | never | never | -3.23 |
+| ss_cold | slow 0 | 2.82 | 0.980 | 3.01 | 193 | 0 | 1 | -2.34 | -2.15 | never |
+| ss_cold | slow 1 | 2.82 | 0.982 | 3.01 | 192 | 1 | 1 | -2.39 | never | -2.13 |
+
+In the budget case at tt and ss_cold no healthy read is flagged, every 3x read is flagged by FLAG 2.34 ns or more before the capture, its DONE rises 2.13 ns or more before it, and every read returns the right value. The healthy reads' DONE rises 3.23 ns or more before the capture and falls again 0.80 ns (tt) and 1.37 ns (ss_cold) after it, once the precharge has lifted LOW. At f = 0.0136 the reads give the same Q and ERR in every read, with FLAG 2.39 ns and DONE 2.18 ns or more ahead of the capture in the 3x reads.
+
+The trip search at f and at 2f (wire_trip alone at 2f, same commit):
+
+| f | Toggling wire, fF | Corner | Trip ratio, BL / BLB | Worse | Raised by | Trials |
+|---|---|---|---|---|---|---|
+| 0.0136 | 47.6 | tt | 1.79 / 1.62 | 1.62 | FLAG, both | 12 |
+| 0.0136 | 47.6 | ss_cold | 1.79 / 1.62 | 1.62 | FLAG, both | 11 |
+| 0.0199 | 55.0 | tt | 1.79 / 1.62 | 1.62 | FLAG, both | 12 |
+| 0.0199 | 55.0 | ss_cold | 1.79 / 1.62 | 1.62 | FLAG, both | 11 |
+| 0.0272 | 63.6 | tt | 1.87 / 1.69 | 1.69 | FLAG, both | 11 |
+| 0.0272 | 63.6 | ss_cold | 1.79 / 1.62 | 1.62 | FLAG, both | 11 |
+| 0.0398 | 78.3 | tt | 1.79 / 1.91 | 1.79 | FLAG, both | 11 |
+| 0.0398 | 78.3 | ss_cold | 1.79 / 1.79 | 1.79 | FLAG, both | 10 |
+
+The read of 0 (BL) holds its ratio within 0.08 over every f that was run. The read of 1 (BLB) does not. From f = 0.0136 to 0.0272 it moves by 0.07 at tt and by less than 0.01 at ss_cold, inside the architecture's limit of 0.15 for a doubled wire. From the budget case with the bitlines at the slice's estimate, f = 0.0199, to twice it, 0.0398, it moves by 0.29 at tt (1.62 to 1.91: scale 1.75 was flagged at 0.0199 and 1.9 was not flagged at 0.0398) and by 0.17 at ss_cold (1.62 to 1.79), so the worse of the two sides moves by 0.17 at both corners, and that case misses the limit (note Read of 1 trip ratio moves with the monitor's wire). Every ratio is inside 1.5 to 2.7. In the budget case the read of 1 trips at 1.62, below the aim of 1.7 to 2.4 and 0.17 below the read of 0, where the schematic's two sides are within 0.1 of each other. The two sides carry their own drawn wire: PULSE_C carries 21.9 fF on the drawing against less than 11 fF on PULSE_T, and LOW_C 34.6 fF against 22.8 fF on LOW_T. Which net moves the read of 1 was not split by a run.
+
+With the monitor's wire at f = 0.0136 (55 fF of toggling wire this way) and the bitlines as drawn (`--at bitline_scale=1`, wire_reads and wire_trip, same commit), the monitor flags healthy reads, as the 1/C_BL scaling predicts for a bitline about 1.5 times the one the replicas were sized for:
+
+| Corner | Read | Scale | Fall (ns) | Q | ERR | FLAG of the side that fell | DONE of that side |
+|---|---|---|---|---|---|---|---|
+| tt | healthy 0 | 1.0 | 0.548 | 0 | 0 | never | -3.23 |
+| tt | healthy 1 | 1.0 | 0.554 | 1 | **1** | -3.32 | -3.19 |
+| tt | slow 0 | 3.10 | 1.670 | **1** | 1 | -2.12 | -1.70 |
+| tt | slow 1 | 3.10 | 1.670 | 1 | 1 | -2.24 | -1.68 |
+| ss_cold | healthy 0 | 1.0 | 0.564 | 0 | **1** | -2.81 | -2.68 |
+| ss_cold | healthy 1 | 1.0 | 0.560 | 1 | **1** | -2.90 | -2.62 |
+| ss_cold | slow 0 | 2.98 | 1.679 | 0 | 1 | -1.29 | -0.74 |
+| ss_cold | slow 1 | 2.98 | 1.705 | 1 | 1 | -1.45 | -0.72 |
+
+The trip search there has no ratio: at ss_cold the healthy cell is already flagged, and at tt the read of 0 is unflagged at scale 1.0 (fall 0.548 ns) and flagged at 1.15 (0.634 ns), a ratio of about 1.08, before the search's check at scale 4.0 reads the 0 back as 1. The monitor therefore needs the bitline that its replicas are sized for, the `bitline_capacitance` row, as well as its own wire budget.
+
+### The drawing as it is
+
+f = 1 and the bitlines as drawn (`signoff sim benches/extracted/extracted.toml reads --corner tt,ss_cold -j 1`, the same command as `make extracted-reads`):
+
+| Corner | Read | Scale | Fall (ns) | Fall ratio | dV at SAE (mV) | Q | ERR | FLAG_T | FLAG_C | DONE_T | DONE_C |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | healthy 0 | 1.0 | 0.544 | 1 | 313 | 0 | 1 | never | never | never | never |
+| tt | healthy 1 | 1.0 | 0.546 | 1 | 315 | 1 | 1 | never | never | never | never |
+| tt | slow 0 | 3.11 | 1.644 | 3.02 | 103 | **1** | 1 | never | never | never | never |
+| tt | slow 1 | 3.11 | 1.654 | 3.03 | 104 | 1 | 1 | never | never | never | never |
+| ss_cold | healthy 0 | 1.0 | 0.568 | 1 | 337 | 0 | 1 | never | never | never | never |
+| ss_cold | healthy 1 | 1.0 | 0.564 | 1 | 337 | 1 | 0 | never | never | never | never |
+| ss_cold | slow 0 | 3.03 | 1.697 | 2.99 | 103 | 0 | 1 | never | never | never | never |
+| ss_cold | slow 1 | 3.03 | 1.713 | 3.03 | 103 | 1 | 0 | never | never | never | never |
+
+On the drawing as it is no DONE and no FLAG rises before the capture in any read. In the 3x read of 0 at tt the first replica passes V_L only 0.75 ns before the capture, so the second replica, started behind it, cannot reach V_H, and in the healthy reads no replica edge was seen at all. The reads of 1 at ss_cold give ERR 0 with neither DONE risen, where the completion term should give 1: the register's `errb` did not fall in them, and the traces do not show why; this was not followed further. The 3x read of 0 at tt again returns 1 with 103 mV of correctly signed differential (note Wrong 3x read on the extraction). These results are recorded; the function is required only with the monitor's wire at its budget.
+
+### Monitor power
+
+`monpower` on the drawing as it is (`make extracted-monpower`, commit 0b092fa, extracted layout, tt) gives 17.97 uW per bitline, 35.93 uW per column: 324.6 fJ on the column's VDDM and one sixteenth of the 556.4 fJ that the ARM, CLR and ECLK drivers take for 16 columns of the drawing's strobe wire. The schematic gives 11.65 uW per bitline at tt (note Monitor power). The monitor power of the budget case was not run.
+
+## The monitor with the error register's LOW path
+
+The results below are of the monitor before DONE, whose error register ended its deadline through a chain of stacked stages and a replica matched to the pulse detector (`none` below is that deadline). They are the failure that the completion term replaced, kept as its record.
+
+### The drawing as it was
 
 Extracted layout, `make extracted-reads` on commit 6bf9a56, repeated by `make wire-scale F=1` on commit f46cca0 with the same figures and the differential at SAE. Times are from the capture, and "never" means that the edge did not come before the run ended, 1.1 ns after the capture.
 
@@ -33,23 +135,7 @@ On the extraction the monitor reports nothing but its deadline. Every read, heal
 
 The trip search on the same extraction stops at its first trial at both corners (`make wire-scale F=1 WIRE_BENCHES=wire_trip`, part of the run above): the healthy cell already raises ERR, so there is no trip ratio.
 
-## Monitor wire
-
-The monitor's own nets are every net inside the two transition detectors, the two pulse detectors and the error register (flat names starting `xdetect_t_`, `xdetect_c_`, `xpulse_t_`, `xpulse_c_` and `xerr_`), and the nets between them: `pulse_t`, `pulse_c`, `low_t`, `low_c`, `flag_t` and `flag_c` (and `done_t`, `done_c` once drawn). ERR, the strobes and the supplies are not the monitor's own. BL, BLB, MBL and MBLB are held.
-
-`gourd::wire` scales the column's extracted capacitors for `make wire-scale`. A capacitor is multiplied by f when it touches a monitor net and no held net, so a coupling capacitor between a monitor net and a strobe or a supply scales, and one between a monitor net and a bitline keeps its value, because the trip ratio moves as 1/C_BL and the bitline has its own budget. The bench writes the scaled copy into its run folder and hands it to the slice in place of signoff's netlist. signoff's own `extracted = "path"` key would take the copy as the column's netlist, but it refuses a netlist with less than half of Magic's capacitance, and the budget case is far below that.
-
-The toggling wire of one column is the sum of the total capacitance of every monitor net and of ARM, CLR and ECLK. A coupling capacitor counts once for each counted net it touches, as each of them charges it. On the present drawing (`make wire-report`, and printed again by every `make wire-scale` run, commit f46cca0):
-
-| Quantity | Value |
-|---|---|
-| Monitor and strobe nets counted | 192 |
-| Toggling wire | 962.1 fF |
-| Of it, on capacitors that the scaling holds (strobes to strobes, supplies and other nets) | 33.3 fF |
-| Budget | 55 fF |
-| Scale that brings the toggling wire to the budget | 0.0234 |
-
-## Scaled wire
+### Scaled wire
 
 The same reads with the monitor's own wire scaled to the budget case, f = 0.0234, which leaves 55.0 fF of toggling wire (`make wire-scale F=0.0234` on commit f46cca0, extracted layout with scaled monitor wire):
 

@@ -4,15 +4,15 @@
 
 ## Floorplan
 
-The column is 18.0 um wide and 356.2 um tall, 6,411 um2 (`column.area_um2`, LVS of `signoff run signoff/column.toml`). From the bottom:
+The column is 21.2 um wide and 397.7 um tall, about 8,430 um2 (21.20 by 397.71 um from `make gds`) with the monitor's doubled copies, DONE gates and held-on skew (`column.area_um2`, LVS of `signoff run signoff/column.toml`). It was 18.0 by 356.2 um before those changes. From the bottom:
 
 | Rows | Blocks | Ports at the edge |
 |---|---|---|
 | 7 | write driver, sense amplifier, then one row of every device on BL or BLB (precharge, the amplifier's input pair, the write pull-downs) | D and Q at the bottom |
 | 16 | the bitcell, drawn once and placed 16 times | WL0 to WL15 at the left |
-| 30 | two rows of every device on a monitor input, then both transition detectors, both pulse detectors and the error register | ERR and VDDM at the top |
+| 35 | two rows of every device on a monitor input, then both transition detectors, both pulse detectors and the error register | ERR and VDDM at the top |
 
-VDD and VSS run the full height. The strobes (PCHB, SAE, WEN, LCLK, ARM, CLR, RD, ECLK) and the word lines each have one Metal3 track over the full width, in the first row that uses them, so that columns abut into the macro's buses. The periphery rows are packed to 17.4 um, and the error register's flip-flop row, the widest, sets the 18.0 um pitch.
+VDD and VSS run the full height. The strobes (PCHB, SAE, WEN, LCLK, ARM, CLR, RD, ECLK) and the word lines each have one Metal3 track over the full width, in the first row that uses them, so that columns abut into the macro's buses. The widest row sets the 21.2 um pitch.
 
 ## Bitcell
 
@@ -28,13 +28,13 @@ Every transistor is one PCell with one gate. Its gate poly runs down past the di
 
 ## Wiring
 
-Between the tiers lies a channel of Metal3 tracks, one a net, packed by their extents on a 0.5 um pitch. Every other terminal has a Metal2 stub from its contact to its net's track, the NMOS stubs from below and the PMOS stubs from above. Where an NMOS and a PMOS stub share a column they are one stub if they are one net, and otherwise the PMOS net's track lies above both the NMOS net's track and its contact, so the two stubs never meet; the upper tier is placed just over the top track. The bitlines and monitor inputs take the lowest tracks they can. A net that joins rows, or leaves at an edge, has a Metal4 slot on a 1 um grid over the rows it spans, because the slots run side by side over many rows; the slots are given out bottom-up, after BL and BLB, which sit under the cells' bitlines with the slots beside them kept empty. The rails reach their slots through a via stack at the slot. The MIM capacitors of the replicas lie over their rows on Metal5 and TopMetal1 and come down to their tracks on short Metal4 pieces, which may sit halfway between two slots. The placement and the tracks are fixed by the script for this column; no router is used.
+Between the tiers lies a channel of Metal3 tracks, one a net, packed by their extents on a 0.5 um pitch. Every other terminal has a Metal2 stub from its contact to its net's track, the NMOS stubs from below and the PMOS stubs from above. Where an NMOS and a PMOS stub share a column they are one stub if they are one net, and otherwise the PMOS net's track lies above both the NMOS net's track and its contact, so the two stubs never meet; the upper tier is placed just over the top track. The bitlines and monitor inputs take the lowest tracks they can. A net that joins rows, or leaves at an edge, has a Metal4 slot on a 1 um grid over the rows it spans, because the slots run side by side over many rows; the slots are given out bottom-up, after BL and BLB, which sit under the cells' bitlines with the slots beside them kept empty. The rails reach their slots through a via stack at the slot. The MIM capacitors of the replicas lie over their rows on Metal5 and TopMetal1 and come down to their tracks on short Metal4 pieces, which may sit halfway between two slots. The placement and the tracks are computed by the script from the netlist, which makes it a row packer and a track router, not a drawing by hand, and it is to be replaced by a hand drawing (design review R35).
 
 ## Checks
 
 `signoff run signoff/column.toml` checks the whole column in the kit's KLayout DRC deck (no violation, density and antenna rules not run), matches it in Magic and netgen against `netlists/column.spice` (524 devices and 34 ports), extracts its capacitance and runs the bitline bench at the five corners. The planted fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier's boundary and must fail LVS.
 
-The drawn bitlines carry 33 to 36 fF against the 23 fF that the monitor was sized for, and the monitor's switching nets tens of fF. A trial of the slice on the extraction flagged healthy reads and drew 43.0 uW per bitline of monitor power at tt (note Drawn column heavier than its schematic), so the slice still simulates the column's schematic with estimated wire loads, and no row of `signoff/gourd.toml` is judged on the extraction yet.
+The drawn bitlines carry 33 to 36 fF against the 23 fF that the monitor was sized for (note Drawn column heavier than its schematic), and the monitor's toggling nets about 1.1 pF a column against the 55 fF budget. The slice runs on this extraction only in the targets of the note Slice on the extracted column, and no row of `signoff/gourd.toml` is judged on the extraction yet.
 
 ![Drawn column](plots/column_layout.png)
 

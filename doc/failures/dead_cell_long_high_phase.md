@@ -15,3 +15,7 @@ At 105 C the bitlines leak into the unselected cells within the first microsecon
 ## Fix
 
 None in the circuit yet. A weak PMOS from VDDM to the register's replica, gated by `gor`, would cover the case of the drawn column's wire, but not the slice's, where the bitlines themselves pass V_L, and holding the pulse detectors' replicas or the bitlines is outside the error register. The PMOS adds charge against the monitor power's 0.4 % margin and was not built. The datasheet's longest high phase is 100 ns, and the bound is recorded there and in `signoff/pending`.
+
+## Present register
+
+The figures above are of the error register's LOW path and its replica, which were removed when ERR took the monitors' own completion, and `err_dead_cell` went with them. The present register flags a dead cell because neither DONE rises, and it was run with a 100 ns high phase only: ERR = 1 for a dead cell at ff_hot and ff_cold, with the column's cells as stored and inverted (`make err-long-high`, commit 4b3957f, schematic, note Error register cases). High phases of microseconds have not been run on it.
