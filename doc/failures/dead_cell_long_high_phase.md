@@ -18,4 +18,4 @@ None in the circuit yet. A weak PMOS from VDDM to the register's replica, gated 
 
 ## Present register
 
-The figures above are of the error register's LOW path and its replica, which were removed when ERR took the monitors' own completion, and `err_dead_cell` went with them. The present register flags a dead cell because neither DONE rises, and it was run with a 100 ns high phase only: ERR = 1 for a dead cell at ff_hot and ff_cold, with the column's cells as stored and inverted (`make err-long-high`, commit 4b3957f, schematic, note Error register cases). High phases of microseconds have not been run on it.
+The figures above are of the error register's LOW path and its replica, which were removed when ERR took the monitors' own completion, and `err_dead_cell` went with them. The present register flags a dead cell because neither DONE rises, and it was run with a 100 ns high phase only: ERR = 1 for a dead cell at ff_hot and ff_cold, with the column's cells as stored and inverted (`make err-long-high`, commit 0b092fa with the bench's 50 ps step, schematic, note Error register cases). High phases of microseconds have not been run on it.
