@@ -298,14 +298,14 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R33
      - On the extraction the flag path never fires for a 3.6x cell, because the replica nodes and the low-point copy carry wire that the detector's own path does not see.
      - serious
-     - Each threshold-setting stage drives only the gate beside it, and each copy sees the gate load of the path it copies. What a drawing adds is held by the wire budgets, which the present drawing misses about seventeen times over (922 fF of toggling monitor wire a column against 55 fF).
-     - ``make wire-report`` and ``make wire-scale`` (monitor wire scaled to the budget and to twice it) on the present drawing's extraction.
+     - Each threshold-setting stage drives only the gate beside it, and each copy sees the gate load of the path it copies. With the present drawing's monitor wire scaled to the 55 fF budget the flag path works at tt and ss_cold, but doubling that wire moves the read of 1's trip ratio by 0.29 at tt and 0.17 at ss_cold against the limit of 0.15 (note Read of 1 trip ratio moves with the monitor's wire). The drawing itself carries 1,212 fF of toggling monitor wire a column, about 22 times the budget.
+     - ``make wire-report`` and the wire-scale runs of the note Slice on the extracted column (commit 0b092fa, extracted layout).
      - open
    * - R34
      - The monitor's energy has no room for wire: the schematic met the power row by 0.05 uW and the first drawing drew 43 uW per bitline.
      - serious
-     - The error register's chain, replica and kit flip-flop are replaced by DONE and a minimum-device flip-flop (90 to 16 fJ a column read at tt). The strobe drivers are sized for the column's measured loads and the set-time skew uses held-on stages, which brought the schematic to 11.65 uW per bitline at tt against the 10 uW budget; the rest of the energy sets the threshold and its matching (note Monitor power).
-     - ``monpower`` on the schematic, and on the extraction once the deck benches take it.
+     - The error register's chain, replica and kit flip-flop are replaced by DONE and a minimum-device flip-flop (90 to 16 fJ a column read at tt). The strobe drivers are sized for the column's measured loads and the set-time skew uses held-on stages, which brought the schematic to 11.65 uW per bitline at tt against the 10 uW budget after three recorded attempts; the rest of the energy sets the threshold and its matching (note Monitor power). The present drawing's extraction draws 17.97 uW per bitline at tt.
+     - ``monpower`` on the schematic in CI; ``make extracted-monpower`` on the present drawing (commit 0b092fa).
      - open
    * - R35
      - The layout is a netlist-driven placer and track router, so its wire is everywhere (53 stack nodes without shared diffusion, the replicas 100 um from the cell they copy, MBL and MBLB 7 to 10 fF, a 280 um bitline).
@@ -323,7 +323,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Mismatch takes the trip ratio out of its window at ss_cold (sigma 0.51, 7 of 30 samples outside 1.5 to 2.7), and a 3.05x to 3.16x cell went unflagged in 2 of 60 reads.
      - serious
      - Larger first stages within the loading budget, and the replicas' copies and loads drawn twice in parallel (note Trip ratio under mismatch). Samples still fall outside 1.5 to 2.7 at tt and ss_cold (note Matching attempts).
-     - ``make trip-mismatch`` at tt and ss_cold; ``make silent-mismatch`` at ss_cold and sf_hot.
+     - ``make trip-mismatch`` at tt and ss_cold; ``make silent-mismatch`` at ss_cold and sf_hot (commit 0b092fa: no wrong and no silent read in 60, two reads at ss_cold unflagged, note Silent reads under mismatch).
      - open
    * - R38
      - The trip ratio scales as 1/C_BL, and the drawn bitline carries 33 to 36 fF against the 23 fF the replica was sized for.
@@ -341,7 +341,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - DONE from either monitor could report a decision never made: an idle-bitline pulse that recovers, two falling bitlines, a shared delay element started by the idle side, or a second replica resting below V_H.
      - serious
      - DONE needs the bitline past V_L (LOW low) as well as the decision, ERR uses not (DONE_T xor DONE_C), and each monitor keeps its own delay element.
-     - ``make err-cases`` (idle-bitline pulse with a dead cell, both bitlines falling) at the five corners and seven crossings (note Error register cases).
+     - ``make err-cases`` at the five corners and seven crossings (commit 0b092fa, note Error register cases): the idle-bitline pulse with a dead cell gives ERR = 1 everywhere; two healthy rows give ERR = 0 at sf_hot and sf 1.32 V 105 C, where DONE_C rises and falls again before the capture (note Two selected rows read with ERR low).
      - built
    * - R41
      - The offset budget named a differential that the built amplifier does not give, and the silent-read bench applied mismatch only at tt, while the slowest unflagged cell reaches about 3.2x at ss_cold.
@@ -353,7 +353,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - DONE is the monitor's longest path, and on the first drawing a healthy DONE would have come about 0.5 ns after the capture.
      - minor
      - The capture follows the replica wordline's fall, and the first drawn monitor is checked on its extraction at ss_cold.
-     - ``make extracted-reads`` prints DONE against the capture at tt and ss_cold.
+     - ``make extracted-reads`` prints DONE against the capture at tt and ss_cold (commit 0b092fa): on the drawing as it is no DONE rises before the capture; with its monitor wire at the budget a healthy read's DONE leads by 3.2 ns or more.
      - open
    * - R43
      - A 1 ns DONE lead for a healthy read lets the deadline trip near 2.5 and tie the trip point to the clock.
@@ -376,8 +376,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R46
      - With VDD at 1.08 V and VDDM at 1.32 V a nominal cell sets FLAG in every read (30 fF bitline, ss and ff at 105 C), because the replicas and switching points follow VDDM while the cell current follows VDD.
      - serious
-     - VDDM must be tied to VDD in use, as the datasheet states. The largest difference that keeps every read right is measured by the supplies bench.
-     - ``make err-cases`` (supplies apart) at ss_hot, ff_hot and ss_cold.
+     - VDDM must be tied to VDD in use, as the datasheet states. The supplies bench measures pairs 0.24 V apart: VDDM above VDD reads right at ss_hot, ff_hot and ss_cold on 6 and 13 fF of bitline wire, and VDDM 0.24 V below VDD flags a healthy read at ss_cold on 6 fF (note Healthy read flagged with VDDM 0.24 V below VDD at ss -40 C).
+     - ``make err-supplies`` at ss_hot, ff_hot and ss_cold (commit 0b092fa, schematic).
      - open
    * - R47
      - Two selected cells of unequal strength on both bitlines (one at a third of its widths) can leave the weak cell's bitline above V_H, flip it, and give ERR 0, so "two falling bitlines raise ERR" does not hold for every pair.

@@ -28,58 +28,74 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`. The levels abo
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from the whole `.ci/run` on a clean clone of commit 43ab0f5 (`signoff run signoff/gourd.toml`), the same figures as on commit a2790f4. The column is drawn, but its extraction is not simulated in the slice yet, so there is no extracted column in this table. A figure in bold misses its limit and stands in `signoff/pending`.
+The first table comes from the schematic with estimated wire loads, from the whole `.ci/run` on a clean clone of commit de0de63 (`signoff run signoff/gourd.toml`). A figure in bold misses its limit and stands in `signoff/pending`. The rows that the specification judges on the extracted column are met here on the schematic only; the drawn column's extraction is recorded in the second and third tables.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to Q, 100 MHz | at most 4.0 ns | 1.35 | 1.98 | 1.07 | 1.73 | 1.07 | checkerboard |
+| Read access, CLK to Q, 100 MHz | at most 4.0 ns | 1.36 | 1.99 | 1.07 | 1.73 | 1.08 | checkerboard |
 | Checkerboard bits correct | 100 % | 100 | 100 | 100 | 100 | 100 | checkerboard |
 | False flags, nominal cells | 0 | 0 | 0 | 0 | 0 | 0 | checkerboard |
-| Differential at SAE, mean minus 3 sigma, 30 samples | at least 120 mV | 460 | 476 | | | | readmc |
+| Differential at SAE, mean minus 3 sigma, 30 samples | at least 120 mV | 444 | 472 | | | | readmc |
 | False flags, 30 mismatch samples | 0 | 0 | | | | | readmc |
 | Wrong reads, 30 mismatch samples (own row) | 0 | 0 | 0 | | | | readmc |
 | 3x reads flagged | 100 % | 100 | 100 | 100 | 100 | 100 | detect |
-| Latch set before the capture, 3x read | 0.5 ns budget | 2.01 | 0.98 | 2.34 | 1.02 | 2.73 | detect |
-| Trip ratio, worse of BL and BLB | 1.5 to 2.7 | 1.90 | 1.99 | 1.82 | 1.78 | 2.05 | trip |
+| FLAG before the capture, 3x read | 0.5 ns budget | 2.54 | 1.92 | 2.56 | 1.53 | 3.23 | detect |
+| DONE before the capture, 3x read | 0.3 ns budget | 2.30 | 1.73 | 2.31 | 1.17 | 3.05 | detect |
+| Trip ratio, worse of BL and BLB | 1.5 to 2.7 | 1.79 | 2.07 | 1.79 | 1.80 | 1.78 | trip |
 | Reads wrong with ERR low, about 2.7x cells (own row) | 0 | 0 | 0 | 0 | 0 | 0 | silent |
 | The same, 30 mismatch samples (own row) | 0 | 0 | | | | | silent |
 | Cycles after power-up until ERR is valid (own row) | at most 2 | 2 | 2 | 2 | 2 | 2 | startup |
-| Access increase from monitor loading | at most 5 % | 2.86 | | | | | loading |
-| Monitor power per bitline | at most 15 uW | 14.94 | | | | | monpower |
-| Read access at 200 MHz (stretch) | at most 2.5 ns | 1.35 | | | | | checkerboard, tclk = 5 ns |
+| Access increase from monitor loading | at most 5 % | 3.57 | | | | | loading |
+| Monitor power per bitline | at most 15 uW | 11.64 | | | | | monpower |
+| Read access at 200 MHz (stretch) | at most 2.5 ns | 1.36 | | | | | checkerboard, tclk = 5 ns |
 | Hold leakage per bit (stretch) | at most 2 nA | | | **15.1** | | | leakage |
 | False flags, 100 ns high phase (own row) | 0 | | | 0 | | | slowclock |
 
 Notes on the figures:
 
-- The healthy 80% to 30% fall is 0.369 ns at tt, 0.357 at ss_cold, 0.407 at ff_hot, 0.586 at sf_hot and 0.246 at fs_cold (checkerboard). The bitlines now carry the drawn row-15 cell beside the critical cell, a seventeenth cell, so the falls are about 2 % slower than before.
-- The differential at SAE is signed by the data, so a read that flips gives a negative figure. Its mean is 498 mV at tt and 533 mV at ss_cold, with sigmas of 12.7 and 19.1 mV (readmc).
-- The start-up bench reads a cell narrowed 3.6 times, which falls 3.15 to 3.68 times the healthy fall at the five corners.
-- Loading costs 68 mV of differential at SAE at tt, and the plain CLK-to-Q change is 0.10 % (loading).
-- The monitor power counts the column's whole VDDM (both monitors and the error register) and one sixteenth of the ARM, CLR and ECLK drivers, over two bitlines (datasheet, Power). It is met by 0.4 % after the energy cut (note Monitor power).
-- At 200 MHz the error register's LOW path does not end within the 2.5 ns high phase, so ERR rises in every read; that row judges access only.
-- The silent-read bench reads one fixed scale a corner (about 2.7 times the healthy fall) in both values, and under mismatch at tt cells at 2.7x and just below the trip point.
-- The planted fault `tests/faults/clear_disconnected.patch` disconnects the pulse detector's clear, so the healthy read after a flagged one stays flagged, and must fail the start-up row (4 cycles at every corner with the patch, `signoff sim` on a patched copy).
-- Block-level figures are in the notes Monitor block benches, Column periphery, Control and row decoder, Input setup and hold, Plain buffer beside the replica delay element, Trip ratio under mismatch and Corner crossings.
+- The healthy 80% to 30% fall is 0.378 ns at tt, 0.366 at ss_cold, 0.429 at ff_hot, 0.603 at sf_hot and 0.252 at fs_cold (checkerboard). ERR is raised by FLAG at the trip point at every corner (`trip_by_flag`), and no 3x read has a late DONE (`done_late_reads` 0).
+- The differential at SAE is signed by the data, so a read that flips gives a negative figure. Its mean is 482 mV at tt and 520 mV at ss_cold, with sigmas of 12.8 and 15.9 mV (readmc).
+- The start-up bench reads a cell narrowed 3.6 times, which falls 3.20 to 3.68 times the healthy fall at the five corners.
+- Loading costs 83 mV of differential at SAE at tt, and the plain CLK-to-Q change is 0.12 % (loading).
+- The monitor power counts the column's whole VDDM (both monitors and the error register) and one sixteenth of the ARM, CLR and ECLK drivers, over two bitlines (datasheet, Power). It meets the specification's 15 uW but not the architecture's energy budget of 10 uW, which stands in `signoff/pending` after three recorded attempts (note Monitor power).
+- The 200 MHz checkerboard at tt raises no false flag, but ERR is budgeted only with a high phase of at least 4.75 ns, so that row judges access only.
+- The silent-read bench reads one fixed scale a corner (2.69 to 2.79 times the healthy fall) in both values, and under mismatch at tt cells at 2.7x and just below the trip point.
+- The planted fault `tests/faults/clear_disconnected.patch` disconnects the pulse detector's clear, so the healthy read after a flagged one stays flagged, and must fail the start-up row.
+- Under 30 mismatch samples the block trip search gives a mean of 1.96 and a sigma of 0.27 at tt (3 samples below 1.5) and a mean of 2.24 and a sigma of 0.34 at ss_cold (4 samples above 2.7 and one below about 1.36), against the window of 1.5 to 2.7 and a sigma of 0.2 (`make trip-mismatch`, commit fe64a2c with the present cells, note Trip ratio under mismatch).
+- Block-level figures are in the notes Monitor block benches, Column periphery, Control and row decoder, Input setup and hold, Plain buffer beside the replica delay element, Trip ratio under mismatch, Silent reads under mismatch, Error register cases and Corner crossings.
 
 ![Checkerboard at tt](doc/plots/checkerboard_tt.png)
 
 The plot shows the checkerboard at tt on the schematic of commit 4d44dc9, before the first writes were made to flip their cells (`benches/checkerboard.sp`, drawn by `tcl/plot.tcl`): writes of rows 15 and 14, reads of both, an idle cycle, then the inverse. Q changes only in the reads that toggle it, and ERR stays low.
 
-The drawn column has its own configuration, `signoff/column.toml` (`signoff run signoff/column.toml` on commit 8b11c0d, extracted layout):
+The drawn column has its own configuration, `signoff/column.toml` (the same CI run, extracted layout):
 
 | Row or check | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | pass | | | | |
-| LVS, Magic and netgen | match | 524 devices, 34 ports | | | | |
-| Area | | 6,411 um2 (18.0 x 356.2 um) | | | | |
-| Bitline capacitance, worse bitline with its monitor input (own row) | at most 25 fF | **34.3** | **33.1** | **35.9** | **34.4** | **34.1** |
+| LVS, Magic and netgen | match | 532 devices, 34 ports | | | | |
+| Area | | 8,431 um2 (21.2 x 397.7 um) | | | | |
+| Bitline capacitance, worse bitline with its monitor input (own row) | at most 25 fF | **34.9** | **34.0** | **36.0** | **34.9** | **35.3** |
 
-The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier and fails LVS. The schematic's bitline is 17.0 fF at tt on the same bench (`signoff sim signoff/column.toml bitline --corner tt --schematic`), 23 fF with the slice's wire estimate. The cells alone put about 26 fF on a drawn bitline, so the row is out of reach with the present cell, and a trial of the slice on the extraction at tt flagged healthy reads and drew 43.0 uW per bitline of monitor power (note Drawn column heavier than its schematic). The figures in the first table therefore all come from the schematic.
+The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier and fails LVS. The drawing places and routes the column from its netlist; a drawing by hand is the next step (design review R35).
+
+The slice on that drawing's extraction, at tt and ss_cold (commit 0b092fa, extracted layout, note Slice on the extracted column):
+
+| Case | Figure | tt | ss_cold |
+|---|---|---|---|
+| Monitor wire scaled to the 55 fF budget, bitline wire to the slice's 6 fF | healthy reads flagged | 0 of 2 | 0 of 2 |
+| | 3x reads flagged; FLAG and DONE before the capture | 2 of 2; 2.81, 2.58 ns | 2 of 2; 2.34, 2.13 ns |
+| | trip ratio, BL / BLB | 1.79 / 1.62 | 1.79 / 1.62 |
+| Monitor wire doubled from that case | trip ratio, BL / BLB (change at most 0.15) | 1.79 / **1.91** | 1.79 / **1.79** |
+| Bitlines as drawn, monitor wire at the budget | healthy reads flagged | **1 of 2** | **2 of 2** |
+| The drawing as it is (1,212 fF of toggling monitor wire a column) | reads with FLAG or DONE before the capture | **none** | **none** |
+| | monitor power per bitline (at most 15 uW) | **17.97** | |
+
+With its wire at the budget the monitor works on the extraction, but the read of 1's trip ratio moves by 0.29 at tt when that wire doubles (note Read of 1 trip ratio moves with the monitor's wire), the drawn bitlines are about 1.5 times the one the replicas are sized for, and the drawing as it is carries about 22 times the monitor's wire budget. These stand under `column_layout` and `bitline_capacitance` in `signoff/pending`.
 
 ## CI time
 
-Four whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0:
+Whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended with `SIGNOFF OPEN` and exit 0:
 
 | Commit | Wall time | Core-seconds (user and system) | Other jobs on the machine |
 |---|---|---|---|
@@ -87,8 +103,10 @@ Four whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-c
 | ee49b14 | 1,993 s | 10,129 | four cores |
 | a2790f4 | 991 s | 7,433 | none |
 | 43ab0f5 | 1,295 s | 8,523 | three cores for the first 16 minutes |
+| 6bef1d3 | 1,739 s | 9,983 | two simulations throughout |
+| de0de63 | 878 s | 6,535 | none |
 
-The last two runs hold the drawn column (`make gds` and `signoff run signoff/column.toml`, about 100 core-seconds) and the operating-point guesses of the slice decks (note CI time), against the 9,000 core-second budget. The circuits and benches of 43ab0f5 run the same slice simulations as a2790f4, so most of its 1,090 core-seconds more are taken to come from the three cores of block benches that ran beside it for its first 16 minutes; that is an estimate, not a measurement. The slice still simulates the column's schematic, and the model and the sequencer's flow are not built yet; both will add to the figure.
+The last run holds the monitor with DONE, the drawn column (`make gds` and `signoff run signoff/column.toml`, about 30 s) and the looser tolerances of the reads that stand far from the trip point's race (note CI time), against the 9,000 core-second budget. The slice still simulates the column's schematic, and the model and the sequencer's flow are not built yet; both will add to the figure.
 
 ## Commands
 
@@ -100,7 +118,7 @@ The measurement code's tests:
 
     make test
 
-`make bench BENCH=detect CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make gds` draws the column into `build/gds/column.gds`, which `signoff run signoff/column.toml` checks. The block benches and the recorded runs outside CI are `make blocks`, `make setup-hold`, `make plain-buffer` and `make trip-mismatch`. `make extracted-reads` runs the slice's reads on the drawn column's extraction, and `make wire-scale F=0.5` runs them and the trip search with the monitor's extracted wire scaled by F (note Slice on the extracted column).
+`make bench BENCH=detect CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make gds` draws the column into `build/gds/column.gds`, which `signoff run signoff/column.toml` checks. The block benches and the recorded runs outside CI are `make blocks`, `make setup-hold`, `make plain-buffer` and `make trip-mismatch`. `make extracted-reads` runs the slice's reads on the drawn column's extraction, `make extracted-monpower` its monitor power, `make wire-report` sums the monitor's toggling wire, and `make wire-scale F=0.0199 BITLINE=0.28` runs the reads and the trip search with the monitor's extracted wire scaled by F and the bitlines' by BITLINE (note Slice on the extracted column). `make silent-mismatch` and `make err-cases` run the silent reads under mismatch and the error register's cases (notes Silent reads under mismatch and Error register cases).
 
 ## Requirements
 

@@ -5,10 +5,11 @@ The slice can run on the drawn column's extraction instead of its schematic. `be
 | Target | What it runs |
 |---|---|
 | `make extracted-reads` | the reads bench at tt and ss_cold on the extraction |
-| `make wire-scale F=f` | the reads bench and the trip search at tt and ss_cold on a copy whose monitor wire is scaled by f (`WIRE_BENCHES=wire_trip` runs the search alone) |
+| `make wire-scale F=f BITLINE=b` | the reads bench and the trip search at tt and ss_cold on a copy whose monitor wire is scaled by f and whose bitline wire by b (`WIRE_BENCHES=wire_trip` runs the search alone) |
 | `make wire-report` | the toggling wire of one column, the scale that brings it to the budget, and the heaviest monitor nets |
+| `make extracted-monpower` | the monitor power bench at tt on the extraction |
 
-All three draw the column first (`make gds`). On the extraction a trip trial (two cycles) takes about 1 minute of one core at tt and a reads run (four cycles) about 1.7 minutes, so `make extracted-reads` takes about 5 minutes on two cores and `make wire-scale` about 12.
+All four draw the column first (`make gds`). On the extraction a trip trial (two cycles) takes about 1 minute of one core at tt and a reads run (four cycles) about 1.7 minutes, so `make extracted-reads` takes about 5 minutes on two cores and `make wire-scale` about 12.
 
 ## Reads bench
 

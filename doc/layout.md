@@ -4,7 +4,7 @@
 
 ## Floorplan
 
-The column is 21.2 um wide and 397.7 um tall, about 8,430 um2 (21.20 by 397.71 um from `make gds`) with the monitor's doubled copies, DONE gates and held-on skew (`column.area_um2`, LVS of `signoff run signoff/column.toml`). It was 18.0 by 356.2 um before those changes. From the bottom:
+The column is 21.2 um wide and 397.7 um tall, 8,431 um2 (`column.area_um2`, LVS of `signoff run signoff/column.toml` in the CI run on commit de0de63) with the monitor's doubled copies, DONE gates and held-on skew. It was 18.0 by 356.2 um before those changes. From the bottom:
 
 | Rows | Blocks | Ports at the edge |
 |---|---|---|
@@ -32,9 +32,9 @@ Between the tiers lies a channel of Metal3 tracks, one a net, packed by their ex
 
 ## Checks
 
-`signoff run signoff/column.toml` checks the whole column in the kit's KLayout DRC deck (no violation, density and antenna rules not run), matches it in Magic and netgen against `netlists/column.spice` (524 devices and 34 ports), extracts its capacitance and runs the bitline bench at the five corners. The planted fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier's boundary and must fail LVS.
+`signoff run signoff/column.toml` checks the whole column in the kit's KLayout DRC deck (no violation, density and antenna rules not run), matches it in Magic and netgen against `netlists/column.spice` (532 devices and 34 ports), extracts its capacitance and runs the bitline bench at the five corners. The planted fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier's boundary and must fail LVS.
 
-The drawn bitlines carry 33 to 36 fF against the 23 fF that the monitor was sized for (note Drawn column heavier than its schematic), and the monitor's toggling nets about 1.1 pF a column against the 55 fF budget. The slice runs on this extraction only in the targets of the note Slice on the extracted column, and no row of `signoff/gourd.toml` is judged on the extraction yet.
+The drawn bitlines carry 34.0 to 36.0 fF over the five corners (CI run on commit de0de63) against the 23 fF that the monitor was sized for (note Drawn column heavier than its schematic), and the monitor's toggling nets 1,212 fF a column against the 55 fF budget (`make wire-report`). The slice runs on this extraction only in the targets of the note Slice on the extracted column, and no row of `signoff/gourd.toml` is judged on the extraction yet.
 
 ![Drawn column](plots/column_layout.png)
 

@@ -4,9 +4,9 @@ The monitor power is the column's VDDM energy over a read cycle plus one sixteen
 
 ## Present design
 
-The present monitor takes ERR from the monitors' own completion (DONE), so the error register's LOW path, its replica and the kit flip-flop are gone. With the strobe drivers sized for the column's measured loads and the held-on set-time skew, the schematic gives 11.65 uW per bitline at tt (232.7 fJ a column read with its share of the drivers), against the specification's 15 uW and the energy budget of 10 uW (section Attempts toward 10 uW). The budget is not met after three recorded attempts, and it stays in `signoff/pending` with this figure. The figure of the final design in CI is in the README. The toggling nodes that will carry wire are counted on the present drawing by `make wire-report` (note Slice on the extracted column): 174 monitor and strobe nets a column.
+The present monitor takes ERR from the monitors' own completion (DONE), so the error register's LOW path, its replica and the kit flip-flop are gone. With the strobe drivers sized for the column's measured loads and the held-on set-time skew, the schematic gives 11.65 uW per bitline at tt (232.7 fJ a column read with its share of the drivers), against the specification's 15 uW and the energy budget of 10 uW (section Attempts toward 10 uW). The budget is not met after three recorded attempts, and it stays in `signoff/pending` with this figure. The whole `.ci/run` on commit de0de63 gives 11.64 uW per bitline at tt on the same cells. The toggling nodes that will carry wire are counted on the present drawing by `make wire-report` (note Slice on the extracted column): 182 monitor and strobe nets a column, with 1,212 fF of toggling wire against the 55 fF budget.
 
-On the present drawing's extraction, with its wire as drawn, the same bench is run by `make extracted-monpower` (note Slice on the extracted column).
+On the present drawing's extraction, with its wire as drawn, the same bench gives 17.97 uW per bitline at tt: 324.6 fJ on the column's VDDM and one sixteenth of the drivers' 556.4 fJ (`make extracted-monpower`, commit 0b092fa, extracted layout, note Slice on the extracted column). That is 359.3 fJ a column read against the schematic's 232.7 fJ, so the drawing's wire adds 127 fJ. The monitor power of the budget case was not run.
 
 The sections below, down to Attempts toward 10 uW, describe the first energy cut, made on the monitor with the LOW path, and are kept for their history.
 
