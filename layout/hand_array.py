@@ -161,9 +161,9 @@ def tap_row(layout):
     draw.box("pSD", 3.345, TAP_HEIGHT - 0.33, CELL_WIDTH - 3.345, TAP_HEIGHT)
     draw.box("Activ", X_VDD_STRAP - 0.25, middle - 0.165, X_VDD_STRAP + 0.25, middle + 0.165)
     draw.square("Cont", X_VDD_STRAP, middle, CONTACT, both=False)
-    draw.box("Metal1", X_VDD_STRAP - 0.08, -0.105, X_VDD_STRAP + 0.08, TAP_HEIGHT + 0.105)
-    for y in (0.0, TAP_HEIGHT):
-        draw.box("Metal1", X_P - 0.215, y - 0.105, CELL_WIDTH - X_P + 0.215, y + 0.105)
+    draw.box("Metal1", X_VDD_STRAP - 0.08, 0.0, X_VDD_STRAP + 0.08, TAP_HEIGHT)
+    for y in (0.0, TAP_HEIGHT - 0.21):
+        draw.box("Metal1", X_P - 0.215, y, CELL_WIDTH - X_P + 0.215, y + 0.21)
 
     # substrate taps
     draw.pair("Activ", 0.80, middle - 0.15, 2.40, middle + 0.15)
