@@ -88,7 +88,7 @@ The same two figures were taken on the 16 cells of the present column, cut out o
 
 On the extraction the bench gives 10.49 to 11.00 fF over the five corners (ff_hot lowest, sf_hot highest), against 8.27 to 8.77 fF on the schematic. The bench adds less than the capacitor sum to the schematic's figure, on both drawings. The BL to BLB coupling does not count when both lines fall together, and the extracted access drains load the bitline less than the model's default drain. The bench on the hand-drawn array's extraction with every capacitor line removed (a scratch copy of the netlist, run in ngspice at tt) gives 7.53 fF, 0.97 fF under the schematic.
 
-The note Drawn column heavier than its schematic puts the 16 present cells at about 26 fF, as the column schematic's 17.0 fF of junctions and gates plus the array's 8.9 fF of wire. By the same sum, the hand-drawn array gives 17.0 + 3.3 = 20.3 fF, which leaves 2.7 fF under the 23 fF that the monitor's replicas were sized for, and 4.7 fF under the 25 fF of `bitline_capacitance`, for the periphery's and the monitor's own wire.
+The note Drawn column heavier than its schematic puts the present bitline at about 26 fF before the periphery's wire, as the column schematic's 17.0 fF of junctions and gates (cells, periphery and both monitor inputs) plus the array's 8.9 fF of wire. By the same sum, the hand-drawn array gives 17.0 + 3.3 = 20.3 fF, which leaves 2.7 fF under the 23 fF that the monitor's replicas were sized for, and 4.7 fF under the 25 fF of `bitline_capacitance`, for the periphery's and the monitor's own wire.
 
 ## Open points
 

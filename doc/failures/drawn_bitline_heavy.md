@@ -22,7 +22,7 @@ The wire figures are the sums of the capacitors on each net in `build/extracted/
 
 ## Cause
 
-Most of a bitline's load is in the cells. The array alone, cut out of the drawing and extracted on its own, puts 8.9 fF of wire on BL with Metal2 bitlines (drawing 3, 4.6 fF of it to the substrate) and 9.0 fF with Metal4 ones (drawing 6, 6.1 fF to the substrate). The kit's extraction rules give a Metal2 edge 34.8 aF/um to the substrate and a Metal4 edge 29.1 aF/um, so the 72 um of bitline over 16 cells of 4.5 um carry at least 4.2 fF on any layer, and the drain's contact and pads in every cell add the rest, which is why the Metal4 bitlines of attempt 6 gained nothing. With the schematic's 17.0 fF of junctions and gates, the array reaches 26 fF before any periphery or monitor input, above the row's 25 fF. The row cannot be met with the present cell (0.6/1.5 um access device, three device rows a cell), only with a shorter cell or cells mirrored in pairs that share their bitline contact, and a lighter monitor input.
+Most of a bitline's load is in the cells. The array alone, cut out of the drawing and extracted on its own, puts 8.9 fF of wire on BL with Metal2 bitlines (drawing 3, 4.6 fF of it to the substrate) and 9.0 fF with Metal4 ones (drawing 6, 6.1 fF to the substrate). The kit's extraction rules give a Metal2 edge 34.8 aF/um to the substrate and a Metal4 edge 29.1 aF/um, so the 72 um of bitline over 16 cells of 4.5 um carry at least 4.2 fF on any layer, and the drain's contact and pads in every cell add the rest, which is why the Metal4 bitlines of attempt 6 gained nothing. The schematic's 17.0 fF of junctions and gates already holds the periphery and both monitor inputs (the 16 cells' own devices give 8.5 fF), so with the array's 8.9 fF of wire the bitline reaches 26 fF before any wire of the periphery or the monitor input, above the row's 25 fF. The 16 cells cut out of the drawing and extracted alone measure 16.1 fF on the bitline bench at tt (note Hand-drawn bitcell and array). The row cannot be met with the present cell (0.6/1.5 um access device, three device rows a cell), only with a shorter cell or cells mirrored in pairs that share their bitline contact, and a lighter monitor input.
 
 The monitor's nets are heavier still against their own loads. The periphery is drawn by a generic script, one device at a time with a Metal2 stub from every terminal to a Metal3 track, so each net picks up its track and its stubs, and its neighbours' coupling over the whole length. Drawing 5 halved the worst nets of drawing 3, but CLR still carries 45 fF, the LOW lines about 31 fF, and each replica bitline about 19 fF against a designed load of a few fF.
 
