@@ -215,8 +215,10 @@ def supplies(canvas, rows, left=0.3, right=WIDTH - 0.3):
     for x, offset in ((left, 0.0), (right, ROW_HEIGHT)):
         for index in range(rows):
             y = index * ROW_PITCH + offset
+            # pads kept inside the edge, which the mirrored monitor shares
+            inward = 0.1 if x < WIDTH / 2 else -0.1
             canvas.square("Via1", x, y, 0.19)
-            canvas.box("Metal2", x - 0.36, y - 0.1, x + 0.36, y + 0.1)
+            canvas.box("Metal2", x + inward - 0.28, y - 0.13, x + inward + 0.28, y + 0.13)
             canvas.square("Via2", x, y, 0.19)
         canvas.box("Metal3", x - 0.1, -0.145, x + 0.1, top + 0.145)
 
@@ -373,7 +375,7 @@ def pulse_detector(layout):
     route(canvas, f.track[5], [t["qa.n"], t["qa.p"]])
     route(canvas, f.track[1], [t["pulse.g0"], t["pulse.g1"]])
     route(canvas, f.track[0], [t["arm.g"]])
-    metal2(canvas, 0.0, 2.0, f.track[0])
+    canvas.box("Metal2", 0.0, f.track[0] - 0.1, 2.145, f.track[0] + 0.1)
     route(canvas, f.track[2], [t["runk.g0"]])
     route(canvas, f.track[0], [t["low.g"]])
     metal2(canvas, 4.4, 8.0, f.track[0])
@@ -424,7 +426,7 @@ def pulse_detector(layout):
     route(canvas, f.track[4], [(7.6, f.track[4])])
     metal2(canvas, 6.6, 7.6, f.track[4])
     route(canvas, f.track[7], [t["clr.g0"]])
-    metal2(canvas, 0.0, 8.0, f.track[7])
+    canvas.box("Metal2", 0.0, f.track[7] - 0.1, 8.145, f.track[7] + 0.1)
 
     # LAST SKEW STAGE, SECOND REPLICA, RUN LATCH FEEDBACK
     below = f
