@@ -455,7 +455,7 @@ def pulse_detector(layout):
         strap(canvas, x, f.n, f.p)
     canvas.box("Metal1", 4.0 - STRAP / 2, f.track[0] - 0.145, 4.0 + STRAP / 2, f.n)
 
-    # held gates: VDDM straight up from the long gate's contact, VSS from the NMOS rail contact at 7.6
+    # held gates: VDDM straight up from the long gate's contact, VSS from the NMOS rail contact at 7.71
     canvas.box("Metal1", 6.2 - STRAP / 2, f.pad_n, 6.2 + STRAP / 2, f.base + ROW_HEIGHT)
     route(canvas, f.track[2], [t["k4nh"], (6.2, f.track[2])])
     canvas.box("Metal1", 7.71 - STRAP / 2, f.base, 7.71 + STRAP / 2, f.pad_p + 0.105)
@@ -751,8 +751,8 @@ def pulse_detector(layout):
     riser(canvas, 8.9, overlap.track[2], f.track[8])
 
     # MIM CAPACITORS
-    # Each stands over the rows above its replica's transmission gate, its plate
-    # tied to the VSS rail of the next row up.
+    # Each stands over its replica's row, with its plate tied to the VSS rail
+    # of the next row up.
     mim(canvas, 4.0, Frame(2).track[0], Frame(3).base)
     mim(canvas, 8.32, Frame(6).track[1], Frame(7).base)
 
@@ -763,11 +763,11 @@ def pulse_detector(layout):
     return cell, ports
 
 
-def stack(canvas, x, y, top):
-    """Via1 up to the via below layer top, with a pad on each metal between."""
+def stack(canvas, x, y):
+    """Via1 to Via4, with a pad on each metal between."""
     canvas.square("Via1", x, y, 0.19)
     metal2(canvas, x, x, y)
-    for via, metal in (("Via2", "Metal3"), ("Via3", "Metal4"))[:top - 2]:
+    for via, metal in (("Via2", "Metal3"), ("Via3", "Metal4")):
         canvas.square(via, x, y, 0.19)
         canvas.box(metal, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
     canvas.square("Via4", x, y, 0.19)
@@ -783,14 +783,14 @@ def mim(canvas, x, y, ground):
     canvas.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(dbu(left), dbu(bottom))))
 
     # top plate: TopMetal1 down to a via stack on the strap
-    stack(canvas, x, y, 4)
+    stack(canvas, x, y)
     canvas.box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
     canvas.square("TopVia1", x, y, 0.42)
     canvas.box("TopMetal1", x - 0.82, y - 0.65, x + 0.82, bottom + 1.355)
 
     # plate: Metal5 out to a via stack on the rail
     canvas.box("Metal5", x - 0.31, bottom + 2.0, x + 0.31, ground + 0.31)
-    stack(canvas, x, ground, 4)
+    stack(canvas, x, ground)
 
 
 # MONITOR

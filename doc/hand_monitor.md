@@ -46,7 +46,7 @@ MBL enters row 0 from the bottom edge as a 2 um Metal3 stub between the two firs
 - The first replica's high-point load (row 9) is drawn at exactly the columns and tracks of the second replica's copy of the first stage (row 6), and the second replica's low-point load (row 5) as the first replica's low-point first stage (row 10), so both replicas carry the same gates drawn alike.
 - The two replicas (rows 4 and 8) are mirror images of each other, with the same 0.47 um between the long access gate and the switch gate.
 
-The copies are not beside their originals. The detector's row 1 and the pulse detector's start row lie between the detector's paths and the nearest copy, which is six rows above them (row 6), and the low-point copy is ten rows above (row 10). The low-point copy is also not drawn as the detector's low path, because its shared inner nodes and their reset devices need contacts that the detector's stack does not have.
+The copies are not beside their originals. The detector's row 1 and the pulse detector's start row lie between the detector's paths and the nearest copy, which is six rows above them (row 6), and the low-point copy is ten rows above (row 10). The row order follows the pulse detector's signal flow (start, skew, second replica and its copies, overlap and latch, first replica and its copies), which keeps each replica node within three rows. Moving a copy next to the detector would stretch its replica node across the pulse detector instead. The low-point copy is also not drawn as the detector's low path, because its shared inner nodes and their reset devices need contacts that the detector's stack does not have.
 
 ## Checks
 
