@@ -1,5 +1,3 @@
-# Run as: klayout -zz -r layout/hand_periphery.py, with KLAYOUT_PATH on the kit's klayout folder
-
 import os
 import sys
 
@@ -32,9 +30,9 @@ M4_SAEL = (8.75, 18.75)
 M4_SAED = (9.25, 19.25)
 M4_SETQ = 7.75
 M4_CLRQ = 17.75
-M4_D = 9.75
+M4_D = 6.0                 # halfway between the bitlines
 M4_Q = 15.75
-M4_SAE = 19.75
+M4_SAE = (9.75, 19.75)
 
 
 def dbu(value):
@@ -163,6 +161,15 @@ def rail_stack(c, x, y):
     c.square("Via3", x, y, 0.19)
 
 
+def bitline_drop(c, x, y):
+    """Via stack from a Metal1 terminal up to the bitline's Metal4."""
+    c.square("Via1", x, y, 0.19)
+    c.square("Metal2", x, y, 0.39)
+    c.square("Via2", x, y, 0.19)
+    c.square("Metal3", x, y, 0.39)
+    c.square("Via3", x, y, 0.19)
+
+
 def tap_rail(c, y, n_well):
     """Metal1 rail from y to y + RAIL over a substrate or well tap along the row."""
     c.box("Metal1", 0.0, y, WIDTH, y + RAIL)
@@ -172,7 +179,7 @@ def tap_rail(c, y, n_well):
         c.square("Cont", x, y + RAIL / 2, 0.16)
         x += 0.5
     if not n_well:
-        c.box("pSD", 0.1, y - 0.08, WIDTH - 0.1, y + RAIL + 0.08)
+        c.box("pSD", 0.0, y - 0.08, WIDTH, y + RAIL + 0.08)
 
 
 class Row:
@@ -232,22 +239,27 @@ def precharge(layout):
     c.box("NWell", 0.0, 0.0, WIDTH, top)
     tap_rail(c, vdd, True)
     track(c, y_pchb, 0.0, WIDTH)
-    for x in M4_VDD:
-        rail_stack(c, x, vdd + RAIL / 2)
 
-    # precharge devices, one on each side
-    for ox in (0.0, SIDE):
-        bitline = X_BL + ox
-        gate = bitline + 0.255
-        strip(c, y, [("n", bitline), ("g", gate, 0.45, 0.13), ("n", bitline + 0.51)], pmos=True)
+    # The block mirrors about the equalizer, so that each bitline's jog passes
+    # the same wires. The supply comes down outside both jogs.
+    middle = (X_BL + X_BLB) / 2
+    rail_stack(c, M4_VDD[1], vdd + RAIL / 2)
+    riser(c, M4_VDD[1], 0.0, vdd + RAIL / 2)
+
+    # PRECHARGE
+    for side in (1, -1):
+        bitline = middle - side * (middle - X_BL)
+        gate = bitline + side * 0.255
+        source = bitline + side * 0.51
+        strip(c, y, sorted([("n", bitline), ("g", gate, 0.45, 0.13), ("n", source)],
+                           key=lambda part: part[1]), pmos=True)
         # gate contact a micron clear of the bitline
-        head(c, gate, 0.13, y - 0.225, ox + 2.0, y_head)
-        stub(c, ox + 2.0, y_head, y_pchb, vias=[y_pchb], terminals=[y_head])
-        to_rail(c, bitline + 0.51, y, vdd + RAIL / 2)
+        head(c, gate, 0.13, y - 0.225, bitline + side * 1.0, y_head)
+        stub(c, bitline + side * 1.0, y_head, y_pchb, vias=[y_pchb], terminals=[y_head])
+        to_rail(c, source, y, vdd + RAIL / 2)
         c.square("Via1", bitline, y, 0.19)
 
-    # equalizer halfway between the bitlines, with equal jogs to each
-    middle = (X_BL + X_BLB) / 2
+    # EQUALIZER
     strip(c, y, [("n", middle - 0.255), ("g", middle, 0.3, 0.13), ("n", middle + 0.255)], pmos=True)
     head(c, middle, 0.13, y - 0.15, middle, y_head)
     stub(c, middle, y_head, y_pchb, vias=[y_pchb], terminals=[y_head])
@@ -256,10 +268,13 @@ def precharge(layout):
     track(c, y_jog, X_BL, middle - 0.255)
     track(c, y_jog, middle + 0.255, X_BLB)
 
+    # Metal2 from the array's edge to the jog, Metal4 down through the other blocks
     for x in (X_BL, X_BLB):
-        c.box("Metal2", x - 0.1, 0.0, x + 0.1, top)
+        c.box("Metal2", x - 0.1, y - 0.145, x + 0.1, top)
         c.square("Via2", x, y_jog, 0.19)
-    return cell, top
+        c.square("Via3", x, y_jog, 0.19)
+        c.box("Metal4", x - 0.1, 0.0, x + 0.1, y_jog + 0.145)
+    return cell, top, {"PCHB": y_pchb}
 
 
 # WRITE DRIVER
@@ -280,7 +295,7 @@ def write_driver(layout):
         strip(c, row.n, [("n", bitline), ("g", bitline + 0.255, 0.8, 0.13), ("n", bitline + 0.51)])
         row.n_gate(c, bitline + 0.255, 0.8, 0.13, hx=ox + 2.0)
         row.n_vss(c, bitline + 0.51)
-        c.square("Via1", bitline, row.n, 0.19)
+        bitline_drop(c, bitline, row.n)
         stub(c, ox + 2.0, row.n_head, t_own, vias=[t_own], terminals=[row.n_head])
 
         # gbl = NOR(wenb, data), gblb = NOR(wenb, datab)
@@ -303,17 +318,18 @@ def write_driver(layout):
         track(c, t_own, ox + 2.0, ox + 4.5)
 
     # CLOCK AND ENABLE INVERTERS
-    strip(c, row.n, [("n", 5.5), ("g", 6.0, 0.3, 0.13), ("n", 6.5), ("g", 7.0, 0.3, 0.13), ("n", 7.5)])
-    strip(c, row.p, [("n", 5.5), ("g", 6.0, 0.45, 0.13), ("n", 6.5), ("g", 7.0, 0.45, 0.13),
-                     ("n", 7.5)], pmos=True)
-    for x, w_n, w_p, net in ((6.0, 0.3, 0.45, t_lclk), (7.0, 0.3, 0.45, t_wen)):
+    # placed as far right as the latch is on the other side, so both bitlines have logic 1.5 um to their left
+    strip(c, row.n, [("n", 7.5), ("g", 8.0, 0.3, 0.13), ("n", 8.5), ("g", 9.0, 0.3, 0.13), ("n", 9.5)])
+    strip(c, row.p, [("n", 7.5), ("g", 8.0, 0.45, 0.13), ("n", 8.5), ("g", 9.0, 0.45, 0.13),
+                     ("n", 9.5)], pmos=True)
+    for x, w_n, w_p, net in ((8.0, 0.3, 0.45, t_lclk), (9.0, 0.3, 0.45, t_wen)):
         row.n_gate(c, x, w_n, 0.13)
         row.p_gate(c, x, w_p, 0.13)
         stub(c, x, row.n_head, row.p_head, vias=[net], terminals=[row.n_head, row.p_head])
-    row.n_vss(c, 6.5)
-    row.p_vdd(c, 6.5)
-    stub(c, 5.5, row.n, row.p, vias=[t_clkb], terminals=[row.n, row.p])
-    stub(c, 7.5, row.n, row.p, vias=[t_wenb], terminals=[row.n, row.p])
+    row.n_vss(c, 8.5)
+    row.p_vdd(c, 8.5)
+    stub(c, 7.5, row.n, row.p, vias=[t_clkb], terminals=[row.n, row.p])
+    stub(c, 9.5, row.n, row.p, vias=[t_wenb], terminals=[row.n, row.p])
 
     # DATA LATCH
     strip(c, row.n, [("n", 15.5), ("g", 16.0, 0.3, 0.13), ("n", 16.5), ("g", 17.0, 0.15, 0.13),
@@ -349,8 +365,8 @@ def write_driver(layout):
     c.square("Via3", M4_D, t_d, 0.19)
 
     for x in (X_BL, X_BLB):
-        c.box("Metal2", x - 0.1, 0.0, x + 0.1, row.top)
-    return cell, row.top
+        c.box("Metal4", x - 0.1, 0.0, x + 0.1, row.top)
+    return cell, row.top, {"D": t_d, "LCLK": t_lclk, "WEN": t_wen}
 
 
 # SENSE AMPLIFIER
@@ -459,7 +475,8 @@ def sense_amp(layout):
 
         # bitline down to the input gate
         bitline = X_BL + ox
-        c.box("Metal2", bitline - 0.1, core.n_head - 0.145, bitline + 0.1, core.top)
+        bitline_drop(c, bitline, core.n_head)
+        c.box("Metal4", bitline - 0.1, core.n_head - 0.145, bitline + 0.1, core.top)
     # output equalizer between the two sides, its drains at equal length to both tracks
     strip(c, core.p, [("n", 8.5), ("g", 9.0, 0.3, 0.13), ("n", 9.5)], pmos=True)
     core.p_gate(c, 9.0, 0.3, 0.13)
@@ -480,9 +497,10 @@ def sense_amp(layout):
         riser(c, x, s_saed, t_saed, vias=[s_saed, t_saed])
     riser(c, M4_SETQ, s_setq, t_tail, vias=[s_setq, t_tail])
     riser(c, M4_CLRQ, s_clrq, t_tail, vias=[s_clrq, t_tail])
-    riser(c, M4_SAE, s_sae, t_sae, vias=[s_sae, t_sae])
+    for x in M4_SAE:
+        riser(c, x, s_sae, t_sae, vias=[s_sae, t_sae])
     riser(c, M4_Q, 0.0, s_low, vias=[s_low])
-    return cell, core.top
+    return cell, core.top, {"SAE": s_sae}
 
 
 # ERROR REGISTER
@@ -610,7 +628,7 @@ def err_register(layout):
     track(c, h_sb, 8.5, 11.0)           # sb
     track(c, h_sb, 13.5, 15.0)          # ERR
     track(c, h_clkb, 3.0, 13.75)
-    track(c, h_clk, 0.0, WIDTH)
+    track(c, h_clk, 2.0, 16.25)
 
     # BETWEEN THE ROWS
     riser(c, 6.25, l_mid, h_sb, vias=[l_mid, h_sb])
@@ -623,45 +641,42 @@ def err_register(layout):
                         ("FLAGC", l_done, 11.6), ("RD", l_rd, 0.0), ("CLK", l_clk, 0.0),
                         ("ERR", h_sb, 14.6)):
         c.pin("Metal3", name, x0, y - 0.1, x0 + 0.4, y + 0.1)
-    c.pin("Metal4", "VDD", M4_VDD[0] - 0.1, 0.0, M4_VDD[0] + 0.1, 0.4)
-    c.pin("Metal4", "VSS", M4_VSS[0] - 0.1, 0.0, M4_VSS[0] + 0.1, 0.4)
+    for name, x in (("VDD", M4_VDD[0]), ("VSS", M4_VSS[0])):
+        c.pin("Metal4", name, x - 0.1, 0.0, x + 0.1, 0.4)
     return cell, high.top
 
 
 # PERIPHERY
 
-def periphery(layout, sense=None, write=None, pre=None):
+def periphery(layout):
     """Sense amplifier at the bottom, write driver above it and the precharge at
     the top edge, where the array's bitlines come in."""
-    sense = sense or sense_amp(layout)
-    write = write or write_driver(layout)
-    pre = pre or precharge(layout)
+    sense, sense_height, sense_ports = sense_amp(layout)
+    write, write_height, write_ports = write_driver(layout)
+    pre, pre_height, pre_ports = precharge(layout)
     cell = layout.create_cell("periphery")
     c = Canvas(layout, cell)
-    y_write = sense[1] + GAP
-    y_pre = y_write + write[1]
-    top = y_pre + pre[1]
-    c.place(sense[0], 0.0, 0.0)
-    c.place(write[0], 0.0, y_write)
-    c.place(pre[0], 0.0, y_pre)
-    supplies(c, top)
-    riser(c, M4_D, 0.0, y_write + Row(0.0, 0.8, 0.8, 8).tracks[0])
+    y_write = sense_height + GAP
+    y_pre = y_write + write_height
+    top = y_pre + pre_height
+    c.place(sense, 0.0, 0.0)
+    c.place(write, 0.0, y_write)
+    c.place(pre, 0.0, y_pre)
+    supplies(c, y_pre)
+    riser(c, M4_VDD[1], y_pre, y_pre + 0.5)
+    riser(c, M4_D, 0.0, y_write + write_ports["D"])
 
     # the bitlines cross the gap between the amplifier and the write driver
     for x in (X_BL, X_BLB):
-        c.box("Metal2", x - 0.1, sense[1] - 0.1, x + 0.1, y_write + 0.1)
+        c.box("Metal4", x - 0.1, sense_height - 0.1, x + 0.1, y_write + 0.1)
 
     # PORTS
     c.pin("Metal2", "BL", X_BL - 0.1, top - 0.4, X_BL + 0.1, top)
     c.pin("Metal2", "BLB", X_BLB - 0.1, top - 0.4, X_BLB + 0.1, top)
-    c.pin("Metal4", "D", M4_D - 0.1, 0.0, M4_D + 0.1, 0.4)
-    c.pin("Metal4", "Q", M4_Q - 0.1, 0.0, M4_Q + 0.1, 0.4)
-    c.pin("Metal4", "VDD", M4_VDD[0] - 0.1, 0.0, M4_VDD[0] + 0.1, 0.4)
-    c.pin("Metal4", "VSS", M4_VSS[0] - 0.1, 0.0, M4_VSS[0] + 0.1, 0.4)
-    write_row = Row(0.0, 0.8, 0.8, 8)
-    low = Row(0.0, 1.5, 2.4, 7)
-    for name, y in (("PCHB", y_pre + 0.5), ("WEN", y_write + write_row.tracks[7]),
-                    ("LCLK", y_write + write_row.tracks[6]), ("SAE", low.tracks[6])):
+    for name, x in (("D", M4_D), ("Q", M4_Q), ("VDD", M4_VDD[0]), ("VSS", M4_VSS[0])):
+        c.pin("Metal4", name, x - 0.1, 0.0, x + 0.1, 0.4)
+    for name, y in (("PCHB", y_pre + pre_ports["PCHB"]), ("WEN", y_write + write_ports["WEN"]),
+                    ("LCLK", y_write + write_ports["LCLK"]), ("SAE", sense_ports["SAE"])):
         c.pin("Metal3", name, 0.0, y - 0.1, 0.4, y + 0.1)
     return cell, top
 
