@@ -22,17 +22,17 @@ PITCH = 0.5                # terminal columns and tracks
 RAIL = 0.34                # Metal1 rail height over its tap
 GAP = 0.5                  # between the rows of two blocks
 
-# Supplies and the sense amplifier's enable copies come down on Metal4, one
-# line in each half where a net belongs to both sides, so the halves stay copies
+# Supplies and the sense amplifier's nets between its rows come down on Metal4.
+# SAE comes down once in each half, so both bitlines have it alike beside them.
 M4_VDD = (4.75, 14.75)
 M4_VSS = (5.25, 15.25)
-M4_SAEL = (8.75, 18.75)
-M4_SAED = (9.25, 19.25)
-M4_SETQ = 7.75
-M4_CLRQ = 17.75
+M4_SAEL = 8.5
+M4_SAED = 9.25
+M4_SETQ = 7.25            # between the output gate and the set-clear drain
+M4_CLRQ = 17.25
 M4_D = 6.0                 # halfway between the bitlines
 M4_Q = 15.75
-M4_SAE = (9.75, 19.75)
+M4_SAE = (9.9, 19.9)
 
 
 def dbu(value):
@@ -375,26 +375,28 @@ def sense_amp(layout):
     cell = layout.create_cell("sense_amp")
     c = Canvas(layout, cell)
 
-    # SHARED ROW: local enable, output latch, Q driver and the set-side dummy
-    low = Row(0.0, 1.5, 2.4, 7)
+    # SHARED ROW: local enable, set-side dummy, output latch and Q driver
+    # The set side sits under the BL half's setq and the clear side under the
+    # BLB half's clrq, so that both nets stay short and alike.
+    low = Row(0.0, 1.5, 2.4, 5)
     low.draw_rails(c)
-    s_low, s_sael, s_saed, s_holdb, s_clrq, s_setq, s_sae = low.tracks
+    s_low, s_sael, s_saed, s_holdb, s_sae = low.tracks
     n_strips = [
         [("n", 0.5), ("g", 1.0, 0.3, 0.13), ("n", 1.5), ("g", 2.0, 1.5, 0.13), ("n", 2.5)],
         [("n", 4.5), ("g", 5.0, 0.15, 0.13), ("n", 5.5), ("g", 6.0, 0.3, 0.26), ("n", 6.5)],
-        [("n", 7.5), ("g", 8.0, 0.4, 0.13), ("n", 8.5), ("g", 9.0, 1.0, 0.13), ("n", 9.5)],
-        [("n", 10.5), ("g", 11.0, 0.4, 0.13), ("n", 11.5), ("g", 12.0, 1.0, 0.13), ("n", 12.5)],
-        [("n", 13.5), ("g", 14.0, 1.0, 0.13), ("n", 14.5), ("g", 15.0, 1.0, 0.13), ("n", 15.5)],
-        [("n", 16.5), ("g", 17.0, 1.0, 0.13), ("n", 17.5)],
+        [("n", 7.5), ("g", 8.0, 1.0, 0.13), ("n", 8.5)],
+        [("n", 9.5), ("g", 10.0, 0.4, 0.13), ("n", 10.5), ("g", 11.0, 1.0, 0.13), ("n", 11.5)],
+        [("n", 12.5), ("g", 13.0, 0.4, 0.13), ("n", 13.5), ("g", 14.0, 1.0, 0.13), ("n", 14.5)],
+        [("n", 15.5), ("g", 16.0, 1.0, 0.13), ("n", 16.5), ("g", 17.0, 1.0, 0.13), ("n", 17.5)],
     ]
     p_strips = [
         [("n", 0.5), ("g", 1.0, 0.6, 0.13), ("n", 1.5), ("g", 2.0, 1.5, 0.13), ("n", 2.5),
          ("g", 3.0, 1.5, 0.13), ("n", 3.5)],
         [("n", 4.5), ("g", 5.0, 0.3, 0.13), ("n", 5.5), ("g", 6.0, 0.6, 0.26), ("n", 6.5)],
-        [("n", 7.5), ("g", 8.0, 1.2, 0.13), ("i",), ("g", 8.5, 1.2, 0.13), ("n", 9.0)],
-        [("n", 10.5), ("g", 11.0, 1.2, 0.13), ("i",), ("g", 11.5, 1.2, 0.13), ("n", 12.0)],
-        [("n", 13.5), ("g", 14.0, 2.4, 0.13), ("i",), ("g", 14.5, 2.4, 0.13), ("n", 15.0)],
-        [("n", 16.5), ("g", 17.0, 2.4, 0.13), ("n", 17.5)],
+        [("n", 7.5), ("g", 8.0, 2.4, 0.13), ("n", 8.5)],
+        [("n", 9.5), ("g", 10.0, 1.2, 0.13), ("i",), ("g", 10.5, 1.2, 0.13), ("n", 11.0)],
+        [("n", 12.5), ("g", 13.0, 1.2, 0.13), ("i",), ("g", 13.5, 1.2, 0.13), ("n", 14.0)],
+        [("n", 15.5), ("g", 16.0, 2.4, 0.13), ("i",), ("g", 16.5, 2.4, 0.13), ("n", 17.0)],
     ]
     for parts in n_strips:
         strip(c, low.n, parts)
@@ -406,40 +408,40 @@ def sense_amp(layout):
         for part in parts:
             if part[0] == "g":
                 low.p_gate(c, part[1], part[2], part[3])
-    for x in (1.5, 5.5, 8.5, 11.5, 14.5, 16.5, 17.5):
+    for x in (1.5, 5.5, 7.5, 8.5, 10.5, 13.5, 16.5):
         low.n_vss(c, x)
-    for x in (1.5, 3.5, 5.5, 9.0, 12.0, 15.0, 16.5, 17.5):
+    for x in (1.5, 3.5, 5.5, 7.5, 8.5, 11.0, 14.0, 17.0):
         low.p_vdd(c, x)
     # node columns with both tiers on one net
-    for x, y in ((0.5, s_low), (2.5, s_sael), (4.5, s_low), (6.5, s_saed), (7.5, s_low),
-                 (10.5, s_holdb), (13.5, s_low)):
+    for x, y in ((0.5, s_low), (2.5, s_sael), (4.5, s_low), (6.5, s_saed), (9.5, s_holdb),
+                 (12.5, s_sael), (15.5, s_sael)):
         stub(c, x, low.n, low.p, vias=[y], terminals=[low.n, low.p])
     # gate columns with both tiers on one net
-    for x, y in ((1.0, s_sae), (2.0, s_low), (5.0, s_sael), (6.0, s_low), (8.0, s_holdb),
-                 (11.0, s_low), (14.0, s_holdb), (17.0, s_setq)):
+    for x, y in ((1.0, s_sae), (2.0, s_low), (5.0, s_sael), (6.0, s_low), (8.0, s_low),
+                 (10.0, s_sael), (13.0, s_holdb), (16.0, s_holdb)):
         stub(c, x, low.n_head, low.p_head, vias=[y], terminals=[low.n_head, low.p_head])
-    for x, y in ((3.0, s_low), (8.5, s_clrq), (11.5, s_setq), (14.5, s_clrq)):
+    for x, y in ((3.0, s_low), (10.5, s_low), (13.5, s_low), (16.5, s_low)):
         stub(c, x, low.p_head, y, vias=[y], terminals=[low.p_head])
-    for x, y in ((9.0, s_clrq), (12.0, s_setq), (15.0, s_clrq)):
+    for x, y in ((11.0, s_low), (14.0, s_low), (17.0, s_low)):
         stub(c, x, low.n_head, y, vias=[y], terminals=[low.n_head])
-    for x, y in ((9.5, s_low), (12.5, s_holdb), (15.5, s_low)):
+    for x, y in ((11.5, s_holdb), (14.5, s_sael), (17.5, s_sael)):
         stub(c, x, low.n, y, vias=[y], terminals=[low.n])
     track(c, s_low, 0.5, 3.0)           # saeb
     track(c, s_low, 4.5, 6.0)           # saedb
-    track(c, s_low, 7.5, 11.0)          # hold
-    track(c, s_low, 13.5, M4_Q)         # Q
-    track(c, s_sael, 2.5, M4_SAEL[1])
-    track(c, s_saed, 6.5, M4_SAED[1])
-    track(c, s_holdb, 8.0, 14.0)
-    track(c, s_clrq, 8.5, M4_CLRQ)
-    track(c, s_setq, M4_SETQ, 17.0)
+    track(c, s_low, M4_SETQ, 11.0)      # setq
+    track(c, s_low, 13.5, M4_CLRQ)      # clrq
+    track(c, s_sael, 2.5, M4_SAEL)      # sael
+    track(c, s_sael, 10.0, 14.5)        # hold
+    track(c, s_sael, 15.5, 17.5)        # Q
+    track(c, s_saed, 6.5, M4_SAED)
+    track(c, s_holdb, 9.5, 16.0)
     track(c, s_sae, 0.0, WIDTH)
 
     # CORE ROW: input pair, switches, latch, reset and set-clear inverters, one copy on each side
     # outa and outb lie a free track apart, each between SAE and the free track
     core = Row(low.top + GAP, 4.0, 1.5, 8)
     core.draw_rails(c)
-    t_tail, t_sael, t_saed, t_sae, t_outa, t_free, t_outb, t_sae_top = core.tracks
+    t_saed, t_tail, t_sael, t_sae, t_outa, _, t_outb, t_sae_top = core.tracks
     for ox, t_own, t_other in ((0.0, t_outa, t_outb), (SIDE, t_outb, t_outa)):
         # input device, enable switch and latch NMOS in one strip, inner node uncontacted
         strip(c, core.n, [("n", ox + 0.5), ("g", ox + 1.0, 0.6, 0.5), ("i",), ("g", ox + 2.0, 4.0, 0.13),
@@ -471,35 +473,36 @@ def sense_amp(layout):
         stub(c, ox + 7.5, core.n, core.p, vias=[t_tail], terminals=[core.n, core.p])
         stub(c, ox + 4.0, core.p_head, t_sae, vias=[t_sae, t_sae_top], terminals=[core.p_head])
         track(c, t_tail, ox + 2.5, ox + 4.5)
-        track(c, t_tail, ox + 7.5, ox + 8.0)
+        track(c, t_tail, ox + 7.25, ox + 7.75)     # setq or clrq
+
+        # half of the output equalizer, its drains at equal length to both tracks
+        strip(c, core.p, [("n", ox + 8.5), ("g", ox + 9.0, 0.15, 0.13), ("n", ox + 9.5)], pmos=True)
+        core.p_gate(c, ox + 9.0, 0.15, 0.13)
+        stub(c, ox + 9.0, core.p_head, t_sae, vias=[t_sae, t_sae_top], terminals=[core.p_head])
+        stub(c, ox + 8.5, core.p, t_outa, vias=[t_own], terminals=[core.p])
+        stub(c, ox + 9.5, core.p, t_outa, vias=[t_other], terminals=[core.p])
 
         # bitline down to the input gate
         bitline = X_BL + ox
         bitline_drop(c, bitline, core.n_head)
         c.box("Metal4", bitline - 0.1, core.n_head - 0.145, bitline + 0.1, core.top)
-    # output equalizer between the two sides, its drains at equal length to both tracks
-    strip(c, core.p, [("n", 8.5), ("g", 9.0, 0.3, 0.13), ("n", 9.5)], pmos=True)
-    core.p_gate(c, 9.0, 0.3, 0.13)
-    stub(c, 9.0, core.p_head, t_sae, vias=[t_sae, t_sae_top], terminals=[core.p_head])
-    stub(c, 8.5, core.p, t_outa, vias=[t_outa], terminals=[core.p])
-    stub(c, 9.5, core.p, t_outa, vias=[t_outb], terminals=[core.p])
+    # The enable tracks span both sides whole, so they cross the same stubs on
+    # each side. Cut to the span of their gates, they leaned the latch.
     for y in (t_sael, t_saed):
         track(c, y, 0.3, WIDTH - 0.3)
     for y in (t_outa, t_outb):
-        track(c, y, 3.0, 17.0)
+        track(c, y, 3.0, 19.5)
     for y in (t_sae, t_sae_top):
         track(c, y, 0.0, WIDTH)
 
     # ENABLE, SET AND CLEAR BETWEEN THE ROWS
-    for x in M4_SAEL:
-        riser(c, x, s_sael, t_sael, vias=[s_sael, t_sael])
-    for x in M4_SAED:
-        riser(c, x, s_saed, t_saed, vias=[s_saed, t_saed])
-    riser(c, M4_SETQ, s_setq, t_tail, vias=[s_setq, t_tail])
-    riser(c, M4_CLRQ, s_clrq, t_tail, vias=[s_clrq, t_tail])
+    riser(c, M4_SAEL, s_sael, t_sael, vias=[s_sael, t_sael])
+    riser(c, M4_SAED, s_saed, t_saed, vias=[s_saed, t_saed])
+    riser(c, M4_SETQ, s_low, t_tail, vias=[s_low, t_tail])
+    riser(c, M4_CLRQ, s_low, t_tail, vias=[s_low, t_tail])
     for x in M4_SAE:
         riser(c, x, s_sae, t_sae, vias=[s_sae, t_sae])
-    riser(c, M4_Q, 0.0, s_low, vias=[s_low])
+    riser(c, M4_Q, 0.0, s_sael, vias=[s_sael])
     return cell, core.top, {"SAE": s_sae}
 
 
