@@ -29,9 +29,9 @@ xpch1 blh pchb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xpch2 blbh pchb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xdth blh pth lth VDDM 0 transition_detector
 xdch blbh pch lch VDDM 0 transition_detector
-xpth pth arm clr fth VDDM 0 pulse_detector
-xpch pch arm clr fch VDDM 0 pulse_detector
-xeh fth fch lth lch rd eclk errh VDD 0 err_register
+xpth pth lth arm clr fth dth VDDM 0 pulse_detector
+xpch pch lch arm clr fch dch VDDM 0 pulse_detector
+xeh fth fch dth dch rd eclk errh VDDM 0 err_register
 cerrh errh 0 20f
 xbh errh_buf errh VDD 0 sg13g2_buf_1
 
@@ -44,9 +44,9 @@ xpcs1 bls pchb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xpcs2 blbs pchb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xdts bls pts lts VDD 0 transition_detector
 xdcs blbs pcs lcs VDD 0 transition_detector
-xpts pts arm clr fts VDD 0 pulse_detector
-xpcs pcs arm clr fcs VDD 0 pulse_detector
-xes fts fcs lts lcs rd eclk errs VDD 0 err_register
+xpts pts lts arm clr fts dts VDD 0 pulse_detector
+xpcs pcs lcs arm clr fcs dcs VDD 0 pulse_detector
+xes fts fcs dts dcs rd eclk errs VDD 0 err_register
 cerrs errs 0 20f
 xbs errs_buf errs VDD 0 sg13g2_buf_1
 
@@ -59,9 +59,9 @@ xpcd1 bld pchb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xpcd2 blbd pchb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xdtd bld ptd ltd VDD 0 transition_detector
 xdcd blbd pcd lcd VDD 0 transition_detector
-xptd ptd arm clr ftd VDD 0 pulse_detector
-xpcd pcd arm clr fcd VDD 0 pulse_detector
-xed ftd fcd ltd lcd rd eclk errd VDD 0 err_register
+xptd ptd ltd arm clr ftd dtd VDD 0 pulse_detector
+xpcd pcd lcd arm clr fcd dcd VDD 0 pulse_detector
+xed ftd fcd dtd dcd rd eclk errd VDD 0 err_register
 cerrd errd 0 20f
 xbd errd_buf errd VDD 0 sg13g2_buf_1
 
@@ -74,7 +74,7 @@ xbd errd_buf errd VDD 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save vdd eclk blh bls fts fcs errh errs errd i(vddm)
+save vdd eclk blh bls fts fcs dts errh errs errd i(vddm)
 
 * SCALE FOR A 3X FALL
 * One proportional step from the first guess lands within a few percent of 3x
@@ -107,7 +107,9 @@ let slow_ratio = (ts30 - ts80)/(th30 - th80)
 
 meas tran t_capture when v(eclk)=half fall=1 td=9n
 meas tran t_set when v(fts)=half rise=1
+meas tran t_done when v(dts)=half rise=1
 let lead_ps = (t_capture - t_set)*1e12
+let done_lead_ps = (t_capture - t_done)*1e12
 
 meas tran err_healthy find v(errh) at=10.9n
 meas tran err_slow find v(errs) at=10.9n
@@ -128,6 +130,7 @@ echo "err_healthy = $&err_healthy_bit"
 echo "err_slow = $&err_slow_bit"
 echo "err_dead = $&err_dead_bit"
 echo "lead_ps = $&lead_ps"
+echo "done_lead_ps = $&done_lead_ps"
 echo "flag_after_clear = $&flag_after_clear"
 echo "err_after_idle = $&err_idle_bit"
 echo "energy_per_bitline_fj = $&energy_fj"
