@@ -243,9 +243,10 @@ def main():
 
 
 # KLayout ends a script's SystemExit quietly, so the failing status is set here
-try:
-    main()
-except SystemExit as failure:
-    if failure.code not in (None, 0):
-        sys.stderr.write("%s\n" % failure.code)
-        os._exit(1)
+if __name__ == "__main__":
+    try:
+        main()
+    except SystemExit as failure:
+        if failure.code not in (None, 0):
+            sys.stderr.write("%s\n" % failure.code)
+            os._exit(1)

@@ -817,13 +817,15 @@ def monitor(layout, detector, pulse):
     # PORTS
     x, y = detector_ports["IN"]
     canvas.pin("Metal3", "MBL", x - 0.1, y, x + 0.1, y + 0.3)
+    ports = {"MBL": (x, y)}
     for name in ("ARM", "CLR", "FLAG", "DONE"):
         x, y = pulse_ports[name]
         canvas.pin("Metal2", name, x - 0.1, lift + y - 0.1, x + 0.1, lift + y + 0.1)
+        ports[name] = (x, lift + y)
     top = 11 * ROW_PITCH + ROW_HEIGHT
     canvas.pin("Metal3", "VSS", 0.2, -0.145, 0.4, 0.355)
     canvas.pin("Metal3", "VDDM", WIDTH - 0.4, top - 1.0, WIDTH - 0.2, top - 0.5)
-    return cell
+    return cell, ports
 
 
 def main():
@@ -833,7 +835,7 @@ def main():
     layout.dbu = 0.001
     detector = transition_detector(layout)
     pulse = pulse_detector(layout)
-    cell = monitor(layout, detector, pulse)
+    cell, _ = monitor(layout, detector, pulse)
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     layout.write(output)
     box = cell.dbbox()
@@ -841,9 +843,10 @@ def main():
 
 
 # KLayout ends a script's SystemExit quietly, so the failing status is set here
-try:
-    main()
-except SystemExit as failure:
-    if failure.code not in (None, 0):
-        sys.stderr.write("%s\n" % failure.code)
-        os._exit(1)
+if __name__ == "__main__":
+    try:
+        main()
+    except SystemExit as failure:
+        if failure.code not in (None, 0):
+            sys.stderr.write("%s\n" % failure.code)
+            os._exit(1)

@@ -640,13 +640,15 @@ def err_register(layout):
     supplies(c, high.top)
 
     # PORTS
+    ports = {}
     for name, y, x0 in (("DONET", l_in, 0.3), ("FLAGT", l_in, 12.1), ("DONEC", l_done, 6.6),
                         ("FLAGC", l_done, 11.6), ("RD", l_rd, 0.0), ("CLK", l_clk, 0.0),
                         ("ERR", h_sb, 14.6)):
         c.pin("Metal3", name, x0, y - 0.1, x0 + 0.4, y + 0.1)
+        ports[name] = (x0 + 0.2, y)
     for name, x in (("VDD", M4_VDD[0]), ("VSS", M4_VSS[0])):
         c.pin("Metal4", name, x - 0.1, 0.0, x + 0.1, 0.4)
-    return cell, high.top
+    return cell, high.top, ports
 
 
 # PERIPHERY
@@ -678,17 +680,18 @@ def periphery(layout):
     c.pin("Metal2", "BLB", X_BLB - 0.1, top - 0.4, X_BLB + 0.1, top)
     for name, x in (("D", M4_D), ("Q", M4_Q), ("VDD", M4_VDD[0]), ("VSS", M4_VSS[0])):
         c.pin("Metal4", name, x - 0.1, 0.0, x + 0.1, 0.4)
-    for name, y in (("PCHB", y_pre + pre_ports["PCHB"]), ("WEN", y_write + write_ports["WEN"]),
-                    ("LCLK", y_write + write_ports["LCLK"]), ("SAE", sense_ports["SAE"])):
+    ports = {"PCHB": y_pre + pre_ports["PCHB"], "WEN": y_write + write_ports["WEN"],
+             "LCLK": y_write + write_ports["LCLK"], "SAE": sense_ports["SAE"]}
+    for name, y in ports.items():
         c.pin("Metal3", name, 0.0, y - 0.1, 0.4, y + 0.1)
-    return cell, top
+    return cell, top, ports
 
 
 def main():
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    cell, top = periphery(layout)
+    cell, top, _ = periphery(layout)
     output = os.path.join(ROOT, "build/gds")
     os.makedirs(output, exist_ok=True)
     layout.write(os.path.join(output, "periphery.gds"))
@@ -697,15 +700,16 @@ def main():
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    cell, top = err_register(layout)
+    cell, top, _ = err_register(layout)
     layout.write(os.path.join(output, "err_register.gds"))
     print("err_register: %.2f x %.2f um" % (WIDTH, top))
 
 
 # KLayout ends a script's SystemExit quietly, so the failing status is set here
-try:
-    main()
-except SystemExit as failure:
-    if failure.code not in (None, 0):
-        sys.stderr.write("%s\n" % failure.code)
-        os._exit(1)
+if __name__ == "__main__":
+    try:
+        main()
+    except SystemExit as failure:
+        if failure.code not in (None, 0):
+            sys.stderr.write("%s\n" % failure.code)
+            os._exit(1)
