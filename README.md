@@ -68,18 +68,18 @@ Notes on the figures:
 
 The plot shows the checkerboard at tt on the schematic of commit 4d44dc9, before the first writes were made to flip their cells (`benches/checkerboard.sp`, drawn by `tcl/plot.tcl`): writes of rows 15 and 14, reads of both, an idle cycle, then the inverse. Q changes only in the reads that toggle it, and ERR stays low.
 
-The drawn column has its own configuration, `signoff/column.toml` (the same CI run, extracted layout):
+The drawn column has its own configuration, `signoff/column.toml` (`signoff run signoff/column.toml` on commit d47979d, extracted layout):
 
 | Row or check | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | pass | | | | |
 | LVS, Magic and netgen | match | 532 devices, 34 ports | | | | |
-| Area | | 8,431 um2 (21.2 x 397.7 um) | | | | |
-| Bitline capacitance, worse bitline with its monitor input (own row) | at most 25 fF | **34.9** | **34.0** | **36.0** | **34.9** | **35.3** |
+| Area | | 3,031.9 um2 (20.0 x 149.14 um on the pitch) | | | | |
+| Bitline capacitance, worse bitline with its monitor input (own row) | at most 25 fF | 24.26 | 23.69 | 24.72 | 24.36 | 24.31 |
 
-The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB at the sense amplifier and fails LVS. The drawing places and routes the column from its netlist; a drawing by hand is the next step (design review R35).
+The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB where the array meets the periphery and fails LVS. The column is assembled from the hand-drawn array, periphery, monitors and error register (note Drawn column). Its monitors' toggling wire is 450.5 fF a column against the 55 fF budget.
 
-The slice on that drawing's extraction, at tt and ss_cold (commit 0b092fa, extracted layout, note Slice on the extracted column):
+The slice has run only on the extraction of the earlier row-packed drawing, at tt and ss_cold (commit 0b092fa, extracted layout, note Slice on the extracted column):
 
 | Case | Figure | tt | ss_cold |
 |---|---|---|---|

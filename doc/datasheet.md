@@ -100,11 +100,11 @@ Hold leakage is 15.1 nA per bit at ff_hot (`leakage` in the whole `.ci/run` on c
 
 ## Area and layout
 
-The drawn column is 21.2 by 397.7 um, 8,431 um2 (`column.area_um2`, `signoff run signoff/column.toml` in the whole `.ci/run` on commit de0de63, extracted layout). Its strobes and word lines cross it on full-width tracks, so columns abut at a 21.2 um pitch, and the macro's 16 columns take about 0.135 mm2 before the control and the row decoder, which are not drawn. The column passes the kit's DRC deck and matches its schematic with 532 devices and 34 ports (note Drawn column).
+The drawn column is 20.0 by 149.14 um on its pitch, and `column.area_um2` gives 3,031.9 um2 with the buses' overhang past its edges (`signoff run signoff/column.toml` on commit d47979d, extracted layout). Its strobes and word lines cross it on full-width tracks, so columns abut at a 20.0 um pitch, and the macro's 16 columns take about 0.048 mm2 before the control and the row decoder, which are not drawn. The column passes the kit's DRC deck and matches its schematic with 532 devices and 34 ports (note Drawn column).
 
 ![Drawn column](plots/column_layout.png)
 
-The drawing places and wires the column from its netlist; a drawing by hand is the next step. Its bitlines carry 34.0 to 36.0 fF over the five corners against the 25 fF limit and the 23 fF that the replicas were sized for, and its monitor's toggling nets 1,212 fF a column against the 55 fF budget. On its extraction (commit 0b092fa, note Slice on the extracted column):
+The column is assembled from the hand-drawn array, periphery, monitors and error register. Its bitlines carry 23.7 to 24.7 fF over the five corners against the 25 fF limit and the 23 fF that the replicas were sized for, and its monitors' toggling nets 450.5 fF a column against the 55 fF budget. The slice has not run on this extraction. On the extraction of the earlier row-packed drawing, whose bitlines carried 34.0 to 36.0 fF and whose monitors carried 1,212 fF (commit 0b092fa, note Slice on the extracted column):
 
 | Case | tt | ss_cold |
 |---|---|---|
@@ -118,7 +118,7 @@ The drawing places and wires the column from its netlist; a drawing by hand is t
 
 ## Limitations
 
-- Every specification row is met on the schematic with estimated wire loads. On the present drawing's extraction the monitor works only with its wire scaled to the budget and the bitline's wire to the slice's estimate, and the read of 1's trip ratio then moves by up to 0.29 when the monitor's wire doubles, against the architecture's 0.15 (note Read of 1 trip ratio moves with the monitor's wire).
+- Every specification row is met on the schematic with estimated wire loads. On the extraction of the earlier row-packed drawing the monitor worked only with its wire scaled to the budget and the bitline's wire to the slice's estimate, and the read of 1's trip ratio then moves by up to 0.29 when the monitor's wire doubles, against the architecture's 0.15 (note Read of 1 trip ratio moves with the monitor's wire).
 - Under mismatch the trip ratio leaves 1.5 to 2.7 in 3 of 30 samples at tt and 5 of 30 at ss_cold, after three recorded attempts to match it (note Matching attempts).
 - The monitor power is 11.64 uW per bitline at tt on the schematic, within the specification's 15 uW but above the 10 uW energy budget after three recorded attempts (note Monitor power).
 - Two rows selected together (a decoder fault) can read with ERR low at sf 105 C and sf 1.32 V 105 C, and a healthy read is flagged if the precharge starts 300 ps earlier than the control block makes it at the fast corners (note Error register cases).

@@ -92,6 +92,5 @@ The note Drawn column heavier than its schematic puts the present bitline at abo
 
 ## Open points
 
-- The array is not yet joined to the periphery. The column's rows must meet BL and BLB on Metal2 at x = 0.35 and 8.15 um, and the word lines on Metal3 at the array's left edge.
-- The bitline row of the column (precharge, sense-amplifier inputs, write pull-downs) and the monitor inputs add their own drains and wire to the 20.3 fF. The `bitline_capacitance` row can only be judged on the whole drawn column.
+- The bitline row of the column (precharge, sense-amplifier inputs, write pull-downs) and the monitor inputs add their own drains and wire to the 20.3 fF. The `bitline_capacitance` row is judged on the whole drawn column (note Drawn column).
 - The cell's storage nodes are not balanced (Q 0.95 fF, QB 0.78 fF of wire), because of the cross-coupling above. No read or write margin has been simulated on the extraction.

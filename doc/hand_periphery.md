@@ -1,6 +1,6 @@
 # Hand-drawn periphery and error register
 
-`layout/hand_periphery.py` draws the column's precharge, sense amplifier, write driver and error register by hand, one function each with fixed coordinates and explicit wires. Run with the kit's PCell path set (`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hand_periphery.py`), it writes `build/gds/periphery.gds` (top cell `periphery`) and `build/gds/err_register.gds`. `netlists/periphery.spice` is the periphery's schematic for LVS, the three leaf cells of `cells/` connected as in `netlists/column.spice`. Every device size is the schematic's. The layout is not yet part of `layout/column.py`.
+`layout/hand_periphery.py` draws the column's precharge, sense amplifier, write driver and error register by hand, one function each with fixed coordinates and explicit wires. Run with the kit's PCell path set (`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hand_periphery.py`), it writes `build/gds/periphery.gds` (top cell `periphery`) and `build/gds/err_register.gds`. `netlists/periphery.spice` is the periphery's schematic for LVS, the three leaf cells of `cells/` connected as in `netlists/column.spice`. Every device size is the schematic's. `layout/column.py` places both cells in the column (note Drawn column).
 
 ## Blocks
 
@@ -89,7 +89,7 @@ In the row the drawn wire adds 2.47 fF to BL and 2.51 fF to BLB at tt, and BLB i
 | all other nets | 0.51 | 0.55 |
 | Total | 3.16 | 3.20 |
 
-The drawn column's bitlines carry 21.2 and 21.4 fF of wire in all (note Drawn column).
+The row-packed column that this periphery replaced carried 21.2 and 21.4 fF of wire on its bitlines (note Slice on the extracted column). The column drawn from the hand-drawn blocks carries 6.63 fF on BL, 6.67 fF on BLB and 2.28 fF on each of MBL and MBLB (note Drawn column).
 
 ## Matched nets
 
@@ -144,6 +144,4 @@ The inputs' figures in the drawn column include the monitors' wires to the regis
 
 ## Open items
 
-- The periphery and the register are not placed in `layout/column.py`. The array's bitlines must meet BL and BLB at x = 1.0 and 11.0 um, 10 um apart, which the copied sides need.
 - The extracted amplifier is 0.19 ns slower from SAE to Q than its schematic. The column's read timing and the silent-read bench have not run on this extraction.
-- The register's inputs stop at track pieces until the monitors are drawn beside it.
