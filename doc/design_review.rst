@@ -310,9 +310,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R35
      - The layout is a netlist-driven placer and track router, so its wire is everywhere (53 stack nodes without shared diffusion, the replicas 100 um from the cell they copy, MBL and MBLB 7 to 10 fF, a 280 um bitline).
      - serious
-     - A drawing by hand, each block one function with fixed coordinates, is the next step of the column's layout.
-     - ``make wire-report`` lists the heaviest monitor nets of the present drawing.
-     - open
+     - The column is now drawn by hand: each block one function with fixed coordinates and explicit wires, stacked by one assembly function, with no placer or router (note Drawn column). The bitline is 23.7 to 24.7 fF and the monitor's toggling wire 450.5 fF a column, still over its 55 fF budget (note Hand-drawn monitor).
+     - ``signoff run signoff/column.toml`` and ``make wire-report`` (commit 8210e17, extracted layout).
+     - built
    * - R36
      - The slice kept its 6 fF bitline estimate on the extraction, and its strobe loads for the other 15 columns are about five times lighter than the drawing's.
      - serious
@@ -328,8 +328,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R38
      - The trip ratio scales as 1/C_BL, and the drawn bitline carries 33 to 36 fF against the 23 fF the replica was sized for.
      - serious
-     - The replica is to be sized on the drawn bitline's extraction, and the bitline held within 5 % of it, when the column is drawn again.
-     - ``signoff run signoff/column.toml`` (bitline_capacitance).
+     - The hand-drawn column holds the bitline at 23.7 to 24.7 fF over the five corners, 3 to 7 % above the 23 fF on which the replicas were sized; the replicas have not been resized on the drawn bitline, and the trip ratio on the extraction with the monitor's wire at its budget is 1.49 to 1.65.
+     - ``signoff run signoff/column.toml`` (bitline_capacitance) and the wire-scale runs of the note Slice on the extracted column (commit 8210e17).
      - open
    * - R39
      - The energy plan did not add up: the named levers give about 100 fJ per bitline, not 80, and the per-node wire limits added to about 100 fF a column.

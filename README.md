@@ -79,7 +79,18 @@ The drawn column has its own configuration, `signoff/column.toml` (`signoff run 
 
 The planted layout fault `tests/faults/bitlines_crossed.patch` crosses BL and BLB where the array meets the periphery and fails LVS. The column is assembled from the hand-drawn array, periphery, monitors and error register (note Drawn column). Its monitors' toggling wire is 450.5 fF a column against the 55 fF budget.
 
-The slice has run only on the extraction of the earlier row-packed drawing, at tt and ss_cold (commit 0b092fa, extracted layout, note Slice on the extracted column):
+| Case (hand-drawn column, bitlines as drawn) | Figure | tt | ss_cold |
+|---|---|---|---|
+| Monitor wire scaled to the 55 fF budget | healthy reads flagged | 0 of 2 | 0 of 2 |
+| | 3x reads flagged; FLAG and DONE before the capture | 2 of 2; 2.58, 2.27 ns | 2 of 2; 2.04, 1.75 ns |
+| | trip ratio, BL / BLB (1.5 to 2.7) | 1.65 / 1.64 | **1.49** / 1.62 |
+| Monitor wire doubled from that case | trip ratio, BL / BLB (change at most 0.15) | **1.93 / 1.87** | **1.93 / 1.87** |
+| The drawing as it is (450.5 fF of toggling monitor wire a column) | healthy reads flagged | **2 of 2** | **1 of 2** |
+| | monitor power per bitline (at most 15 uW) | 9.93 | |
+
+On the hand-drawn column (commit 8210e17, extracted layout, note Slice on the extracted column) the monitor works with its wire at the budget, but its trip ratio sits at 1.49 to 1.65 with the replicas not yet resized on the drawn bitline and moves by up to 0.44 when that wire doubles, and with its full wire the healthy pulse does not survive; these stand under `column_layout` in `signoff/pending`.
+
+On the extraction of the earlier row-packed drawing, at tt and ss_cold (commit 0b092fa, extracted layout):
 
 | Case | Figure | tt | ss_cold |
 |---|---|---|---|
@@ -91,7 +102,7 @@ The slice has run only on the extraction of the earlier row-packed drawing, at t
 | The drawing as it is (1,212 fF of toggling monitor wire a column) | reads with FLAG or DONE before the capture | **none** | **none** |
 | | monitor power per bitline (at most 15 uW) | **17.97** | |
 
-With its wire at the budget the monitor works on the extraction, but the read of 1's trip ratio moves by 0.29 at tt when that wire doubles (note Read of 1 trip ratio moves with the monitor's wire), the drawn bitlines are about 1.5 times the one the replicas are sized for, and the drawing as it is carries about 22 times the monitor's wire budget. These stand under `column_layout` and `bitline_capacitance` in `signoff/pending`.
+On that drawing, too, the monitor worked only with its wire at the budget and its bitline wire at the slice's estimate, and the read of 1's trip ratio moved by 0.29 at tt when that wire doubled (note Read of 1 trip ratio moves with the monitor's wire).
 
 ## CI time
 

@@ -104,7 +104,7 @@ The drawn column is 20.0 by 149.14 um on its pitch, and `column.area_um2` gives 
 
 ![Drawn column](plots/column_layout.png)
 
-The column is assembled from the hand-drawn array, periphery, monitors and error register. Its bitlines carry 23.7 to 24.7 fF over the five corners against the 25 fF limit and the 23 fF that the replicas were sized for, and its monitors' toggling nets 450.5 fF a column against the 55 fF budget. The slice has not run on this extraction. On the extraction of the earlier row-packed drawing, whose bitlines carried 34.0 to 36.0 fF and whose monitors carried 1,212 fF (commit 0b092fa, note Slice on the extracted column):
+The column is assembled from the hand-drawn array, periphery, monitors and error register. Its bitlines carry 23.7 to 24.7 fF over the five corners against the 25 fF limit and the 23 fF that the replicas were sized for, and its monitors' toggling nets 450.5 fF a column against the 55 fF budget. On its extraction with the monitor's wire scaled to the budget (commit 8210e17, note Slice on the extracted column) healthy reads are unflagged and 3x reads flagged by FLAG at tt and ss_cold, every read right, with trip ratios of 1.64 at tt and 1.49 at ss_cold (the replicas are not yet resized on the drawn bitline); with its full wire the monitor flags healthy reads. On the extraction of the earlier row-packed drawing, whose bitlines carried 34.0 to 36.0 fF and whose monitors carried 1,212 fF (commit 0b092fa, note Slice on the extracted column):
 
 | Case | tt | ss_cold |
 |---|---|---|

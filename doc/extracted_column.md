@@ -37,7 +37,56 @@ The heaviest nets are CLR (50.2 fF), LOW_C (34.6), the two first replicas (32.1 
 
 The drawn bitlines carry 21.2 fF (BL with MBL) and 21.4 fF (BLB with MBLB) of wire over the schematic's devices, so a bitline is about 35 fF against the 23 fF (17 fF of devices and the slice's 6 fF estimate) on which the replicas were sized, and the trip ratio scales as 1/C_BL (note Drawn column heavier than its schematic, `bitline_capacitance` in `signoff/pending`). The scaling therefore takes a second factor for the bitlines' own wire (`--at bitline_scale=`, `BITLINE=` in `make wire-scale`). A factor of 0.28 leaves 5.94 fF on BL and 6.00 fF on BLB, the slice's estimate, which separates the monitor's wire from the bitline's. The budget case below is run that way, and once with the bitlines as drawn.
 
-## Results on the present drawing
+## Results on the hand-drawn column
+
+The column is now assembled from the hand-drawn blocks (note Drawn column): bitlines of 23.7 to 24.7 fF over the five corners, 8.9 fF of it wire, against the 23 fF that the replicas were sized for, and 450.5 fF of toggling monitor wire a column, with 19.6 fF of it held, so the wire report's budget scale is f = 0.0822. Runs on commit 8210e17, extracted layout, with the bitlines as drawn.
+
+### Budget case
+
+    signoff sim benches/extracted/extracted.toml wire_reads wire_trip --corner tt,ss_cold --at wire_scale=0.0822 --at bitline_scale=1 -j 2
+
+| Corner | Read | Scale | Fall (ns) | Fall ratio | dV at SAE (mV) | Q | ERR | FLAG of the side that fell | DONE of that side |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | healthy 0 | 1.0 | 0.398 | 1 | 492 | 0 | 0 | never | -3.47 |
+| tt | healthy 1 | 1.0 | 0.402 | 1 | 479 | 1 | 0 | never | -3.46 |
+| tt | slow 0 | 3.32 | 1.218 | 3.06 | 161 | 0 | 1 | -2.59 | -2.29 |
+| tt | slow 1 | 3.32 | 1.217 | 3.03 | 149 | 1 | 1 | -2.58 | -2.27 |
+| ss_cold | healthy 0 | 1.0 | 0.377 | 1 | 531 | 0 | 0 | never | -2.99 |
+| ss_cold | healthy 1 | 1.0 | 0.383 | 1 | 516 | 1 | 0 | never | -2.98 |
+| ss_cold | slow 0 | 2.77 | 1.135 | 3.01 | 185 | 0 | 1 | -2.05 | -1.75 |
+| ss_cold | slow 1 | 2.77 | 1.134 | 2.96 | 173 | 1 | 1 | -2.04 | -1.75 |
+
+With the monitor's wire at its budget and the bitlines as drawn, no healthy read is flagged, every 3x read is flagged by FLAG 2.04 ns or more before the capture with DONE 1.75 ns or more before it, and every read returns the right value, at tt and ss_cold.
+
+The trip search at f and at 2f (`--at wire_scale=0.1644`, wire_trip alone):
+
+| f | Toggling wire, fF | Corner | Trip ratio, BL / BLB | Worse | Raised by |
+|---|---|---|---|---|---|
+| 0.0822 | 55.0 | tt | 1.65 / 1.64 | 1.64 | FLAG, both |
+| 0.0822 | 55.0 | ss_cold | **1.49** / 1.62 | **1.49** | FLAG, both |
+| 0.1644 | 90.4 | tt | 1.93 / 1.87 | 1.87 | FLAG, both |
+| 0.1644 | 90.4 | ss_cold | 1.93 / 1.87 | 1.87 | FLAG, both |
+
+In the budget case the read of 0 at ss_cold trips at 1.49, just below the specification's 1.5, and both corners sit below the aim of 1.7 to 2.4. The bitline is about 5 % heavier than the replicas were sized for, which lowers the ratio by about 0.1 through 1/C_BL, and the replicas have not been resized on the drawn bitline. Doubling the monitor's wire raises the ratio by 0.23 to 0.44, against the architecture's limit of 0.15, so the monitor's wire still sets its threshold (note Read of 1 trip ratio moves with the monitor's wire). The two sides now move together, as mirror images should.
+
+### The drawing as it is
+
+`signoff sim benches/extracted/extracted.toml reads --corner tt,ss_cold -j 2` and the trip search with f = 1:
+
+| Corner | Read | Fall (ns) | Q | ERR | FLAG | DONE of the side that fell |
+|---|---|---|---|---|---|---|
+| tt | healthy 0 | 0.393 | 0 | **1** | never | never |
+| tt | healthy 1 | 0.396 | 1 | **1** | never | never |
+| tt | slow 0 (3.05x) | 1.195 | 0 | 1 | never | -0.52 |
+| tt | slow 1 (3.01x) | 1.195 | 1 | 1 | never | -0.51 |
+| ss_cold | healthy 0 | 0.377 | 0 | **1** | never | never |
+| ss_cold | healthy 1 | 0.382 | 1 | 0 | never | never |
+| ss_cold | slow 0 (3.00x) | 1.131 | 0 | 1 | never | never |
+| ss_cold | slow 1 (2.96x) | 1.130 | 1 | **0** | never | never |
+
+With its full wire the monitor does not work. In the healthy reads at tt no PULSE rises at all, because the transition detector's short pulse does not survive the wire on its stages (3.7 fF on PULSE, 1.7 to 3.7 fF on the first stages' outputs, note Hand-drawn monitor). The 3x reads give a pulse but never set FLAG. The trip search finds the healthy cell flagged at tt, and at ss_cold no cell flagged up to scale 4.0 (1.52 ns, 4.0 times the healthy fall) in its trials. Every read returns the right value; the wrong 3x read of the row-packed drawing is gone. `monpower` on this extraction gives 9.93 uW per bitline at tt (168.7 fJ on the column's VDDM and one sixteenth of 476.9 fJ in the drivers), lower than the schematic's 11.64 uW only because the monitors never start in the healthy reads of that bench.
+
+## Results on the row-packed drawing
 
 All runs on commit 0b092fa (the monitor with DONE, whose cells are those of commit cf9b8f1), extracted layout, with at most eight ngspice runs at a time on the machine. Times are from the capture (the falling edge of ECLK), negative before it, and "never" means that the edge did not come before the run ended, 1.1 ns after the capture.
 
