@@ -116,8 +116,9 @@ Whole runs of `.ci/run`, each on a clean clone with an empty HOME on an 8-core m
 | 43ab0f5 | 1,295 s | 8,523 | three cores for the first 16 minutes |
 | 6bef1d3 | 1,739 s | 9,983 | two simulations throughout |
 | de0de63 | 878 s | 6,535 | none |
+| ced13cc | 868 s | 6,595 | none |
 
-The last run holds the monitor with DONE, the drawn column (`make gds` and `signoff run signoff/column.toml`, about 30 s) and the looser tolerances of the reads that stand far from the trip point's race (note CI time), against the 9,000 core-second budget. The slice still simulates the column's schematic, and the model and the sequencer's flow are not built yet; both will add to the figure.
+The last two runs hold the monitor with DONE, the drawn column (`make gds` and `signoff run signoff/column.toml`, about 30 s; the hand-drawn column from ced13cc, whose configuration ends with `SIGNOFF PASS`) and the looser tolerances of the reads that stand far from the trip point's race (note CI time), against the 9,000 core-second budget. The slice still simulates the column's schematic, and the model and the sequencer's flow are not built yet; both will add to the figure.
 
 ## Commands
 

@@ -207,3 +207,5 @@ The CPU pairs were run side by side, so both carry the same load. The figures mo
 Every count (silent reads, wrong reads, false flags, flagged reads, start-up cycles) is unchanged, and no figure moved by more than 0.7 %. The readmc pair at tt comes from single runs of the deck without signoff, the rest from signoff runs.
 
 A whole `.ci/run` on a clean clone of commit de0de63, with these tolerances and nothing else running on the 8-core machine, took 6,535 core-seconds (6,500 user and 35 system, from `/usr/bin/time -v` around the script, the same as its own `times`) and 878 s of wall time, and ended with exit 0 and `SIGNOFF OPEN` for both configurations. `signoff run signoff/gourd.toml` took 794 s for its rows and 56 s for the planted fault, and `signoff run signoff/column.toml` about 30 s. The first two cuts listed under Budget above were not needed for this figure and were not made.
+
+The run on a clean clone of commit ced13cc, with the hand-drawn column in place of the row-packed one, took 6,595 core-seconds (6,558 user and 37 system) and 868 s of wall time with nothing else running, exit 0; `signoff run signoff/column.toml` ended with `SIGNOFF PASS` and `signoff run signoff/gourd.toml` with `SIGNOFF OPEN` (800 s for its rows and 51 s for the planted fault).
